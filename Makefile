@@ -1,0 +1,36 @@
+MAST := tclsh bin/mast
+JOBS ?= 2
+SIZE_ARGS ?= -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5
+LENGTHS := 0.5u 1u 4u
+DEVICES := sg13_lv_nmos sg13_lv_pmos
+TABLES := $(foreach dev,$(DEVICES),$(foreach length,$(LENGTHS),build/char/$(dev)_$(length).tsv))
+
+.PHONY: all tables size layout test tcltest clean
+
+all: layout
+
+tables: $(TABLES)
+
+build/char/sg13_lv_nmos_%.tsv:
+	$(MAST) char -dev sg13_lv_nmos -L $* -jobs $(JOBS)
+
+build/char/sg13_lv_pmos_%.tsv:
+	$(MAST) char -dev sg13_lv_pmos -L $* -jobs $(JOBS)
+
+size: build/size/ab_stage.spice
+
+build/size/ab_stage.spice: $(TABLES) lib/mast/size.tcl lib/mast/char.tcl
+	$(MAST) size lv $(SIZE_ARGS)
+
+layout: build/gds/ab_stage.gds
+
+build/gds/ab_stage.gds: build/size/ab_stage.spice lib/mast/layout.tcl
+	$(MAST) layout -cell ab_stage
+
+tcltest:
+	tclsh tests/all.tcl
+
+test: tcltest all
+
+clean:
+	rm -rf build

@@ -1,0 +1,164 @@
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
+ensure_tables {0.5u 1u 4u}
+set tables [file join $test_build char]
+set default_args {size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5}
+
+# a build folder that sees the shared tables
+proc sized_build {name} {
+    global tables
+    set build [scratch $name]
+    file link -symbolic [file join $build char] $tables
+    return $build
+}
+
+proc refused {name words expected_code pattern} {
+    set build [sized_build $name]
+    lassign [run_mast $words $build] code output
+    set wrote [file exists [file join $build size]]
+    return [list $code [regexp -- $pattern $output] $wrote]
+}
+
+# default sizing, shared by the tests below
+set build [sized_build default]
+lassign [run_mast $default_args $build] default_code default_output
+set param [read_param [file join $build size line_driver.param]]
+set netlist_path [file join $build size ab_stage.spice]
+
+test size-1.1 {the default sizing runs and prints every device} -body {
+    list $default_code [regexp -all -line {^(MNO|MPO|MND|MPD|MN4|MP4|M1|M2|M3|MI) } $default_output]
+} -result {0 10}
+
+test size-1.2 {I_Q closes within 2 % of -iq in the tool's own operating point} -body {
+    expr {abs([dict get $param iq_op] / 100e-6 - 1) <= 0.02}
+} -result 1
+
+test size-1.3 {ratios are printed at tt, slow_hot and fast_cold} -body {
+    regexp -all -line {^(tt|slow_hot|fast_cold) +[0-9.]+ +[0-9.]+ } $default_output
+} -result 3
+
+# second simulation, a follower the tool did not write
+test size-2.1 {I_Q of the emitted netlist in a follower lies within 10 % of -iq} -body {
+    set folder [scratch follower]
+    set channel [open [file join $repo tests cases size follower.sp]]
+    set deck [read $channel]
+    close $channel
+    mast::prepare_run $folder $deck
+    file copy $netlist_path [file join $folder ab_stage.spice]
+    set lines {}
+    foreach key {vdd ib vbn vbp mirror_units mirror_unit_w mirror_l} {
+        lappend lines ".param $key=[dict get $param $key]"
+    }
+    mast::write_file [file join $folder params.inc] [join $lines \n]\n
+    mast::run_pool [list $folder] 1
+    set figures [mast::figures [file join $folder run.log]]
+    set iq [dict get $figures follower_iq]
+    list [expr {$iq > 90e-6 && $iq < 110e-6}] [expr {abs([dict get $figures follower_offset]) < 0.01}]
+} -result {1 1}
+
+# netlist against the equations
+proc device {text name} {
+    regexp -line "^X$name (\\S+ \\S+ \\S+ \\S+) (\\S+) w=(\\S+) l=(\\S+) ng=(\\d+)" $text -> nets model w l ng
+    return [dict create nets $nets model $model w [mast::value $w] l [mast::value $l] ng $ng]
+}
+set netlist [mast::read_file $netlist_path]
+
+test size-3.1 {W_MNO/W_MND and W_MPO/W_MPD equal n, and the drivers share the unit finger} -body {
+    set mno [device $netlist MNO]
+    set mnd [device $netlist MND]
+    set mpo [device $netlist MPO]
+    set mpd [device $netlist MPD]
+    list [expr {abs([dict get $mno w] / [dict get $mnd w] - 50) < 1e-6}] \
+        [expr {abs([dict get $mpo w] / [dict get $mpd w] - 50) < 1e-6}] \
+        [expr {[dict get $mno ng] == 50 * [dict get $mnd ng]}] \
+        [expr {[dict get $mno l] == [dict get $mnd l]}]
+} -result {1 1 1 1}
+
+test size-3.2 {equation (23): IB1 = (1 - alpha) I_B, IB2 = (1 + alpha) I_B, beta_1 = beta_2 = beta_3} -body {
+    set ib [dict get $param ib]
+    set m1 [device $netlist M1]
+    list [expr {abs([dict get $param ib1] / $ib - 0.8) < 1e-4}] \
+        [expr {abs([dict get $param ib2] / $ib - 1.2) < 1e-4}] \
+        [expr {[dict get [device $netlist M2] w] == [dict get $m1 w]}] \
+        [expr {[dict get [device $netlist M3] w] == [dict get $m1 w]}] \
+        [expr {[dict get [device $netlist MB2] w] / [dict get [device $netlist MB1] w]}]
+} -result {1 1 1 1 1.5}
+
+test size-3.3 {equation (22a) and (22b) against the tables} -body {
+    set ib [dict get $param ib]
+    set mnd [device $netlist MND]
+    set mpd [device $netlist MPD]
+    set env(MAST_BUILD) [file join $repo build test scratch default]
+    set vtn [mast::char_vt sg13_lv_nmos 1u tt 27]
+    set vtp [mast::char_vt sg13_lv_pmos 1u tt 27]
+    set vdsat_n [mast::char_vdsat sg13_lv_nmos 1u tt 27 [expr {0.2 * $ib / [dict get $mnd w]}]]
+    set vdsat_p [mast::char_vdsat sg13_lv_pmos 1u tt 27 [expr {0.2 * $ib / [dict get $mpd w]}]]
+    unset env(MAST_BUILD)
+    list [expr {abs([dict get $param vbn] - ($vtn + 2 * $vdsat_n)) < 1e-4}] \
+        [expr {abs([dict get $param vbp] - (1.2 - abs($vtp) - 2 * $vdsat_p)) < 1e-4}] \
+        [expr {$vdsat_n > 0.05 && $vdsat_n < 0.3}]
+} -result {1 1 1}
+
+test size-3.4 {the stage's devices sit on the nets of Fig. 8} -body {
+    list [dict get [device $netlist MPO] nets] [dict get [device $netlist MNO] nets] \
+        [dict get [device $netlist MP4] nets] [dict get [device $netlist MN4] nets] \
+        [dict get [device $netlist MI] nets]
+} -result {{out a vddo vddo} {out b vss vss} {a vbp dp vdd} {b vbn dn vss} {mir in vdd vdd}}
+
+# quality factors
+test size-4.1 {equation (35) at alpha 0.2, n 50, gamma 5} -body {
+    set q [mast::lv_quality 0.2 50 5]
+    list [format %.2f [dict get $q qc]] [format %.2f [dict get $q qb]] [format %.5f [dict get $q qd]]
+} -result {0.32 4.35 0.01375}
+
+test size-4.2 {the original sizing gives Q_C = (2 + 3/alpha)/n} -body {
+    format %.2f [dict get [mast::lv_quality_original 0.2 50 5 100e-6 600e-6] qc]
+} -result 0.34
+
+# argument checks, each just past its limit; nothing may be written
+foreach {id words code pattern} {
+    5.1 {-alpha 0} 2 {-alpha}
+    5.2 {-alpha 1} 2 {-alpha}
+    5.3 {-alpha -0.2} 2 {-alpha}
+    5.4 {-n 0} 2 {-n must}
+    5.5 {-n -50} 2 {-n must}
+    5.6 {-gamma 0} 2 {-gamma}
+    5.7 {-iq 0} 2 {-iq}
+    5.8 {-iq -100u} 2 {-iq}
+    5.9 {-iq 100uu} 2 {-iq: '100uu'}
+    5.10 {-alpha x} 2 {-alpha}
+    5.11 {-speed 3} 2 {unknown option '-speed'}
+    5.12 {-n} 2 {needs a value}
+    5.13 {-vdd 1.66} 2 {rating}
+    5.14 {-swing 1.2} 2 {-swing}
+    5.15 {-alpha 0.013} 2 {whole mirror units}
+} {
+    test size-$id "refused: $words" -body {
+        refused size-$id [list size lv {*}$words] $code $pattern
+    } -result [list $code 1 0]
+}
+
+test size-5.20 {a missing table is named} -body {
+    set build [scratch missing]
+    lassign [run_mast $default_args $build] code output
+    list $code [regexp {sg13_lv_nmos_1u\.tsv} $output] [file exists [file join $build size]]
+} -result {2 1 0}
+
+test size-5.21 {a swing 1 mV past the headroom limit is refused, 1 mV inside is accepted} -body {
+    set limit [dict get $param swing_limit]
+    set above [refused swing-above [list {*}$default_args -swing [expr {$limit + 0.001}]] 3 {short of the swing}]
+    set build [sized_build swing-below]
+    lassign [run_mast [list {*}$default_args -swing [expr {$limit - 0.001}]] $build] below
+    list $above $below
+} -result {{3 1 0} 0}
+
+test size-5.22 {-vdd 1.26 at the top of the operating range is accepted} -body {
+    set build [sized_build vdd-high]
+    lindex [run_mast [list {*}$default_args -vdd 1.26] $build] 0
+} -result 0
+
+test size-5.23 {lengths below the rule are refused when the ratios miss n by more than 10 %} -body {
+    refused short [list {*}$default_args -lout 0.5u] 3 {beyond 10 %}
+} -result {3 1 1}
+
+cleanupTests

@@ -1,0 +1,45 @@
+# mast-drive
+
+mast sizes CMOS class-AB output stages on the IHP SG13G2 1.2 V devices and lays them out with the kit's SG13_dev PCells. The method follows "Design guidelines of CMOS class-AB output stages: a tutorial" (Aloisi, Di Cataldo, Giustolisi, Palumbo) and is proved on one line driver, the low-voltage adaptive-load stage of its section 4.2 (Fig. 8) with a beta-multiplier bias generator beside it.
+
+The first cell, `ab_stage`, is built from device tables to a layout. The bias generator, the trim register and the line driver's own benches are not built yet, and `signoff/pending` lists every open item.
+
+## Use on a fresh machine
+
+The machine needs the chip tools of the project's machine image (ngspice, KLayout, Magic, Netgen and `signoff`) and `PDK_ROOT` naming the folder that holds `ihp-sg13g2`. Tcl, tcllib, make and patch come from Debian (`apt-get install tcl tcllib make patch`).
+
+| command | does |
+|---|---|
+| `make` | device tables, sizing and layout of the default line driver stage |
+| `make test` | every test, then `make` |
+
+CI runs `.ci/run`, which installs the Debian packages, runs `make test`, then `signoff run signoff/line_driver.toml` and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of the machine image. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`.
+
+The specification's limits are locked outside the repository. The copy in `signoff/` is refreshed from the project's shared folder with
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+and `signoff run` compares it with the locked files.
+
+## Commands
+
+| command | writes |
+|---|---|
+| `mast char -dev sg13_lv_nmos -L 1u` | `build/char/sg13_lv_nmos_1u.tsv` and its summary |
+| `mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5` | W/L table on stdout, `build/size/ab_stage.spice`, `build/size/line_driver.param`, `build/size/ab_stage_bias.spice` |
+| `mast layout -cell ab_stage` | `build/gds/ab_stage.gds` |
+
+`mast help` lists every command with its options. Errors exit with 2 for a bad argument or input and with 3 where a design check refuses.
+
+## Documents
+
+| document | contents |
+|---|---|
+| `doc/char.rst` | device characterisation |
+| `doc/sizing.rst` | sizing of the low-voltage stage |
+| `doc/layout.rst` | layout generator |
+| `doc/design_review.rst` | findings on the plan and the runs that cover them |
