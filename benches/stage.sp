@@ -10,14 +10,14 @@ vbp vbp 0 {vbp_ideal}
 xref vbm vddb ab_stage_reference
 iref vbm 0 {ib_ref}
 
-* behavioural first stage; the stage inverts, so out - mid drives the input node
+* first stage of 100 uS into 1 Mohm, fed with out - mid because the stage inverts. Its current is limited
+* to 0.6 uA so that the input stays inside the rails; without the limit the op can settle on a false
+* solution with the input far beyond them.
 vmid mid 0 {vdd/2}
-gota 0 in out mid 100u
+bota 0 in i = 0.6u * tanh(100u * (v(out) - v(mid)) / 0.6u)
 rota in mid 1meg
 rload out mid 500
 cload out mid 50p
-* keeps the op off a false solution whose input lies far beyond the rails
-.nodeset v(in)=0.8 v(out)=0.6
 
 .control
 set num_threads=1

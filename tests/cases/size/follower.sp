@@ -17,10 +17,9 @@ iref vbm 0 {ib}
 
 * the stage inverts, so the first stage feeds out - mid into the input node
 vmid mid 0 {vdd/2}
-gota 0 in out mid 100u
+bota 0 in i = 0.6u * tanh(100u * (v(out) - v(mid)) / 0.6u)
 rota in mid 1meg
 rload out mid 500
-.nodeset v(in)=0.8 v(out)=0.6
 
 .control
 set num_threads=1
