@@ -105,4 +105,23 @@ Q_D               13.75e-3  13.06e-3
 
 Q_C read from the same operating point is 0.203. The difference from 0.254 comes from the M2 to M1 error, which shifts the driver currents away from equation (26). The estimate of sigma(I_Q)/I_Q is 0.049, and the swing limit at slow_hot is 0.97 Vpp.
 
-The stage bench (``benches/stage.sp``) holds the cell in a follower with a behavioural first stage, ideal bias at the tt values and the output loaded by 500 ohm and 50 pF. On the schematic (``signoff sim signoff/line_driver.toml stage --schematic``) it gave I_Q of 101.3, 98.7 and 105.7 uA and Q_C of 0.200, 0.205 and 0.192 at tt, slow_hot and fast_cold. The figures after extraction are in the closing table of ``doc/layout.rst``.
+The stage bench (``benches/stage.sp``) holds the cell in a follower with a behavioural first stage, ideal bias at the tt values and the output loaded by 500 ohm and 50 pF. On the schematic (``signoff sim signoff/line_driver.toml stage --schematic``) it gave I_Q of 101.3, 98.7 and 105.7 uA and Q_C of 0.200, 0.205 and 0.192 at tt, slow_hot and fast_cold. After extraction by ``signoff run signoff/line_driver.toml`` (the CI run of this sizing) the stretch rows gave the figures below.
+
+=========  =======  ========  =====
+corner     I_Q uA   I_DR uA   Q_C
+=========  =======  ========  =====
+tt         101.4    20.25     0.200
+slow_hot   98.9     20.25     0.205
+fast_cold  105.8    20.32     0.192
+=========  =======  ========  =====
+
+The bias is ideal and held at its tt values in every corner, so these figures show the stage alone. The binding rows of the specification are judged on ``line_driver`` with its bias generator, which is not built yet.
+
+Checks of the sizing
+--------------------
+
+``tests/size.test`` runs the default sizing and checks its figures against a second simulation or a hand calculation.
+
+* The emitted netlist, in a follower with a transconductance first stage that the tool does not write, gives I_Q within 10 % of ``-iq``.
+* A 1 mV step on the gate of M2 moves I_Q by 1.92 % in that follower, against 1.90 % from (gm/ID)/(2 alpha) with gm/ID from the tables and the effective alpha of the operating point. The mismatch estimate rests on that factor.
+* The swing estimate gives 0.8 Vpp for beta 10 mA/V^2 and 0.5 V of drive into 500 ohm at 1.2 V, the root of x^2 + 0.4 x - 0.96 = 0, with the weaker device placed first and second.

@@ -161,4 +161,55 @@ test size-5.23 {lengths below the rule are refused when the ratios miss n by mor
     refused short [list {*}$default_args -lout 0.5u] 3 {beyond 10 %}
 } -result {3 1 1}
 
+# the swing estimate against a hand calculation: beta 10 mA/V^2 and 0.5 V of drive into 500 ohm
+# at 1.2 V gives x^2 + 0.4 x - 0.96 = 0, so 0.8 Vpp; the weaker device sets it in either order
+test size-6.1 {swing limit against the hand calculation, weaker device first} -body {
+    set drive {MNO {beta 0.01 drive 0.5} MPO {beta 0.02 drive 0.5}}
+    format %.4f [mast::size_swing_limit {vdd 1.2 rl 500} $drive]
+} -result 0.8000
+
+test size-6.2 {swing limit against the hand calculation, weaker device second} -body {
+    set drive {MNO {beta 0.02 drive 0.5} MPO {beta 0.01 drive 0.5}}
+    format %.4f [mast::size_swing_limit {vdd 1.2 rl 500} $drive]
+} -result 0.8000
+
+test size-6.3 {drive current in saturation and in triode} -body {
+    list [format %.6f [mast::drive_current 0.01 0.5 0.6]] [format %.6f [mast::drive_current 0.01 0.5 0.2]] \
+        [mast::drive_current 0.01 0.5 0]
+} -result {0.001250 0.000800 0.0}
+
+# the mismatch estimate rests on dI_Q/I_Q = e2/(2 alpha) for an error e2 of M2 against M1; a 1 mV
+# step on M2's gate in a second simulation must move I_Q by that much within 30 %
+proc stage_iq {name netlist step} {
+    global param repo
+    set folder [scratch $name]
+    regsub -line {^XM2 a mir } $netlist "XM2 a mir_step " netlist
+    regsub {\.ends ab_stage} $netlist "vstep mir_step mir $step\n.ends ab_stage" netlist
+    set channel [open [file join $repo tests cases size follower.sp]]
+    set deck [read $channel]
+    close $channel
+    mast::prepare_run $folder $deck
+    mast::write_file [file join $folder ab_stage.spice] $netlist
+    set lines {}
+    foreach key {vdd ib vbn vbp mirror_units mirror_unit_w mirror_l} {
+        lappend lines ".param $key=[dict get $param $key]"
+    }
+    mast::write_file [file join $folder params.inc] [join $lines \n]\n
+    mast::run_pool [list $folder] 1
+    return [dict get [mast::figures [file join $folder run.log]] follower_iq]
+}
+
+test size-6.4 {I_Q moves by gm/ID x 1 mV / (2 alpha) for 1 mV on M2} -body {
+    set base [stage_iq step0 $netlist 0]
+    set moved [stage_iq step1 $netlist 1m]
+    set m2 [device $netlist M2]
+    set env(MAST_BUILD) [file join $repo build test scratch default]
+    set ratio [mast::gm_id sg13_lv_nmos [dict get $m2 l] tt 27 [expr {[dict get $param ib] / [dict get $m2 w]}]]
+    unset env(MAST_BUILD)
+    set alpha_eff [expr {[dict get $param iq_op] / [dict get $param n_eff] / [dict get $param ib]}]
+    set predicted [expr {$ratio * 1e-3 / (2 * $alpha_eff)}]
+    set simulated [expr {$moved / $base - 1}]
+    expr {$simulated / $predicted > 0.7 && $simulated / $predicted < 1.3}
+} -result 1
+
 cleanupTests
