@@ -93,7 +93,7 @@ slow_hot   0.449   0.630    92.5     68.0    53.7    1.062
 fast_cold  0.384   0.707    109.4    76.4    58.5    1.104
 =========  ======  =======  =======  ======  ======  =====
 
-I_B closed at 6.10 uA against 10 uA from equation (25), because MND and MPD sit near 70 to 110 mV of drain voltage while MNO and MPO sit at mid-supply, so the effective ratios are 1.1 to 1.5 times n. M2 carries 6 to 10 % more than M1 because its drain sits near 0.75 V against the diode's 0.4 V. At 2 um the same devices gave a ratio of 1.53 in weak inversion, which is why the mirrors run in strong inversion at 4 um.
+I_B closed at 6.10 uA against 10 uA from equation (25), because MND and MPD sit at 100 and 110 mV of drain voltage at tt (77 to 145 mV over the three corners) while MNO and MPO sit at mid-supply, so the effective ratios are 1.1 to 1.5 times n. M2 carries 6 to 10 % more than M1 because its drain sits at node A, one source-gate drop of MPO below the supply, well above the diode voltage of M1. At 2 um the same devices gave a ratio of 1.53 in weak inversion, which is why the mirrors run in strong inversion at 4 um.
 
 ================  ========  =========
 quantity          at n      effective
