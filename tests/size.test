@@ -212,4 +212,20 @@ test size-6.4 {I_Q moves by gm/ID x 1 mV / (2 alpha) for 1 mV on M2} -body {
     expr {$simulated / $predicted > 0.7 && $simulated / $predicted < 1.3}
 } -result 1
 
+# bias room just either side of VTn + VDSsat and VDD - |VTp| - VDSsat
+proc room {vbn vbp} {
+    set bias [dict create vtn 0.25 vdsat_n 0.1 vtp -0.35 vdsat_p 0.1 vbn $vbn vbp $vbp]
+    set code [catch {mast::size_bias_room 1.2 $bias} message options]
+    if {$code} {return [list [lindex [dict get $options -errorcode] 1] [lindex $message 0]]}
+    return ok
+}
+
+test size-7.1 {VBN 1 mV above the room of MN4 is accepted, at it refused} -body {
+    list [room 0.351 0.70] [room 0.350 0.70]
+} -result {ok {3 VBN}}
+
+test size-7.2 {VBP 1 mV below the room of MP4 is accepted, at it refused} -body {
+    list [room 0.45 0.749] [room 0.45 0.750]
+} -result {ok {3 VBP}}
+
 cleanupTests

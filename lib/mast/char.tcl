@@ -105,12 +105,7 @@ proc mast::char_invert {xs ys target} {
     if {[llength $ys] < 2 || $target < [lindex $ys 0] || $target > [lindex $ys end]} {
         fail 2 "$target is outside the rising part of the table ([lindex $ys 0] to [lindex $ys end])"
     }
-    for {set i 0} {$i < [llength $ys] - 2} {incr i} {
-        if {$target <= [lindex $ys $i+1]} break
-    }
-    set low [lindex $ys $i]
-    set start [lindex $xs $i]
-    return [expr {$start + ($target - $low) * ([lindex $xs $i+1] - $start) / ([lindex $ys $i+1] - $low)}]
+    return [char_interpolate $ys $xs $target]
 }
 
 proc mast::char_interpolate {xs ys x} {

@@ -456,7 +456,12 @@ proc mast::size_headroom {settings devices bias} {
         }
     }
 
-    # the adaptive loads need room: MN4 must conduct with MND below saturation
+    size_bias_room $vdd $bias
+    return $limit
+}
+
+# the adaptive loads need room: MN4 and MP4 must conduct with MND and MPD below saturation
+proc mast::size_bias_room {vdd bias} {
     set vgs_n4 [expr {[dict get $bias vtn] + [dict get $bias vdsat_n]}]
     if {[dict get $bias vbn] <= $vgs_n4} {
         fail 3 [format "VBN %.3f V leaves MND no drain voltage (MN4 needs %.3f V)" [dict get $bias vbn] $vgs_n4]
@@ -465,7 +470,6 @@ proc mast::size_headroom {settings devices bias} {
     if {$vdd - [dict get $bias vbp] <= $vsg_p4} {
         fail 3 [format "VBP %.3f V leaves MPD no drain voltage (MP4 needs %.3f V)" [dict get $bias vbp] $vsg_p4]
     }
-    return $limit
 }
 
 proc mast::size_rating {settings} {
