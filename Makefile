@@ -19,7 +19,7 @@ build/char/sg13_lv_pmos_%.tsv:
 
 size: build/size/ab_stage.spice
 
-build/size/ab_stage.spice: $(TABLES) lib/mast/size.tcl lib/mast/char.tcl Makefile
+build/size/ab_stage.spice: $(TABLES) lib/mast/size.tcl lib/mast/quality.tcl lib/mast/char.tcl Makefile
 	$(MAST) size lv $(SIZE_ARGS)
 
 layout: build/gds/ab_stage.gds

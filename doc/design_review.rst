@@ -1,7 +1,146 @@
 Design review findings
 ======================
 
-The plan of the line driver was read twice before design work. The first review's findings R1 to R10 and their fixes are in the plan itself. This file records the cases of the second review, which was done by reading the plan and the specification without simulation, and the findings R11 and R12 on the first landed ``ab_stage``, with the test or run that covers each. The table of R1 to R10, with the test or run that covers each, is an open item of ``signoff/pending``.
+The line driver was reviewed before any design work and again on its first landed stage. The design review of the line-driver plan found ten faults in the plan (R1 to R10) and three in the first landed ``ab_stage`` (R11 to R13). Every fix is written into the line driver's architecture, and none changed a limit of the specification. A second review, made by reading the plan and the specification without simulation, found three cases in the benches and the crossings study.
+
+The fixes that belong to ``mast`` itself are built and tested. These are the closed operating point, the stability rule with the chosen sizing, the stage's own loop bench, the order of the SDI headroom and rating checks, and the fault entries against the tool's own tests. The fixes that belong to the bias generator, the ``line_driver`` cell and its benches are not built yet, and those findings stay open on ``signoff/pending``.
+
+Equation, section and table numbers refer to "Design guidelines of CMOS class-AB output stages: a tutorial". A test id names a test in ``tests/*.test``. A fault names an entry of ``signoff/line_driver.toml``, whose command runs the named tests on a copy of the tree with the patch applied.
+
+Findings on the plan
+--------------------
+
+====  ==============================================  ========  ==============================================  ==================================================
+id    failing case                                    severity  fix                                             test or run
+====  ==============================================  ========  ==============================================  ==================================================
+R1    Sized by equations (22) to (27) at L = 0.5 um,  high      ``mast size lv`` closes the operating point     ``tests/size.test`` size-1.2 (I_Q within 2 % in
+      the stage with ideal bias gave an I_Q of                  with one ngspice op of ``ab_stage`` under       the tool's operating point), size-2.1 (I_Q within
+      175 uA, and 252 uA with the drain error of M2,            ideal bias, scales I_B until I_Q lies within    10 % in a follower that the tool did not write)
+      against 100 uA. Every error in IB2 - IB1                  2 % of ``-iq``, and predicts the Quality        and size-6.4 (1 mV on M2 moves I_Q by gm/ID x
+      reaches I_Q multiplied by 1/(2 alpha), which              Factors with the effective ratios at every      1 mV/(2 alpha) within 30 %). The stretch rows
+      is 2.5 at alpha 0.2.                                      corner. The sizing study chose alpha 0.5,       ``stage_iq_out`` and ``stage_qc`` read 99.3 to
+                                                                which halves the sensitivity, and M2, M3 and    103.5 uA and 0.313 to 0.328 on ``ab_stage`` with
+                                                                the IB mirrors are given the area for a         ideal bias after extraction. Rows ``iq_out``,
+                                                                sigma(I_Q)/I_Q estimate of 0.054.               ``idd_total``, ``qc_agreement`` and
+                                                                                                                ``iq_out_mismatch`` need ``line_driver`` and stay
+                                                                                                                open.
+R2    A K = 4 beta multiplier on ``rhigh`` (about     high      The core uses ``rppd`` (about +170 ppm/K),      The ``quiescent`` bench at the three corners and
+      -2300 ppm/K) gave an I_B of 9.65 uA at 27 C               which brings the spread to 0.90 to 1.12 over    at the crossings, printing I_B from the ``vddb``
+      and 19.1 uA at 125 C. Trimmed at 27 C, the ss             the locked corners, and the bias branch is      current, and the results of the crossings study.
+      and wcs part then reaches an I_Q of 184 uA and            budgeted at its slow_hot current. It is not     The bias generator, the bench and the study are
+      a total of 280 uA at 125 C.                               built yet.                                      not built, so the finding stays open.
+R3    Halving the width of MNO moves I_Q by only a    high      The expected misses of ``spec:iq_out`` and      Fault ``mno_w_halved`` runs ``tests/size.test``
+      third. Half of n_N gives 67 uA from 100 uA                ``spec:swing`` are kept and listed with the     size-3.1 on the patched copy. The spec entries
+      (runs gave 62 to 96 uA over the corners), all             figures reached, and an entry against           (``iq_out``, ``swing``, ``qc_agreement``) come
+      inside 60 to 160 uA, and the halved MNO still             ``spec:qc_agreement`` is added (Q_C near 0.45,  with the ``line_driver`` benches and stay open.
+      meets the swing.                                          a 40 % miss). The tool is tested for            The hand figure is given below the table.
+                                                                W_MNO/W_MND = n in the emitted netlist. The
+                                                                design is not weakened to catch the fault.
+R4    A patch to the VBN rule of ``mast size lv``     high      ``mast size lv`` writes the VBN and VBP         Fault ``vbn_off`` runs ``tests/equations.test``
+      changed only the printed value, because VBN is            targets to ``line_driver.param``, from which    equations-22a.1 on the patched copy. The patched
+      made by the replica in ``bias_gen``. Through              ``mast size bias`` is to size the replicas.     ``mast size lv`` also refuses to size with exit 3,
+      the replica, a VBN one VDSsat low gives about             The tool's test of equation (22a) is planted    because its bias-room check (``tests/size.test``
+      145 uA at tt and is caught only near slow_hot.            as a fault command.                             size-7.1) finds MND without drain voltage. The
+                                                                                                                replica is not built, so the spec entry and the
+                                                                                                                ``quiescent`` run at slow_hot on the patched copy
+                                                                                                                stay open.
+R5    With ``out`` held at 0.6 V, G_Mout fell by      high      Measured Q_B is to follow equation (1) with     ``tests/size.test`` size-9.1 (predicted poles and
+      3 dB at 8.7 MHz (55 Mrad/s), because gm_MPD               the DC G_Mout of a ``gmout`` bench, and         G_Mout at tt within 20 % of an ac run of the
+      drives the gate of the 143 um MPO, while                  ``qb_loop`` is to be printed beside ``qb``.     stage), and the stage's own loop bench with rows
+      G_Mout/C_L is 916 Mrad/s. Q_B taken from the              ``mast size lv`` predicts the driver-node and   ``stage_pm``, ``stage_ring`` and
+      loop's second pole is about 0.5 against the               mirror poles and G_Mout at every corner, and    ``stage_pm_local``. The ``gmout`` and ``loop``
+      4.35 predicted.                                           the Miller network of 6 pF and 500 ohm leaves   benches on ``line_driver`` are not built, so rows
+                                                                a unity-gain frequency of 2.2 MHz, well below   ``pm`` and ``qb_agreement`` stay open.
+                                                                them.
+R6    ``linearize`` over a 4-period window returns    high      Exactly 2^N samples are taken, with the vector  A test of the FFT lines on an ideal source with
+      4097 points and ``fft`` pads them to 8192. A              cut if needed. The bench prints no figure       known harmonics, which must read -60 and -70 dB
+      test sine with HD2 at -60 dB and HD3 at -70 dB            unless bin 4 lies at the test frequency within  within 0.5 dB. It comes with the ``thd`` bench,
+      read +269 dB and +1.6 dB, and -59.9 dB and                0.1 % and the spectrum has 2^(N-1) + 1 points.  which is not built, so the finding stays open.
+      -69.9 dB only with exactly 4096 points.                   It is not built yet.
+R7    XSPICE ``d_dff`` cells change state only on     high      ``trim`` is a transient that shifts each code   The ``trim`` bench, which must give a ratio of
+      clock edges in a transient. In an op every                in with four clock edges, waits for settling    code 15 to code 0 near 1.86 with every step
+      code sees the register's initial state, so                and averages I(vddo) over a window. It is not   positive, and row ``trim_step``. Neither is built,
+      ``min_step_ua`` is 0 and ``trim_step`` fails              built yet.                                      so the finding stays open.
+      for a reason outside the circuit.
+R8    At 400 mVpp into 500 ohm, i_L(max) is 0.4 mA,   medium    ``qf`` measures the open-loop THD at output     The ``qf`` bench and row ``qd_agreement``. Neither
+      about 4 I_Q. Equation (34) before its                     peaks of 4, 6 and 8 times I_Q x 500 ohm, and    is built, so the finding stays open.
+      approximation gives 0.021 there, half of the              the row takes the value at 6 times, as section
+      0.042 that equation (35c) assumes, so                     5.2 of the tutorial does. Row ``thd`` stays at
+      ``qd_agreement`` would fail for a reason of               400 mVpp. The bench is not built yet.
+      method.
+R9    The worst-corner SDI minimum supply lies above  medium    ``mast size sdi`` checks headroom before the    ``tests/sdi.test`` sdi-1.1 to sdi-3.3, among them
+      the rating of the LV devices, so a supply just            1.65 V rating, and refuses 1.2 V with exit 3    sdi-2.4 (headroom before rating), sdi-2.2 and
+      past the headroom limit would be refused for              and the minimum supply. The accept side is      sdi-2.3 (1 mV either side of 2.4641 V) and sdi-3.1
+      its rating and the SDI sizing never reached.              tested with the 0.35 um process of the          (sizing within 5 % of the SDI column of Table 2).
+      With the 0.5 um tables, ``-vov`` 0.12 and                 tutorial's Table 1 as a technology table        ``tests/arguments.test`` arguments-sdi-4.1 to
+      gamma 5 the minimum is 1.6422 V at ss and                 (``tests/fixtures/tutorial_035um.tech``),       arguments-sdi-4.19. ``tests/size.test`` size-5.22
+      -40 C.                                                    whose minimum is 2.4641 V.                      (``-vdd 1.26`` accepted by ``mast size lv``).
+R10   A PSP transient of about 140 devices cost       medium    A budget for each part of CI (the line          ``.ci/run`` prints the time of each stage. No CI
+      1.35 ms a point, so a THD run of the extracted            driver's architecture, section CI time), a      run has been timed on 2 cores. The last run, on
+      netlist takes about 50 s and a swing bisection            swing search of at most 6 short transients a    8 cores, took 98 s in all and held none of the
+      at three corners with its fault run about                 corner with one full FFT, faults planted        ``line_driver`` benches, so the budget is
+      50 CPU minutes, against 60 minutes of CI on               against the cheapest row that catches them,     untested.
+      2 cores.                                                  and the 400-sample Monte Carlo outside CI.
+====  ==============================================  ========  ==============================================  ==================================================
+
+The hand figure of R3 follows from the closed loop, in which I_NO = I_PO and I_ND + I_PD = 2 alpha I_B, so I_Q = 2 alpha I_B/(1/n_P + 1/n_N). With n_P = n_N = n this is n alpha I_B. With n_N = n/2 it becomes 2 alpha I_B/(3/n), two thirds of that, so 100 uA falls to 67 uA.
+
+Findings on the first landed stage
+----------------------------------
+
+The landed ``ab_stage`` (alpha 0.2, n 50, gamma 5, output pair and drivers at L = 1 um) was run at tt with ideal bias in a follower at 50 pF without a load resistor. Its netlist is kept as ``tests/cases/loop/landed``.
+
+====  ==============================================  ========  ==============================================  ==================================================
+id    failing case                                    severity  fix                                             test or run
+====  ==============================================  ========  ==============================================  ==================================================
+R11   The stage oscillates inside its own Miller      high      ``mast size lv`` predicts the driver-node and   ``tests/size.test`` size-8.6 and size-8.7 (the
+      loop at 50 pF without a load resistor. The                mirror poles and G_Mout/(2 pi C_L) at every     tutorial sizing is reported as expected to
+      poles at nodes A and B (2.3 and 8.1 MHz at tt,            corner and judges them by the stability rule    oscillate, the chosen one meets the rule) and
+      as predicted) lie far below G_Mout/(2 pi C_L)             (Sizing of the low-voltage stage, section       size-9.1 (predicted poles against an ac run).
+      (51 MHz), and the follower oscillated with                Mirror poles and stability). The sizing study   ``tests/loop.test`` loop-1.1 to loop-1.6 (the
+      every Miller network tried.                               chose alpha 0.5, n 15, gamma 3 and L = 0.35 um  landed netlist rings by 176 to 684 mV at three
+                                                                for the output pair and its drivers.            corners and prints no ``pm_deg``). The stretch
+                                                                                                                rows ``stage_pm``, ``stage_ring`` and
+                                                                                                                ``stage_pm_local`` are met after extraction. Row
+                                                                                                                ``pm`` on ``line_driver`` stays open.
+R12   A phase margin read from an ac run passes an    high      ``benches/stage_loop.sp`` unwraps the phase,    ``tests/loop.test`` loop-1.1 to loop-1.6 on the
+      unstable loop. The landed stage with the                  reads the margin at the last unity-gain         landed netlist, loop-2.1 to loop-2.3 against the
+      tutorial's network (2 pF, 60 ohm) crosses                 crossing, counts the crossings and runs a       hand calculation of a two-pole loop within
+      unity once, and its unwrapped phase there                 10 mV closed-loop step in the same deck.        1 degree, loop-3.1 on the same loop with a
+      gives a margin that means nothing while the               ``pm_deg`` is printed only for one crossing     right-half-plane pole pair, loop-4.0 to loop-4.10
+      follower oscillates.                                      and a ring under 1 mV over the last             on missing and garbled output and refused decks,
+                                                                microsecond.                                    and loop-5.1 to loop-5.6 on the procedures. Fault
+                                                                                                                ``pm_without_step`` runs ``tests/loop.test`` with
+                                                                                                                the step check removed.
+R13   signoff's LVS does not compare the bodies of    medium    The project's own test is to check the length,  That test and the ``quiescent`` rows. Neither is
+      resistors. A bias resistor drawn with half its            width and squares of each drawn resistor        built, so the finding stays open.
+      squares passes LVS and doubles the beta                   against its netlist value, with a case just
+      multiplier's current through 1/R^2.                       past the tolerance. It is not built, because
+                                                                the bias generator has no sizing or layout
+                                                                yet.
+====  ==============================================  ========  ==============================================  ==================================================
+
+Planted faults
+--------------
+
+The faults below stand for R3, R4 and R12, and for the exchange of IB1 and IB2 that the line driver's architecture lists among its planted faults. Each patch under ``tests/faults/`` touches ``mast`` only, and each fault command runs the tool's own tests. The entries through the built design need the bias generator and the ``line_driver`` benches.
+
+A ``signoff run signoff/line_driver.toml`` on the tree that added ``mno_w_halved``, ``vbn_off`` and ``ib_swapped`` caught all six fault entries (faults 6 of 6). Its report names the failing tests: size-3.1, equations-22a and equations-23 for the three tool faults and ``loop.test`` for ``pm_without_step``.
+
+===================  =======  ================================  ==================================  ========================================
+fault                finding  patch                             fault command runs                  spec entry through the built design
+===================  =======  ================================  ==================================  ========================================
+``mno_w_halved``     R3       MNO drawn with half the width     ``tests/size.test`` size-3.1        ``iq_out`` and ``swing`` (expected
+                              that n times MND asks for                                             misses) and ``qc_agreement``, not added
+``vbn_off``          R4       VBN = VTn + VDSsat in             ``tests/equations.test``            the row that a run through the replica
+                              ``mast size lv``                  equations-22a.1                     fails, not added
+``ib_swapped``       none     IB1 and IB2 mirror units          ``tests/equations.test``            ``qc``, not added
+                              exchanged in ``mast size lv``     equations-23.1 to equations-23.5,
+                                                                of which 23.4 and 23.5 check the
+                                                                mirror units
+``pm_without_step``  R12      ``pm_deg`` printed without the    ``tests/loop.test``                 none, because the patch touches the loop
+                              step check                                                            bench's own procedure
+===================  =======  ================================  ==================================  ========================================
 
 Second review
 -------------
@@ -28,42 +167,37 @@ case  failing case                                  status    rule and where it 
 
 Case 2 was checked in part with the sizing alone. ``mast size lv`` estimates the swing that the output pair can carry with the gate drive of its driver nodes at slow_hot. At the default arguments it gives 0.97 Vpp at 1.2 V and 0.90 Vpp when the stage is sized at 1.14 V. Both lie above 0.8 Vpp, but the estimate is first-order and ignores the bias generator, so the crossings must run the swing bench itself.
 
-Findings on the first landed stage
-----------------------------------
+Open findings
+-------------
 
-The landed ``ab_stage`` (alpha 0.2, n 50, gamma 5, output pair and drivers at L = 1 um) was run in a follower at 50 pF without a load resistor. Its netlist is kept as ``tests/cases/loop/landed``.
+Every test that the review asks for R9 and R12 exists, so these two findings are closed. Every other finding, and every case of the second review, stays open on the rows below. No row of ``signoff/pending`` holds R10.
 
-====  ============================================  ========  ==============================================
-id    failing case                                  severity  fix and where it is covered
-====  ============================================  ========  ==============================================
-R11   The stage oscillates inside its own Miller    high      ``mast size lv`` predicts the driver-node and
-      loop at 50 pF without a load resistor. The              mirror poles and G_Mout/(2 pi C_L) at every
-      poles at nodes A and B (2.3 and 8.1 MHz at              corner and judges them by the stability rule
-      tt, as predicted) lie far below                         (``doc/sizing.rst``). The sizing study chose
-      G_Mout/(2 pi C_L) (51 MHz), and the follower            alpha 0.5, n 15, gamma 3 and L = 0.35 um for
-      oscillated with every Miller network tried.
-                                                              the output pair and its drivers. Covered by
-                                                              ``tests/size.test`` (8.6 and 8.7: the tutorial
-                                                              sizing is reported as expected to oscillate,
-                                                              the chosen one meets the rule; 9.1: the
-                                                              predicted poles against an ac run), by
-                                                              ``tests/loop.test`` (1.1 to 1.6: the landed
-                                                              netlist rings by 176 to 684 mV at three
-                                                              corners and prints no ``pm_deg``), and by the
-                                                              stretch rows ``stage_pm``, ``stage_ring`` and
-                                                              ``stage_pm_local`` after extraction.
-R12   A phase margin read from an ac run passes an  high      ``benches/stage_loop.sp`` unwraps the phase,
-      unstable loop. The landed stage with the                reads the margin at the last unity-gain
-      tutorial's network (2 pF, 60 ohm) crosses               crossing, counts the crossings and runs a
-      unity once, and its unwrapped phase there               10 mV closed-loop step in the same deck.
-      gives a margin that means nothing while the             ``pm_deg`` is printed only for one crossing
-      follower oscillates.                                    and a ring under 1 mV over the last
-                                                              microsecond. Covered by ``tests/loop.test``
-                                                              (1.x on the landed netlist, 2.x against the
-                                                              hand calculation of a two-pole loop within
-                                                              1 degree, 3.1 on the same loop with a
-                                                              right-half-plane pole pair, 4.x on missing
-                                                              and garbled output, 5.x on the procedures).
-====  ============================================  ========  ==============================================
-
-The line driver's own ``loop`` bench and row ``pm`` need the bias generator and stay on ``signoff/pending``.
+==============  ==================================================  ========================================
+finding         open part                                           row of signoff/pending
+==============  ==================================================  ========================================
+R1              rows ``iq_out``, ``idd_total``, ``qc_agreement``    ``line_driver:spec:iq_out``,
+                and ``iq_out_mismatch`` on ``line_driver``          ``line_driver:spec:idd_total``,
+                                                                    ``line_driver:spec:qc_agreement``,
+                                                                    ``line_driver:spec:iq_out_mismatch``
+R2              bias generator on ``rppd``, ``quiescent`` at the    ``brief:bias-gen``, ``brief:crossings``
+                corners and the crossings
+R3              spec entries of ``mno_w_halved``                    ``brief:fault-mno-w-halved``
+R4              replica of ``mast size bias`` and the spec entry    ``brief:mast-size-bias``,
+                of ``vbn_off``                                      ``brief:fault-vbn-off``
+``ib_swapped``  spec entry ``qc`` of ``ib_swapped``                 ``brief:fault-ib-swapped``,
+                                                                    ``line_driver:spec:qc``
+R5              ``gmout`` and ``loop`` benches on ``line_driver``,  ``line_driver:spec:pm``,
+                rows ``pm`` and ``qb_agreement``                    ``line_driver:spec:qb_agreement``
+R6              ``thd`` bench and its FFT test                      ``line_driver:spec:thd``
+R7              ``trim`` bench                                      ``line_driver:spec:trim_step``
+R8              ``qf`` bench                                        ``line_driver:spec:qd_agreement``
+R10             a CI run timed on 2 cores                           none
+R11             row ``pm`` on ``line_driver``                       ``line_driver:spec:pm``
+R13             the resistor check against the netlist              ``brief:bias-gen``,
+                                                                    ``brief:mast-size-bias``
+case 1          ``startup`` bench                                   ``line_driver:spec:startup``
+case 2          crossings study                                     ``brief:crossings``
+case 3          ``qf`` bench                                        ``line_driver:spec:qb_agreement``,
+                                                                    ``line_driver:spec:qc_agreement``,
+                                                                    ``line_driver:spec:qd_agreement``
+==============  ==================================================  ========================================

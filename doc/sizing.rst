@@ -37,7 +37,7 @@ The output pair and its drivers share ``-lout`` (default 1 um) and the mirrors `
 Closing the operating point
 ---------------------------
 
-One ngspice op of the stage runs with ideal I_B, VBN and VBP, the output held at mid-supply by a source, and the input servoed until that source carries no current. The tool reads the effective ratios n_N = I_NO/I_ND and n_P = I_PO/I_PD and scales I_B, by a secant on I_Q, until I_Q lies within 2 % of ``-iq``. Where I_B moves by more than 10 %, the mirrors are sized again at the new density and the loop runs once more. The same op then runs at tt, slow_hot and fast_cold with the bias of equation (22) at that corner, as the replicas of the bias generator would give it.
+One ngspice op of the stage runs with ideal I_B, VBN and VBP, the output held at mid-supply by a source, and the input servoed until that source carries no current. The servo's gain of 10 V/uA leaves at most 0.1 uA in the source, and an op that leaves more than 1 % of I_Q there is refused as not settled. The tool reads the effective ratios n_N = I_NO/I_ND and n_P = I_PO/I_PD and scales I_B, by a secant on I_Q, until I_Q lies within 2 % of ``-iq``. Where I_B moves by more than 10 %, the mirrors are sized again at the new density and the loop runs once more. The same op then runs at tt, slow_hot and fast_cold with the bias of equation (22) at that corner, as the replicas of the bias generator would give it.
 
 The quality factors are predicted with equation (35) at n and at the effective ratio n_eff = 2/(1/n_N + 1/n_P), which follows from I_Q = 2 alpha I_B/(1/n_P + 1/n_N).
 
@@ -104,7 +104,7 @@ I_Q not positive, a value that does not parse
 an unknown option or one without a value                  exit 2
 a missing or unreadable table                             exit 2, the path named
 alpha with no IB1:IB2 ratio of whole mirror units          exit 2
-up to 40 units
+up to 40 units that keeps alpha within 1 %
 MNO or MPO unable to deliver the peak load current at     exit 3, the current available and the
 the swing's end with the gate drive its driver node can   swing limit
 reach, at slow_hot (``-swing``, default 0.8 Vpp)
@@ -113,7 +113,11 @@ a supply above 1.65 V, the gate-source rating of the      exit 2, checked after 
 thin-oxide devices ("SG13G2 Process Specification",
 sections 2.1 and 2.2)
 ``-cc`` or ``-rc`` not positive (ngspice refuses 0 ohm)   exit 2
+an op that does not hold the output at mid-supply         exit 3, the current left in the source
+I_Q not within 2 % after 8 ops                            exit 3, the last I_Q
 ========================================================  ==========================================
+
+``tests/size.test`` (size-5.x) and ``tests/arguments.test`` hold a case for each refusal, with the borderline values of alpha (0.001 and 0.999), a table cut short and the two refusals of the closure. At alpha 0.001 an earlier rule took one unit for both IB1 and IB2, which would have set I_Q to zero, and the mirror units now have to keep alpha itself.
 
 The swing check is a first-order estimate from the tables' VT and beta. The swing row of the specification is judged by the line driver's own bench, which is not built yet.
 

@@ -1,10 +1,22 @@
 # every tests/*.test, or those named, in its own tclsh; a skipped test counts as a failure
+# unless -match narrows the run, which must then still pass at least one test in each file
 set here [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
 set broken {}
+set names {}
+set options {}
+foreach word $argv {
+    if {[string match *.test $word]} {lappend names $word} else {lappend options $word}
+}
+if {[llength $options] % 2 || [llength [lsearch -all -inline -not -exact [dict keys $options] -match]]} {
+    puts "all.tcl takes test file names and -match PATTERN only, got: $options"
+    exit 1
+}
+set narrowed [dict exists $options -match]
+
 # test files named on the command line, or every one
-set files [lmap name $argv {file join $here $name}]
+set files [lmap name $names {file join $here $name}]
 if {![llength $files]} {set files [lsort [glob -directory $here *.test]]}
 foreach file $files {
     if {![file readable $file]} {
@@ -14,7 +26,7 @@ foreach file $files {
         continue
     }
     puts "== [file tail $file]"
-    set status [catch {exec [info nameofexecutable] $file 2>@1} output]
+    set status [catch {exec [info nameofexecutable] $file {*}$options 2>@1} output]
     puts $output
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
         lappend broken [file tail $file]
@@ -22,6 +34,10 @@ foreach file $files {
         continue
     }
     incr passed $pass
+    if {$narrowed} {
+        if {$pass == 0} {incr fail}
+        set skip 0
+    }
     incr failed [expr {$fail + $skip}]
     if {$fail + $skip > 0 || $status} {lappend broken [file tail $file]}
 }

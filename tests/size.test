@@ -99,8 +99,8 @@ test size-3.2 {equation (23): IB1 = (1 - alpha) I_B, IB2 = (1 + alpha) I_B, beta
         [expr {abs([dict get $param ib2] / $ib - 1.2) < 1e-4}] \
         [expr {[dict get [device $netlist M2] w] == [dict get $m1 w]}] \
         [expr {[dict get [device $netlist M3] w] == [dict get $m1 w]}] \
-        [expr {[dict get [device $netlist MB2] w] / [dict get [device $netlist MB1] w]}]
-} -result {1 1 1 1 1.5}
+        [format %.4f [expr {[dict get [device $netlist MB2] w] / [dict get [device $netlist MB1] w]}]]
+} -result {1 1 1 1 1.5000}
 
 test size-3.3 {equation (22a) and (22b) against the tables} -body {
     set ib [dict get $param ib]
@@ -132,6 +132,18 @@ test size-4.1 {equation (35) at alpha 0.2, n 50, gamma 5} -body {
 test size-4.2 {the original sizing gives Q_C = (2 + 3/alpha)/n} -body {
     format %.2f [dict get [mast::lv_quality_original 0.2 50 5 100e-6 600e-6] qc]
 } -result 0.34
+
+# equation (A.1): M2 (1 + alpha) times M3, IB1 = I_B and IB2 = (1 + alpha) I_B
+test size-4.3 {mast size lv -original sizes M2, M3 and the IB mirrors by equation (A.1)} -body {
+    set build [sized_build original]
+    lassign [run_mast [list {*}$chosen_args -original] $build] code
+    set text [mast::read_file [file join $build size ab_stage.spice]]
+    set original [read_param [file join $build size line_driver.param]]
+    list $code [format %.3f [expr {[dict get [device $text M2] w] / [dict get [device $text M3] w]}]] \
+        [format %.3f [expr {[dict get [device $text MB2] w] / [dict get [device $text MB1] w]}]] \
+        [format %.3f [expr {[dict get $original ib1] / [dict get $original ib]}]] \
+        [dict get $original original] [format %.4f [dict get $original qc_nominal]]
+} -result {0 1.500 1.500 1.000 1 0.5333}
 
 # argument checks, each just past its limit; nothing may be written
 foreach {id words code pattern} {

@@ -2,6 +2,9 @@ package require tcltest
 namespace import ::tcltest::*
 configure -verbose e
 
+# -match from tests/all.tcl narrows a file to the tests a planted fault needs
+configure {*}$argv
+
 set repo [file dirname [file dirname [file normalize [info script]]]]
 set mast [file join $repo bin mast]
 lappend auto_path [file join $repo lib]

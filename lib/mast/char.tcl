@@ -143,17 +143,9 @@ proc mast::char_read {path} {
 
 # rows of a tab-separated file: comments skipped, exact header, "# end" last
 proc mast::char_rows {path text columns} {
-    set lines [split [string trimright $text \n] \n]
-    if {[lindex $lines end] ne "# end"} {
-        fail 2 "$path is cut short (no '# end' line)"
-    }
     set header {}
     set rows {}
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[string match #* $line]} continue
-        set fields [split $line \t]
+    foreach {number fields} [table_lines $path $text] {
         if {$header eq ""} {
             if {$fields ne $columns} {
                 fail 2 "$path line $number: header is '[join $fields { }]', expected '[join $columns { }]'"

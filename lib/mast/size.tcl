@@ -21,25 +21,6 @@ namespace eval mast {
     variable stability_lag 40.0
 }
 
-# quality factors of the low-voltage stage, equations (25) to (35)
-
-proc mast::lv_quality {alpha n gamma} {
-    return [dict create \
-        qb [expr {sqrt($gamma * $n / ($alpha * ($n + 1) + 3))}] \
-        qc [expr {(1 + 3.0 / $alpha) / $n}] \
-        qd [expr {($n + 1 + 3.0 / $alpha) / (96.0 * $n)}]]
-}
-
-# the same stage sized as in its original work, Appendix A
-proc mast::lv_quality_original {alpha n gamma iq il_max} {
-    set z [expr {$n * $alpha}]
-    return [dict create \
-        qb [expr {(2 + $alpha) / 2.0 * sqrt($gamma * $n / ($alpha * ($n + 2) + 3))}] \
-        qc [expr {(2 + 3.0 / $alpha) / $n}] \
-        qd [expr {0.48 * $alpha / (2 + $alpha) * (1 + (3 + 2 * $alpha) / $z * $il_max / $iq) \
-            / (1 + $il_max / ((2 + $alpha) * $iq))}]]
-}
-
 # bias currents of equation (23), or of (A.1) for the original sizing
 proc mast::lv_currents {iq alpha n original} {
     set ib [expr {$iq / ($n * $alpha)}]
@@ -230,8 +211,18 @@ proc mast::mirror_units {alpha original} {
     for {set units 1} {$units <= 40} {incr units} {
         set first [expr {$low * $units}]
         set second [expr {$high * $units}]
-        if {abs($first - round($first)) < 0.01 && abs($second - round($second)) < 0.01 && round($first) >= 1} {
-            return [dict create units $units ib1 [expr {int(round($first))}] ib2 [expr {int(round($second))}]]
+        if {abs($first - round($first)) >= 0.01 || abs($second - round($second)) >= 0.01 || round($first) < 1} continue
+
+        # whole units must keep alpha itself, because I_Q follows IB2 - IB1
+        set ib1 [expr {int(round($first))}]
+        set ib2 [expr {int(round($second))}]
+        if {$original} {
+            set kept [expr {double($ib2) / $ib1 - 1}]
+        } else {
+            set kept [expr {double($ib2 - $ib1) / ($ib2 + $ib1)}]
+        }
+        if {abs($kept / $alpha - 1) < 0.01} {
+            return [dict create units $units ib1 $ib1 ib2 $ib2]
         }
     }
     fail 2 "-alpha $alpha gives no IB1:IB2 ratio of whole mirror units up to 40 (use a value such as 0.2 or 0.25)"
@@ -316,7 +307,9 @@ vddb vddb 0 $vdd
 xref vbm vbm vddb vddb sg13_lv_pmos $ref
 iref vbm 0 $ib
 vhold out 0 $half
-bservo in 0 v = max(0, min($vdd, $start + 1e6 * i(vhold)))
+* at 10 V/uA the servo leaves at most 0.1 uA in the held output, under 1 % of I_Q from 10 uA up;
+* at 1 V/nA the op of the tutorial sizing did not converge
+bservo in 0 v = max(0, min($vdd, $start + 1e7 * i(vhold)))
 .control
 set num_threads=1
 op

@@ -108,6 +108,22 @@ proc mast::read_file {path {what file}} {
     return $text
 }
 
+# numbered fields of a tab-separated file whose last line is "# end"; comments skipped
+proc mast::table_lines {path text} {
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines end] ne "# end"} {
+        fail 2 "$path is cut short (no '# end' line)"
+    }
+    set result {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string match #* $line]} continue
+        lappend result $number [split $line \t]
+    }
+    return $result
+}
+
 # one folder and one thread per ngspice run; the kit's .spiceinit sits beside the deck
 proc mast::prepare_run {folder deck} {
     set kit [kit_root]

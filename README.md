@@ -32,6 +32,7 @@ and `signoff run` compares it with the locked files.
 |---|---|
 | `mast char -dev sg13_lv_nmos -L 1u` | `build/char/sg13_lv_nmos_1u.tsv` and its summary |
 | `mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5` | W/L table, mirror poles and stability verdict on stdout, `build/size/ab_stage.spice`, `build/size/line_driver.param`, `build/size/ab_stage_bias.spice`, `build/size/miller.spice` |
+| `mast size sdi -vdd 3 -iq 90u -m 5 -n 12 -gamma 5 -tech tests/fixtures/tutorial_035um.tech` | the SDI stage's devices and Quality Factors on stdout, or a refusal with the minimum supply (exit 3); no file |
 | `mast layout -cell ab_stage` | `build/gds/ab_stage.gds` |
 
 `mast help` lists every command with its options. Errors exit with 2 for a bad argument or input and with 3 where a design check refuses.
@@ -42,5 +43,7 @@ and `signoff run` compares it with the locked files.
 |---|---|
 | `doc/char.rst` | device characterisation |
 | `doc/sizing.rst` | sizing of the low-voltage stage, its stability and the sizing study |
+| `doc/sdi.rst` | sizing and headroom of the symmetric differential-input stage, compared with the tutorial |
+| `doc/equations.rst` | the tutorial's equations as procedures, and the case files that check them |
 | `doc/layout.rst` | layout generator |
 | `doc/design_review.rst` | findings on the plan and the runs that cover them |
