@@ -1,16 +1,25 @@
-Layout of ab_stage
-==================
+Layout
+======
 
-The cell ``ab_stage`` is drawn by ``mast layout`` from the netlist that ``mast size lv`` writes.
-Every position follows from the widths, lengths and finger counts read there, so a new sizing
-gives a new layout. Transistors are the kit's ``nmos`` and ``pmos`` PCells (library SG13_dev),
-and the wiring, gate contacts and tie rings are drawn by the generator.
+The line driver is laid out as three cells, each drawn by ``mast layout`` from a netlist.
+``ab_stage`` is drawn from the netlist of ``mast size lv`` and ``bias_gen`` from that of
+``mast size bias``. ``line_driver`` places the GDS of the two side by side and joins the nets
+they share. Every position follows from the widths, lengths and finger counts in the netlists,
+so a new sizing gives a new layout. Transistors are the kit's ``nmos`` and ``pmos`` PCells and
+resistors its ``rppd`` PCell (library SG13_dev). The wiring, gate contacts and tie rings are
+drawn by the generator.
 
 Floorplan
 ---------
 
-The cell has two tiers. The nmos tier is at the bottom and the pmos tier above it. Each tier
-holds blocks side by side, and every block is enclosed by its own tie ring.
+A cell is built of tiers, stacked upwards with a tier gap between them. Each tier holds blocks
+side by side, and every block is enclosed by its own tie ring: a p+ ring on ``vss`` around nmos
+and resistor blocks, and an n+ ring with its n-well around pmos blocks. Inside a block the devices
+stand in rows. The device table, the blocks, the tiers and the ports of each cell are kept per
+cell in ``lib/mast/layout.tcl``.
+
+ab_stage
+~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -49,27 +58,107 @@ holds blocks side by side, and every block is enclosed by its own tie ring.
      - n+ ring and n-well on vdd
 
 MNO and MPO are single PCells with the netlist's ng. A device whose row of fingers would be
-longer than 80 um is folded into two rows of the same finger, with a tie strip across the ring
-between them. The mirror row holds one single-finger instance for each finger of M1, M2 and M3,
-spread evenly (1 2 3 1 2 3 for equal counts), with a dummy at each end whose gate, source and
-drain are on vss.
+longer than 80 um is folded into rows of the same finger. The mirror row holds one single-finger
+instance for each finger of M1, M2 and M3, spread evenly (1 2 3 1 2 3 for equal counts), with a
+dummy at each end whose gate, source and drain are on vss. A tie strip crosses every block
+between two rows.
+
+bias_gen
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tier
+     - Block
+     - Devices
+     - Arrangement
+     - Ring and well
+   * - 1
+     - dac
+     - MD4, MD3, MD2, MD1, MD0, MW1 to MW4
+     - packed in order into rows of at most 55 um
+     - p+ ring on vss
+   * - 2
+     - core_n
+     - MN1, MN2
+     - two rows, crossed, dummies at the row ends
+     - p+ ring on vss
+   * - 2
+     - support_n
+     - MN3, MRN, MS3, MS2
+     - packed into rows of at most 10 um
+     - p+ ring on vss
+   * - 3
+     - resistor
+     - XR1 to XRn
+     - packed in order into rows of at most 63 um
+     - p+ ring on vss
+   * - 4
+     - pmos
+     - MP2A, MP1, MP2B, then MR, MP3, MRP, MS1
+     - common-centroid row with dummies, then a row of at most 66 um
+     - n+ ring and n-well on vddb
+
+Every PMOS has its bulk on ``vddb`` and every NMOS and resistor substrate terminal on ``vss``.
+A netlist whose bulks disagree with the ring of a device's block is refused.
+
+The K = 4 pair stands in one row as dummy, MP2A, MP1, MP2B, dummy. MP2A and MP2B are the two
+halves of the 4x device, so the centroid of MP2 falls on the centre of MP1. The dummies take
+the finger of their neighbour and have gate, source and drain on vddb. MN1 and MN2 are drawn
+crossed over two rows: the lower row holds the first half of the fingers of MN1 and then of
+MN2, the upper row the rest in the reverse order, so that each device has its centroid in the
+middle of the block.
+
+The DAC legs MD0 to MD4 and their switches MW1 to MW4 share one block, in the tier directly
+below MN1 and MN2. A packed block fills its rows in order and splits a device between two rows
+where one fills up. The fewest rows under the block's length are used, and they are made as even
+as that count allows. MD0, whose 17 fingers of 4 um would make a row of 76 um, is split this way.
+
+The resistor segments lie lengthwise along their rows, the PCell turned by 90 degrees. With nine
+segments of 19.33 um the block holds three rows of three.
+
+Narrow fingers
+~~~~~~~~~~~~~~
+
+A finger narrower than a contacted one (0.30 um) is drawn by the PCell with square source and
+drain pads of 0.30 um and with the channel centred between them. The gate then keeps Gat.d from
+the pads, so the finger pitch grows from L + 0.38 um to L + 0.44 um. The generator follows the
+same geometry and moves the gate bar up until its Metal1 clears the source and drain strips by
+M1.b. Such a finger must lie on the 10 nm grid, because the PCell draws no contacts otherwise.
 
 Routing
 -------
 
-Each row has a channel of horizontal Metal2 tracks below it for sources and drains and one
-above it for gates, one track per net. Every source and drain strip runs down on Metal1 to its
-net's track and meets it with Via1. Each gate is contacted at the top of the fingers by a poly
-bar with one contact per finger and a Metal1 bar, which runs up to the gate track. Each ring
-joins the first track of its net with a via on its left side. A net with more than one track
-is joined on the right of the cell by a vertical Metal3 column with Via2 at every track.
+Each row has a channel of horizontal Metal2 tracks on one side for sources and drains and one on
+the other side for gates, one track per net. Every source and drain strip runs on Metal1 to its
+net's track and meets it with Via1. Each gate is contacted beyond the finger ends by a poly bar
+with one contact per finger and a Metal1 bar, which runs to the gate track. Each ring joins the
+first track of its net with a via on its left side. A net with more than one track is joined by
+a vertical Metal3 column with Via2 at every track.
+
+When two rows follow each other without a tie strip, the upper row is flipped: its gates face
+down and its sources and drains up. The two rows then share the channel between them, and a net
+used on both sides has one track there. Where two drops of one net land within a pad width and
+M1.b of each other on a shared track, the later one joins the earlier pad on Metal1 and gets no
+via of its own. A resistor row keeps half of Sal.b beyond its SalBlock, so that two resistor rows
+facing each other across an empty channel keep Sal.b and EXTB.b.
+
+The generator inserts a tie strip where the rows since the last tie would exceed the cell's strip
+height. In ``ab_stage`` the strip height is 0, so a strip follows every row and no row is
+flipped. In ``bias_gen`` it is 30 um, so every Activ stays within 15 um of a tie vertically and
+within half a block width of the ring.
+
+Every track has a height of its own in its cell. The columns of ``ab_stage`` stand to the right of
+its blocks. Those of ``bias_gen`` stand over the right-hand part of its blocks, which keeps the
+cell inside the width of its widest tier.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Width
-   * - Tracks and columns of out, vss, vddo and vdd
+   * - Tracks and columns of out, vss, vddo and vdd in ab_stage
      - 2 um
    * - Other tracks and columns
      - 0.3 um
@@ -79,39 +168,147 @@ is joined on the right of the cell by a vertical Metal3 column with Via2 at ever
 The ports carry a Metal2 pin and label on the first track of their net, and every inner net
 carries a Metal2 label.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+   * - ab_stage
+     - in out vdd vddo vss vbn vbp vbm
+   * - bias_gen
+     - vbn vbp vbm vddb vss trim[3] trim[2] trim[1] trim[0]
+   * - line_driver
+     - in out vddo vdd vddb vss trim[3] trim[2] trim[1] trim[0]
+
+line_driver
+-----------
+
+The top cell ``line_driver`` instantiates copies of the top cells of ``build/gds/ab_stage.gds``
+and ``build/gds/bias_gen.gds``, with ``ab_stage`` on the left and the bottoms of the two level.
+The generator reads the two GDS first for their boxes and port pins, and reads the instances
+``Xstage`` and ``Xbias`` of ``.subckt line_driver`` in ``build/size/line_driver.spice`` for the
+net on every port. The nets on ports of both cells (vbn, vbp, vbm and vss) are routed in the gap
+between them:
+
+* a Metal2 stub continues the pin track of ``ab_stage`` to the right, to a Metal3 column of the
+  net in the gap,
+* the pin track of ``bias_gen`` is continued to the left on Metal2 to a via stack beside the cell
+  (Via2, a Metal3 pad, Via3),
+* a Metal4 line joins the stack to the column.
+
+Because every track has a height of its own inside its cell, a track continued to the cell's edge
+meets no Metal2 of another net. The gap is at least 3 um wide, which keeps the n-wells of the two
+cells apart by more than NW.b1. Every port of ``line_driver`` has a Metal2 pin and label in the
+top cell over the pin of the cell that carries it (vss over that of ``ab_stage``).
+
+Resistor check
+--------------
+
+signoff's LVS merges series resistors and does not compare resistor bodies, so a segment drawn
+with half its squares would pass. ``mast layout`` therefore checks every drawn ``rppd`` body
+against the schematic before it puts the GDS in place. The bodies are read from the written GDS
+on PolyRes, each named by the holder cell that places its PCell (``bias_gen_R1`` for ``XR1``,
+also inside ``line_driver``). Width, length and squares must each agree with the netlist within
+1 %, the tolerance of signoff's device sizes. A missing body, an extra one, one drawn twice and a
+garbled entry fail the check, which exits with code 3 (2 for a garbled entry) and leaves no GDS.
+
+The check prints each segment's resistance by the kit's model at the typical corner (rsh_rppd
+from ``cornerRES.lib`` section res_typ, the rest from the ``rppd`` subcircuit of
+``resistors_mod.lib``)::
+
+   R = rsh l / (w + 6 nm + 6 nm) + 2 rzspec / w,   rsh = 260 ohm/sq,  rzspec = 35e-6 ohm m
+
+The two 6 nm are the subcircuit's width offset and the model's ``xw``. For one 0.5 by 20 um
+segment this gives 260 x 20 / 0.512 + 2 x 70 = 10296.25 ohm, and an ngspice op of that segment at
+res_typ gave 10296 ohm. The segments of ``mast size bias`` (0.5 by 19.33 um) come to 9956.0 ohm
+each, and an ngspice op gave 9956 ohm.
+
+``tests/layout.test`` holds the check's cases: bodies read back from the example's GDS, a body
+0.95 % long (passes), one 1.05 % long and one of twice the width (fail), half the squares both
+in a list and in a GDS drawn from a netlist with XR2 at 10 um (fail), a missing segment, an extra
+one, one drawn twice, and garbled bodies and schematic entries.
+
 Rules followed
 --------------
 
 Rule values are read from the kit's ``sg13g2_tech.json`` and layer numbers from
 ``sg13g2.lyp``. The generator refuses to run (exit 3) when its spacings would break one of
-these rules, and the KLayout script stops when a placed PCell's Activ or GatPoly differs from
-the finger geometry that the routing assumes.
+these rules, and the KLayout script stops when a placed PCell's Activ and GatPoly (transistors)
+or PolyRes and GatPoly (resistors) differ from the geometry that the routing assumes.
 
-* Fingers must be at least 0.30 um wide (two Activ enclosures and a contact), and w/ng must fall
-  on the 5 nm grid within 0.5 %.
+* Fingers must be at least Act.a wide, and w/ng must fall on the 5 nm grid within 0.5 %.
 * Neighbouring pmos instances in a row share one pSD box, because their own pSD would leave
   a notch under pSD.b.
-* Rings of different wells are 3 um apart, which leaves more than NW.b1 between the wells.
+* Blocks side by side are 3 um apart, and so are the two cells of the top cell, which leaves
+  more than NW.b1 between wells of different nets. The tiers of ``bias_gen`` are 1.5 um apart,
+  because only its top tier has a well.
 * No ptap1 or ntap1 is used, so the ties extract as wires, and only vss ties the substrate.
-* Every Activ lies within 20 um of a tie of its well (LU.a and LU.b), which the tie strip
-  between folded rows ensures for wide fingers.
+* Every Activ lies within 20 um of a tie of its well (LU.a and LU.b).
+* The Metal3 pads of the top cell's via stacks are widened to Mn.d.
 
 Running
 -------
 
 ::
 
-   bin/mast layout [-cell ab_stage] [-netlist PATH] [-out PATH]
+   bin/mast layout [-cell ab_stage|bias_gen|line_driver] [-netlist PATH] [-out PATH]
 
-The netlist defaults to ``build/size/ab_stage.spice`` and the GDS to
-``build/gds/ab_stage.gds``. The KLayout script is written to ``build/layout/`` under the name of
-the GDS and run as ``klayout -zz -r`` with KLAYOUT_PATH set to the kit's KLayout folder. An
-unreadable or incomplete netlist exits with code 2 and writes nothing.
+The netlist defaults to ``build/size/CELL.spice`` and the GDS to ``build/gds/CELL.gds``.
+``line_driver`` reads the GDS of its two cells from the folder of its own GDS. The KLayout script
+is written to ``build/layout/`` under the name of the GDS and run as ``klayout -zz -r`` with
+KLAYOUT_PATH set to the kit's KLayout folder. An unreadable or incomplete netlist exits with
+code 2 and writes nothing, and so does a missing cell GDS for ``line_driver``. ``make layout``
+builds the three GDS, the last two once ``make size`` has written ``bias_gen.spice`` and
+``line_driver.spice``.
 
 Sign-off is run from the repository root::
 
    signoff run signoff/line_driver.toml --only drc,lvs,pex
 
-``tests/layout.test`` checks the parser, the refusals, the top cell, the finger count of MNO,
-the width of out and the port pins on the first-cut netlist and on
-``tests/cases/layout/ab_stage_alt.spice``.
+Results
+-------
+
+The cells below were built by ``make layout`` from the netlists of ``mast size lv`` (Makefile
+arguments) and ``mast size bias``, and judged by the sign-off command above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - drc
+     - lvs
+     - pex wiring
+   * - ab_stage
+     - 69.72 x 39.99 um
+     - 2788 um2
+     - pass
+     - pass, 12 devices and 8 ports
+     - 166.8 fF
+   * - bias_gen
+     - 65.75 x 70.03 um
+     - 4604 um2
+     - pass
+     - pass, 31 devices and 9 ports
+     - 401.7 fF
+   * - line_driver
+     - 141.15 x 70.03 um
+     - 9885 um2
+     - pass
+     - pass, 43 devices and 10 ports
+     - 610.6 fF
+
+The bracketed ports ``trim[3]`` to ``trim[0]`` pass through Magic's extraction and LVS, keep
+their names in the extracted netlist, and the extracted ``line_driver`` loads in ngspice for an
+op. The first-cut ``tests/cases/layout/bias_gen_example.spice`` gives a ``bias_gen`` of
+65.56 x 65.82 um (4315 um2), and ``tests/cases/layout/bias_gen_alt.spice`` (16 um PMOS, odd
+finger counts, five segments of 1 by 30 um) one of 121.56 x 88.33 um (10737 um2). Both passed
+drc, lvs and pex in their own runs. Only drc, lvs and pex were run. The fault entries were not
+run again, and ``tests/faults/out_short.patch`` was rewritten for the new generator and shown to
+fail lvs on ``ab_stage``.
+
+``tests/layout.test`` checks the parsers and refusals of both cells, the top cells, the finger
+count of MNO, the width of out, the port pins, the common-centroid order of the K = 4 pair, the
+folding of MD0, the DAC block beside MN1 and MN2, the resistor check, and the top cell's routing
+of vbn, vbp, vbm and vss by a connectivity probe.

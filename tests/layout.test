@@ -3,6 +3,8 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 set cases [file join $repo tests cases layout]
 set first_cut [file join $cases ab_stage_first_cut.spice]
 set alternative [file join $cases ab_stage_alt.spice]
+set bias_example [file join $cases bias_gen_example.spice]
+set bias_alternative [file join $cases bias_gen_alt.spice]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
 # facts of a GDS through KLayout's Python module
@@ -26,7 +28,7 @@ gates = (region(holder, 5, 0) & region(holder, 1, 0)).merged() if holder else db
 print('mno_fingers %d' % gates.count())
 
 metal2 = region(top, 10, 0).merged()
-pins = region(top, 10, 2)
+pins = db.Region(top.shapes(layout.layer(10, 2)))
 labelled = []
 for shape in top.shapes(layout.layer(10, 25)).each():
     if not shape.is_text():
@@ -38,40 +40,87 @@ for shape in top.shapes(layout.layer(10, 25)).each():
         widths = [min(piece.bbox().width(), piece.bbox().height()) * layout.dbu for piece in metal2.interacting(spot).each()]
         print('out_width %.3f' % min(widths))
 print('pins ' + ' '.join(sorted(labelled)))
+
+# each device's holder cell: its box and the rows its PCells stand in
+for instance in top.each_inst():
+    cell = instance.cell
+    if not cell.name.startswith(top.name + '_'):
+        continue
+    rows = set(inner.trans.disp.y for inner in cell.each_inst())
+    box = cell.dbbox().transformed(instance.dcplx_trans)
+    print('holder_%s %.3f %.3f %.3f %.3f %d' % (cell.name[len(top.name) + 1:], box.left, box.bottom, box.right, box.top, len(rows)))
+print('children ' + ' '.join(sorted('%s@%.3f' % (instance.cell.name, instance.dcplx_trans.disp.x) for instance in top.each_inst())))
 }
 
-proc probe {gds} {
-    global python probe_script
+# the net under every pin label of the cells that a top cell places, by Metal1 to Metal4
+set net_script {
+import sys
+import klayout.db as db
+
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+stack = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)]
+regions = [l2n.make_layer(layout.layer(*source), 'layer%d' % n) for n, source in enumerate(stack)]
+for region in regions:
+    l2n.connect(region)
+for lower, upper in zip(regions, regions[1:]):
+    l2n.connect(lower, upper)
+l2n.extract_netlist()
+labels = top.begin_shapes_rec(layout.layer(10, 25))
+while not labels.at_end():
+    shape = labels.shape()
+    if shape.is_text() and len(labels.path()) == 1:
+        net = l2n.probe_net(regions[2], labels.trans() * shape.text.trans.disp.to_p())
+        print('%s.%s %s' % (labels.path()[0].inst().cell.name, shape.text.string,
+                            net.circuit().name + ':' + net.expanded_name() if net else 'none'))
+    labels.next()
+}
+
+proc python_probe {script gds} {
+    global python
     set result {}
-    foreach line [split [exec $python - $gds << $probe_script] \n] {
-        if {[regexp {^(\w+) ?(.*)$} $line -> key value]} {dict set result $key $value}
+    foreach line [split [exec $python - $gds << $script] \n] {
+        if {[regexp {^(\S+) ?(.*)$} $line -> key value]} {dict set result $key $value}
     }
     return $result
 }
 
+proc probe {gds} {
+    global probe_script
+    return [python_probe $probe_script $gds]
+}
+
 # a refused netlist leaves the build folder empty
-proc refused {name netlist} {
+proc refused {name netlist {cell ab_stage}} {
     set build [scratch $name]
-    lassign [run_mast [list layout -netlist $netlist] $build] code output
+    lassign [run_mast [list layout -cell $cell -netlist $netlist] $build] code output
     return [list $code [glob -nocomplain -directory $build *]]
 }
 
-proc edited {name pattern replacement} {
+proc edited {name pattern replacement {source {}}} {
     global first_cut
-    set channel [open $first_cut]
+    if {$source eq ""} {set source $first_cut}
+    set channel [open $source]
     set text [read $channel]
     close $channel
-    set path [file join [scratch input_$name] ab_stage.spice]
-    mast::write_file $path [regsub -line -- $pattern $text $replacement]
+    set path [file join [scratch input_$name] [file tail $source]]
+    mast::write_file $path [regsub -all -line -- $pattern $text $replacement]
     return $path
 }
 
-proc laid_out {name netlist} {
-    set build [scratch $name]
-    set gds [file join $build gds ab_stage.gds]
-    lassign [run_mast [list layout -netlist $netlist -out $gds] $build] code output
+proc laid_out {name netlist {cell ab_stage} {folder {}}} {
+    if {$folder eq ""} {set folder [scratch $name]}
+    set gds [file join $folder gds $cell.gds]
+    lassign [run_mast [list layout -cell $cell -netlist $netlist -out $gds] $folder] code output
     if {$code} {error "mast layout failed: $output"}
     return $gds
+}
+
+proc centre {box} {
+    lassign $box x0 y0 x1 y1
+    return [expr {($x0 + $x1) / 2.0}]
 }
 
 test layout-1.1 {the parser reads the first-cut netlist} -body {
@@ -117,5 +166,225 @@ test layout-2.4 {out is at least 2 um wide on Metal2} -body {
 test layout-2.5 {every port has a Metal2 pin and label} -body {
     dict get $first pins
 } -result {in out vbm vbn vbp vdd vddo vss}
+
+# bias generator
+
+test layout-3.1 {the parser reads the bias generator with its resistor segments} -body {
+    set netlist [mast::layout::parse $bias_example bias_gen]
+    set devices [dict get $netlist devices]
+    set resistor [dict get $devices R2]
+    list [llength [dict keys $devices]] [dict get $netlist ports] \
+        [lsort -dictionary [lsearch -all -inline [dict keys $devices] R*]] \
+        [dict get $resistor s] [dict get $resistor d] [dict get $resistor b] [dict get $resistor kind] \
+        [dict get $resistor w] [dict get $resistor l]
+} -result {25 {vbn vbp vbm vddb vss {trim[3]} {trim[2]} {trim[1]} {trim[0]}} {R1 R2 R3} r1 r2 vss rppd 500 20000}
+
+test layout-3.2 {a garbled resistor line is refused and nothing is written} -body {
+    refused garbled_resistor [edited garbled_resistor {^XR2 .*$} {XR2 r1 r2 vss rppd w=0.5u l=twenty} $bias_example] bias_gen
+} -result {2 {}}
+
+test layout-3.3 {a bias generator without MP2B is refused and nothing is written} -body {
+    refused no_mp2b [edited no_mp2b {^XMP2B .*$} {} $bias_example] bias_gen
+} -result {2 {}}
+
+test layout-3.4 {a bias generator without resistor segments is refused and nothing is written} -body {
+    refused no_resistor [edited no_resistor {^XR[0-9]+ .*$} {} $bias_example] bias_gen
+} -result {2 {}}
+
+test layout-3.5 {a pmos with its bulk off vddb is refused and nothing is written} -body {
+    refused bulk_vss [edited bulk_vss {^XMP3 vbn p1 vddb vddb} {XMP3 vbn p1 vddb vss} $bias_example] bias_gen
+} -result {2 {}}
+
+set bias_gds [laid_out bias_example $bias_example bias_gen]
+set bias [probe $bias_gds]
+set bias_second [probe [laid_out bias_alternative $bias_alternative bias_gen]]
+
+test layout-3.6 {the bias generator's GDS has top cell bias_gen and every port pinned} -body {
+    list [dict get $bias top] [dict get $bias pins]
+} -result {bias_gen {trim[0] trim[1] trim[2] trim[3] vbm vbn vbp vddb vss}}
+
+test layout-3.7 {the example bias generator stays under 5000 um2} -body {
+    lassign [dict get $bias box] x0 y0 x1 y1
+    set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+    puts "bias_gen example: [format {%.2f x %.2f um, %.0f um2} [expr {$x1 - $x0}] [expr {$y1 - $y0}] $area]"
+    expr {$area < 5000}
+} -result 1
+
+test layout-3.8 {MP2A, MP1 and MP2B share one row with MP1 at their common centroid} -body {
+    set left [dict get $bias holder_MP2A]
+    set middle [dict get $bias holder_MP1]
+    set right [dict get $bias holder_MP2B]
+    list [expr {abs([centre $middle] - ([centre $left] + [centre $right]) / 2.0) < 0.0051}] \
+        [expr {[lindex $left 1] == [lindex $middle 1] && [lindex $middle 1] == [lindex $right 1]}] \
+        [expr {[centre $left] < [centre $middle] && [centre $middle] < [centre $right]}]
+} -result {1 1 1}
+
+test layout-3.9 {MD0 is folded into rows and no device is longer than the fold length} -body {
+    set longest 0
+    dict for {key value} $bias {
+        if {![string match holder_* $key] || $key eq "holder_dummy"} continue
+        lassign $value x0 - x1
+        set longest [expr {max($longest, $x1 - $x0)}]
+    }
+    list [expr {[lindex [dict get $bias holder_MD0] 4] > 1}] [expr {$longest <= 55.0}]
+} -result {1 1}
+
+test layout-3.10 {the DAC legs lie together, and no device is nearer to them than MN1 and MN2} -body {
+    set legs {MD0 MD1 MD2 MD3 MD4 MW1 MW2 MW3 MW4}
+    lassign [dict get $bias holder_MD0] left bottom right top
+    foreach name $legs {
+        lassign [dict get $bias holder_$name] x0 y0 x1 y1
+        set left [expr {min($left, $x0)}]
+        set bottom [expr {min($bottom, $y0)}]
+        set right [expr {max($right, $x1)}]
+        set top [expr {max($top, $y1)}]
+    }
+    set intruders {}
+    set distances {}
+    dict for {key value} $bias {
+        if {![regexp {^holder_(.*)$} $key -> name] || $name in $legs || $name eq "dummy"} continue
+        lassign $value x0 y0 x1 y1
+        if {$x0 < $right && $x1 > $left && $y0 < $top && $y1 > $bottom} {lappend intruders $name}
+        dict set distances $name [expr {max(0, $x0 - $right, $left - $x1) + max(0, $y0 - $top, $bottom - $y1)}]
+    }
+    set nearest [tcl::mathfunc::min {*}[dict values $distances]]
+    list $intruders [expr {[dict get $distances MN1] - $nearest < 0.001}] [expr {[dict get $distances MN2] - $nearest < 0.001}]
+} -result {{} 1 1}
+
+test layout-3.11 {different bias sizes give a different cell with five segments} -body {
+    list [expr {[dict get $bias box] ne [dict get $bias_second box]}] \
+        [llength [lsearch -all [dict keys $bias_second] holder_R*]] [dict get $bias_second pins]
+} -result {1 5 {trim[0] trim[1] trim[2] trim[3] vbm vbn vbp vddb vss}}
+
+# resistor check
+
+set kit [mast::kit_root]
+set model [mast::layout::rppd_model $kit]
+set schematic [mast::layout::resistors [dict get [mast::layout::parse $bias_example bias_gen] devices] bias_gen]
+set drawn_example {{bias_gen_R1 500 20000} {bias_gen_R2 500 20000} {bias_gen_R3 500 20000}}
+
+proc checked {drawn} {
+    global schematic model
+    if {[catch {mast::layout::check_resistors $drawn $schematic $model} result options]} {
+        return [list [lindex [dict get $options -errorcode] 1] $result]
+    }
+    return [list 0 [llength $result]]
+}
+
+proc with_body {name width length} {
+    global drawn_example
+    return [lmap entry $drawn_example {
+        expr {[lindex $entry 0] eq $name ? [list $name $width $length] : $entry}
+    }]
+}
+
+# 260 ohm/sq over 20 um / (0.5 + 0.006 + 0.006) um = 10156.25 ohm, two ends of 35e-6 / 0.5e-6 = 70 ohm
+test layout-4.1 {one 0.5 by 20 um segment has the model's 10296.25 ohm} -body {
+    format %.2f [mast::layout::rppd_ohms $model 500 20000]
+} -result 10296.25
+
+test layout-4.2 {the bodies drawn in the example's GDS are read back} -body {
+    mast::layout::drawn_resistors $kit $bias_gds [mast::layout::layers $kit]
+} -result {{bias_gen_R1 500 20000} {bias_gen_R2 500 20000} {bias_gen_R3 500 20000}}
+
+test layout-4.3 {the drawn bodies agree with the schematic} -body {
+    checked [mast::layout::drawn_resistors $kit $bias_gds [mast::layout::layers $kit]]
+} -result {0 3}
+
+test layout-4.4 {a body 0.95 % long passes} -body {
+    checked [with_body bias_gen_R2 500 20190]
+} -result {0 3}
+
+test layout-4.5 {a body 1.05 % long fails on length and squares} -body {
+    lassign [checked [with_body bias_gen_R2 500 20210]] code message
+    list $code [regexp {bias_gen_R2: l is 2.021e\+04.*bias_gen_R2: squares} $message]
+} -result {3 1}
+
+test layout-4.6 {a body of half the squares fails} -body {
+    lindex [checked [with_body bias_gen_R3 500 10000]] 0
+} -result 3
+
+test layout-4.7 {a body of twice the width fails} -body {
+    lassign [checked [with_body bias_gen_R1 1000 20000]] code message
+    list $code [regexp {bias_gen_R1: w .*bias_gen_R1: squares} $message]
+} -result {3 1}
+
+test layout-4.8 {a layout drawn with half of R2's squares fails against the schematic} -body {
+    set short [laid_out short_r2 [edited short_r2 {^XR2 r1 r2 vss rppd w=0.5u l=20u$} {XR2 r1 r2 vss rppd w=0.5u l=10u} $bias_example] bias_gen]
+    lassign [checked [mast::layout::drawn_resistors $kit $short [mast::layout::layers $kit]]] code message
+    list $code [regexp {bias_gen_R2: l is 1e\+04} $message]
+} -result {3 1}
+
+test layout-4.9 {a missing segment fails} -body {
+    checked [lrange $drawn_example 0 1]
+} -result {3 {resistor check, tolerance 1.0 %: bias_gen_R3 has no drawn body}}
+
+test layout-4.10 {an extra segment and a segment drawn twice fail} -body {
+    checked [concat $drawn_example {{bias_gen_R4 500 20000} {bias_gen_R1 500 20000}}]
+} -result {3 {resistor check, tolerance 1.0 %: bias_gen_R4 is drawn but not in the schematic; bias_gen_R1 is drawn twice}}
+
+test layout-4.11 {garbled bodies and a garbled schematic are refused} -body {
+    set schematic_garbled [dict create bias_gen_R1 {w 500 l twenty}]
+    list [lindex [checked [with_body bias_gen_R2 500 -20000]] 0] \
+        [lindex [checked [lreplace $drawn_example 0 0 {bias_gen_R1 500}]] 0] \
+        [catch {mast::layout::check_resistors $drawn_example $schematic_garbled $model} message options] \
+        [lindex [dict get $options -errorcode] 1]
+} -result {2 2 1 2}
+
+# line driver: ab_stage and bias_gen side by side
+
+set line_folder [scratch line_driver]
+set line_netlist [file join $line_folder line_driver.spice]
+set parts {}
+foreach path [list $first_cut $bias_example] {
+    set channel [open $path]
+    lappend parts [read $channel]
+    close $channel
+}
+lappend parts {.subckt line_driver in out vddo vdd vddb vss trim[3] trim[2] trim[1] trim[0]
+Xstage in out vdd vddo vss vbn vbp vbm ab_stage
+Xbias vbn vbp vbm vddb vss trim[3] trim[2] trim[1] trim[0] bias_gen
+.ends line_driver
+}
+mast::write_file $line_netlist "* line_driver of the layout tests\n[join $parts {}]"
+laid_out line_stage $first_cut ab_stage $line_folder
+laid_out line_bias $bias_example bias_gen $line_folder
+set line_gds [laid_out line_top $line_netlist line_driver $line_folder]
+set line [probe $line_gds]
+
+test layout-5.1 {the top cell line_driver places ab_stage left of bias_gen} -body {
+    set children [dict get $line children]
+    regexp {ab_stage@(\S+) bias_gen@(\S+)} $children -> stage_x bias_x
+    list [dict get $line top] [llength $children] [expr {$stage_x < $bias_x}]
+} -result {line_driver 2 1}
+
+test layout-5.2 {every port of line_driver has a pin and label on metal in the top cell} -body {
+    dict get $line pins
+} -result {in out trim[0] trim[1] trim[2] trim[3] vdd vddb vddo vss}
+
+test layout-5.3 {vbn, vbp, vbm and vss join the two cells, each on a net of its own} -body {
+    set nets [python_probe $net_script $line_gds]
+    set joined {}
+    foreach net {vbn vbp vbm vss} {
+        lappend joined [expr {[dict get $nets ab_stage.$net] eq [dict get $nets bias_gen.$net]}]
+        lappend found [dict get $nets ab_stage.$net]
+    }
+    list $joined [llength [lsort -unique $found]]
+} -result {{1 1 1 1} 4}
+
+test layout-5.4 {a top cell without the bias generator's GDS is refused} -body {
+    set folder [scratch line_no_bias]
+    laid_out line_no_bias $first_cut ab_stage $folder
+    set gds [file join $folder gds line_driver.gds]
+    lassign [run_mast [list layout -cell line_driver -netlist $line_netlist -out $gds] $folder] code output
+    list $code [file exists $gds]
+} -result {2 0}
+
+test layout-5.5 {a line_driver without its bias instance is refused} -body {
+    set netlist [edited no_xbias {^Xbias .*$} {} $line_netlist]
+    set gds [file join $line_folder gds refused.gds]
+    lassign [run_mast [list layout -cell line_driver -netlist $netlist -out $gds] $line_folder] code output
+    list $code [file exists $gds]
+} -result {2 0}
 
 cleanupTests

@@ -13,9 +13,9 @@ package require mast
 # tables shared by the test files, built once under build/test
 set test_build [file join $repo build test]
 
-proc ensure_tables {lengths} {
+proc ensure_tables {lengths {devices {sg13_lv_nmos sg13_lv_pmos}}} {
     global mast test_build
-    foreach dev {sg13_lv_nmos sg13_lv_pmos} {
+    foreach dev $devices {
         foreach length $lengths {
             set path [file join $test_build char ${dev}_$length.tsv]
             if {![file exists $path]} {

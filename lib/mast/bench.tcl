@@ -17,8 +17,10 @@ proc mast::bench::corner_header {corner netlist {vdd 1.2}} {
     if {![dict exists $size_corners $corner]} {
         mast::fail 2 "unknown corner '$corner' (known: [join [dict keys $size_corners] {, }])"
     }
+    set resistors [dict get {tt res_typ slow_hot res_wcs fast_cold res_bcs} $corner]
     return [list \
         ".lib cornerMOSlv.lib mos_[dict get $size_corners $corner process]" \
+        ".lib cornerRES.lib $resistors" \
         ".temp [dict get $size_corners $corner temp]" \
         ".param vdd=$vdd" \
         ".include [file normalize $netlist]"]

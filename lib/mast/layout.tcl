@@ -1,49 +1,111 @@
 package require json
 
 namespace eval mast::layout {
-    # device, kind and block of every transistor in the stage
-    variable devices {
-        MNO nmos output_n  MND nmos driver_n  MN4 nmos driver_n
-        M1 nmos mirror  M2 nmos mirror  M3 nmos mirror
-        MPO pmos output_p  MPD pmos driver_p  MP4 pmos driver_p
-        MB1 pmos bias  MB2 pmos bias  MI pmos input
+    # per cell: ports, device blocks, row arrangements, tiers with ring nets, wide nets, style
+    variable cells {
+        ab_stage {
+            ports {in out vdd vddo vss vbn vbp vbm}
+            devices {
+                MNO nmos output_n  MND nmos driver_n  MN4 nmos driver_n
+                M1 nmos mirror  M2 nmos mirror  M3 nmos mirror
+                MPO pmos output_p  MPD pmos driver_p  MP4 pmos driver_p
+                MB1 pmos bias  MB2 pmos bias  MI pmos input
+            }
+            blocks {
+                output_n {{fold MNO}}
+                output_p {{fold MPO}}
+                driver_n {{row MND MN4}}
+                driver_p {{row MPD MP4}}
+                mirror {{interleave 1 M1 M2 M3}}
+                bias {{row MB1 MB2}}
+                input {{row MI}}
+            }
+            tiers {
+                {output_n vss driver_n vss mirror vss}
+                {output_p vddo driver_p vdd bias vdd input vdd}
+            }
+            wide {out vss vddo vdd}
+            style {}
+        }
+        bias_gen {
+            ports {vbn vbp vbm vddb vss trim[3] trim[2] trim[1] trim[0]}
+            devices {
+                MN1 nmos core_n  MN2 nmos core_n
+                MD0 nmos dac  MD1 nmos dac  MD2 nmos dac  MD3 nmos dac  MD4 nmos dac
+                MW1 nmos dac  MW2 nmos dac  MW3 nmos dac  MW4 nmos dac
+                MS2 nmos support_n  MS3 nmos support_n  MRN nmos support_n  MN3 nmos support_n
+                R* rppd resistor
+                MP1 pmos pmos  MP2A pmos pmos  MP2B pmos pmos
+                MR pmos pmos  MP3 pmos pmos  MRP pmos pmos  MS1 pmos pmos
+            }
+            blocks {
+                dac {{stack MD4 MD3 MD2 MD1 MD0 MW1 MW2 MW3 MW4}}
+                core_n {{cross MN1 MN2}}
+                support_n {{stack 10000 MN3 MRN MS3 MS2}}
+                resistor {{stack 63000 R*}}
+                pmos {{centroid MP2A MP1 MP2B} {stack 66000 MR MP3 MRP MS1}}
+            }
+            tiers {
+                {dac vss}
+                {core_n vss support_n vss}
+                {resistor vss}
+                {pmos vddb}
+            }
+            wide {}
+            style {fold_length 55000 strip_height 30000 column_space 300 spine_inside 1 tier_gap 1500}
+        }
     }
-    variable ports {in out vdd vddo vss vbn vbp vbm}
 
-    # tiers bottom to top, blocks left to right, each with the net of its ring
-    variable tiers {
-        {output_n vss driver_n vss mirror vss}
-        {output_p vddo driver_p vdd bias vdd input vdd}
-    }
+    # the cell being drawn
+    variable ports {}
+    variable devices {}
+    variable blocks {}
+    variable tiers {}
+    variable wide_nets {}
 
-    # nets of the output current
-    variable wide_nets {out vss vddo vdd}
-
-    # drawing choices in nm
-    variable style {
+    # drawing choices in nm; a strip_height of 0 puts a tie strip between every two rows
+    variable base_style {
         track 300 wide_track 2000 track_space 300 track_end 200 channel_gap 500
         column 300 wide_column 2000 column_space 500 spine_gap 1500
         instance_gap 500 pad 290 gate_stub 200 poly_overlap 30
         ring 500 ring_clearance 800 block_gap 3000 tier_gap 3000
-        well_margin 400 select_margin 100 fold_length 80000
+        well_margin 400 select_margin 100 fold_length 80000 strip_height 0
+        spine_inside 0 cell_gap 3000
     }
+    variable style $base_style
 
     variable layer_names {
         Activ.drawing GatPoly.drawing Cont.drawing pSD.drawing NWell.drawing Metal1.drawing
         Via1.drawing Metal2.drawing Metal2.pin Metal2.text Via2.drawing Metal3.drawing
+        Via3.drawing Metal4.drawing PolyRes.drawing
     }
+
+    # line_driver ports and cells, left to right
+    variable top_ports {in out vddo vdd vddb vss trim[3] trim[2] trim[1] trim[0]}
+    variable top_children {ab_stage bias_gen}
+
+    # resistor body tolerance, that of signoff's device sizes
+    variable resistor_tolerance 0.01
+}
+
+proc mast::layout::use_cell {cell} {
+    variable cells
+    variable base_style
+    foreach name {ports devices blocks tiers} {
+        variable $name [dict get $cells $cell $name]
+    }
+    variable wide_nets [dict get $cells $cell wide]
+    variable style [dict merge $base_style [dict get $cells $cell style]]
 }
 
 # netlist
 
-proc mast::layout::parse {path cell} {
-    variable devices
-    variable ports
+# subcircuits of a netlist, each with its ports and its lines
+proc mast::layout::subcircuits {path} {
     set text [mast::read_file $path netlist]
     set file [file tail $path]
-    set found {}
-    set subcircuit_ports {}
-    set state before
+    set result {}
+    set name {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -51,49 +113,82 @@ proc mast::layout::parse {path cell} {
         set where "$file line $number"
         if {$number == 1 && ![regexp -nocase {^\.subckt\s} $line]} continue
         if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[regexp -nocase {^\.subckt\s+(\S+)(.*)$} $line -> name rest]} {
-            if {$state ne "before" || $name ne $cell} {
-                mast::fail 2 "$where: unexpected subcircuit '$name' (wanted one .subckt $cell)"
-            }
-            set subcircuit_ports [regexp -all -inline {\S+} $rest]
-            set state inside
+        if {[regexp -nocase {^\.subckt\s+(\S+)(.*)$} $line -> found rest]} {
+            if {$name ne ""} {mast::fail 2 "$where: .subckt $found inside .subckt $name"}
+            if {[dict exists $result $found]} {mast::fail 2 "$where: subcircuit $found appears twice"}
+            set name $found
+            dict set result $name [dict create ports [regexp -all -inline {\S+} $rest] lines {}]
             continue
         }
         if {[regexp -nocase {^\.ends\M} $line]} {
-            if {$state ne "inside"} {mast::fail 2 "$where: .ends without .subckt"}
-            set state after
+            if {$name eq ""} {mast::fail 2 "$where: .ends without .subckt"}
+            set name {}
             continue
         }
-        if {$state ne "inside"} {mast::fail 2 "$where: '$line' lies outside the subcircuit"}
-        if {![regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_nmos|sg13_lv_pmos)\s+w=(\S+)\s+l=(\S+)\s+ng=([0-9]+)$} \
+        if {$name eq "" && [regexp -nocase {^\.end$} $line]} continue
+        if {$name eq ""} {mast::fail 2 "$where: '$line' lies outside a subcircuit"}
+        dict with result $name {lappend lines [list $where $line]}
+    }
+    if {$name ne ""} {mast::fail 2 "$file: .subckt $name has no .ends"}
+    return $result
+}
+
+proc mast::layout::parse {path cell} {
+    variable devices
+    variable ports
+    use_cell $cell
+    set file [file tail $path]
+    set circuits [subcircuits $path]
+    if {![dict exists $circuits $cell]} {mast::fail 2 "$file: no .subckt $cell"}
+    set subcircuit_ports [dict get $circuits $cell ports]
+    set found {}
+    foreach entry [dict get $circuits $cell lines] {
+        lassign $entry where line
+        if {[regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_nmos|sg13_lv_pmos)\s+w=(\S+)\s+l=(\S+)\s+ng=([0-9]+)$} \
                 $line -> name drain gate source bulk model width length fingers]} {
+            set kind [expr {[string match -nocase *nmos $model] ? "nmos" : "pmos"}]
+        } elseif {[regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+w=(\S+)\s+l=(\S+)$} \
+                $line -> name source drain bulk width length]} {
+            set kind rppd
+            set gate {}
+            set fingers 1
+        } else {
             mast::fail 2 "$where: cannot read '$line'"
         }
         set name [string toupper $name]
         if {[dict exists $found $name]} {mast::fail 2 "$where: device $name appears twice"}
         if {$fingers < 1} {mast::fail 2 "$where: $name has ng=$fingers"}
-        dict set found $name [dict create \
-            d $drain g $gate s $source b $bulk \
-            kind [expr {[string match -nocase *nmos $model] ? "nmos" : "pmos"}] \
-            w [expr {round([mast::value $width "$name w"] * 1e9)}] \
-            l [expr {round([mast::value $length "$name l"] * 1e9)}] \
-            ng [scan $fingers %d]]
+        set width [expr {round([mast::value $width "$name w"] * 1e9)}]
+        set length [expr {round([mast::value $length "$name l"] * 1e9)}]
+        if {$width <= 0 || $length <= 0} {mast::fail 2 "$where: $name has a size that is not positive"}
+        dict set found $name [dict create d $drain g $gate s $source b $bulk kind $kind \
+            w $width l $length ng [scan $fingers %d]]
     }
-    if {$state eq "before"} {mast::fail 2 "$file: no .subckt $cell"}
-    if {$state eq "inside"} {mast::fail 2 "$file: .subckt $cell has no .ends"}
     foreach port $ports {
         if {$port ni $subcircuit_ports} {mast::fail 2 "$file: port '$port' is missing from .subckt $cell"}
     }
     set known {}
-    foreach {name kind block} $devices {
-        if {![dict exists $found $name]} {mast::fail 2 "$file: device $name is missing"}
-        if {[dict get $found $name kind] ne $kind} {mast::fail 2 "$file: $name must be an $kind"}
-        lappend known $name
+    foreach {pattern kind block} $devices {
+        set matched [lsearch -all -inline -glob [dict keys $found] $pattern]
+        if {![llength $matched]} {mast::fail 2 "$file: device $pattern is missing"}
+        foreach name $matched {
+            if {[dict get $found $name kind] ne $kind} {mast::fail 2 "$file: $name must be an $kind"}
+            lappend known $name
+        }
     }
     foreach name [dict keys $found] {
         if {$name ni $known} {mast::fail 2 "$file: device $name has no place in $cell"}
     }
     return [dict create ports $subcircuit_ports devices $found]
+}
+
+# device names of a block entry, in numeric order
+proc mast::layout::names {devices patterns} {
+    set result {}
+    foreach pattern $patterns {
+        lappend result {*}[lsort -dictionary [lsearch -all -inline -glob [dict keys $devices] $pattern]]
+    }
+    return $result
 }
 
 # kit
@@ -102,11 +197,16 @@ proc mast::layout::rules {kit} {
     set path [file join $kit libs.tech klayout python sg13g2_pycell_lib sg13g2_tech.json]
     set params [dict get [json::json2dict [mast::read_file $path "kit rule file"]] techParams]
     set result {}
-    foreach key {grid Act_b Gat_a Gat_c Cnt_a Cnt_b Cnt_c Cnt_d Cnt_e Cnt_f M1_b M1_c1
-                 V1_a V1_b V1_b1 V1_c1 Mn_a Mn_e Vn_a Vn_b Vn_b1 Vn_c1 NW_b1 NW_e pSD_c pSD_c1 pSD_i} {
+    foreach key {grid Act_a Act_b Gat_a Gat_c Gat_d Cnt_a Cnt_b Cnt_c Cnt_d Cnt_e Cnt_f M1_b M1_c1
+                 V1_a V1_b V1_b1 V1_c1 Mn_a Mn_b Mn_e Vn_a Vn_b Vn_b1 Vn_c1 NW_b1 NW_e pSD_c pSD_c1 pSD_i
+                 Sal_b Sal_c Sal_e Rppd_b} {
         if {![dict exists $params $key]} {mast::fail 2 "$path has no rule $key"}
         dict set result $key [expr {round([dict get $params $key] * 1000)}]
     }
+
+    # an area, in nm2
+    if {![dict exists $params Mn_d]} {mast::fail 2 "$path has no rule Mn_d"}
+    dict set result Mn_d [expr {round([dict get $params Mn_d] * 1e6)}]
     return $result
 }
 
@@ -140,6 +240,7 @@ proc mast::layout::check_style {} {
         {$Gat_c + $Cnt_d >= $Cnt_e}                              "gate contacts to Activ"
         {$ring >= 2 * $Cnt_c + $Cnt_a}                           "contacts in the tie ring"
         {$block_gap - 2 * $well_margin >= $NW_b1}                "wells of different nets"
+        {$cell_gap - 2 * $well_margin >= $NW_b1}                 "wells of neighbouring cells"
         {$well_margin >= $NW_e && $select_margin >= $pSD_c1}    "well and pSD around the ties"
         {$ring_clearance >= $pSD_i + $well_margin}               "pSD of the pmos to the n+ ties"
     }
@@ -190,38 +291,53 @@ proc mast::layout::via1 {x0 y0 x1 y1} {
         [dict get $rule V1_c1] [expr {[dict get $rule V1_c1] + 5}]
 }
 
-proc mast::layout::via2 {x0 y0 x1 y1} {
+proc mast::layout::via2 {x0 y0 x1 y1 {layer Via2.drawing}} {
     variable rule
     set margin [expr {[dict get $rule Vn_c1] + 5}]
-    cuts Via2.drawing $x0 $y0 $x1 $y1 [dict get $rule Vn_a] [dict get $rule Vn_b] [dict get $rule Vn_b1] $margin $margin
+    cuts $layer $x0 $y0 $x1 $y1 [dict get $rule Vn_a] [dict get $rule Vn_b] [dict get $rule Vn_b1] $margin $margin
 }
 
-# finger geometry of the kit's nmos and pmos PCells, origin at the lower left of Activ
-
-proc mast::layout::pitch {length} {
+# extent, pitch and gate bar of one item, from the lower left of its Activ or resistor pSD
+proc mast::layout::geometry {item} {
     variable rule
-    return [expr {[dict get $rule Cnt_a] + 2 * [dict get $rule Cnt_f] + $length}]
+    dict with rule {}
+    set finger [dict get $item wf]
+    set length [dict get $item l]
+    if {[dict get $item kind] eq "rppd"} {
+        set head [expr {$Sal_e + $Cnt_a + $Cnt_d}]
+        set body [expr {$Rppd_b + $head}]
+
+        # the SalBlock over the body keeps half of Sal.b to each side, for rows that face
+        # each other across an empty channel
+        return [dict create width [expr {$length + 2 * $body}] height $finger \
+            reach [expr {$finger + $Sal_c + $Sal_b / 2}] body $body head $head contact [expr {$Sal_e + $Cnt_a / 2}]]
+    }
+
+    # fingers narrower than a contacted one get square source and drain pads, and the
+    # gate keeps Gat.d from the pads, so the pitch grows
+    set least [expr {2 * $Cnt_c + $Cnt_a}]
+    set narrow [expr {$finger < $least}]
+    set space [expr {$narrow ? $Cnt_c + $Gat_d : $Cnt_f}]
+    set pitch [expr {$Cnt_a + 2 * $space + $length}]
+    set height [expr {max($finger, $least)}]
+    set offset [expr {$narrow ? [snap [expr {($least - $finger) / 2.0}]] : 0}]
+    set strip_top [expr {max($offset + $finger, $height - $Cnt_c + $M1_c1)}]
+    set poly_top [expr {$offset + $finger + $Gat_c}]
+    set cut [expr {max($poly_top + $Cnt_d, $strip_top + $M1_b + $M1_c1, $height + $Cnt_e)}]
+    return [dict create width [expr {[dict get $item ng] * $pitch + $least}] height $height \
+        reach [expr {$cut + $Cnt_a + $M1_c1}] pitch $pitch space $space offset $offset \
+        poly_top $poly_top cut $cut]
 }
 
-proc mast::layout::activ_width {fingers length} {
+proc mast::layout::strip_centre {x index geometry} {
     variable rule
-    return [expr {$fingers * [pitch $length] + [dict get $rule Cnt_a] + 2 * [dict get $rule Cnt_c]}]
+    return [expr {$x + [dict get $rule Cnt_c] + [dict get $rule Cnt_a] / 2 + $index * [dict get $geometry pitch]}]
 }
 
-proc mast::layout::strip_centre {x index length} {
+proc mast::layout::gate_left {x index geometry} {
     variable rule
-    return [expr {$x + [dict get $rule Cnt_c] + [dict get $rule Cnt_a] / 2 + $index * [pitch $length]}]
-}
-
-proc mast::layout::gate_left {x index length} {
-    variable rule
-    return [expr {$x + [dict get $rule Cnt_c] + [dict get $rule Cnt_a] + [dict get $rule Cnt_f] + $index * [pitch $length]}]
-}
-
-# height of the gate bar's Metal1 above the top of a finger
-proc mast::layout::gate_reach {} {
-    variable rule
-    return [expr {[dict get $rule Gat_c] + [dict get $rule Cnt_d] + [dict get $rule Cnt_a] + [dict get $rule M1_c1]}]
+    return [expr {$x + [dict get $rule Cnt_c] + [dict get $rule Cnt_a] + [dict get $geometry space] \
+        + $index * [dict get $geometry pitch]}]
 }
 
 # instances
@@ -234,9 +350,18 @@ proc mast::layout::finger_width {name device} {
     variable rule
     set fingers [dict get $device ng]
     set finger [snap [expr {double([dict get $device w]) / $fingers}]]
+    if {[dict get $device kind] eq "rppd"} {
+        if {$finger != [dict get $device w]} {mast::fail 3 "$name: w misses the [dict get $rule grid] nm grid"}
+        return $finger
+    }
+
+    # the kit's PCell leaves a narrow finger without contacts unless it is on the 10 nm grid
     set least [expr {2 * [dict get $rule Cnt_c] + [dict get $rule Cnt_a]}]
-    if {$finger < $least} {
-        mast::fail 3 "$name has fingers of [expr {$finger / 1000.0}] um, under the [expr {$least / 1000.0}] um of a contacted finger"
+    if {$finger < $least && $finger % 10} {
+        mast::fail 3 "$name has fingers of [expr {$finger / 1000.0}] um, which are under [expr {$least / 1000.0}] um and off the 10 nm grid"
+    }
+    if {$finger < [dict get $rule Act_a]} {
+        mast::fail 3 "$name has fingers of [expr {$finger / 1000.0}] um, under the [dict get $rule Act_a] nm of Act.a"
     }
     if {abs($finger * $fingers - [dict get $device w]) > 0.005 * [dict get $device w]} {
         mast::fail 3 "$name: w/ng misses the [dict get $rule grid] nm grid by more than 0.5 %"
@@ -247,7 +372,9 @@ proc mast::layout::finger_width {name device} {
 proc mast::layout::gate_length {name device} {
     variable rule
     set length [snap [dict get $device l]]
-    if {$length < [dict get $rule Gat_a]} {mast::fail 3 "$name has l under [dict get $rule Gat_a] nm"}
+    if {[dict get $device kind] ne "rppd" && $length < [dict get $rule Gat_a]} {
+        mast::fail 3 "$name has l under [dict get $rule Gat_a] nm"
+    }
     return $length
 }
 
@@ -256,52 +383,148 @@ proc mast::layout::whole {name device} {
         [dict get $device ng] [dict get $device g] [dict get $device s] [dict get $device d]]
 }
 
-# a long device is folded into two rows of the same finger
-proc mast::layout::folded {name device} {
+proc mast::layout::dummy {item well} {
+    return [instance dummy [dict get $item kind] [dict get $item wf] [dict get $item l] 1 $well $well $well]
+}
+
+# long device folded into rows
+proc mast::layout::fold {name device} {
     variable style
     set unit [whole $name $device]
     set fingers [dict get $device ng]
-    if {$fingers < 2 || [activ_width $fingers [dict get $unit l]] <= [dict get $style fold_length]} {
-        return [list [list $unit]]
+    set count [expr {min($fingers, int(ceil(double([dict get [geometry $unit] width]) / [dict get $style fold_length])))}]
+    set rows {}
+    for {set r 0} {$r < $count} {incr r} {
+        set share [expr {$fingers / $count + ($r < $fingers % $count)}]
+        lappend rows [list [dict replace $unit ng $share]]
     }
-    set lower [expr {($fingers + 1) / 2}]
-    return [list [list [dict replace $unit ng $lower]] [list [dict replace $unit ng [expr {$fingers - $lower}]]]]
+    return $rows
 }
 
-# fingers of M1 M2 M3 spread evenly over one row, a dummy at each end
-proc mast::layout::mirror_row {devices ground} {
+# single fingers spread evenly, dummies at the row ends
+proc mast::layout::interleave {count names devices well} {
     set order {}
-    foreach name {M1 M2 M3} {
+    foreach name $names {
         set fingers [dict get $devices $name ng]
         for {set k 0} {$k < $fingers} {incr k} {
             lappend order [list [expr {($k + 0.5) / $fingers}] $name]
         }
     }
-    set row {}
+    set items {}
     foreach entry [lsort -real -index 0 $order] {
         set name [lindex $entry 1]
-        lappend row [dict replace [whole $name [dict get $devices $name]] ng 1]
+        lappend items [dict replace [whole $name [dict get $devices $name]] ng 1]
     }
-    set first [lindex $row 0]
-    set last [lindex $row end]
-    set row [linsert $row 0 [instance dummy nmos [dict get $first wf] [dict get $first l] 1 $ground $ground $ground]]
-    lappend row [instance dummy nmos [dict get $last wf] [dict get $last l] 1 $ground $ground $ground]
-    return [list $row]
+    set rows {}
+    set per_row [expr {int(ceil(double([llength $items]) / $count))}]
+    for {set r 0} {$r < $count} {incr r} {
+        set row [lrange $items [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]]
+        if {![llength $row]} break
+        if {$r % 2} {set row [lreverse $row]}
+        set row [linsert $row 0 [dummy [lindex $row 0] $well]]
+        lappend row [dummy [lindex $row end] $well]
+        lappend rows $row
+    }
+    return $rows
+}
+
+# first halves below, second halves reversed above, dummies at the row ends
+proc mast::layout::cross {names devices well} {
+    set lower {}
+    set upper {}
+    foreach name $names {
+        set item [whole $name [dict get $devices $name]]
+        set fingers [dict get $item ng]
+        set half [expr {($fingers + 1) / 2}]
+        lappend lower [dict replace $item ng $half]
+        if {$fingers > $half} {set upper [linsert $upper 0 [dict replace $item ng [expr {$fingers - $half}]]]}
+    }
+    set rows {}
+    foreach row [list $lower $upper] {
+        if {![llength $row]} continue
+        set row [linsert $row 0 [dummy [lindex $row 0] $well]]
+        lappend row [dummy [lindex $row end] $well]
+        lappend rows $row
+    }
+    return $rows
+}
+
+# devices packed in order, split where a row fills up
+proc mast::layout::pack {items capacity} {
+    variable style
+    set gap [dict get $style instance_gap]
+    set rows {}
+    set row {}
+    set used 0
+    foreach item $items {
+        set left [dict get $item ng]
+        while {$left > 0} {
+            set room [expr {$capacity - $used - ([llength $row] ? $gap : 0)}]
+            set take 0
+            while {$take < $left && [dict get [geometry [dict replace $item ng [expr {$take + 1}]]] width] <= $room} {
+                incr take
+            }
+            if {$take == 0 && [llength $row]} {
+                lappend rows $row
+                set row {}
+                set used 0
+                continue
+            }
+            set take [expr {max($take, 1)}]
+            set part [dict replace $item ng $take]
+            set used [expr {$used + ([llength $row] ? $gap : 0) + [dict get [geometry $part] width]}]
+            lappend row $part
+            set left [expr {$left - $take}]
+        }
+    }
+    if {[llength $row]} {lappend rows $row}
+    return $rows
+}
+
+# fewest rows under the fold length, evened out
+proc mast::layout::stack {names devices fold} {
+    set items [lmap name $names {whole $name [dict get $devices $name]}]
+    set fewest [llength [pack $items $fold]]
+    set capacity [expr {$fold / $fewest}]
+    while {[llength [set rows [pack $items $capacity]]] > $fewest} {
+        set capacity [expr {$capacity + max(10, $fold / 200)}]
+    }
+    return $rows
 }
 
 proc mast::layout::block_rows {block devices well} {
-    switch -- $block {
-        output_n {return [folded MNO [dict get $devices MNO]]}
-        output_p {return [folded MPO [dict get $devices MPO]]}
-        driver_n {return [list [list [whole MND [dict get $devices MND]] [whole MN4 [dict get $devices MN4]]]]}
-        driver_p {return [list [list [whole MPD [dict get $devices MPD]] [whole MP4 [dict get $devices MP4]]]]}
-        mirror {return [mirror_row $devices $well]}
-        bias {return [list [list [whole MB1 [dict get $devices MB1]] [whole MB2 [dict get $devices MB2]]]]}
-        input {return [list [list [whole MI [dict get $devices MI]]]]}
+    variable blocks
+    variable style
+    set rows {}
+    foreach part [dict get $blocks $block] {
+        set rest [lassign $part recipe]
+        switch -- $recipe {
+            fold {lappend rows {*}[fold $rest [dict get $devices $rest]]}
+            row {
+                lappend rows [lmap name [names $devices $rest] {whole $name [dict get $devices $name]}]
+            }
+            centroid {
+                set row [lmap name [names $devices $rest] {whole $name [dict get $devices $name]}]
+                set row [linsert $row 0 [dummy [lindex $row 0] $well]]
+                lappend row [dummy [lindex $row end] $well]
+                lappend rows $row
+            }
+            interleave {
+                lappend rows {*}[interleave [lindex $rest 0] [names $devices [lrange $rest 1 end]] $devices $well]
+            }
+            cross {lappend rows {*}[cross [names $devices $rest] $devices $well]}
+            stack {
+                set fold [dict get $style fold_length]
+                if {[string is integer -strict [lindex $rest 0]]} {set rest [lassign $rest fold]}
+                lappend rows {*}[stack [names $devices $rest] $devices $fold]
+            }
+            default {mast::fail 2 "block $block: no arrangement '$recipe'"}
+        }
     }
+    return $rows
 }
 
-# tracks: one per net and channel, keyed tier,row,side,net
+# tracks: one per net and channel, keyed tier,channel,net
 
 proc mast::layout::track_width {net} {
     variable style
@@ -328,60 +551,116 @@ proc mast::layout::touch {key x0 x1} {
 proc mast::layout::drop {key x width from_y} {
     variable tracks
     variable style
+    variable rule
+    variable pads
     set y0 [dict get $tracks $key y0]
     set y1 [dict get $tracks $key y1]
     set half [expr {$width / 2}]
     set pad [expr {[dict get $style pad] / 2}]
     shape Metal1.drawing [expr {$x - $half}] [expr {min($from_y, $y0)}] [expr {$x + $half}] [expr {max($from_y, $y1)}]
+
+    # rows on both sides of a shared channel can drop the same net close together: the
+    # nearer pad then takes this line as well, so that no two vias crowd each other
+    if {[dict exists $pads $key]} {
+        foreach other [dict get $pads $key] {
+            if {abs($other - $x) < 2 * $pad + [dict get $rule M1_b]} {
+                shape Metal1.drawing [expr {min($x, $other) - $pad}] $y0 [expr {max($x, $other) + $pad}] $y1
+                return
+            }
+        }
+    }
     shape Metal1.drawing [expr {$x - $pad}] $y0 [expr {$x + $pad}] $y1
     via1 [expr {$x - $pad}] $y0 [expr {$x + $pad}] $y1
+    dict lappend pads $key $x
     touch $key [expr {$x - $pad}] [expr {$x + $pad}]
 }
 
-proc mast::layout::place_instance {item y prefix} {
+# height within a row, mirrored in a flipped row
+proc mast::layout::level {y height flip value} {
+    return [expr {$flip ? $y + $height - $value : $y + $value}]
+}
+
+proc mast::layout::span {y height flip low high} {
+    set a [level $y $height $flip $low]
+    set b [level $y $height $flip $high]
+    return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+}
+
+# a resistor lies along the row: its PCell is turned by 90 degrees, so the PCell's lower
+# head (terminal 1) is at the right end
+proc mast::layout::place_resistor {item y row} {
+    variable rule
+    variable placements
+    set x [dict get $item x]
+    set width [dict get $item wf]
+    set length [dict get $item l]
+    set geometry [geometry $item]
+    set body [expr {$x + [dict get $geometry body]}]
+    set head [dict get $geometry head]
+    lappend placements [list [dict get $item device] rppd [dict create w [microns $width] l [microns $length]] \
+        [expr {$body + $length}] $y 1 \
+        [list PolyRes.drawing [list 0 0 $width $length] GatPoly.drawing [list 0 -$head $width [expr {$length + $head}]]]]
+    set middle [expr {$y + $width / 2}]
+    set contact [dict get $geometry contact]
+    set prefix [dict get $row sources]
+    drop $prefix,[dict get $item s] [expr {$body + $length + $contact}] [dict get $rule Cnt_a] $middle
+    drop $prefix,[dict get $item d] [expr {$body - $contact}] [dict get $rule Cnt_a] $middle
+}
+
+# transistor with its Activ's lower edge at y
+proc mast::layout::place_instance {item y row} {
     variable rule
     variable style
     variable placements
+    if {[dict get $item kind] eq "rppd"} {
+        place_resistor $item $y $row
+        return
+    }
     set x [dict get $item x]
     set finger [dict get $item wf]
     set length [dict get $item l]
     set fingers [dict get $item ng]
-    lappend placements [list [dict get $item device] [dict get $item kind] [expr {$finger * $fingers}] $length $fingers \
-        $x $y [activ_width $fingers $length] $finger [gate_left 0 0 $length] [gate_left 0 [expr {$fingers - 1}] $length] \
-        [dict get $rule Gat_c]]
+    set geometry [geometry $item]
+    set offset [dict get $geometry offset]
+    set height [dict get $geometry height]
+    set flip [dict get $row flip]
+    lappend placements [list [dict get $item device] [dict get $item kind] \
+        [dict create w [microns [expr {$finger * $fingers}]] l [microns $length] ng $fingers] $x $y 0 \
+        [list Activ.drawing [list 0 0 [dict get $geometry width] $height] \
+            GatPoly.drawing [list [gate_left 0 0 $geometry] [expr {$offset - [dict get $rule Gat_c]}] \
+                [expr {[gate_left 0 [expr {$fingers - 1}] $geometry] + $length}] [dict get $geometry poly_top]]]]
 
-    # source and drain strips down to their tracks
+    # source and drain strips to their tracks
     set strip [dict get $rule Cnt_a]
     for {set k 0} {$k <= $fingers} {incr k} {
         set net [dict get $item [expr {$k % 2 ? "d" : "s"}]]
-        drop $prefix,sd,$net [strip_centre $x $k $length] $strip [expr {$y + $strip}]
+        drop [dict get $row sources],$net [strip_centre $x $k $geometry] $strip [level $y $height $flip $strip]
     }
 
-    # gate bar over the finger ends, a contact on each finger
+    # gate bar beyond the finger ends, a contact on each finger
     set contact [dict get $rule Cnt_a]
     set enclosure [dict get $rule Cnt_d]
     set end [dict get $rule M1_c1]
-    set top [expr {$y + $finger}]
-    set bar_y0 [expr {$top + [dict get $rule Gat_c] - [dict get $style poly_overlap]}]
-    set cut_y0 [expr {$top + [dict get $rule Gat_c] + $enclosure}]
-    set cut_y1 [expr {$cut_y0 + $contact}]
-    set bar_y1 [expr {$cut_y1 + $enclosure}]
+    set cut [dict get $geometry cut]
+    lassign [span $y $height $flip [expr {[dict get $geometry poly_top] - [dict get $style poly_overlap]}] \
+        [expr {$cut + $contact + $enclosure}]] bar_y0 bar_y1
+    lassign [span $y $height $flip $cut [expr {$cut + $contact}]] cut_y0 cut_y1
+    lassign [span $y $height $flip [expr {$cut - $end}] [expr {$cut + $contact + $end}]] metal_y0 metal_y1
     set centres {}
     for {set k 0} {$k < $fingers} {incr k} {
-        lappend centres [expr {[gate_left $x $k $length] + [snap [expr {$length / 2.0}]]}]
+        lappend centres [expr {[gate_left $x $k $geometry] + [snap [expr {$length / 2.0}]]}]
     }
     set first [lindex $centres 0]
     set last [lindex $centres end]
     set half [expr {$contact / 2 + $enclosure}]
-    shape GatPoly.drawing [expr {min([gate_left $x 0 $length], $first - $half)}] $bar_y0 \
-        [expr {max([gate_left $x [expr {$fingers - 1}] $length] + $length, $last + $half)}] $bar_y1
+    shape GatPoly.drawing [expr {min([gate_left $x 0 $geometry], $first - $half)}] $bar_y0 \
+        [expr {max([gate_left $x [expr {$fingers - 1}] $geometry] + $length, $last + $half)}] $bar_y1
     foreach centre $centres {
         shape Cont.drawing [expr {$centre - $contact / 2}] $cut_y0 [expr {$centre + $contact / 2}] $cut_y1
     }
-    set metal_y0 [expr {$cut_y0 - $end}]
-    shape Metal1.drawing [expr {$first - $contact / 2 - $end}] $metal_y0 [expr {$last + $contact / 2 + $end}] [expr {$cut_y1 + $end}]
+    shape Metal1.drawing [expr {$first - $contact / 2 - $end}] $metal_y0 [expr {$last + $contact / 2 + $end}] $metal_y1
     set middle [lindex $centres [expr {($fingers - 1) / 2}]]
-    drop $prefix,gate,[dict get $item g] $middle [dict get $style gate_stub] $metal_y0
+    drop [dict get $row gates],[dict get $item g] $middle [dict get $style gate_stub] [expr {$flip ? $metal_y1 : $metal_y0}]
 }
 
 # one pSD box over a row of pmos, so that the gaps between instances leave no notch
@@ -390,11 +669,11 @@ proc mast::layout::select_row {row y} {
     set first [lindex $row 0]
     set last [lindex $row end]
     set tallest 0
-    foreach item $row {set tallest [expr {max($tallest, [dict get $item wf])}]}
+    foreach item $row {set tallest [expr {max($tallest, [dict get [geometry $item] height])}]}
     set side [dict get $rule pSD_c]
     set end [dict get $rule pSD_i]
     shape pSD.drawing [expr {[dict get $first x] - $side}] [expr {$y - $end}] \
-        [expr {[dict get $last x] + [activ_width [dict get $last ng] [dict get $last l]] + $side}] [expr {$y + $tallest + $end}]
+        [expr {[dict get $last x] + [dict get [geometry $last] width] + $side}] [expr {$y + $tallest + $end}]
 }
 
 # tie ring around a block, with strips across it between rows
@@ -453,17 +732,32 @@ proc mast::layout::tier_blocks {tier devices} {
             set line {}
             foreach item $row {
                 lappend line [dict replace $item x $at]
-                set at [expr {$at + [activ_width [dict get $item ng] [dict get $item l]] + $gap}]
+                set at [expr {$at + [dict get [geometry $item] width] + $gap}]
             }
             lappend placed $line
             set width [expr {max($width, $at - $gap - $x - $inset)}]
         }
         set right [expr {$x + 2 * $inset + $width}]
         lappend blocks [dict create name $name well $well x0 $x x1 $right rows $placed \
-            kind [dict get [lindex $placed 0 0] kind]]
+            kind [expr {[dict get [lindex $placed 0 0] kind] eq "pmos" ? "pmos" : "nmos"}]]
         set x [expr {$right + [dict get $style block_gap]}]
     }
     return $blocks
+}
+
+# height of a channel of tracks
+proc mast::layout::channel {nets} {
+    variable style
+    set height [expr {-[dict get $style track_space]}]
+    foreach net $nets {set height [expr {$height + [track_width $net] + [dict get $style track_space]}]}
+    return [expr {max($height, 0)}]
+}
+
+proc mast::layout::merge {first second} {
+    foreach net $second {
+        if {$net ni $first} {lappend first $net}
+    }
+    return $first
 }
 
 # one tier from height y; returns its top
@@ -474,54 +768,114 @@ proc mast::layout::tier {index blocks y} {
     set ring [dict get $style ring]
     set clearance [dict get $style ring_clearance]
     set space [dict get $style track_space]
+    set gap [dict get $style channel_gap]
     set row_count 0
     foreach block $blocks {set row_count [expr {max($row_count, [llength [dict get $block rows]])}]}
 
-    # tracks below each row for sources and drains, above it for gates
+    # nets, height and gate reach of each row
+    set rows {}
+    for {set r 0} {$r < $row_count} {incr r} {
+        set row [dict create sd {} gate {} height 0 reach 0 depth 0]
+        foreach block $blocks {
+            if {$r == 0} {dict set row sd [merge [dict get $row sd] [list [dict get $block well]]]}
+            foreach item [lindex [dict get $block rows] $r] {
+                set geometry [geometry $item]
+                dict set row sd [merge [dict get $row sd] [list [dict get $item s] [dict get $item d]]]
+                if {[dict get $item kind] ne "rppd"} {dict set row gate [merge [dict get $row gate] [list [dict get $item g]]]}
+                dict set row height [expr {max([dict get $row height], [dict get $geometry height])}]
+                dict set row reach [expr {max([dict get $row reach], [dict get $geometry reach])}]
+                dict set row depth [expr {max([dict get $row depth], [dict get $geometry reach] - [dict get $geometry height])}]
+            }
+        }
+        lappend rows $row
+    }
+
+    # a tie strip follows a row unless the rows since the last tie fit in strip_height
+    set strips {}
+    set since 0
+    for {set r 0} {$r < $row_count} {incr r} {
+        set row [lindex $rows $r]
+        set height [expr {[channel [dict get $row sd]] + [channel [dict get $row gate]] + 2 * $space + 2 * $gap \
+            + [dict get $rule Gat_c] + [dict get $row reach]}]
+        if {$r > 0 && ([dict get $style strip_height] == 0 || $since + $height + 2 * $clearance > [dict get $style strip_height])} {
+            lappend strips [expr {$r - 1}]
+            set since 0
+        }
+        set since [expr {$since + $height}]
+    }
+
+    # a row that follows another without a strip between them is flipped, its gates below and
+    # its sources and drains above, so that the two share the channel between them
+    set channels {}
+    set flipped 0
+    for {set r 0} {$r < $row_count} {incr r} {
+        set row [lindex $rows $r]
+        set flipped [expr {$r > 0 && ($r - 1) ni $strips && !$flipped}]
+        set low [dict get $row [expr {$flipped ? "gate" : "sd"}]]
+        set high [dict get $row [expr {$flipped ? "sd" : "gate"}]]
+        if {$r == 0 || ($r - 1) in $strips} {
+            lappend channels $low
+        } else {
+            lset channels end [merge [lindex $channels end] $low]
+        }
+        lappend channels $high
+        dict set row flip $flipped
+        dict set row below [expr {[llength $channels] - 2}]
+        dict set row above [expr {[llength $channels] - 1}]
+        dict set row [expr {$flipped ? "gates" : "sources"}] $index,[dict get $row below]
+        dict set row [expr {$flipped ? "sources" : "gates"}] $index,[dict get $row above]
+        lset rows $r $row
+    }
+
+    # channels and rows upwards
     set cursor [expr {$y + $ring + $clearance}]
     set row_y {}
     set row_top {}
+    set strip_y {}
     for {set r 0} {$r < $row_count} {incr r} {
-        set tallest 0
-        set below {}
-        set above {}
-        foreach block $blocks {
-            if {$r == 0 && [dict get $block well] ni $below} {lappend below [dict get $block well]}
-            foreach item [lindex [dict get $block rows] $r] {
-                set tallest [expr {max($tallest, [dict get $item wf])}]
-                foreach net [list [dict get $item s] [dict get $item d]] {
-                    if {$net ni $below} {lappend below $net}
-                }
-                if {[dict get $item g] ni $above} {lappend above [dict get $item g]}
+        set row [lindex $rows $r]
+        if {$r == 0 || ($r - 1) in $strips} {
+            foreach net [lindex $channels [dict get $row below]] {
+                set cursor [expr {[add_track $index,[dict get $row below],$net $net $cursor] + $space}]
             }
         }
-        foreach net $below {
-            set cursor [expr {[add_track $index,$r,sd,$net $net $cursor] + $space}]
+        if {[dict get $row flip]} {
+            set base [expr {$cursor - $space + [dict get $row depth] + $gap}]
+            set cursor [expr {$base + [dict get $row height] + [dict get $rule Gat_c] + $gap}]
+        } else {
+            set base [expr {$cursor - $space + [dict get $rule Gat_c] + $gap}]
+            set cursor [expr {$base + [dict get $row reach] + $gap}]
         }
-        set base [expr {$cursor - $space + [dict get $rule Gat_c] + [dict get $style channel_gap]}]
         lappend row_y $base
-        set cursor [expr {$base + $tallest + [gate_reach] + [dict get $style channel_gap]}]
-        foreach net $above {
-            set cursor [expr {[add_track $index,$r,gate,$net $net $cursor] + $space}]
+        foreach net [lindex $channels [dict get $row above]] {
+            set cursor [expr {[add_track $index,[dict get $row above],$net $net $cursor] + $space}]
         }
-        lappend row_top [expr {$cursor - $space + $clearance}]
-        set cursor [expr {[lindex $row_top end] + $ring + $clearance}]
+        set end [expr {$cursor - $space + $clearance}]
+        lappend row_top $end
+        if {$r in $strips} {
+            lappend strip_y $end
+            set cursor [expr {$end + $ring + $clearance}]
+        }
     }
 
     # devices, then the ring with its via to the first track of its net
     set top $y
     foreach block $blocks {
         set r 0
-        foreach row [dict get $block rows] {
-            foreach item $row {place_instance $item [lindex $row_y $r] $index,$r}
-            if {[dict get $block kind] eq "pmos"} {select_row $row [lindex $row_y $r]}
+        foreach items [dict get $block rows] {
+            foreach item $items {place_instance $item [lindex $row_y $r] [lindex $rows $r]}
+            if {[dict get $block kind] eq "pmos"} {select_row $items [lindex $row_y $r]}
             incr r
         }
         set x0 [dict get $block x0]
         set x1 [dict get $block x1]
         set block_top [expr {[lindex $row_top [expr {$r - 1}]] + $ring}]
-        ring $x0 $y $x1 $block_top [lrange $row_top 0 [expr {$r - 2}]] [dict get $block kind]
-        set key $index,0,sd,[dict get $block well]
+        set inside {}
+        foreach after $strips strip $strip_y {
+            if {$after < $r - 1} {lappend inside $strip}
+        }
+        ring $x0 $y $x1 $block_top $inside [dict get $block kind]
+        set key $index,0,[dict get $block well]
         via1 $x0 [dict get $tracks $key y0] [expr {$x0 + $ring}] [dict get $tracks $key y1]
         touch $key $x0 [expr {$x0 + $ring}]
         set top [expr {max($top, $block_top)}]
@@ -534,17 +888,22 @@ proc mast::layout::plan {netlist} {
     variable tiers
     variable style
     variable ports
+    variable devices
     variable tracks {}
+    variable pads {}
     variable shapes {}
     variable placements {}
     variable texts {}
-    set devices [dict get $netlist devices]
+    set found [dict get $netlist devices]
 
     foreach tier $tiers {
         foreach {block well} $tier {
-            foreach {name kind home} $mast::layout::devices {
-                if {$home eq $block && [dict get $devices $name b] ne $well} {
-                    mast::fail 2 "$name has its bulk on [dict get $devices $name b], but its ring and well are $well"
+            foreach {pattern kind home} $devices {
+                if {$home ne $block} continue
+                foreach name [names $found $pattern] {
+                    if {[dict get $found $name b] ne $well} {
+                        mast::fail 2 "$name has its bulk on [dict get $found $name b], but its ring and well are $well"
+                    }
                 }
             }
         }
@@ -554,7 +913,7 @@ proc mast::layout::plan {netlist} {
     set right 0
     set index 0
     foreach tier $tiers {
-        set blocks [tier_blocks $tier $devices]
+        set blocks [tier_blocks $tier $found]
         set y [expr {[tier $index $blocks $y] + [dict get $style tier_gap]}]
         set right [expr {max($right, [dict get [lindex $blocks end] x1])}]
         incr index
@@ -566,11 +925,20 @@ proc mast::layout::plan {netlist} {
     foreach port $ports {
         if {![dict exists $count $port]} {mast::fail 3 "port $port reaches no device"}
     }
-    set x [expr {$right + [dict get $style spine_gap]}]
-    set columns {}
+    set widths {}
+    set total 0
     dict for {net number} $count {
         if {$number < 2} continue
         set width [dict get $style [expr {[track_width $net] > [dict get $style track] ? "wide_column" : "column"}]]
+        dict set widths $net $width
+        set total [expr {$total + $width + [dict get $style column_space]}]
+    }
+
+    # the columns may stand over the blocks, since every track has a height of its own
+    set x [expr {$right + [dict get $style spine_gap]}]
+    if {[dict get $style spine_inside] && $total <= $right} {set x [expr {$right - $total}]}
+    set columns {}
+    dict for {net width} $widths {
         dict set columns $net [list $x [expr {$x + $width}]]
         set x [expr {$x + $width + [dict get $style column_space]}]
     }
@@ -596,7 +964,7 @@ proc mast::layout::plan {netlist} {
     dict for {key track} $tracks {
         dict with track {
             set x0 [expr {$x0 - $end}]
-            if {![dict exists $columns $net]} {set x1 [expr {$x1 + $end}]}
+            if {![dict exists $columns $net] || $x1 != [lindex [dict get $columns $net] 1]} {set x1 [expr {$x1 + $end}]}
             shape Metal2.drawing $x0 $y0 $x1 $y1
             if {$net ni $named} {
                 lappend named $net
@@ -622,6 +990,12 @@ proc mast::layout::extent {} {
 
 # KLayout script
 
+proc mast::layout::python_dict {values} {
+    set pairs {}
+    dict for {key value} $values {lappend pairs "'$key': '$value'"}
+    return "{[join $pairs {, }]}"
+}
+
 proc mast::layout::script {cell gds layers} {
     variable shapes
     variable placements
@@ -638,25 +1012,25 @@ proc mast::layout::script {cell gds layers} {
         lappend lines "layers\['$name'\] = layout.layer($number, $datatype)"
     }
     lappend lines "holders = {}" ""
-    lappend lines "def device(holder, kind, width, length, fingers, x, y, activ, finger, gate0, gate1, over):"
-    lappend lines "    pcell = layout.create_cell(kind, 'SG13_dev', {'w': width, 'l': length, 'ng': fingers})"
+    lappend lines "def device(holder, kind, params, x, y, turn, wanted):"
+    lappend lines "    pcell = layout.create_cell(kind, 'SG13_dev', params)"
     lappend lines "    if pcell is None:"
     lappend lines "        raise RuntimeError('no PCell ' + kind)"
-    lappend lines "    # the routing follows the kit's finger geometry, so check it"
-    lappend lines "    gate = int(round(float(length\[:-1\]) * 1000))"
-    lappend lines "    wanted = \[('Activ.drawing', pya.Box(0, 0, activ, finger)), ('GatPoly.drawing', pya.Box(gate0, -over, gate1 + gate, finger + over))\]"
+    lappend lines "    # the routing follows the kit's geometry, so check it"
     lappend lines "    for name, box in wanted:"
     lappend lines "        drawn = pcell.bbox_per_layer(layers\[name\])"
-    lappend lines "        if drawn != box:"
-    lappend lines "            raise RuntimeError('%s: %s of the PCell is %s, not %s' % (holder, name, drawn, box))"
+    lappend lines "        if drawn != pya.Box(*box):"
+    lappend lines "            raise RuntimeError('%s: %s of the PCell is %s, not %s' % (holder, name, drawn, pya.Box(*box)))"
     lappend lines "    if holder not in holders:"
     lappend lines "        holders\[holder\] = layout.create_cell('${cell}_' + holder)"
     lappend lines "        top.insert(pya.CellInstArray(holders\[holder\].cell_index(), pya.Trans()))"
-    lappend lines "    holders\[holder\].insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(x, y)))" ""
+    lappend lines "    holders\[holder\].insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(turn, False, x, y)))" ""
     lappend lines "devices = \["
     foreach item $placements {
-        lassign $item holder kind width length fingers x y activ finger gate0 gate1 over
-        lappend lines "    ('$holder', '$kind', '[microns $width]', '[microns $length]', '$fingers', $x, $y, $activ, $finger, $gate0, $gate1, $over),"
+        lassign $item holder kind params x y turn wanted
+        set boxes {}
+        foreach {layer box} $wanted {lappend boxes "('$layer', ([join $box {, }]))"}
+        lappend lines "    ('$holder', '$kind', [python_dict $params], $x, $y, $turn, \[[join $boxes {, }]\]),"
     }
     lappend lines "\]"
     lappend lines "for entry in devices:" "    device(*entry)" ""
@@ -680,17 +1054,437 @@ proc mast::layout::microns {nm} {
     return ${text}u
 }
 
+# KLayout with the kit's PCells
+proc mast::layout::klayout {kit script_path} {
+    if {![llength [auto_execok klayout]]} {mast::fail 2 "klayout is not on PATH"}
+    set status [catch {exec env KLAYOUT_PATH=[file join $kit libs.tech klayout] klayout -zz -r $script_path 2>@1} output]
+    if {$status || [regexp -line {^(ERROR|Traceback)} $output]} {
+        mast::fail 2 "klayout failed on $script_path: [string range [string trim $output] 0 2000]"
+    }
+    return $output
+}
+
+# script that writes path.part
+proc mast::layout::run_script {kit path text} {
+    set script_path [mast::build_dir layout [file rootname [file tail $path]].py]
+    mast::write_file $script_path $text
+    file mkdir [file dirname $path]
+    file delete $path.part
+    try {
+        klayout $kit $script_path
+    } on error {message options} {
+        file delete $path.part
+        return -options $options $message
+    }
+    if {![file exists $path.part]} {mast::fail 2 "klayout wrote no $path.part from $script_path"}
+}
+
+# resistor bodies
+
+# lines between two patterns
+proc mast::layout::section {text start stop} {
+    set result {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside && [regexp -nocase $start $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase $stop $line]} {
+            break
+        }
+        if {$inside} {lappend result $line}
+    }
+    return [join $result \n]
+}
+
+# rppd model at the typical corner
+proc mast::layout::rppd_model {kit} {
+    set folder [file join $kit libs.tech ngspice models]
+    set corners [mast::read_file [file join $folder cornerRES.lib] "kit resistor corners"]
+    set models [mast::read_file [file join $folder resistors_mod.lib] "kit resistor models"]
+    set typical [section $corners {^\.lib\s+res_typ\s*$} {^\.endl}]
+    if {![regexp -nocase -line {^\s*\.param\s+rsh_rppd\s*=\s*([0-9.eE+-]+)\s*$} $typical -> sheet]} {
+        mast::fail 2 "cornerRES.lib gives no rsh_rppd for res_typ"
+    }
+    set body [section $models {^\.subckt\s+rppd\s} {^\.ends}]
+    foreach {key pattern} {
+        offset {weff\s*=\s*w\s*\+\s*([0-9.eE+-]+)}
+        end {rzspec\s*=\s*([0-9.eE+-]+)}
+        model_offset {\mxw\s*=\s*([0-9.eE+-]+)}
+    } {
+        if {![regexp -nocase $pattern $body -> value]} {mast::fail 2 "resistors_mod.lib: rppd has no $key term"}
+        set $key $value
+    }
+
+    # the model's xw is in um, the subcircuit's offset in m (an op of one segment agrees)
+    return [dict create sheet $sheet width_offset [expr {round(($offset + $model_offset * 1e-6) * 1e9)}] end $end]
+}
+
+# resistance of one body, w and l in nm
+proc mast::layout::rppd_ohms {model width length} {
+    return [expr {[dict get $model sheet] * double($length) / ($width + [dict get $model width_offset]) \
+        + 2 * [dict get $model end] / ($width * 1e-9)}]
+}
+
+# schematic resistors, named like their holder cells
+proc mast::layout::resistors {devices cell} {
+    set result {}
+    foreach name [lsort -dictionary [dict keys $devices]] {
+        set device [dict get $devices $name]
+        if {[dict get $device kind] ne "rppd"} continue
+        dict set result ${cell}_$name [dict create w [dict get $device w] l [dict get $device l]]
+    }
+    return $result
+}
+
+# PolyRes bodies of a GDS by holder cell
+proc mast::layout::drawn_resistors {kit gds layers} {
+    lassign [dict get $layers PolyRes.drawing] number datatype
+    set lines {}
+    lappend lines "import pya" ""
+    lappend lines "layout = pya.Layout()" "layout.read('$gds')"
+    lappend lines "tops = layout.top_cells()"
+    lappend lines "if len(tops) != 1:" "    raise RuntimeError('%d top cells' % len(tops))"
+    lappend lines "top = tops\[0\]"
+    lappend lines "body = layout.find_layer($number, $datatype)"
+    lappend lines "if body is not None:"
+    lappend lines "    shapes = top.begin_shapes_rec(body)"
+    lappend lines "    while not shapes.at_end():"
+    lappend lines "        path = shapes.path()"
+    lappend lines "        holder = path\[-2\].inst().cell.name if len(path) > 1 else top.name"
+    lappend lines "        box = shapes.shape().polygon.transformed(shapes.trans())"
+    lappend lines "        if not box.is_box():"
+    lappend lines "            raise RuntimeError('a PolyRes body in %s is no rectangle' % holder)"
+    lappend lines "        box = box.bbox()"
+    lappend lines "        print('body %s %d %d' % (holder, min(box.width(), box.height()), max(box.width(), box.height())))"
+    lappend lines "        shapes.next()"
+    set script_path [mast::build_dir layout [file rootname [file tail $gds]]_resistors.py]
+    mast::write_file $script_path [join $lines \n]\n
+    set drawn {}
+    foreach line [split [klayout $kit $script_path] \n] {
+        if {[regexp {^body (\S+) (\d+) (\d+)$} $line -> holder width length]} {
+            lappend drawn [list $holder $width $length]
+        }
+    }
+    return $drawn
+}
+
+# drawn bodies against the schematic
+proc mast::layout::check_resistors {drawn schematic model} {
+    variable resistor_tolerance
+    set faults {}
+    set bodies {}
+    foreach entry $drawn {
+        if {[llength $entry] != 3} {mast::fail 2 "resistor check: garbled body '$entry'"}
+        lassign $entry name width length
+        foreach value [list $width $length] {
+            if {![string is double -strict $value] || $value <= 0} {
+                mast::fail 2 "resistor check: garbled body '$entry'"
+            }
+        }
+        if {[dict exists $bodies $name]} {
+            lappend faults "$name is drawn twice"
+        } elseif {![dict exists $schematic $name]} {
+            lappend faults "$name is drawn but not in the schematic"
+        }
+        dict set bodies $name [list $width $length]
+    }
+    set rows {}
+    dict for {name sizes} $schematic {
+        foreach key {w l} {
+            if {![dict exists $sizes $key] || ![string is double -strict [dict get $sizes $key]] || [dict get $sizes $key] <= 0} {
+                mast::fail 2 "resistor check: garbled schematic entry $name '$sizes'"
+            }
+        }
+        if {![dict exists $bodies $name]} {
+            lappend faults "$name has no drawn body"
+            continue
+        }
+        lassign [dict get $bodies $name] width length
+        set wanted_width [dict get $sizes w]
+        set wanted_length [dict get $sizes l]
+        set squares [expr {double($length) / $width}]
+        set wanted_squares [expr {double($wanted_length) / $wanted_width}]
+        foreach {what value wanted} [list w $width $wanted_width l $length $wanted_length squares $squares $wanted_squares] {
+            set error [expr {abs($value - $wanted) / double($wanted)}]
+            if {$error > $resistor_tolerance} {
+                lappend faults [format "%s: %s is %.4g drawn against %.4g in the schematic (%.2f %%)" \
+                    $name $what $value $wanted [expr {100 * $error}]]
+            }
+        }
+        lappend rows [list $name $width $length $squares [rppd_ohms $model $width $length] \
+            $wanted_width $wanted_length $wanted_squares [rppd_ohms $model $wanted_width $wanted_length]]
+    }
+    if {[llength $faults]} {
+        mast::fail 3 "resistor check, tolerance [expr {100 * $resistor_tolerance}] %: [join $faults {; }]"
+    }
+    return $rows
+}
+
+proc mast::layout::report_resistors {rows} {
+    puts [format "%-16s %8s %8s %8s %9s   %s" resistor "w um" "l um" squares ohms "schematic w, l, squares, ohms"]
+    foreach row $rows {
+        lassign $row name width length squares ohms wanted_width wanted_length wanted_squares wanted_ohms
+        puts [format "%-16s %8.3f %8.3f %8.2f %9.1f   %.3f %.3f %.2f %.1f" $name [expr {$width / 1000.0}] \
+            [expr {$length / 1000.0}] $squares $ohms [expr {$wanted_width / 1000.0}] [expr {$wanted_length / 1000.0}] \
+            $wanted_squares $wanted_ohms]
+    }
+}
+
+# top cell
+
+# instances of the top subcircuit
+proc mast::layout::parse_top {path cell} {
+    variable top_ports
+    variable top_children
+    set file [file tail $path]
+    set circuits [subcircuits $path]
+    if {![dict exists $circuits $cell]} {mast::fail 2 "$file: no .subckt $cell"}
+    set subcircuit_ports [dict get $circuits $cell ports]
+    foreach port $top_ports {
+        if {$port ni $subcircuit_ports} {mast::fail 2 "$file: port '$port' is missing from .subckt $cell"}
+    }
+    set instances {}
+    foreach entry [dict get $circuits $cell lines] {
+        lassign $entry where line
+        set words [regexp -all -inline {\S+} $line]
+        set child [lindex $words end]
+        if {![string match -nocase x* [lindex $words 0]] || $child ni $top_children} {
+            mast::fail 2 "$where: cannot read '$line' (wanted an instance of [join $top_children { or }])"
+        }
+        if {[dict exists $instances $child]} {mast::fail 2 "$where: a second instance of $child"}
+        if {![dict exists $circuits $child]} {mast::fail 2 "$file: no .subckt $child for '$line'"}
+        set child_ports [dict get $circuits $child ports]
+        set nets [lrange $words 1 end-1]
+        if {[llength $nets] != [llength $child_ports]} {
+            mast::fail 2 "$where: [llength $nets] nets for the [llength $child_ports] ports of $child"
+        }
+        set map {}
+        foreach port $child_ports net $nets {dict set map $port $net}
+        dict set instances $child $map
+    }
+    foreach child $top_children {
+        if {![dict exists $instances $child]} {mast::fail 2 "$file: .subckt $cell has no instance of $child"}
+    }
+    return [dict create ports $subcircuit_ports instances $instances circuits $circuits]
+}
+
+# box and port pins of each cell's GDS
+proc mast::layout::child_pins {kit folder layers} {
+    variable top_children
+    lassign [dict get $layers Metal2.pin] pin_number pin_datatype
+    lassign [dict get $layers Metal2.text] text_number text_datatype
+    set lines {}
+    lappend lines "import pya" ""
+    foreach child $top_children {
+        set path [file join $folder $child.gds]
+        if {![file readable $path]} {mast::fail 2 "$path is missing (mast layout -cell $child writes it)"}
+        lappend lines "layout = pya.Layout()" "layout.read('$path')"
+        lappend lines "cell = layout.cell('$child')"
+        lappend lines "if cell is None or len(layout.top_cells()) != 1 or layout.top_cell().name != '$child':"
+        lappend lines "    raise RuntimeError('$path has no single top cell $child')"
+        lappend lines "box = cell.bbox()"
+        lappend lines "print('box $child %d %d %d %d' % (box.left, box.bottom, box.right, box.top))"
+        lappend lines "pins = pya.Region(cell.shapes(layout.layer($pin_number, $pin_datatype)))"
+        lappend lines "for shape in cell.shapes(layout.layer($text_number, $text_datatype)).each():"
+        lappend lines "    if not shape.is_text():"
+        lappend lines "        continue"
+        lappend lines "    spot = pya.Box(shape.text.x - 1, shape.text.y - 1, shape.text.x + 1, shape.text.y + 1)"
+        lappend lines "    for pin in pins.interacting(pya.Region(spot)).each():"
+        lappend lines "        box = pin.bbox()"
+        lappend lines "        print('pin $child %s %d %d %d %d' % (shape.text.string, box.left, box.bottom, box.right, box.top))"
+        lappend lines ""
+    }
+    set script_path [mast::build_dir layout line_driver_pins.py]
+    mast::write_file $script_path [join $lines \n]\n
+    set result {}
+    foreach line [split [klayout $kit $script_path] \n] {
+        if {[regexp {^box (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> child x0 y0 x1 y1]} {
+            dict set result $child box [list $x0 $y0 $x1 $y1]
+        } elseif {[regexp {^pin (\S+) (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> child name x0 y0 x1 y1]} {
+            dict set result $child pins $name [list $x0 $y0 $x1 $y1]
+        }
+    }
+    return $result
+}
+
+proc mast::layout::moved {box dx dy} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# the cells side by side with their bottoms level; each net they share runs from the left
+# cell's pin on Metal2 to a Metal3 column in the gap, and from there on Metal4 to a via stack
+# beside the right cell, which reaches its pin on Metal2
+proc mast::layout::top_plan {netlist found} {
+    variable style
+    variable rule
+    variable top_children
+    variable top_ports
+    variable shapes {}
+    variable texts {}
+    lassign $top_children left right
+    lassign [dict get $found $left box] left_x0 left_y0 left_x1 left_y1
+    lassign [dict get $found $right box] right_x0 right_y0 right_x1 right_y1
+
+    # pins by top net
+    set pins {}
+    foreach child $top_children {
+        dict for {port net} [dict get $netlist instances $child] {
+            if {![dict exists $found $child pins $port]} {mast::fail 2 "$child.gds has no pin $port"}
+            dict set pins $child $net [dict get $found $child pins $port]
+        }
+    }
+    set shared {}
+    foreach net [dict keys [dict get $pins $left]] {
+        if {[dict exists $pins $right $net]} {lappend shared $net}
+    }
+
+    set column [dict get $style column]
+    set space [dict get $style column_space]
+    set x [expr {$left_x1 + 2 * $space}]
+    set columns {}
+    foreach net $shared {
+        dict set columns $net $x
+        set x [expr {$x + $column + $space}]
+    }
+    set stack $x
+
+    # the Metal3 pad of a stack takes the height of its track, and its width gives it Mn.d
+    set pad $column
+    foreach net $shared {
+        lassign [dict get $pins $right $net] - q_y0 - q_y1
+        set pad [expr {max($pad, [snap [expr {double([dict get $rule Mn_d]) / ($q_y1 - $q_y0) + [dict get $rule grid] - 1}]])}]
+    }
+    set gap [expr {max([dict get $style cell_gap], $stack + $pad + 2 * $space - $left_x1)}]
+    set dx [expr {$left_x1 + $gap - $right_x0}]
+    set dy [expr {$left_y0 - $right_y0}]
+    set offsets [dict create $left {0 0} $right [list $dx $dy]]
+    dict set pins $right [dict map {net box} [dict get $pins $right] {moved $box $dx $dy}]
+
+    foreach net $shared {
+        lassign [dict get $pins $left $net] p_x0 p_y0 p_x1 p_y1
+        lassign [dict get $pins $right $net] q_x0 q_y0 q_x1 q_y1
+        set c0 [dict get $columns $net]
+        set c1 [expr {$c0 + $column}]
+        shape Metal2.drawing $p_x1 $p_y0 $c1 $p_y1
+        via2 $c0 $p_y0 $c1 $p_y1
+        shape Metal3.drawing $c0 [expr {min($p_y0, $q_y0)}] $c1 [expr {max($p_y1, $q_y1)}]
+        via2 $c0 $q_y0 $c1 $q_y1 Via3.drawing
+        shape Metal4.drawing $c0 $q_y0 [expr {$stack + $pad}] $q_y1
+        via2 $stack $q_y0 [expr {$stack + $pad}] $q_y1 Via3.drawing
+        shape Metal3.drawing $stack $q_y0 [expr {$stack + $pad}] $q_y1
+        via2 $stack $q_y0 [expr {$stack + $pad}] $q_y1
+        shape Metal2.drawing $stack $q_y0 $q_x0 $q_y1
+    }
+
+    # port pins and labels
+    foreach port $top_ports {
+        set box {}
+        foreach child $top_children {
+            if {[dict exists $pins $child $port]} {
+                set box [dict get $pins $child $port]
+                break
+            }
+        }
+        if {$box eq ""} {mast::fail 2 "port $port of line_driver reaches neither cell"}
+        lassign $box x0 y0 x1 y1
+        shape Metal2.pin $x0 $y0 $x1 $y1
+        lappend texts [list Metal2.text $port [snap [expr {($x0 + $x1) / 2.0}]] [snap [expr {($y0 + $y1) / 2.0}]]]
+    }
+    return [list $offsets [list $left_x0 [expr {min($left_y0, $right_y0 + $dy)}] \
+        [expr {$right_x1 + $dx}] [expr {max($left_y1, $right_y1 + $dy)}]]]
+}
+
+proc mast::layout::top_script {cell folder offsets gds layers} {
+    variable shapes
+    variable texts
+    set lines {}
+    lappend lines "import pya" ""
+    lappend lines "layout = pya.Layout()" "layout.dbu = 0.001" "layout.technology_name = 'sg13g2'"
+    lappend lines "top = layout.create_cell('$cell')"
+    lappend lines "layers = {}"
+    dict for {name source} $layers {
+        lassign $source number datatype
+        lappend lines "layers\['$name'\] = layout.layer($number, $datatype)"
+    }
+    lappend lines ""
+    lappend lines "def child(name, path, x, y):"
+    lappend lines "    source = pya.Layout()"
+    lappend lines "    source.read(path)"
+    lappend lines "    if source.dbu != layout.dbu:"
+    lappend lines "        raise RuntimeError(path + ' has another database unit')"
+    lappend lines "    copy = layout.create_cell(name)"
+    lappend lines "    copy.copy_tree(source.cell(name))"
+    lappend lines "    top.insert(pya.CellInstArray(copy.cell_index(), pya.Trans(x, y)))" ""
+    dict for {child offset} $offsets {
+        lassign $offset x y
+        lappend lines "child('$child', '[file join $folder $child.gds]', $x, $y)"
+    }
+    lappend lines "" "boxes = \["
+    foreach item $shapes {
+        lassign $item layer x0 y0 x1 y1
+        lappend lines "    ('$layer', $x0, $y0, $x1, $y1),"
+    }
+    lappend lines "\]"
+    lappend lines "for name, x0, y0, x1, y1 in boxes:" "    top.shapes(layers\[name\]).insert(pya.Box(x0, y0, x1, y1))" ""
+    foreach item $texts {
+        lassign $item layer text x y
+        lappend lines "top.shapes(layers\['$layer'\]).insert(pya.Text('$text', pya.Trans(pya.Trans.R0, $x, $y)))"
+    }
+    lappend lines "" "options = pya.SaveLayoutOptions()" "options.format = 'GDS2'" "layout.write('$gds', options)"
+    return [join $lines \n]\n
+}
+
+proc mast::layout::top_command {netlist_path gds} {
+    variable rule
+    variable base_style
+    variable style $base_style
+    set netlist [parse_top $netlist_path line_driver]
+    set kit [mast::kit_root]
+    set rule [rules $kit]
+    check_style
+    set layers [layers $kit]
+    set folder [file dirname $gds]
+    lassign [top_plan $netlist [child_pins $kit $folder $layers]] offsets box
+    run_script $kit $gds [top_script line_driver $folder $offsets $gds.part $layers]
+
+    # resistors as the top netlist holds them
+    set schematic [resistors [dict get [parse $netlist_path bias_gen] devices] bias_gen]
+    finish $kit $gds $layers $schematic $box
+}
+
+# resistor check, then the GDS into place
+proc mast::layout::finish {kit gds layers schematic box} {
+    if {[llength $schematic]} {
+        if {[catch {check_resistors [drawn_resistors $kit $gds.part $layers] $schematic [rppd_model $kit]} rows options]} {
+            file delete $gds.part
+            return -options $options $rows
+        }
+    }
+    file rename -force $gds.part $gds
+    lassign $box x0 y0 x1 y1
+    set width [expr {($x1 - $x0) / 1000.0}]
+    set height [expr {($y1 - $y0) / 1000.0}]
+    puts [format "wrote %s (%.2f x %.2f um, %.0f um2)" $gds $width $height [expr {$width * $height}]]
+    if {[llength $schematic]} {report_resistors $rows}
+}
+
 proc mast::layout::command {words} {
     variable rule
+    variable cells
     set options [mast::options {-cell ab_stage -netlist {} -out {}} $words]
     set cell [dict get $options cell]
-    if {$cell ne "ab_stage"} {mast::fail 2 "no layout generator for cell '$cell' (known: ab_stage)"}
+    set known [list {*}[dict keys $cells] line_driver]
+    if {$cell ni $known} {mast::fail 2 "no layout generator for cell '$cell' (known: [join $known {, }])"}
     set netlist_path [dict get $options netlist]
     if {$netlist_path eq ""} {set netlist_path [mast::build_dir size $cell.spice]}
     set gds [dict get $options out]
     if {$gds eq ""} {set gds [mast::build_dir gds $cell.gds]}
     set gds [file normalize $gds]
-    set script_path [mast::build_dir layout [file rootname [file tail $gds]].py]
+    if {$cell eq "line_driver"} {
+        top_command $netlist_path $gds
+        return
+    }
 
     set netlist [parse $netlist_path $cell]
     set kit [mast::kit_root]
@@ -698,19 +1492,8 @@ proc mast::layout::command {words} {
     check_style
     set layers [layers $kit]
     plan $netlist
-    if {![llength [auto_execok klayout]]} {mast::fail 2 "klayout is not on PATH"}
-
-    mast::write_file $script_path [script $cell $gds.part $layers]
-    file mkdir [file dirname $gds]
-    file delete $gds.part
-    set status [catch {exec env KLAYOUT_PATH=[file join $kit libs.tech klayout] klayout -zz -r $script_path 2>@1} output]
-    if {$status || ![file exists $gds.part] || [regexp -line {^(ERROR|Traceback)} $output]} {
-        file delete $gds.part
-        mast::fail 2 "klayout failed on $script_path: [string range [string trim $output] 0 2000]"
-    }
-    file rename -force $gds.part $gds
-    lassign [extent] x0 y0 x1 y1
-    puts [format "wrote %s (%.2f x %.2f um)" $gds [expr {($x1 - $x0) / 1000.0}] [expr {($y1 - $y0) / 1000.0}]]
+    run_script $kit $gds [script $cell $gds.part $layers]
+    finish $kit $gds $layers [resistors [dict get $netlist devices] $cell] [extent]
 }
 
-mast::register "layout" {[-cell ab_stage] [-netlist PATH] [-out PATH]} mast::layout::command
+mast::register "layout" {[-cell ab_stage|bias_gen|line_driver] [-netlist PATH] [-out PATH]} mast::layout::command

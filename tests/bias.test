@@ -1,0 +1,203 @@
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
+ensure_tables {0.35u 2u 4u}
+ensure_tables {8u} sg13_lv_pmos
+set tables [file join $test_build char]
+set chosen {size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u
+    -vov 0.12 -vovm 0.25 -cc 6p -rc 500}
+
+# the line driver's stage, sized once; every bias run starts from a copy of its size folder
+set stage [scratch bias-stage]
+file link -symbolic [file join $stage char] $tables
+lassign [run_mast $chosen $stage] stage_code
+set param [read_param [file join $stage size line_driver.param]]
+
+proc bias_build {name {edit {}}} {
+    global stage tables
+    set build [scratch bias-$name]
+    file link -symbolic [file join $build char] $tables
+    file mkdir [file join $build size]
+    foreach file {ab_stage.spice line_driver.param} {
+        file copy [file join $stage size $file] [file join $build size $file]
+    }
+    if {$edit ne ""} {
+        set path [file join $build size line_driver.param]
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        set channel [open $path w]
+        puts -nonewline $channel [apply [list text $edit] $text]
+        close $channel
+    }
+    return $build
+}
+
+proc written {build} {
+    return [lsort [glob -nocomplain -tails -directory [file join $build size] bias_gen.spice line_driver.spice]]
+}
+
+set build [bias_build default]
+lassign [run_mast {size bias} $build] bias_code bias_output
+set netlist [mast::read_file [file join $build size bias_gen.spice]]
+
+test bias-1.1 {mast size bias sizes the generator and writes both netlists} -body {
+    list $stage_code $bias_code [written $build] [regexp -all -line {^(tt|slow_hot|fast_cold) } $bias_output]
+} -result {0 0 {bias_gen.spice line_driver.spice} 3}
+
+proc corner_row {output corner} {
+    regexp -line "^$corner +(.*)$" $output -> rest
+    return [regexp -all -inline {\S+} $rest]
+}
+
+test bias-1.2 {I_B at tt lies within 1 % of the stage's I_B at code 8} -body {
+    set ib [lindex [corner_row $bias_output tt] 0]
+    expr {abs($ib * 1e-6 / [dict get $param ib] - 1) <= 0.01}
+} -result 1
+
+# 2/(beta R^2) (1 - 1/sqrt(4))^2 with beta of MP1 from the 8 um table; the body effect of the 4x
+# device, whose source sits I R below vddb, leaves the op about a quarter below it
+test bias-1.3 {the core current of the op against the hand calculation of the beta multiplier} -body {
+    regexp -line {^R ([0-9.e+-]+) ohm} $bias_output -> resistance
+    regexp -line {^XMP1 \S+ \S+ \S+ \S+ \S+ w=(\S+) l=(\S+)} $netlist -> width length
+    set env(MAST_BUILD) $build
+    set beta [expr {[mast::char_beta sg13_lv_pmos 8u tt 27] * [mast::value $width] / [mast::value $length]}]
+    unset env(MAST_BUILD)
+    set hand [expr {2 / ($beta * $resistance ** 2) * 0.25}]
+    set op [expr {[lindex [corner_row $bias_output tt] 1] * 1e-6}]
+    puts [format "bias-1.3 core current: hand %.4g A, op %.4g A, ratio %.3f" $hand $op [expr {$op / $hand}]]
+    expr {$op / $hand > 0.6 && $op / $hand < 1.0}
+} -result 1
+
+# the kit's rppd model widens the drawn body by 12 nm and adds 35e-6/w ohm at each end
+test bias-1.4 {the resistor's value is 260 ohm a square of its modelled width plus two contacts a segment} -body {
+    regexp -line {^rppd: (\d+) segments of (\S+) x (\S+), ([0-9.]+) squares, ([0-9.e+-]+) ohm} $bias_output -> count width length squares value
+    set w [mast::value $width]
+    set l [mast::value $length]
+    list [expr {abs($squares - $count * $l / $w) < 0.1}] \
+        [expr {abs($value / ($count * (260 * $l / ($w + 12e-9) + 2 * 35e-6 / $w)) - 1) < 1e-3}] \
+        [regexp -all -line {^XR\d+ \S+ \S+ vss rppd } $netlist] $count
+} -match glob -result {1 1 * *}
+
+test bias-1.5 {the replicas give VBN and VBP of the stage within 2 mV at tt} -body {
+    lassign [corner_row $bias_output tt] - - - vbn vbp
+    list [expr {abs($vbn - [dict get $param vbn]) <= 0.002}] [expr {abs($vbp - [dict get $param vbp]) <= 0.002}]
+} -result {1 1}
+
+test bias-1.6 {the generator stays within 20 uA at slow_hot} -body {
+    expr {[lindex [corner_row $bias_output slow_hot] 2] <= 20}
+} -result 1
+
+test bias-1.7 {the line driver's netlist holds both cells and its own ports} -body {
+    set text [mast::read_file [file join $build size line_driver.spice]]
+    list [regexp -line {^\.subckt ab_stage } $text] [regexp -line {^\.subckt bias_gen vbn vbp vbm vddb vss trim\[3\] trim\[2\] trim\[1\] trim\[0\]$} $text] \
+        [regexp -line {^\.subckt line_driver in out vddo vdd vddb vss trim\[3\] trim\[2\] trim\[1\] trim\[0\]$} $text]
+} -result {1 1 1}
+
+test bias-1.8 {the trim DAC has 17 units and bits of 1, 2, 4 and 8 behind switches on the trim pins} -body {
+    set fingers {}
+    foreach name {MD0 MD1 MD2 MD3 MD4} {
+        regexp -line "^X$name \\S+ n1 vss vss sg13_lv_nmos \\S+ \\S+ ng=(\\d+)" $netlist -> count
+        lappend fingers $count
+    }
+    list $fingers [regexp -all -line {^XMW[1-4] vbm trim\[[0-3]\] t[0-3] vss } $netlist]
+} -result {{17 1 2 4 8} 4}
+
+# start-up: MS1 pulls s1 up while the core is off, MS3 pulls it down once n1 rises, and MS2 then
+# stops pulling p1 down
+test bias-5.1 {the start-up branch sits on its nets and its switch is off once the core runs} -body {
+    set nets {}
+    foreach name {MS1 MS2 MS3} {
+        regexp -line "^X$name (\\S+ \\S+ \\S+ \\S+) " $netlist -> found
+        lappend nets $found
+    }
+    regexp -line {^start-up switch MS2 at tt: (\S+) A with the core at (\S+) A} $bias_output -> switch core
+    list $nets [expr {$switch < 0.01 * $core}]
+} -result {{{s1 vss vddb vddb} {p1 s1 vss vss} {s1 n1 vss vss}} 1}
+
+# a change of the VBN target reaches the generator (design review R4)
+test bias-2.1 {VBN 20 mV higher in line_driver.param moves the replica's VBN by 20 mV} -body {
+    set target [expr {[dict get $param vbn] + 0.02}]
+    set moved [bias_build moved [format {regsub -line {^vbn = \S+$} $text {vbn = %s}} $target]]
+    lassign [run_mast {size bias} $moved] code output
+    lassign [corner_row $output tt] - - - vbn
+    list $code [expr {abs($vbn - $target) <= 0.002}]
+} -result {0 1}
+
+# trim: units at code 8 whose codes 0 and 15 lie nearest the range
+test bias-3.1 {70 % to 130 % gives 25 units, so 68 % at code 0 and 128 % at code 15} -body {
+    set trim [mast::trim_units 0.7 1.3]
+    list [dict get $trim units] [dict get $trim base] [format %.2f [dict get $trim low]] [format %.2f [dict get $trim high]]
+} -result {25 17 0.68 1.28}
+
+# 0.58 to 1.2 is met best by 24 units (0.667 and 1.292), 0.0917 away; the same range with the
+# refusal at 0.03 must fail, and 0.68 to 1.28 (25 units) lies within 1e-9
+test bias-3.2 {a range the DAC meets exactly is taken, one 0.09 away is refused} -body {
+    set exact [dict get [mast::trim_units 0.68 1.28] units]
+    set code [catch {mast::trim_units 0.58 1.2} message]
+    list $exact $code [regexp {nearest 0.667 to 1.292} $message]
+} -result {25 1 1}
+
+# 14 units give 0.429 and 1.5; 0.42 to 1.5295 misses by 0.0295, 0.42 to 1.5305 by 0.0305
+test bias-3.3 {a range 0.0005 inside the 0.03 reach is met, 0.0005 beyond it refused} -body {
+    set inside [dict get [mast::trim_units 0.42 1.5295] units]
+    set code [catch {mast::trim_units 0.42 1.5305} message]
+    list $inside $code
+} -result {14 1}
+
+test bias-3.4 {the largest of two densities sets the device, in either order} -body {
+    set env(MAST_BUILD) $build
+    set whole [lindex [mast::strong_density sg13_lv_nmos 4u 12] 0]
+    set each {}
+    foreach corner {tt ss ff sf fs} {
+        foreach temp {-40 27 125} {lappend each [mast::density_in_table sg13_lv_nmos 4u $corner $temp [expr {2.0 / 12}]]}
+    }
+    unset env(MAST_BUILD)
+    list [expr {$whole == [tcl::mathfunc::max {*}$each]}] [expr {$whole == [tcl::mathfunc::max {*}[lreverse $each]]}]
+} -result {1 1}
+
+proc gmid_corners {first second} {
+    return [dict create tt [dict create mp1_gmid 5 mp2a_gmid $first mn1_gmid 9 mn2_gmid 9] \
+        fast_cold [dict create mp1_gmid 5 mp2a_gmid 6 mn1_gmid $second mn2_gmid 9]]
+}
+
+test bias-3.5 {gm/ID 0.01 under the bound passes, 0.01 over it is refused, the worst named in either order} -body {
+    set below [mast::bias_strong_check [gmid_corners 11.99 11.5] 12]
+    set code [catch {mast::bias_strong_check [gmid_corners 11.5 12.01] 12} message]
+    set swapped [catch {mast::bias_strong_check [gmid_corners 12.01 11.5] 12} other]
+    list [lrange $below 1 2] $code [regexp {^MN1 works at gm/ID 12.01 at fast_cold} $message] \
+        $swapped [regexp {^MP2A works at gm/ID 12.01 at tt} $other]
+} -result {{mp2a tt} 1 1 1 1}
+
+test bias-3.6 {20 uA at slow_hot is within the budget, 20.01 uA is refused} -body {
+    set within [mast::bias_budget_check {slow_hot {ibias 20e-6}} 20e-6]
+    set code [catch {mast::bias_budget_check {slow_hot {ibias 20.01e-6}} 20e-6} message]
+    list [expr {$within == 20e-6}] $code [regexp {above its budget} $message]
+} -result {1 1 1}
+
+# bad input: a clear error, a non-zero exit and no netlist written
+foreach {id words edit code pattern} {
+    4.1 {-param nokit.param} {} 2 {operating point file nokit.param is missing}
+    4.2 {} {regsub -line {^ib = .*$} $text {ib = 8.6u}} 2 {cannot read 'ib = 8.6u'}
+    4.3 {} {regsub -line {^mirror_l = .*\n} $text {}} 2 {has no 'mirror_l'}
+    4.4 {} {regsub -line {^ib = .*$} $text {ib = -8.6e-06}} 2 {ib must be positive}
+    4.5 {} {regsub -line {^vbn = .*$} $text {vbn = 1.25}} 3 {VBN target of 1.25 V is above}
+    4.6 {} {regsub -line {^vbp = .*$} $text {vbp = 1.15}} 3 {VDD - VBP target of 0.05 V is below}
+    4.7 {-trim-low 0.5 -trim-high 1.1} {} 2 {can't be met by a 4-bit binary DAC}
+    4.8 {-trim-low 1.1} {} 2 {must bracket code 8}
+    4.9 {-resistor rhigh} {} 2 {-resistor must be rppd, rsil or series}
+    4.10 {-mix 1} {} 2 {-mix must lie inside}
+    4.11 {-core 0} {} 2 {-core must be a positive integer}
+    4.12 {-gmid 12x} {} 2 {-gmid: '12x' is not a number}
+    4.13 {-lcore 3u} {} 2 {sg13_lv_pmos_3u\.tsv is missing}
+    4.14 {-speed 2} {} 2 {unknown option '-speed'}
+    4.15 {-budget 15u} {} 3 {above its budget of 1.5e-05 A}
+} {
+    test bias-$id "mast size bias refuses [expr {$words eq {} ? {a garbled operating point} : $words}]" -body {
+        set build [bias_build bad-$id $edit]
+        lassign [run_mast [list size bias {*}$words] $build] exit output
+        if {![regexp -- $pattern $output]} {puts "bias-$id output: $output"}
+        list $exit [regexp -- $pattern $output] [written $build]
+    } -result [list $code 1 {}]
+}
+
+cleanupTests

@@ -2,7 +2,7 @@
 
 mast sizes CMOS class-AB output stages on the IHP SG13G2 1.2 V devices and lays them out with the kit's SG13_dev PCells. The method follows "Design guidelines of CMOS class-AB output stages: a tutorial" (Aloisi, Di Cataldo, Giustolisi, Palumbo) and is proved on one line driver, the low-voltage adaptive-load stage of its section 4.2 (Fig. 8) with a beta-multiplier bias generator beside it.
 
-The first cell, `ab_stage`, is built from device tables to a layout with the line driver's own arguments (alpha 0.5, n 15, gamma 3, output pair and drivers at 0.35 um), which the sizing study in `doc/sizing.rst` chose so that the follower settles at 50 pF without a load resistor. The bias generator, the trim register and the line driver's own benches are not built yet, and `signoff/pending` lists every open item.
+The line driver `line_driver` holds two cells side by side. `ab_stage` is built from device tables with the line driver's own arguments (alpha 0.5, n 15, gamma 3, output pair and drivers at 0.35 um), which the sizing study in `doc/sizing.rst` chose so that the follower settles at 50 pF without a load resistor. `bias_gen` is a K = 4 beta multiplier on `rppd` with a start-up branch, a 4-bit trim DAC and the replicas that make VBN and VBP (`doc/bias.rst`). The quiescent and start-up rows are met on the extracted line driver. The trim register and the line driver's loop, THD, swing, Monte Carlo and Quality Factor benches are not built yet, and `signoff/pending` lists every open item.
 
 ## Use on a fresh machine
 
@@ -10,9 +10,10 @@ The machine needs the chip tools of the project's machine image (ngspice, KLayou
 
 | command | does |
 |---|---|
-| `make` | device tables, sizing and layout of the default line driver stage |
+| `make` | device tables, sizing and layout of `ab_stage`, `bias_gen` and `line_driver` |
 | `make test` | every test, then `make` |
 | `make study` | the sizing study of `doc/sizing.rst` (outside CI, needs gnuplot: `apt-get install gnuplot-nox`) |
+| `make bias-study` | the bias study of `doc/bias.rst` (outside CI, needs gnuplot) |
 
 CI runs `.ci/run`, which installs the Debian packages, runs `make test`, then `signoff run signoff/line_driver.toml` and prints `signoff/pending`.
 
@@ -33,7 +34,8 @@ and `signoff run` compares it with the locked files.
 | `mast char -dev sg13_lv_nmos -L 1u` | `build/char/sg13_lv_nmos_1u.tsv` and its summary |
 | `mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5` | W/L table, mirror poles and stability verdict on stdout, `build/size/ab_stage.spice`, `build/size/line_driver.param`, `build/size/ab_stage_bias.spice`, `build/size/miller.spice` |
 | `mast size sdi -vdd 3 -iq 90u -m 5 -n 12 -gamma 5 -tech tests/fixtures/tutorial_035um.tech` | the SDI stage's devices and Quality Factors on stdout, or a refusal with the minimum supply (exit 3); no file |
-| `mast layout -cell ab_stage` | `build/gds/ab_stage.gds` |
+| `mast size bias` | `build/size/bias_gen.spice` and `build/size/line_driver.spice` from `build/size/line_driver.param`, with the devices, the resistor and I_B at three corners on stdout |
+| `mast layout -cell ab_stage` (or `bias_gen`, `line_driver`) | `build/gds/CELL.gds`; for `bias_gen` the drawn resistors are checked against the netlist |
 
 `mast help` lists every command with its options. Errors exit with 2 for a bad argument or input and with 3 where a design check refuses.
 
@@ -45,5 +47,6 @@ and `signoff run` compares it with the locked files.
 | `doc/sizing.rst` | sizing of the low-voltage stage, its stability and the sizing study |
 | `doc/sdi.rst` | sizing and headroom of the symmetric differential-input stage, compared with the tutorial |
 | `doc/equations.rst` | the tutorial's equations as procedures, and the case files that check them |
+| `doc/bias.rst` | bias generator, its sizing and the temperature study |
 | `doc/layout.rst` | layout generator |
 | `doc/design_review.rst` | findings on the plan and the runs that cover them |
