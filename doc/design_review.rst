@@ -3,9 +3,9 @@ Design review findings
 
 The line driver was reviewed before any design work and again on its first landed stage. The design review of the line-driver plan found ten faults in the plan (R1 to R10) and three in the first landed ``ab_stage`` (R11 to R13). Every fix is written into the line driver's architecture, and none changed a limit of the specification. A second review, made by reading the plan and the specification without simulation, found three cases in the benches and the crossings study.
 
-The fixes that belong to ``mast`` itself are built and tested. These are the closed operating point, the stability rule with the chosen sizing, the stage's own loop bench, the order of the SDI headroom and rating checks, and the fault entries against the tool's own tests. The fixes that belong to the bias generator, the ``line_driver`` cell and its benches are not built yet, and those findings stay open on ``signoff/pending``.
+The fixes that belong to ``mast`` itself are built and tested. These are the closed operating point, the stability rule with the chosen sizing, the stage's own loop bench, the order of the SDI headroom and rating checks, the sizing of the bias generator, the resistor check of the layout, and the fault entries against the tool's own tests. The bias generator, the ``line_driver`` cell and its ``quiescent`` and ``startup`` benches are built, and their rows are met on the extracted line driver (``doc/bias.rst``, section Extracted line driver). The other ``line_driver`` benches are not built yet, and the findings that need them stay open on ``signoff/pending``.
 
-Equation, section and table numbers refer to "Design guidelines of CMOS class-AB output stages: a tutorial". A test id names a test in ``tests/*.test``. A fault names an entry of ``signoff/line_driver.toml``, whose command runs the named tests on a copy of the tree with the patch applied.
+Equation, section and table numbers refer to "Design guidelines of CMOS class-AB output stages: a tutorial". A test id names a test in ``tests/*.test``. A fault names an entry of ``signoff/line_driver.toml``, whose command runs the named tests, or ``make size``, on a copy of the tree with the patch applied.
 
 Findings on the plan
 --------------------
@@ -20,15 +20,20 @@ R1    Sized by equations (22) to (27) at L = 0.5 um,  high      ``mast size lv``
       reaches I_Q multiplied by 1/(2 alpha), which              Factors with the effective ratios at every      1 mV/(2 alpha) within 30 %). The stretch rows
       is 2.5 at alpha 0.2.                                      corner. The sizing study chose alpha 0.5,       ``stage_iq_out`` and ``stage_qc`` read 99.3 to
                                                                 which halves the sensitivity, and M2, M3 and    103.5 uA and 0.313 to 0.328 on ``ab_stage`` with
-                                                                the IB mirrors are given the area for a         ideal bias after extraction. Rows ``iq_out``,
-                                                                sigma(I_Q)/I_Q estimate of 0.054.               ``idd_total``, ``qc_agreement`` and
-                                                                                                                ``iq_out_mismatch`` need ``line_driver`` and stay
-                                                                                                                open.
-R2    A K = 4 beta multiplier on ``rhigh`` (about     high      The core uses ``rppd`` (about +170 ppm/K),      The ``quiescent`` bench at the three corners and
-      -2300 ppm/K) gave an I_B of 9.65 uA at 27 C               which brings the spread to 0.90 to 1.12 over    at the crossings, printing I_B from the ``vddb``
-      and 19.1 uA at 125 C. Trimmed at 27 C, the ss             the locked corners, and the bias branch is      current, and the results of the crossings study.
-      and wcs part then reaches an I_Q of 184 uA and            budgeted at its slow_hot current. It is not     The bias generator, the bench and the study are
-      a total of 280 uA at 125 C.                               built yet.                                      not built, so the finding stays open.
+                                                                the IB mirrors are given the area for a         ideal bias after extraction. Rows ``iq_out`` and
+                                                                sigma(I_Q)/I_Q estimate of 0.054.               ``idd_total`` are met on the extracted
+                                                                                                                ``line_driver`` (R2). Rows ``qc_agreement`` and
+                                                                                                                ``iq_out_mismatch`` stay open.
+R2    A K = 4 beta multiplier on ``rhigh`` (about     high      The bias generator is built on ``rppd`` (about  Rows ``iq_out``, ``idd_total`` and ``qc`` are met
+      -2300 ppm/K) gave an I_B of 9.65 uA at 27 C               +170 ppm/K), which the review expected to       at the three corners on the extracted line driver
+      and 19.1 uA at 125 C. Trimmed at 27 C, the ss             bring I_Q to 0.90 to 1.12 of tt over the        (I_Q 99.1 to 120.1 uA, total 150.8 to 170.2 uA).
+      and wcs part then reaches an I_Q of 184 uA and            locked corners, and the bias branch is          The bias study (``doc/bias.rst``) gives I_Q over
+      a total of 280 uA at 125 C.                               budgeted at its slow_hot current.               the locked corners of 0.97 to 1.18 of tt. The
+                                                                                                                crossings study is not run, and at ff and 125 C
+                                                                                                                with ``res_bcs`` the study already gives 166.4 uA
+                                                                                                                of I_Q and 243.0 uA in all, beyond 160 uA and
+                                                                                                                220 uA. The finding stays open under
+                                                                                                                ``brief:crossings`` only.
 R3    Halving the width of MNO moves I_Q by only a    high      The expected misses of ``spec:iq_out`` and      Fault ``mno_w_halved`` runs ``tests/size.test``
       third. Half of n_N gives 67 uA from 100 uA                ``spec:swing`` are kept and listed with the     size-3.1 on the patched copy. The spec entries
       (runs gave 62 to 96 uA over the corners), all             figures reached, and an entry against           (``iq_out``, ``swing``, ``qc_agreement``) come
@@ -37,13 +42,18 @@ R3    Halving the width of MNO moves I_Q by only a    high      The expected mis
                                                                 W_MNO/W_MND = n in the emitted netlist. The
                                                                 design is not weakened to catch the fault.
 R4    A patch to the VBN rule of ``mast size lv``     high      ``mast size lv`` writes the VBN and VBP         Fault ``vbn_off`` runs ``tests/equations.test``
-      changed only the printed value, because VBN is            targets to ``line_driver.param``, from which    equations-22a.1 on the patched copy. The patched
-      made by the replica in ``bias_gen``. Through              ``mast size bias`` is to size the replicas.     ``mast size lv`` also refuses to size with exit 3,
-      the replica, a VBN one VDSsat low gives about             The tool's test of equation (22a) is planted    because its bias-room check (``tests/size.test``
-      145 uA at tt and is caught only near slow_hot.            as a fault command.                             size-7.1) finds MND without drain voltage. The
-                                                                                                                replica is not built, so the spec entry and the
-                                                                                                                ``quiescent`` run at slow_hot on the patched copy
-                                                                                                                stay open.
+      changed only the printed value, because VBN is            targets to ``line_driver.param``, and           equations-22a.1 on the patched copy.
+      made by the replica in ``bias_gen``. Through              ``mast size bias`` sizes the replicas MRN and   ``tests/bias.test`` bias-2.1 shows that a VBN
+      the replica, a VBN one VDSsat low gives about             MRP, through their feeds MP3 and MN3, until     target 20 mV higher moves the built VBN by 20 mV
+      145 uA at tt and is caught only near slow_hot.            VBN and VBP lie within 2 mV of them. The        within 2 mV. The patched ``mast size lv`` refuses
+                                                                tool's test of equation (22a) is planted as a   to size with exit 3, because its bias-room check
+                                                                fault command.                                  (``tests/size.test`` size-7.1) finds MND without
+                                                                                                                drain voltage. No design is built from it, so no
+                                                                                                                spec row can show the fault. Fault
+                                                                                                                ``vbn_off_sizing`` runs ``make size`` on the
+                                                                                                                patched copy and must print "leaves MND no drain
+                                                                                                                voltage", and the miss is listed as
+                                                                                                                ``miss:vbn-off-spec``.
 R5    With ``out`` held at 0.6 V, G_Mout fell by      high      Measured Q_B is to follow equation (1) with     ``tests/size.test`` size-9.1 (predicted poles and
       3 dB at 8.7 MHz (55 Mrad/s), because gm_MPD               the DC G_Mout of a ``gmout`` bench, and         G_Mout at tt within 20 % of an ac run of the
       drives the gate of the 143 um MPO, while                  ``qb_loop`` is to be printed beside ``qb``.     stage), and the stage's own loop bench with rows
@@ -112,35 +122,46 @@ R12   A phase margin read from an ac run passes an    high      ``benches/stage_
                                                                 microsecond.                                    and loop-5.1 to loop-5.6 on the procedures. Fault
                                                                                                                 ``pm_without_step`` runs ``tests/loop.test`` with
                                                                                                                 the step check removed.
-R13   signoff's LVS does not compare the bodies of    medium    The project's own test is to check the length,  That test and the ``quiescent`` rows. Neither is
-      resistors. A bias resistor drawn with half its            width and squares of each drawn resistor        built, so the finding stays open.
-      squares passes LVS and doubles the beta                   against its netlist value, with a case just
-      multiplier's current through 1/R^2.                       past the tolerance. It is not built, because
-                                                                the bias generator has no sizing or layout
-                                                                yet.
+R13   signoff's LVS does not compare the bodies of    medium    ``mast layout -cell bias_gen`` reads every      ``tests/layout.test`` layout-4.1 to layout-4.11,
+      resistors. A bias resistor drawn with half its            ``rppd`` body back from the GDS and compares    among them layout-4.4 (a body 0.95 % long passes),
+      squares passes LVS and doubles the beta                   its width, length and squares with the netlist  layout-4.5 (a body 1.05 % long fails on length and
+      multiplier's current through 1/R^2.                       within 1 %. A failing check exits with 3 and    squares), and layout-4.6 and layout-4.8 (half the
+                                                                leaves no GDS.                                  squares fails, in a list of bodies and in a GDS
+                                                                                                                drawn from an edited netlist). The ``quiescent``
+                                                                                                                rows are met (R2). Closed.
 ====  ==============================================  ========  ==============================================  ==================================================
 
 Planted faults
 --------------
 
-The faults below stand for R3, R4 and R12, and for the exchange of IB1 and IB2 that the line driver's architecture lists among its planted faults. Each patch under ``tests/faults/`` touches ``mast`` only, and each fault command runs the tool's own tests. The entries through the built design need the bias generator and the ``line_driver`` benches.
+The faults below stand for R3, R4 and R12, for the exchange of IB1 and IB2 that the line driver's architecture lists among its planted faults, and for the removal of the start-up branch. Each patch under ``tests/faults/`` touches ``mast`` only, and each fault command runs the tool's own tests or ``make size``.
 
-A ``signoff run signoff/line_driver.toml`` on the tree that added ``mno_w_halved``, ``vbn_off`` and ``ib_swapped`` caught all six fault entries (faults 6 of 6). Its report names the failing tests: size-3.1, equations-22a and equations-23 for the three tool faults and ``loop.test`` for ``pm_without_step``.
+The spec entries that the review asked for could not be shown. With ``ib_swapped`` or ``vbn_off`` applied, ``mast size lv`` refuses to size, so no design is built for a spec row to fail. Without its start-up branch, the extracted line driver still starts in 4.3 to 9.3 us against 100 us, because the K = 4 core leaves its zero-current state through its own subthreshold gain, so row ``startup`` can't fail either. Each of these faults is therefore caught by a command entry, and each miss is listed on ``signoff/pending``.
 
-===================  =======  ================================  ==================================  ========================================
-fault                finding  patch                             fault command runs                  spec entry through the built design
-===================  =======  ================================  ==================================  ========================================
-``mno_w_halved``     R3       MNO drawn with half the width     ``tests/size.test`` size-3.1        ``iq_out`` and ``swing`` (expected
-                              that n times MND asks for                                             misses) and ``qc_agreement``, not added
-``vbn_off``          R4       VBN = VTn + VDSsat in             ``tests/equations.test``            the row that a run through the replica
-                              ``mast size lv``                  equations-22a.1                     fails, not added
-``ib_swapped``       none     IB1 and IB2 mirror units          ``tests/equations.test``            ``qc``, not added
-                              exchanged in ``mast size lv``     equations-23.1 to equations-23.5,
-                                                                of which 23.4 and 23.5 check the
-                                                                mirror units
-``pm_without_step``  R12      ``pm_deg`` printed without the    ``tests/loop.test``                 none, because the patch touches the loop
-                              step check                                                            bench's own procedure
-===================  =======  ================================  ==================================  ========================================
+The ``signoff run signoff/line_driver.toml`` of 2026-12-25 that gave the figures of ``doc/bias.rst`` caught all nine fault entries. Its report names size-3.1, equations-22a, equations-23 and bias-5.1 for the four tool faults, ``loop.test`` for ``pm_without_step``, the two refusals of ``make size`` for ``ib_swapped_sizing`` and ``vbn_off_sizing``, and LVS and DRC of ``ab_stage`` for the layout faults ``out_short`` and ``cut_spacing``, which the table below leaves out.
+
+=====================  =======  ================================  ==================================  ========================================
+fault                  finding  patch                             fault command runs                  spec entry through the built design
+=====================  =======  ================================  ==================================  ========================================
+``mno_w_halved``       R3       MNO drawn with half the width     ``tests/size.test`` size-3.1        ``iq_out`` and ``swing`` (expected
+                                that n times MND asks for                                             misses) and ``qc_agreement``, not added
+``vbn_off``            R4       VBN = VTn + VDSsat in             ``tests/equations.test``            none, no design is built
+                                ``mast size lv``                  equations-22a.1                     (``miss:vbn-off-spec``)
+``vbn_off_sizing``     R4       as ``vbn_off``                    ``make size``, which must print     none, as ``vbn_off``
+                                                                  "leaves MND no drain voltage"
+``ib_swapped``         none     IB1 and IB2 mirror units          ``tests/equations.test``            ``qc`` can't be reached, no design is
+                                exchanged in ``mast size lv``     equations-23.1 to equations-23.5,   built (``miss:ib-swapped-spec``)
+                                                                  of which 23.4 and 23.5 check the
+                                                                  mirror units
+``ib_swapped_sizing``  none     as ``ib_swapped``                 ``make size``, which must print     none, as ``ib_swapped``
+                                                                  "operating point at tt did not
+                                                                  settle"
+``startup_removed``    none     MS1, MS2 and MS3 left out of      ``tests/bias.test`` bias-5.1        ``startup`` is still met
+                                ``bias_gen`` by                   (``-match bias-5.*``, must print    (``miss:startup-removed-spec``)
+                                ``mast size bias``                "==== bias-5.1")
+``pm_without_step``    R12      ``pm_deg`` printed without the    ``tests/loop.test``                 none, because the patch touches the loop
+                                step check                                                            bench's own procedure
+=====================  =======  ================================  ==================================  ========================================
 
 Second review
 -------------
@@ -148,12 +169,19 @@ Second review
 ====  ============================================  ========  ==============================================
 case  failing case                                  status    rule and where it is kept
 ====  ============================================  ========  ==============================================
-1     A start-up branch too weak at ss and -40 C    not       ``startup_us`` is printed only when I_Q at the
-      leaves the beta multiplier off. I(vddo)       built     end of each ramp lies within 10 % of the
-      settles at leakage, the bench measures the    yet       ``quiescent`` figure and inside 60 to 160 uA;
-      time to 10 % of that leakage, prints about              otherwise the bench prints nothing and the
-      0 us and passes the 100 us limit.                       row fails. Kept on the row
-                                                              ``line_driver:spec:startup``.
+1     A start-up branch too weak at ss and -40 C    closed    ``benches/startup.sp`` and its post step
+      leaves the beta multiplier off. I(vddo)                 (``mast::startup::figures`` in
+      settles at leakage, the bench measures the              ``lib/mast/startup.tcl``) print ``startup_us``
+      time to 10 % of that leakage, prints about              only when I_Q at the end of each ramp lies
+      0 us and passes the 100 us limit.                       within 10 % of the ``quiescent`` figure and
+                                                              inside 60 to 160 uA. Otherwise nothing is
+                                                              printed and the row fails.
+                                                              ``tests/startup.test`` startup-1.1 to
+                                                              startup-3.6 cover the rule, startup-2.1 to
+                                                              startup-2.8 the band and the window. Row
+                                                              ``startup`` is met on the extracted line
+                                                              driver (2.52, 2.64 and 2.96 us). Start-up at
+                                                              ss and -40 C is left to the crossings study.
 2     The crossings study runs only ``quiescent``   not       crossings at ss and 1.14 V (-40 C and 125 C)
       and ``startup``. A driver that just meets     built     and at ff and 1.26 V, each running ``swing``,
       0.8 Vpp at slow_hot and 1.2 V loses about     yet       ``thd`` and ``loop`` as well as ``quiescent``.
@@ -170,34 +198,31 @@ Case 2 was checked in part with the sizing alone. ``mast size lv`` estimates the
 Open findings
 -------------
 
-Every test that the review asks for R9 and R12 exists, so these two findings are closed. Every other finding, and every case of the second review, stays open on the rows below. No row of ``signoff/pending`` holds R10.
+Every test that the review asks for R9, R12 and R13 exists, and the ``startup`` bench settles case 1 of the second review, so these findings are closed. R2 stays open under ``brief:crossings`` only. The spec entries of R4, of the exchange of IB1 and IB2 and of the removed start-up branch can't be shown, and their misses are listed under ``miss:*``. Every other finding stays open on the rows below. No row of ``signoff/pending`` holds R10.
 
-==============  ==================================================  ========================================
-finding         open part                                           row of signoff/pending
-==============  ==================================================  ========================================
-R1              rows ``iq_out``, ``idd_total``, ``qc_agreement``    ``line_driver:spec:iq_out``,
-                and ``iq_out_mismatch`` on ``line_driver``          ``line_driver:spec:idd_total``,
-                                                                    ``line_driver:spec:qc_agreement``,
-                                                                    ``line_driver:spec:iq_out_mismatch``
-R2              bias generator on ``rppd``, ``quiescent`` at the    ``brief:bias-gen``, ``brief:crossings``
-                corners and the crossings
-R3              spec entries of ``mno_w_halved``                    ``brief:fault-mno-w-halved``
-R4              replica of ``mast size bias`` and the spec entry    ``brief:mast-size-bias``,
-                of ``vbn_off``                                      ``brief:fault-vbn-off``
-``ib_swapped``  spec entry ``qc`` of ``ib_swapped``                 ``brief:fault-ib-swapped``,
-                                                                    ``line_driver:spec:qc``
-R5              ``gmout`` and ``loop`` benches on ``line_driver``,  ``line_driver:spec:pm``,
-                rows ``pm`` and ``qb_agreement``                    ``line_driver:spec:qb_agreement``
-R6              ``thd`` bench and its FFT test                      ``line_driver:spec:thd``
-R7              ``trim`` bench                                      ``line_driver:spec:trim_step``
-R8              ``qf`` bench                                        ``line_driver:spec:qd_agreement``
-R10             a CI run timed on 2 cores                           none
-R11             row ``pm`` on ``line_driver``                       ``line_driver:spec:pm``
-R13             the resistor check against the netlist              ``brief:bias-gen``,
-                                                                    ``brief:mast-size-bias``
-case 1          ``startup`` bench                                   ``line_driver:spec:startup``
-case 2          crossings study                                     ``brief:crossings``
-case 3          ``qf`` bench                                        ``line_driver:spec:qb_agreement``,
-                                                                    ``line_driver:spec:qc_agreement``,
-                                                                    ``line_driver:spec:qd_agreement``
-==============  ==================================================  ========================================
+=====================  ==================================================  ========================================
+finding                open part                                           row of signoff/pending
+=====================  ==================================================  ========================================
+R1                     rows ``qc_agreement`` and ``iq_out_mismatch`` on    ``line_driver:spec:qc_agreement``,
+                       ``line_driver``                                     ``line_driver:spec:iq_out_mismatch``
+R2                     crossings study, where ff at 125 C with             ``brief:crossings``
+                       ``res_bcs`` exceeds 160 uA and 220 uA
+R3                     spec entries of ``mno_w_halved``                    ``brief:fault-mno-w-halved``
+R4                     spec entry of ``vbn_off``, which no built design    ``miss:vbn-off-spec``
+                       can show
+``ib_swapped``         spec entry ``qc`` of ``ib_swapped``, which no       ``miss:ib-swapped-spec``
+                       built design can show
+``startup_removed``    spec entry ``startup`` of ``startup_removed``, met  ``miss:startup-removed-spec``
+                       without the start-up branch
+R5                     ``gmout`` and ``loop`` benches on ``line_driver``,  ``line_driver:spec:pm``,
+                       rows ``pm`` and ``qb_agreement``                    ``line_driver:spec:qb_agreement``
+R6                     ``thd`` bench and its FFT test                      ``line_driver:spec:thd``
+R7                     ``trim`` bench                                      ``line_driver:spec:trim_step``
+R8                     ``qf`` bench                                        ``line_driver:spec:qd_agreement``
+R10                    a CI run timed on 2 cores                           none
+R11                    row ``pm`` on ``line_driver``                       ``line_driver:spec:pm``
+case 2                 crossings study                                     ``brief:crossings``
+case 3                 ``qf`` bench                                        ``line_driver:spec:qb_agreement``,
+                                                                           ``line_driver:spec:qc_agreement``,
+                                                                           ``line_driver:spec:qd_agreement``
+=====================  ==================================================  ========================================

@@ -116,7 +116,7 @@ where one fills up. The fewest rows under the block's length are used, and they 
 as that count allows. MD0, whose 17 fingers of 4 um would make a row of 76 um, is split this way.
 
 The resistor segments lie lengthwise along their rows, the PCell turned by 90 degrees. With nine
-segments of 19.33 um the block holds three rows of three.
+segments of 19.34 um the block holds three rows of three.
 
 Narrow fingers
 ~~~~~~~~~~~~~~
@@ -220,8 +220,9 @@ from ``cornerRES.lib`` section res_typ, the rest from the ``rppd`` subcircuit of
 
 The two 6 nm are the subcircuit's width offset and the model's ``xw``. For one 0.5 by 20 um
 segment this gives 260 x 20 / 0.512 + 2 x 70 = 10296.25 ohm, and an ngspice op of that segment at
-res_typ gave 10296 ohm. The segments of ``mast size bias`` (0.5 by 19.33 um) come to 9956.0 ohm
-each, and an ngspice op gave 9956 ohm.
+res_typ gave 10296 ohm. An earlier sizing drew segments of 0.5 by 19.33 um, which come to
+9956.0 ohm by the formula and 9956 ohm in an ngspice op. Since ``mast size bias`` counts the same
+12 nm, its segments are 0.5 by 19.34 um and come to 9961.1 ohm by the formula, as the check prints.
 
 ``tests/layout.test`` holds the check's cases: bodies read back from the example's GDS, a body
 0.95 % long (passes), one 1.05 % long and one of twice the width (fail), half the squares both

@@ -75,7 +75,7 @@ A sizing beyond the rule is still written and exits with 0, with the verdict tha
 Stage loop bench
 ----------------
 
-``benches/stage_loop.sp`` holds ``ab_stage`` with ideal bias as in the stage bench, the first stage of 100 uA/V into 1 Mohm (current-limited to 0.6 uA as in the stage bench), the Miller network of ``miller.spice`` and 50 pF without a load resistor. Two Tian probes each take a voltage and a current injection in ac from 10 Hz to 1 GHz at 100 points a decade. The first (``vloop``) breaks only the outer loop at the first stage's input. The second (``vlocal``) breaks every loop at the stage output, the Miller loop included. The same deck then runs a 10 mV step at 0.2 us to 3.2 us. The post step ``benches/loop_margin.tcl`` reads the three files that the deck writes and prints the figures below.
+``benches/stage_loop.sp`` holds ``ab_stage`` with ideal bias as in the stage bench, the first stage of 100 uA/V into 1 Mohm (current-limited to 0.6 uA as in the stage bench), the Miller network of ``miller.spice`` and 50 pF without a load resistor. Two Tian probes each take a voltage and a current injection in ac from 10 Hz to 1 GHz at 100 points a decade. The first (``vloop``) breaks only the outer loop at the first stage's input. The second (``vlocal``) breaks every loop at the stage output, the Miller loop included. The same deck then runs a 10 mV step at 0.2 us to 3.2 us. The post step ``benches/post.tcl loop`` reads the three files that the deck writes and prints the figures below.
 
 =================  ====================================================================
 figure             meaning
@@ -124,7 +124,7 @@ The swing check is a first-order estimate from the tables' VT and beta. The swin
 Sizing study
 ------------
 
-``make study`` runs ``study/sizing.tcl``. It sizes every point with ``mast size lv`` in its own folder under ``build/study/points``, runs the stage loop bench on the point's schematic at tt, slow_hot and fast_cold, and writes the tables below to ``build/study/tables.rst`` and the figures to ``doc/figures``. It reuses a point whose arguments, tool and tables are unchanged, and ``-fresh`` clears ``build/study`` first. Every figure of this section comes from one run of ``tclsh study/sizing.tcl -jobs 8 -fresh``, which took 2 min 36 s on 8 cores.
+``make study`` runs ``study/sizing.tcl``. It sizes every point with ``mast size lv`` in its own folder under ``build/study/points``, runs the stage loop bench on the point's schematic at tt, slow_hot and fast_cold, and writes the tables below to ``build/study/tables.rst`` and the figures to ``doc/figures``. It reuses a point whose arguments, tool and tables are unchanged, and ``-fresh`` clears ``build/study`` first. Every figure of this section comes from one run of ``tclsh study/sizing.tcl -jobs 8 -fresh`` on 2026-12-25, after the servo change of the closure, which took 2 min 37 s on 8 cores.
 
 The line driver's point is alpha 0.5, n 15, gamma 3, ``-lout 0.35u``, ``-vov 0.12``, ``-lmirror 2u``, ``-vovm 0.25``, ``-cc 6p`` and ``-rc 500``. Each sweep changes one argument of it, and the extremes are taken over the three corners. A PM of "-" means that the outer loop crossed unity more than once or that the step still rang by 1 mV or more at some corner. The local PM is the margin of the loop broken at the stage output, Q_D is the prediction of equation (35c) with the effective ratio, the sensitivity of I_Q to a mirror error is 1/(2 alpha) (R1), sigma is the tool's estimate of sigma(I_Q)/I_Q, and the area is the sum of W L over the stage's devices.
 
@@ -159,7 +159,7 @@ The step of the tutorial point grows into an oscillation between about 0.46 and 
    0.3    2.566  0.519     0.421   15.82      1.67         0.055  0.942              175         60.1             0.99           86.9            36.8                  0.000
    0.4    2.310  0.405     0.375   14.64      1.25         0.055  0.942              117         42.5             1.16           86.2            49.1                  0.000
    0.5    2.120  0.335     0.323   13.91      1.00         0.054  0.942              106         37.4             1.32           85.5            52.7                  0.000
-   0.6    1.971  0.287     0.283   13.41      0.83         0.054  0.942              100         34.1             1.49           84.6            54.8                  0.000
+   0.6    1.971  0.287     0.284   13.41      0.83         0.054  0.942              100         34.1             1.49           84.6            54.8                  0.000
    =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
 
 .. table:: Sweep of n
@@ -230,7 +230,7 @@ The step of the tutorial point grows into an oscillation between about 0.46 and 
    ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
    point     Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest ring (mV)
    ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   tutorial  4.465  0.254     0.203   13.06      2.50         0.049  0.966              595         149.1            0.03           -               -20.3                 700.202
+   tutorial  4.465  0.254     0.203   13.06      2.50         0.049  0.966              595         149.1            0.03           -               -20.3                 700.185
    ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
 
 Refused points:

@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 lappend auto_path [file join $root lib]
 package require mast
+source [file join $root study pool.tcl]
 
 set jobs 4
 set fresh 0
@@ -91,49 +92,16 @@ proc size_start {folder arguments} {
     foreach name $::inputs {
         file copy [file join build size $name] [file join $folder size $name]
     }
-    set command [list | env MAST_BUILD=$folder tclsh bin/mast size bias {*}$arguments 2> [file join $folder size.err]]
-    set channel [open $command r]
-    fconfigure $channel -blocking 0
-    set ::size_output($channel) ""
-    fileevent $channel readable [list size_read $channel $folder $arguments]
-    incr ::size_running
-}
-
-proc size_read {channel folder arguments} {
-    append ::size_output($channel) [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    set code 0
-    if {[catch {close $channel} message options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    mast::write_file [file join $folder size.log] $::size_output($channel)
-    unset ::size_output($channel)
-    mast::write_file [file join $folder size.status] "$code\n$arguments\n"
-    incr ::size_running -1
-    set ::size_event $folder
-}
-
-proc size_pool {items jobs} {
-    set ::size_running 0
-    set pending $items
-    while {[llength $pending] || $::size_running} {
-        while {[llength $pending] && $::size_running < $jobs} {
-            set pending [lassign $pending folder arguments]
-            size_start $folder $arguments
-        }
-        vwait ::size_event
-    }
+    size_launch $folder $arguments {size bias}
 }
 
 set to_size {}
 dict for {choice arguments} $choices {
     set folder [file join $study $choice]
-    if {![size_reusable $folder $arguments]} {lappend to_size $folder $arguments}
+    if {![size_reusable $folder $arguments]} {lappend to_size [list $folder $arguments]}
 }
-puts "sizing [expr {[llength $to_size] / 2}] of [dict size $choices] resistor choices, $jobs at a time"
-size_pool $to_size $jobs
+puts "sizing [llength $to_size] of [dict size $choices] resistor choices, $jobs at a time"
+size_pool $to_size $jobs size_start
 puts "sizing done after [elapsed]"
 
 # resistor chains from the sizing report

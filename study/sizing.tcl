@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 lappend auto_path [file join $root lib]
 package require mast
+source [file join $root study pool.tcl]
 
 set jobs 4
 set fresh 0
@@ -131,40 +132,7 @@ proc size_start {folder} {
 
     # the link is relative so that the study folder can move with the build folder
     exec ln -s ../../../char [file join $folder char]
-    set command [list | env MAST_BUILD=$folder tclsh bin/mast size lv {*}$arguments 2> [file join $folder size.err]]
-    set channel [open $command r]
-    fconfigure $channel -blocking 0
-    set ::size_output($channel) ""
-    fileevent $channel readable [list size_read $channel $folder $arguments]
-    incr ::size_running
-}
-
-proc size_read {channel folder arguments} {
-    append ::size_output($channel) [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    set code 0
-    if {[catch {close $channel} message options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    mast::write_file [file join $folder size.log] $::size_output($channel)
-    unset ::size_output($channel)
-    mast::write_file [file join $folder size.status] "$code\n$arguments\n"
-    incr ::size_running -1
-    set ::size_event $folder
-}
-
-proc size_pool {folders jobs} {
-    set ::size_running 0
-    set pending $folders
-    while {[llength $pending] || $::size_running} {
-        while {[llength $pending] && $::size_running < $jobs} {
-            set pending [lassign $pending folder]
-            size_start $folder
-        }
-        vwait ::size_event
-    }
+    size_launch $folder $arguments {size lv}
 }
 
 set to_size {}
@@ -172,7 +140,7 @@ dict for {folder settings} $points {
     if {![size_reusable $folder]} {lappend to_size $folder}
 }
 puts "sizing [llength $to_size] of [dict size $points] points, $jobs at a time"
-size_pool $to_size $jobs
+size_pool $to_size $jobs size_start
 puts "sizing done after [elapsed]"
 
 proc size_result {folder} {

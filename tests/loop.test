@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set cases [file join $repo tests cases loop]
 set bench [file join $repo benches stage_loop.sp]
-set post_script [file join $repo benches loop_margin.tcl]
+set post_script [file join $repo benches post.tcl]
 set pi [expr {acos(-1)}]
 
 # helpers
@@ -99,7 +99,7 @@ proc hand_folder {name {step {}} {texts {}}} {
 
 proc post {folder} {
     global post_script
-    set code [catch {exec [info nameofexecutable] $post_script $folder 2>@1} output options]
+    set code [catch {exec [info nameofexecutable] $post_script loop $folder 2>@1} output options]
     if {$code} {
         set error [dict get $options -errorcode]
         set code [expr {[lindex $error 0] eq "CHILDSTATUS" ? [lindex $error 2] : -1}]

@@ -104,4 +104,16 @@ test startup-3.6 {traces of unequal length fail} -body {
     lindex [refusal {mast::startup::settle {0 1 2} {0 1} 1}] 0
 } -result 2
 
+# the post step as signoff runs it
+test startup-4.1 {benches/post.tcl startup prints the figures of a run folder} -body {
+    set folder [run_folder post 100 100 100 10e-6 10e-6]
+    set output [exec [info nameofexecutable] [file join $repo benches post.tcl] startup $folder]
+    regexp -line {^startup_us = \S+$} $output
+} -result 1
+
+test startup-4.2 {benches/post.tcl refuses a step it does not know} -body {
+    set code [catch {exec [info nameofexecutable] [file join $repo benches post.tcl] nokit [scratch post-unknown] 2>@1} output]
+    list $code [regexp {name a step \(loop, startup\)} $output]
+} -result {1 1}
+
 cleanupTests

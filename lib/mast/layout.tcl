@@ -996,6 +996,25 @@ proc mast::layout::python_dict {values} {
     return "{[join $pairs {, }]}"
 }
 
+# boxes, labels and the write of a KLayout script
+proc mast::layout::script_tail {gds} {
+    variable shapes
+    variable texts
+    set lines {}
+    foreach item $shapes {
+        lassign $item layer x0 y0 x1 y1
+        lappend lines "    ('$layer', $x0, $y0, $x1, $y1),"
+    }
+    lappend lines "\]"
+    lappend lines "for name, x0, y0, x1, y1 in boxes:" "    top.shapes(layers\[name\]).insert(pya.Box(x0, y0, x1, y1))" ""
+    foreach item $texts {
+        lassign $item layer text x y
+        lappend lines "top.shapes(layers\['$layer'\]).insert(pya.Text('$text', pya.Trans(pya.Trans.R0, $x, $y)))"
+    }
+    lappend lines "" "options = pya.SaveLayoutOptions()" "options.format = 'GDS2'" "layout.write('$gds', options)"
+    return $lines
+}
+
 proc mast::layout::script {cell gds layers} {
     variable shapes
     variable placements
@@ -1035,18 +1054,7 @@ proc mast::layout::script {cell gds layers} {
     lappend lines "\]"
     lappend lines "for entry in devices:" "    device(*entry)" ""
     lappend lines "boxes = \["
-    foreach item $shapes {
-        lassign $item layer x0 y0 x1 y1
-        lappend lines "    ('$layer', $x0, $y0, $x1, $y1),"
-    }
-    lappend lines "\]"
-    lappend lines "for name, x0, y0, x1, y1 in boxes:" "    top.shapes(layers\[name\]).insert(pya.Box(x0, y0, x1, y1))" ""
-    foreach item $texts {
-        lassign $item layer text x y
-        lappend lines "top.shapes(layers\['$layer'\]).insert(pya.Text('$text', pya.Trans(pya.Trans.R0, $x, $y)))"
-    }
-    lappend lines "" "options = pya.SaveLayoutOptions()" "options.format = 'GDS2'" "layout.write('$gds', options)"
-    return [join $lines \n]\n
+    return [join [concat $lines [script_tail $gds]] \n]\n
 }
 
 proc mast::layout::microns {nm} {
@@ -1421,18 +1429,7 @@ proc mast::layout::top_script {cell folder offsets gds layers} {
         lappend lines "child('$child', '[file join $folder $child.gds]', $x, $y)"
     }
     lappend lines "" "boxes = \["
-    foreach item $shapes {
-        lassign $item layer x0 y0 x1 y1
-        lappend lines "    ('$layer', $x0, $y0, $x1, $y1),"
-    }
-    lappend lines "\]"
-    lappend lines "for name, x0, y0, x1, y1 in boxes:" "    top.shapes(layers\[name\]).insert(pya.Box(x0, y0, x1, y1))" ""
-    foreach item $texts {
-        lassign $item layer text x y
-        lappend lines "top.shapes(layers\['$layer'\]).insert(pya.Text('$text', pya.Trans(pya.Trans.R0, $x, $y)))"
-    }
-    lappend lines "" "options = pya.SaveLayoutOptions()" "options.format = 'GDS2'" "layout.write('$gds', options)"
-    return [join $lines \n]\n
+    return [join [concat $lines [script_tail $gds]] \n]\n
 }
 
 proc mast::layout::top_command {netlist_path gds} {
