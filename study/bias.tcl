@@ -2,28 +2,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 lappend auto_path [file join $root lib]
 package require mast
-source [file join $root study pool.tcl]
+source [file join $root study common.tcl]
 
-set jobs 4
-set fresh 0
-set words $argv
-while {[llength $words]} {
-    set words [lassign $words option]
-    switch -- $option {
-        -jobs {
-            set words [lassign $words jobs]
-            if {![string is integer -strict $jobs] || $jobs < 1} {
-                puts stderr "bias study: -jobs needs a positive integer"
-                exit 2
-            }
-        }
-        -fresh {set fresh 1}
-        default {
-            puts stderr "usage: tclsh study/bias.tcl ?-jobs N? ?-fresh?"
-            exit 2
-        }
-    }
-}
+lassign [study_options bias $argv] jobs fresh
 set command [join [concat tclsh study/bias.tcl $argv]]
 
 set study build/bias_study
@@ -60,10 +41,6 @@ foreach path [concat build/char [lmap name $inputs {file join build size $name}]
 if {$fresh} {file delete -force $study}
 file mkdir $study
 set started [clock milliseconds]
-
-proc elapsed {} {
-    return [format "%.0f s" [expr {([clock milliseconds] - $::started) / 1000.0}]]
-}
 
 # sizing pool
 

@@ -2,28 +2,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 lappend auto_path [file join $root lib]
 package require mast
-source [file join $root study pool.tcl]
+source [file join $root study common.tcl]
 
-set jobs 4
-set fresh 0
-set words $argv
-while {[llength $words]} {
-    set words [lassign $words option]
-    switch -- $option {
-        -jobs {
-            set words [lassign $words jobs]
-            if {![string is integer -strict $jobs] || $jobs < 1} {
-                puts stderr "sizing study: -jobs needs a positive integer"
-                exit 2
-            }
-        }
-        -fresh {set fresh 1}
-        default {
-            puts stderr "usage: tclsh study/sizing.tcl ?-jobs N? ?-fresh?"
-            exit 2
-        }
-    }
-}
+lassign [study_options sizing $argv] jobs fresh
 
 set study build/study
 set bench benches/stage_loop.sp
@@ -60,10 +41,6 @@ if {![file isdirectory build/char]} {
 if {$fresh} {file delete -force $study}
 file mkdir $study
 set started [clock milliseconds]
-
-proc elapsed {} {
-    return [format "%.0f s" [expr {([clock milliseconds] - $::started) / 1000.0}]]
-}
 
 # points
 

@@ -996,6 +996,19 @@ proc mast::layout::python_dict {values} {
     return "{[join $pairs {, }]}"
 }
 
+# a new layout with the top cell and the kit's layers of a KLayout script
+proc mast::layout::script_head {cell layers} {
+    set lines {}
+    lappend lines "layout = pya.Layout()" "layout.dbu = 0.001" "layout.technology_name = 'sg13g2'"
+    lappend lines "top = layout.create_cell('$cell')"
+    lappend lines "layers = {}"
+    dict for {name source} $layers {
+        lassign $source number datatype
+        lappend lines "layers\['$name'\] = layout.layer($number, $datatype)"
+    }
+    return $lines
+}
+
 # boxes, labels and the write of a KLayout script
 proc mast::layout::script_tail {gds} {
     variable shapes
@@ -1023,13 +1036,7 @@ proc mast::layout::script {cell gds layers} {
     lappend lines "import pya" ""
     lappend lines "if pya.Library.library_by_name('SG13_dev') is None:"
     lappend lines "    raise RuntimeError('the SG13_dev PCell library is not loaded')"
-    lappend lines "layout = pya.Layout()" "layout.dbu = 0.001" "layout.technology_name = 'sg13g2'"
-    lappend lines "top = layout.create_cell('$cell')"
-    lappend lines "layers = {}"
-    dict for {name source} $layers {
-        lassign $source number datatype
-        lappend lines "layers\['$name'\] = layout.layer($number, $datatype)"
-    }
+    lappend lines {*}[script_head $cell $layers]
     lappend lines "holders = {}" ""
     lappend lines "def device(holder, kind, params, x, y, turn, wanted):"
     lappend lines "    pcell = layout.create_cell(kind, 'SG13_dev', params)"
@@ -1408,13 +1415,7 @@ proc mast::layout::top_script {cell folder offsets gds layers} {
     variable texts
     set lines {}
     lappend lines "import pya" ""
-    lappend lines "layout = pya.Layout()" "layout.dbu = 0.001" "layout.technology_name = 'sg13g2'"
-    lappend lines "top = layout.create_cell('$cell')"
-    lappend lines "layers = {}"
-    dict for {name source} $layers {
-        lassign $source number datatype
-        lappend lines "layers\['$name'\] = layout.layer($number, $datatype)"
-    }
+    lappend lines {*}[script_head $cell $layers]
     lappend lines ""
     lappend lines "def child(name, path, x, y):"
     lappend lines "    source = pya.Layout()"

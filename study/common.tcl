@@ -1,4 +1,32 @@
-# sizing runs of the studies, each a mast command in its own build folder, a fixed number at a time
+# options of a study: -jobs N and -fresh
+proc study_options {name words} {
+    set jobs 4
+    set fresh 0
+    while {[llength $words]} {
+        set words [lassign $words option]
+        switch -- $option {
+            -jobs {
+                set words [lassign $words jobs]
+                if {![string is integer -strict $jobs] || $jobs < 1} {
+                    puts stderr "$name study: -jobs needs a positive integer"
+                    exit 2
+                }
+            }
+            -fresh {set fresh 1}
+            default {
+                puts stderr "usage: tclsh study/$name.tcl ?-jobs N? ?-fresh?"
+                exit 2
+            }
+        }
+    }
+    return [list $jobs $fresh]
+}
+
+proc elapsed {} {
+    return [format "%.0f s" [expr {([clock milliseconds] - $::started) / 1000.0}]]
+}
+
+# sizing runs, each a mast command in its own build folder, a fixed number at a time
 
 proc size_launch {folder arguments words} {
     set command [list | env MAST_BUILD=$folder tclsh bin/mast {*}$words {*}$arguments 2> [file join $folder size.err]]
