@@ -365,14 +365,12 @@ proc mast::size_bias {words} {
 
     # operating points at tt: resistor to I_B at code 8, replicas to their targets
     set folder [build_dir size bias_runs]
-    set history {}
     set previous {}
     for {set step 1} {$step <= 8} {incr step} {
         set result [bias_op $plan tt [file join $folder tt_$step]]
         set error_i [expr {[dict get $result iref] / $ib - 1}]
         set error_n [expr {[dict get $result vbn] - $vbn}]
         set error_p [expr {[dict get $result vbp] - [dict get $op vbp]}]
-        lappend history [list $resistance [dict get $result iref] [dict get $result vbn] [dict get $result vbp]]
         if {abs($error_i) <= 0.01 && abs($error_n) <= 0.002 && abs($error_p) <= 0.002} break
         if {$step == 8} {
             fail 3 [format "bias_gen did not close after 8 operating points: I_B %.4g A for %.4g A, VBN %.4f V for %.4f V, VBP %.4f V for %.4f V" \
