@@ -281,7 +281,7 @@ The start-up branch can't be shown through this row. In the fault check of an ea
 Points outside the locked corners
 ---------------------------------
 
-Three results of the temperature sweep fall outside a limit. None is a locked corner, and ``mast size bias`` checks tt, slow_hot and fast_cold only, but each lies inside the operating range, so the crossings study (``brief:crossings`` on ``signoff/pending``) must cover it.
+Three results of the temperature sweep fall outside a limit. None is a locked corner, and ``mast size bias`` checks tt, slow_hot and fast_cold only, but each lies inside the operating range, so the crossings study (``brief:crossings`` on ``signoff/pending``) must cover it. The first two are listed on ``signoff/pending`` as ``miss:crossing-ff-125`` and ``miss:gmid-ss-cold``.
 
 * At ff, 125 C and ``res_bcs``, ``rppd`` gives 166.4 uA of I_Q and 243.0 uA in all, beyond both limits. Only ``series_0.4`` (147.7 uA, 213.9 uA) and ``rsil`` (126.6 uA, 181.3 uA) stay within them there.
 * At ss, -40 C and ``res_wcs``, MN1, MN2 and MP2A of ``rppd`` reach a gm/ID of 12.45 to 12.61, above the bound of 12. I_Q is 68.7 uA there, still inside the window.
