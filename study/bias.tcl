@@ -1,8 +1,4 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
-lappend auto_path [file join $root lib]
-package require mast
-source [file join $root study common.tcl]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 lassign [study_options bias $argv] jobs fresh
 set command [join [concat tclsh study/bias.tcl $argv]]
@@ -86,10 +82,7 @@ proc size_result {folder} {
     lassign [split [mast::read_file [file join $folder size.status]] \n] code
     set result [dict create code $code chains {}]
     if {$code ne "0"} {
-        set text [string trim [mast::read_file [file join $folder size.err]]]
-        regsub {^mast size bias: } $text {} text
-        if {$text eq ""} {set text "exit $code without a message"}
-        dict set result refusal [string map {\n " "} $text]
+        dict set result refusal [size_refusal $folder {size bias} $code]
         return $result
     }
     set chains {}
@@ -171,15 +164,7 @@ dict for {choice result} $sized {
 }
 
 puts "running [llength $bench_pending] of [llength $bench_folders] quiescent decks"
-set pool_failed {}
-if {[catch {mast::run_pool $bench_pending $jobs} message]} {
-    if {[regexp {^ngspice failed in (.*) \(see run.log there\)$} $message -> list]} {
-        set pool_failed [split [string map {", " \x01} $list] \x01]
-    } else {
-        puts stderr "bias study: $message"
-        exit 2
-    }
-}
+set pool_failed [bench_pool $bench_pending $jobs bias]
 puts "benches done after [elapsed]"
 
 set benches {}
@@ -193,11 +178,6 @@ foreach folder $bench_folders {
 
 # records
 
-proc number {value {format %.6g}} {
-    if {$value eq "" || ![string is double -strict $value]} {return -}
-    return [format $format $value]
-}
-
 proc figure {choice process temp key {format %.6g}} {
     set folder [bench_folder $choice $process $temp]
     if {![dict exists $::benches $folder]} {return -}
@@ -208,12 +188,6 @@ proc figure {choice process temp key {format %.6g}} {
 
 proc sized_ok {choice} {
     return [expr {[dict get $::sized $choice code] eq "0"}]
-}
-
-proc write_tsv {path header rows} {
-    set lines [list [join $header \t]]
-    foreach row $rows {lappend lines [join $row \t]}
-    mast::write_file $path [join $lines \n]\n
 }
 
 set rows {}
@@ -230,25 +204,6 @@ dict for {choice arguments} $choices {
 write_tsv [file join $study runs.tsv] [concat {choice process resistor_corner temp folder} $keys] $rows
 
 # tables
-
-proc rst_table {caption header rows} {
-    set widths {}
-    foreach cell $header {lappend widths [string length $cell]}
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule {}
-    foreach width $widths {lappend rule [string repeat = $width]}
-    set format [join [lmap width $widths {format %%-%ds $width}] "  "]
-    set lines [list [join $rule "  "] [string trimright [format $format {*}$header]] [join $rule "  "]]
-    foreach row $rows {lappend lines [string trimright [format $format {*}$row]]}
-    lappend lines [join $rule "  "]
-    return ".. table:: $caption\n\n[join [lmap line $lines {string cat "   " $line}] \n]"
-}
 
 proc corner_label {process} {
     return "$process, [dict get $::resistor_corner $process]"

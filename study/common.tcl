@@ -1,3 +1,8 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root lib]
+package require mast
+
 # options of a study: -jobs N and -fresh
 proc study_options {name words} {
     set jobs 4
@@ -64,4 +69,52 @@ proc size_pool {items jobs start} {
         }
         vwait ::size_event
     }
+}
+
+proc number {value {format %.6g}} {
+    if {$value eq "" || ![string is double -strict $value]} {return -}
+    return [format $format $value]
+}
+
+proc rst_table {caption header rows} {
+    set widths {}
+    foreach cell $header {lappend widths [string length $cell]}
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule {}
+    foreach width $widths {lappend rule [string repeat = $width]}
+    set format [join [lmap width $widths {format %%-%ds $width}] "  "]
+    set lines [list [join $rule "  "] [string trimright [format $format {*}$header]] [join $rule "  "]]
+    foreach row $rows {lappend lines [string trimright [format $format {*}$row]]}
+    lappend lines [join $rule "  "]
+    return ".. table:: $caption\n\n[join [lmap line $lines {string cat "   " $line}] \n]"
+}
+
+# ngspice runs of a study; returns the folders whose run failed, which the study reports
+proc bench_pool {folders jobs name} {
+    if {![catch {mast::run_pool $folders $jobs} message]} {return {}}
+    if {[regexp {^ngspice failed in (.*) \(see run.log there\)$} $message -> list]} {
+        return [split [string map {", " \x01} $list] \x01]
+    }
+    puts stderr "$name study: $message"
+    exit 2
+}
+
+# the message of a refused sizing, on one line
+proc size_refusal {folder command code} {
+    set text [string trim [mast::read_file [file join $folder size.err]]]
+    regsub "^mast $command: " $text {} text
+    if {$text eq ""} {set text "exit $code without a message"}
+    return [string map {\n " "} $text]
+}
+
+proc write_tsv {path header rows} {
+    set lines [list [join $header \t]]
+    foreach row $rows {lappend lines [join $row \t]}
+    mast::write_file $path [join $lines \n]\n
 }

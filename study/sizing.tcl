@@ -1,8 +1,4 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
-lappend auto_path [file join $root lib]
-package require mast
-source [file join $root study common.tcl]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 lassign [study_options sizing $argv] jobs fresh
 
@@ -124,10 +120,7 @@ proc size_result {folder} {
     lassign [split [mast::read_file [file join $folder size.status]] \n] code
     set result [dict create code $code folder $folder]
     if {$code ne "0"} {
-        set text [string trim [mast::read_file [file join $folder size.err]]]
-        regsub {^mast size lv: } $text {} text
-        if {$text eq ""} {set text "exit $code without a message"}
-        dict set result refusal [string map {\n " "} $text]
+        dict set result refusal [size_refusal $folder {size lv} $code]
         return $result
     }
     set param {}
@@ -206,15 +199,7 @@ if {[dict get $sized $chosen_folder code] eq "0"} {
 # bench pool
 
 puts "running [llength $bench_pending] of [llength $bench_folders] bench decks"
-set pool_failed {}
-if {[catch {mast::run_pool $bench_pending $jobs} message]} {
-    if {[regexp {^ngspice failed in (.*) \(see run.log there\)$} $message -> list]} {
-        set pool_failed [split [string map {", " \x01} $list] \x01]
-    } else {
-        puts stderr "sizing study: $message"
-        exit 2
-    }
-}
+set pool_failed [bench_pool $bench_pending $jobs sizing]
 puts "benches done after [elapsed]"
 
 set benches {}
@@ -228,11 +213,6 @@ foreach folder $bench_folders {
 }
 
 # helpers for the records
-
-proc number {value {format %.6g}} {
-    if {$value eq "" || ![string is double -strict $value]} {return -}
-    return [format $format $value]
-}
 
 proc param {result key {format %.6g} {scale 1}} {
     if {![dict exists $result param $key]} {return -}
@@ -260,12 +240,6 @@ proc extreme {function values} {
 
 proc least {values} {return [extreme min $values]}
 proc largest {values} {return [extreme max $values]}
-
-proc write_tsv {path header rows} {
-    set lines [list [join $header \t]]
-    foreach row $rows {lappend lines [join $row \t]}
-    mast::write_file $path [join $lines \n]\n
-}
 
 # per-point summary over corners
 proc point_summary {folder} {
@@ -393,25 +367,6 @@ set grid_records $rows
 write_tsv [file join $study grid.tsv] $grid_header $rows
 
 # tables
-
-proc rst_table {caption header rows} {
-    set widths {}
-    foreach cell $header {lappend widths [string length $cell]}
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule {}
-    foreach width $widths {lappend rule [string repeat = $width]}
-    set format [join [lmap width $widths {format %%-%ds $width}] "  "]
-    set lines [list [join $rule "  "] [string trimright [format $format {*}$header]] [join $rule "  "]]
-    foreach row $rows {lappend lines [string trimright [format $format {*}$row]]}
-    lappend lines [join $rule "  "]
-    return ".. table:: $caption\n\n[join [lmap line $lines {string cat "   " $line}] \n]"
-}
 
 set sweep_header {value Q_B "Q_C pred" "Q_C op" "Q_D x 1e3" "1/(2 alpha)" sigma "swing limit (Vpp)" "area (um2)"
     "worst lag (deg)" "worst f_a/f_u" "least PM (deg)" "least local PM (deg)" "largest ring (mV)"}
