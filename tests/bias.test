@@ -174,6 +174,22 @@ test bias-3.6 {20 uA at slow_hot is within the budget, 20.01 uA is refused} -bod
     list [expr {$within == 20e-6}] $code [regexp {above its budget} $message]
 } -result {1 1 1}
 
+test bias-3.7 {a start-up switch at 0.99 % of the core current passes, at 1.01 % it is refused} -body {
+    set below [catch {mast::bias_startup_check {ms2_ids 0.99e-8 icore 1e-6}}]
+    set above [catch {mast::bias_startup_check {ms2_ids 1.01e-8 icore 1e-6}} message]
+    list $below $above [regexp {start-up switch still carries} $message]
+} -result {0 1 1}
+
+# a replica's gate voltage must lie at least 50 mV above the tables' VT at tt, 27 C
+test bias-3.8 {VDD - VBP 49 mV over |VTp| is refused, 51 mV over it reached} -body {
+    set env(MAST_BUILD) $build
+    set vt [expr {abs([mast::char_vt sg13_lv_pmos 0.35u tt 27])}]
+    set below [catch {mast::density_for_vgs sg13_lv_pmos 0.35e-6 [expr {$vt + 0.049}] "VDD - VBP target"} message]
+    set above [catch {mast::density_for_vgs sg13_lv_pmos 0.35e-6 [expr {$vt + 0.051}] "VDD - VBP target"} density]
+    unset env(MAST_BUILD)
+    list $below [regexp {is below what} $message] $above [expr {$density > 0}]
+} -result {1 1 0 1}
+
 # bad input: a clear error, a non-zero exit and no netlist written
 foreach {id words edit code pattern} {
     4.1 {-param nokit.param} {} 2 {operating point file nokit.param is missing}

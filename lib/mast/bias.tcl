@@ -304,6 +304,13 @@ proc mast::bias_strong_check {corners gmid} {
     return $worst
 }
 
+# the start-up switch must let go of p1 once the core runs
+proc mast::bias_startup_check {result} {
+    if {[dict get $result ms2_ids] > 0.01 * [dict get $result icore]} {
+        fail 3 [format "the start-up switch still carries %.3g A with the core at %.3g A" [dict get $result ms2_ids] [dict get $result icore]]
+    }
+}
+
 proc mast::bias_budget_check {corners budget} {
     set slow [dict get $corners slow_hot ibias]
     if {$slow > $budget} {
@@ -395,9 +402,7 @@ proc mast::size_bias {words} {
             dict set plan $key [expr {exp($now + $move)}]
         }
     }
-    if {[dict get $result ms2_ids] > 0.01 * [dict get $result icore]} {
-        fail 3 [format "the start-up switch still carries %.3g A with the core at %.3g A" [dict get $result ms2_ids] [dict get $result icore]]
-    }
+    bias_startup_check $result
 
     # every corner with its resistor corner
     set corners [dict create tt $result]
