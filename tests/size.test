@@ -4,7 +4,7 @@ ensure_tables {0.35u 0.5u 1u 2u 4u}
 set tables [file join $test_build char]
 set default_args {size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5}
 set chosen_args {size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u
-    -vov 0.12 -vovm 0.25 -cc 6p -rc 500}
+    -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.1 -lift 0.11 -rz 10k -cz 2p}
 
 # a build folder that sees the shared tables
 proc sized_build {name} {
@@ -179,7 +179,7 @@ test size-5.20 {a missing table is named} -body {
 } -result {2 1 0}
 
 test size-5.21 {a swing 1 mV past the headroom limit is refused, 1 mV inside is accepted} -body {
-    set limit [dict get $param swing_limit]
+    set limit [dict get $param swing_limit_rails]
     set above [refused swing-above [list {*}$default_args -swing [expr {$limit + 0.001}]] 3 {short of the swing}]
     set build [sized_build swing-below]
     lassign [run_mast [list {*}$default_args -swing [expr {$limit - 0.001}]] $build] below
@@ -337,7 +337,7 @@ test size-9.1 {predicted poles and G_Mout at tt lie within 20 % of an ac run of 
     mast::run_pool [list $folder] 1
     set log [mast::read_file [file join $folder run.log]]
     set result {}
-    foreach {name key} {f_a f_a_tt f_b f_b_tt f_mir f_mir_tt gmout_dc gmout_tt} {
+    foreach {name key} {f_a f_a_tt f_b f_b_tt f_mir f_mir_tt gmout_dc gmout_dc_tt} {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> simulated]} {
             lappend result "$name missing"
             continue

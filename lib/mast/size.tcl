@@ -14,8 +14,29 @@ namespace eval mast {
     variable size_defaults {
         -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5
         -swing 0.8 -lout 1u -lmirror 4u -vov 0.12 -vovm 0.2 -sigma 0.06
-        -finger 5u -cc 4p -rc 500 -jobs 2
+        -finger 5u -cc 4p -rc 500 -cascode 1 -lift 0 -rz 0 -cz 0 -jobs 2
     }
+
+    # points of the release check: the three corners and slow, cold and low supply
+    variable release_points {
+        tt        {process tt temp 27 scale 1.0 res res_typ}
+        slow_hot  {process ss temp 125 scale 1.0 res res_wcs}
+        fast_cold {process ff temp -40 scale 1.0 res res_bcs}
+        ss_cold_low {process ss temp -40 scale 0.95 res res_wcs}
+    }
+
+    # IB2 must exceed what MN4 can carry by this factor with node B at MNO's full-drive gate voltage
+    variable release_rule 1.3
+
+    # least quiescent VDS of MND at fast_cold; below it I_Q follows the VBN replica's mismatch
+    variable mnd_floor 0.05
+
+    # inversion gate capacitance of the lv nmos, F/m^2, from an ac run of a 4 um x 4 um device at
+    # tt with 0.6 to 0.8 V on its gate (0.19 to 0.20 pF)
+    variable nmos_cox 12.2e-3
+
+    # diode of bias_gen that makes VBN; longer than the stage's devices for area and a small current
+    variable vbn_replica {w 0.18e-6 l 1e-6}
 
     # the most phase, in degrees, that the mirror poles may take at G_Mout/(2 pi C_L)
     variable stability_lag 40.0
@@ -47,12 +68,19 @@ proc mast::size_check_arguments {settings} {
     if {!($alpha > 0 && $alpha < 1)} {fail 2 "-alpha must lie inside (0, 1), got $alpha"}
     if {!($n > 0)} {fail 2 "-n must be positive, got $n"}
     if {!($gamma > 0)} {fail 2 "-gamma must be positive, got $gamma"}
-    foreach name {iq vdd rl cl swing lout lmirror vov vovm sigma finger cc rc} {
+    foreach name {iq vdd rl cl swing lout lmirror vov vovm sigma finger cc rc cascode} {
         if {![expr {[dict get $settings $name] > 0}]} {
             fail 2 "-$name must be positive, got [dict get $settings $name]"
         }
     }
     if {$swing >= $vdd} {fail 2 "-swing $swing is not below -vdd $vdd"}
+    if {$cascode > 1} {fail 2 "-cascode must lie in (0, 1], got $cascode"}
+    foreach name {lift rz cz} {
+        if {![expr {[dict get $settings $name] >= 0}]} {
+            fail 2 "-$name must not be negative, got [dict get $settings $name]"
+        }
+    }
+    if {($rz > 0) != ($cz > 0)} {fail 2 "-rz and -cz go together, got -rz $rz -cz $cz"}
     if {![string is integer -strict $jobs] || $jobs < 1} {fail 2 "-jobs must be a positive integer, got $jobs"}
 }
 
@@ -137,6 +165,15 @@ proc mast::size_first_cut {settings {ib_scale 1.0}} {
         dict set devices $load [list dev $dev w [expr {$unit * $fingers}] l $lout ng $fingers]
     }
 
+    # MN4 at the cascode ratio, so that IB2 can outrun it once M3 lets go of node B
+    set width_n4 [grid [expr {$cascode * [dict get $devices MND w]}]]
+    set fingers_n4 [dict get $devices MND ng]
+    if {$width_n4 / $fingers_n4 < 0.15e-6} {set fingers_n4 [expr {max(1, int($width_n4 / 0.15e-6))}]}
+    if {$width_n4 < 0.15e-6} {
+        fail 3 [format "-cascode %g gives MN4 %s, below the 0.15 um minimum width" $cascode [microns $width_n4]]
+    }
+    dict set devices MN4 [list dev $nmos w $width_n4 l $lout ng $fingers_n4]
+
     # input device: gamma times the beta of MND, equation (7)
     set beta_n [char_beta $nmos $lout tt 27]
     set beta_p [char_beta $pmos $lout tt 27]
@@ -194,6 +231,14 @@ proc mast::size_first_cut {settings {ib_scale 1.0}} {
     dict set devices MB2 [list dev $pmos w [expr {$unit_b * [dict get $k ib2]}] l $lmirror ng [dict get $k ib2]]
     set reference [list dev $pmos w [expr {$unit_b * $units}] l $lmirror ng $units]
 
+    # series RC that damps node B once it is released: one rppd body and a square nmos gate
+    if {$rz > 0} {
+        variable nmos_cox
+        dict set devices RZ [resistor_segments rppd $rz 0.5e-6 1.0]
+        set side [expr {max(1e-6, ceil(sqrt($cz / $nmos_cox) * 1e8) / 1e8)}]
+        dict set devices MC [list dev $nmos w $side l $side ng 1]
+    }
+
     set estimate [expr {sqrt($driver_term + [mirror_term $gm_mirror $an $area_m $alpha] \
         + $gm_bias ** 2 * $ap ** 2 * (4 * $alpha ** 2 + 2) / (4 * $alpha ** 2 * $units * $unit_b * $lmirror))}]
     return [dict create devices $devices reference $reference currents $currents \
@@ -246,16 +291,24 @@ variable mast::stage_devices {
     MB2  {b vbm vdd vdd}
 }
 
-proc mast::stage_netlist {devices header} {
+# extra ports open inner nodes to a check's deck (node b for the release check)
+proc mast::stage_netlist {devices header {extra {}}} {
     variable stage_ports
     variable stage_devices
     set lines {}
     foreach line $header {lappend lines "* $line"}
-    lappend lines ".subckt ab_stage $stage_ports"
+    lappend lines [string trimright ".subckt ab_stage $stage_ports $extra"]
     dict for {name nets} $stage_devices {
         set device [dict get $devices $name]
         lappend lines [format "X%s %s %s w=%s l=%s ng=%d" $name [join $nets] [dict get $device dev] \
             [microns [dict get $device w]] [microns [dict get $device l]] [dict get $device ng]]
+    }
+    if {[dict exists $devices RZ]} {
+        set body [dict get $devices RZ]
+        lappend lines [format "XRZ b bz vss rppd w=%s l=%s" [microns [dict get $body w]] [microns [dict get $body l]]]
+        set cap [dict get $devices MC]
+        lappend lines [format "XMC vss bz vss vss %s w=%s l=%s ng=%d" [dict get $cap dev] \
+            [microns [dict get $cap w]] [microns [dict get $cap l]] [dict get $cap ng]]
     }
     lappend lines ".ends ab_stage"
     return [join $lines \n]\n
@@ -294,8 +347,11 @@ proc mast::stage_op_deck {netlist reference settings bias corner} {
     set half [expr {$vdd / 2.0}]
     set start [expr {$vdd - 0.4}]
     set small [small_signal_lines]
+    set vbn_moved [expr {$vbn + 0.005}]
+    set res [dict get {tt res_typ slow_hot res_wcs fast_cold res_bcs} $corner]
     return [subst -nocommands {ab_stage operating point, $corner
 .lib cornerMOSlv.lib mos_$process
+.lib cornerRES.lib $res
 .temp $temp
 $netlist
 x1 in out vdd vddo 0 vbn vbp vbm ab_stage
@@ -340,6 +396,12 @@ echo "vin = \$&vin"
 echo "vds_nd = \$&vdn"
 echo "vsd_pd = \$&vdp"
 $small
+
+* I_Q with VBN 5 mV higher, for the replica's share of sigma; a sweep of two steps converges where a second op can fail
+dc vbn $vbn $vbn_moved 0.0025
+let iq_sweep = -i(vddo)
+let iq_vbn = iq_sweep[length(iq_sweep) - 1]
+echo "iq_vbn = \$&iq_vbn"
 .endc
 .end
 }]
@@ -348,16 +410,22 @@ $small
 # bias voltages of equation (22) at a corner, from MND's and MPD's current density
 proc mast::stage_bias {settings devices ib corner} {
     variable size_corners
+    variable release_points
     dict with settings {}
-    set process [dict get $size_corners $corner process]
-    set temp [dict get $size_corners $corner temp]
+    if {[dict exists $size_corners $corner]} {
+        set process [dict get $size_corners $corner process]
+        set temp [dict get $size_corners $corner temp]
+    } else {
+        set process [dict get $release_points $corner process]
+        set temp [dict get $release_points $corner temp]
+    }
     set density_nd [expr {$alpha * $ib / [dict get $devices MND w]}]
     set density_pd [expr {$alpha * $ib / [dict get $devices MPD w]}]
     set vtn [char_vt sg13_lv_nmos $lout $process $temp]
     set vtp [char_vt sg13_lv_pmos $lout $process $temp]
     set vdsat_n [char_vdsat sg13_lv_nmos $lout $process $temp $density_nd]
     set vdsat_p [char_vdsat sg13_lv_pmos $lout $process $temp $density_pd]
-    return [dict create ib $ib vbn [lv_vbn $vtn $vdsat_n] vbp [lv_vbp $vdd $vtp $vdsat_p] \
+    return [dict create ib $ib vbn [expr {[lv_vbn $vtn $vdsat_n] + $lift}] vbp [lv_vbp $vdd $vtp $vdsat_p] \
         vtn $vtn vtp $vtp vdsat_n $vdsat_n vdsat_p $vdsat_p]
 }
 
@@ -367,7 +435,7 @@ proc mast::stage_op {netlist reference settings bias corner folder} {
     set result [figures [file join $folder run.log]]
     variable stage_devices
     variable small_signal
-    set names {iq ino ind ipo ipd im1 im2 im3 idd ihold vin vds_nd vsd_pd}
+    set names {iq ino ind ipo ipd im1 im2 im3 idd ihold vin vds_nd vsd_pd iq_vbn}
     foreach device [dict keys $stage_devices] {
         foreach parameter $small_signal {lappend names [string tolower $device]_$parameter}
     }
@@ -393,7 +461,7 @@ proc mast::adaptive_load {gm_load gds_load gm_cascode gds_cascode} {
         / ($gm_cascode + $gds_cascode + $gds_load)}]
 }
 
-proc mast::stage_poles {op cl} {
+proc mast::stage_poles {op cl {rz 0}} {
     set pi [expr {acos(-1)}]
     foreach name [dict keys $op] {
         if {[regexp {^(m\w+)_(gm|gmb|gds|cgg|cdd|cjd|cgsol|cgdol)$} $name]} {set $name [dict get $op $name]}
@@ -413,6 +481,11 @@ proc mast::stage_poles {op cl} {
 
     # node B: MND through MN4, sunk by M3 and fed by MB2
     set g_b [expr {[adaptive_load $mnd_gm $mnd_gds [expr {$mn4_gm + $mn4_gmb}] $mn4_gds] + $m3_gds + $mb2_gds}]
+
+    # near f_u the damping RC of node B counts as its resistor (it does above 1/(2 pi RZ CZ)),
+    # while G_Mout at DC sees no RC
+    set g_b_dc $g_b
+    if {$rz > 0} {set g_b [expr {$g_b + 1.0 / $rz}]}
     set c_b [expr {[apply $gate mno] + [apply $gate mnd] + [apply $drain m3] + [apply $drain mb2] + [apply $drain mn4]}]
 
     # mirror node: M1's diode with the gates of M2 and M3
@@ -423,7 +496,8 @@ proc mast::stage_poles {op cl} {
     set path_a [expr {$m2_gm * $mpo_gm / $g_a}]
     set path_b [expr {$m3_gm * $mno_gm / $g_b}]
     set gmout [expr {$mi_gm / $g_m * ($path_a + $path_b)}]
-    set result [dict create \
+    set gmout_dc [expr {$mi_gm / $g_m * ($path_a + $m3_gm * $mno_gm / $g_b_dc)}]
+    set result [dict create gmout_dc $gmout_dc \
         g_a $g_a c_a $c_a f_a [expr {$g_a / (2 * $pi * $c_a)}] \
         g_b $g_b c_b $c_b f_b [expr {$g_b / (2 * $pi * $c_b)}] \
         g_mir $g_m c_mir $c_m f_mir [expr {$g_m / (2 * $pi * $c_m)}] \
@@ -558,6 +632,35 @@ proc mast::size_swing_limit {settings drive} {
     return $low
 }
 
+# swing from the levels that the released driver nodes reach at slow_hot
+proc mast::size_released_swing {settings devices released} {
+    dict with settings {}
+    set supply [dict get $released supply]
+    set drive {}
+    foreach {name dev gate} [list MNO sg13_lv_nmos [dict get $released vb_sink] \
+        MPO sg13_lv_pmos [expr {$supply - [dict get $released va_source]}]] {
+        set device [dict get $devices $name]
+        set beta [expr {[char_beta $dev $lout ss 125] * [dict get $device w] / [dict get $device l]}]
+        set overdrive [expr {$gate - abs([char_vt $dev $lout ss 125])}]
+        dict set drive $name [dict create beta $beta drive [expr {max($overdrive, 0.0)}]]
+    }
+    return [size_swing_limit [dict replace $settings vdd $supply] $drive]
+}
+
+proc mast::size_swing_check {limit swing released} {
+    if {$limit < $swing} {
+        fail 3 [format "the released driver nodes leave the output short of the swing at slow_hot: %.4f Vpp against -swing %g (node B reaches %.4f V, node A %.4f V)" \
+            $limit $swing [dict get $released vb_sink] [dict get $released va_source]]
+    }
+}
+
+# VT mismatch of the VBN replica in bias_gen, V
+proc mast::replica_sigma {} {
+    variable avt
+    variable vbn_replica
+    return [expr {[dict get $avt sg13_lv_nmos] / sqrt([dict get $vbn_replica w] * [dict get $vbn_replica l])}]
+}
+
 proc mast::size_headroom {settings devices bias} {
     dict with settings {}
     set drive [size_drive $settings $devices $bias]
@@ -611,7 +714,7 @@ proc mast::size_lv {words} {
     set cut [size_first_cut $settings]
     set devices [dict get $cut devices]
     set tt_bias [stage_bias $settings $devices [dict get $cut currents ib] tt]
-    set swing_limit [size_headroom $settings $devices $tt_bias]
+    set swing_rails [size_headroom $settings $devices $tt_bias]
     size_rating $settings
 
     set closed [size_close $settings $cut $folder]
@@ -643,9 +746,42 @@ proc mast::size_lv {words} {
 
     # driver-node poles against the stage's unity-gain frequency at every corner
     dict for {corner data} $corners {
-        dict set corners $corner poles [stage_poles [dict get $data op] $cl]
+        dict set corners $corner poles [stage_poles [dict get $data op] $cl $rz]
     }
     set stability [stability_verdict $corners]
+
+    # node B must let go at full drive; the released levels set the swing estimate
+    variable release_points
+    set stage_b [stage_netlist $devices {} b]
+    set mno [dict get $devices MNO]
+    set mno_size [format "w=%s l=%s ng=%d" [microns [dict get $mno w]] [microns [dict get $mno l]] [dict get $mno ng]]
+    set decks {}
+    dict for {point spec} $release_points {
+        set point_settings [dict replace $settings vdd [expr {$vdd * [dict get $spec scale]}]]
+        set bias [stage_bias $point_settings $devices $ib $point]
+        dict set decks $point [release_deck $stage_b $mno_size [release_ideal_bias $bias [dict get $cut reference]] \
+            $point $vdd $swing $rl]
+    }
+    set released [release_run $decks $folder $jobs]
+    set release [release_check $released]
+    set swing_limit [size_released_swing $settings $devices [dict get $released slow_hot]]
+    size_swing_check $swing_limit $swing [dict get $released slow_hot]
+
+    # MND's floor, then I_Q against VBN at every corner for the replica's share of sigma
+    mnd_floor_check [dict get $corners fast_cold op vds_nd]
+    variable avt
+    set mn4 [dict get $devices MN4]
+    set sigma_vbn [expr {hypot([dict get $avt sg13_lv_nmos] / sqrt([dict get $mn4 w] * [dict get $mn4 l]), \
+        [replica_sigma])}]
+    set worst_vbn 0
+    dict for {corner data} $corners {
+        set slope [expr {([dict get $data op iq_vbn] - [dict get $data op iq]) / 0.005}]
+        set share [expr {abs($slope) * $sigma_vbn / [dict get $data op iq]}]
+        dict set corners $corner vbn_slope $slope
+        dict set corners $corner vbn_sigma $share
+        set worst_vbn [expr {max($worst_vbn, $share)}]
+    }
+    set sigma_estimate [expr {hypot([dict get $cut sigma_estimate], $worst_vbn)}]
 
     # predictions with the effective ratios
     set il_max [expr {6 * $iq}]
@@ -666,7 +802,7 @@ proc mast::size_lv {words} {
 
     set param [list "# line_driver operating point, generated by mast size lv [join $words { }]"]
     foreach {key value} [list \
-        vdd $vdd iq_target $iq lout $lout alpha $alpha n $n gamma $gamma original $original \
+        vdd $vdd iq_target $iq swing $swing rl $rl lout $lout alpha $alpha n $n gamma $gamma original $original \
         ib $ib ib1 $ib1 ib2 $ib2 \
         vbn [dict get $closed bias vbn] vbp [dict get $closed bias vbp] \
         mirror_units [dict get $cut units units] mirror_unit_w [expr {[dict get $cut reference w] / [dict get $cut reference ng]}] \
@@ -675,7 +811,10 @@ proc mast::size_lv {words} {
         n_n $n_n n_p $n_p n_eff $n_eff \
         qb [dict get $predicted qb] qc [dict get $predicted qc] qd [dict get $predicted qd] \
         qb_nominal [dict get $nominal qb] qc_nominal [dict get $nominal qc] qd_nominal [dict get $nominal qd] \
-        sigma_iq_estimate [dict get $cut sigma_estimate] swing_limit $swing_limit \
+        sigma_iq_estimate $sigma_estimate sigma_mirrors [dict get $cut sigma_estimate] sigma_vbn $sigma_vbn \
+        swing_limit $swing_limit swing_limit_rails $swing_rails cascode $cascode lift $lift \
+        release_ratio [dict get $release ratio] \
+        mnd_vds_fast_cold [dict get $corners fast_cold op vds_nd] \
         cc $cc rc $rc stability_lag [dict get $stability lag] stability_rule [dict get $stability rule] \
         stable [dict get $stability meets]] {
         lappend param [format "%s = %.6g" $key $value]
@@ -687,8 +826,17 @@ proc mast::size_lv {words} {
         foreach key {n_n n_p iq} {
             lappend param [format "%s_%s = %.6g" $key $corner [dict get $data op $key]]
         }
-        foreach key {f_a f_b f_mir gmout f_u lag} {
+        foreach key {f_a f_b f_mir gmout gmout_dc f_u lag} {
             lappend param [format "%s_%s = %.6g" $key $corner [dict get $data poles $key]]
+        }
+        lappend param [format "mnd_vds_%s = %.6g" $corner [dict get $data op vds_nd]]
+        foreach key {vbn_slope vbn_sigma} {
+            lappend param [format "%s_%s = %.6g" $key $corner [dict get $data $key]]
+        }
+    }
+    dict for {point result} $released {
+        foreach key {ratio ib2 in4 vneed vb_sink va_source} {
+            lappend param [format "release_%s_%s = %.6g" $key $point [dict get $result $key]]
         }
     }
     write_file [build_dir size line_driver.param] [join $param \n]\n
@@ -708,15 +856,26 @@ proc mast::size_lv {words} {
         [format ".param cc=%.6g rc=%.6g" $cc $rc]] \n]\n
 
     size_report $settings $devices $cut $closed $corners $nominal $predicted $measured_qc $ib $ib1 $ib2
-    puts [format "swing limit at slow_hot %.4f Vpp into %g ohm" $swing_limit $rl]
+    puts [format "sigma(I_Q)/I_Q estimate %.3f: mirrors and driver pairs %.3f, VBN path %.3f (sigma of VBN %.1f mV, MN4 and replica)" \
+        $sigma_estimate [dict get $cut sigma_estimate] $worst_vbn [expr {$sigma_vbn * 1e3}]]
     puts ""
-    puts [format "%-10s %8s %8s %8s %9s %8s %8s" corner "f_A MHz" "f_B MHz" "f_M MHz" "G_Mout mS" "f_u MHz" "lag deg"]
+    puts [format "%-10s %10s %14s %10s" corner "MND VDS mV" "dI_Q/dVBN uA/mV" "VBN share"]
+    dict for {corner data} $corners {
+        puts [format "%-10s %10.1f %14.3f %10.3f" $corner [expr {[dict get $data op vds_nd] * 1e3}] \
+            [expr {[dict get $data vbn_slope] * 1e3}] [dict get $data vbn_sigma]]
+    }
+    puts ""
+    puts [release_table $released]
+    puts [format "release: least ratio %.3f at %s, the rule asks %g" [dict get $release ratio] [dict get $release point] $::mast::release_rule]
+    puts [format "swing limit at slow_hot from the released nodes %.4f Vpp into %g ohm" $swing_limit $rl]
+    puts ""
+    puts [format "%-10s %8s %8s %8s %9s %9s %8s %8s" corner "f_A MHz" "f_B MHz" "f_M MHz" "G_Mout mS" "at DC mS" "f_u MHz" "lag deg"]
     dict for {corner data} $corners {
         set poles [dict get $data poles]
-        puts [format "%-10s %8.2f %8.2f %8.2f %9.3f %8.2f %8.1f" $corner \
+        puts [format "%-10s %8.2f %8.2f %8.2f %9.3f %9.3f %8.2f %8.1f" $corner \
             [expr {[dict get $poles f_a] / 1e6}] [expr {[dict get $poles f_b] / 1e6}] \
             [expr {[dict get $poles f_mir] / 1e6}] [expr {[dict get $poles gmout] * 1e3}] \
-            [expr {[dict get $poles f_u] / 1e6}] [dict get $poles lag]]
+            [expr {[dict get $poles gmout_dc] * 1e3}] [expr {[dict get $poles f_u] / 1e6}] [dict get $poles lag]]
     }
     puts [stability_line $stability]
     return 0
@@ -738,7 +897,6 @@ proc mast::size_report {settings devices cut closed corners nominal predicted me
         [dict get $closed bias vtn] [dict get $closed bias vdsat_n]]
     puts [format "VBP  %7.4f V    |VTp| %.4f V, VDSsat %.4f V" [dict get $closed bias vbp] \
         [expr {abs([dict get $closed bias vtp])}] [dict get $closed bias vdsat_p]]
-    puts [format "sigma(I_Q)/I_Q estimate %.3f" [dict get $cut sigma_estimate]]
     puts ""
     puts [format "%-10s %8s %8s %9s %9s %8s %8s %8s" corner VBN VBP "I_Q uA" "I_DR uA" n_N n_P "M2/M1"]
     dict for {corner data} $corners {
