@@ -195,6 +195,37 @@ case  failing case                                  status    rule and where it 
 
 Case 2 was checked in part with the sizing alone. ``mast size lv`` estimates the swing that the output pair can carry with the gate drive of its driver nodes at slow_hot. At the default arguments it gives 0.97 Vpp at 1.2 V and 0.90 Vpp when the stage is sized at 1.14 V. Both lie above 0.8 Vpp, but the estimate is first-order and ignores the bias generator, so the crossings must run the swing bench itself.
 
+Findings on the drive
+---------------------
+
+The review of the line driver's landing (R14, R15) and the review of the drive fix (R16 to R20) ran the landed netlist and the same netlist with MN4 and MP4 at half width. Their fixes are the release check of ``mast size lv`` and ``mast size bias``, MND's floor, the VBN share of the sigma estimate, the ``drive`` bench and the first stage of the benches (``doc/sizing.rst``, sections Release of node B and Drive bench). The half-width cascode was not taken: the line driver uses MN4 at a tenth of MND with VBN raised by 0.11 V and a damping RC on node B.
+
+====  ========  ==========================================================  ==========================================================
+id    severity  fix                                                         test or run
+====  ========  ==========================================================  ==========================================================
+R14   high      MN4 at ``-cascode 0.1`` with ``-lift 0.11``; the release    ``tests/release.test`` release-1.x (either side of 1.3,
+                check refuses a ratio below 1.3, and the swing estimate     both orders), release-4.1 to release-4.3 (the line
+                takes the levels of the released nodes                      driver passes, the landed stage reads 0.749 at tt);
+                                                                            ``tests/drive.test`` on the landed netlist reads
+                                                                            ``out_low_v`` of 0.394 V at tt; ``drive`` stretch rows
+R15   medium    clamp diodes on ``in`` and a 5 uA limit in every bench      every bench and ``tests/cases/size/follower.sp``; the
+                with a first stage                                          test of THD with the limit doubled comes with the
+                                                                            ``thd`` bench
+R16   high      the release check runs at tt, slow_hot, fast_cold and ss    ``mast size bias`` gives a least ratio of 1.71 with the
+                at -40 C and 1.14 V, in ``mast size lv`` with the tool's    replica (``make size``, 2026-12-25); release-2.x on
+                VBN and in ``mast size bias`` with the replica's            garbled runs
+R17   high      a series RC of 10 kohm and 2 pF from node B to vss; the     ``tests/drive.test`` (a ringing netlist reads about
+                ``drive`` bench kicks ``out`` at 0.3 V and 0.9 V with a     110 mV, the damped one under 1 mV); stretch row
+                step of 1 ns                                                ``drive_ring`` at three corners
+R18   high      MND's VDS at fast_cold at least 50 mV, the VBN share of     release-1.4 (49.9 and 50.1 mV), release-4.4 (dI_Q/dVBN
+                sigma from dI_Q/dVBN at each corner, the VBN replica 1 um   against a follower); 40 samples at tt and fast_cold
+                long                                                        outside CI (``doc/sizing.rst``); the floor is checked
+                                                                            with the tool's VBN and not the replica's, listed as
+                                                                            ``miss:mnd-floor-replica``
+R19   medium    none beyond R2's                                            ``brief:crossings``, ``miss:crossing-ff-125``
+R20   medium    MP4 stays as wide as MPD, and no rule covers node A         ``drive`` bench ``out_high_v``
+====  ========  ==========================================================  ==========================================================
+
 Open findings
 -------------
 

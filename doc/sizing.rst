@@ -17,6 +17,8 @@ MPD, MP4     dp a vdd, a vbp dp              adaptive load of node A (gate of MP
 MND, MN4     dn b vss, b vbn dn              adaptive load of node B (gate of MNO)
 MPO, MNO     out a vddo, out b vss           output pair; only MPO sits on ``vddo``
 MB1, MB2     a vbm vdd, b vbm vdd            IB1 into node A, IB2 into node B
+RZ, MC       b bz vss, vss bz vss vss        damping RC of node B (``rppd`` and an nmos
+                                             gate), only with ``-rz`` and ``-cz``
 ===========  ==============================  ==========================================
 
 Ports are ``in out vdd vddo vss vbn vbp vbm``.
@@ -27,9 +29,10 @@ First cut
 The currents follow equations (23) to (26): I_B = I_Q/(n alpha), IB1 = (1 - alpha) I_B, IB2 = (1 + alpha) I_B. With ``-original`` IB1 = I_B and M2 is (1 + alpha) times as wide as M3, as in equation (A.1).
 
 * MNO and MPO are sized for I_Q at the quiescent saturation voltage ``-vov`` (0.12 V), read as 2/(gm/ID) from the tables at tt and 27 C.
-* MND and MPD take whole fingers of the output device's unit finger, so n is a finger count. MN4 and MP4 equal MND and MPD.
+* MND and MPD take whole fingers of the output device's unit finger, so n is a finger count. MP4 equals MPD. MN4 is ``-cascode`` times as wide as MND (default 1) and at least 0.15 um wide.
 * MI is gamma times the beta of MND, equation (7), with the NMOS and PMOS beta per square of the tables.
-* VBN = VTn + 2 VDSsat and VBP = VDD - abs(VTp) - 2 VDSsat, equation (22), with VDSsat at the current density of MND and MPD.
+* VBN = VTn + 2 VDSsat and VBP = VDD - abs(VTp) - 2 VDSsat, equation (22), with VDSsat at the current density of MND and MPD. VBN is raised by ``-lift`` (default 0), which gives a narrow MN4 the gate voltage it needs and leaves MND its drain voltage.
+* With ``-rz`` and ``-cz``, RZ is one ``rppd`` body of 0.5 um width and MC a square nmos gate of ``-cz`` at 12.2 fF/um2, the inversion capacitance read from an ac run of a 4 um by 4 um device at tt.
 * M1 to M3 and the IB mirrors run at the saturation voltage ``-vovm`` (0.2 V) and are widened where the mismatch budget needs area. The budget keeps the estimate of sigma(I_Q)/I_Q under ``-sigma`` (0.06). It counts the factor 1/(2 alpha) on M2 against M3 and on IB2 - IB1, and the MND to MNO and MPD to MPO pairs without it. The coefficients are 3.9 mV um (NMOS) and 2.2 mV um (PMOS).
 
 The output pair and its drivers share ``-lout`` (default 1 um) and the mirrors ``-lmirror`` (default 4 um). Any length that the tables hold is sized. A short output length moves n_N and n_P away from n, which the closed operating point absorbs, and its effect on stability is judged by the rule below.
@@ -64,13 +67,38 @@ lag                     phase of G_Mout(f_u) against its DC value: the mirror no
                         by its share of G_Mout
 ======================  =====================================================================
 
-The first term of g_A is the adaptive load: MPD near the edge of triode has a large gds, and its drain node divides the current between MP4 and MPD's own output conductance.
+The first term of g_A is the adaptive load: MPD near the edge of triode has a large gds, and its drain node divides the current between MP4 and MPD's own output conductance. With the damping RC, 1/RZ is added to g_B for the poles and f_u, because RZ loads node B above 1/(2 pi RZ CZ). G_Mout at DC sees no RC, and the tool prints and writes both (``gmout`` near f_u and ``gmout_dc``).
 
 The stability rule is that the lag stays within 40 degrees at every corner. It comes from the calibration grid of the sizing study below, in which every point within the rule kept a margin of at least 39 degrees in the loop broken at the stage output, while points beyond it fell to 2.4 degrees. The tool prints f_A, f_B, the mirror node pole f_M, G_Mout, f_u and the lag at tt, slow_hot and fast_cold, then one verdict line, for example::
 
    stability: the mirror poles take 37.4 degrees at G_Mout/(2 pi C_L) at fast_cold, the rule allows 40; the follower is expected to settle at 50 pF without a load resistor
 
 A sizing beyond the rule is still written and exits with 0, with the verdict that the follower is expected to oscillate, so that studies can sweep across the rule. ``line_driver.param`` holds ``f_a``, ``f_b``, ``f_mir``, ``gmout``, ``f_u`` and ``lag`` for each corner (suffixes ``_tt``, ``_slow_hot``, ``_fast_cold``), the worst lag as ``stability_lag``, the rule as ``stability_rule`` and the verdict as ``stable``. ``-cc`` and ``-rc`` (defaults 4 pF and 500 ohm) are written there and to ``build/size/miller.spice`` for the benches.
+
+Release of node B
+-----------------
+
+When ``in`` rises to the supply, M3 stops sinking, and IB2 flows into MN4 and MND. Node B then rises and gives MNO its full gate drive only if IB2 exceeds what MN4 can carry with its gate at VBN. With MN4 as wide as MND, MN4 carries about four to six times its quiescent alpha I_B there, more than the (1 + alpha) I_B that IB2 brings, so node B holds and the line driver can't sink its load (design review R14 and R16).
+
+``mast size lv`` therefore simulates the release at four points: tt, slow_hot and fast_cold at ``-vdd``, and ss at -40 C with 0.95 times ``-vdd`` (1.14 V), named ``ss_cold_low``. One deck a point holds three copies of the stage under the ideal bias of that point.
+
+==========  ===============================================================================
+copy        condition and reading
+==========  ===============================================================================
+forced      ``in`` at the supply, ``out`` at the swing's lower end, node B forced to the gate
+            voltage at which a copy of MNO carries the peak load current (``-swing``/2 over
+            ``-rl``) with that drain voltage; the ratio of IB2 to MN4's current
+sink        ``in`` at the supply, ``out`` at the swing's lower end, node B free; its level
+source      ``in`` at 0, ``out`` at the swing's upper end, node A free; its level
+==========  ===============================================================================
+
+A ratio below 1.3 at any point is refused with exit 3, naming the point and both currents. ``mast size bias`` runs the same decks with the bias generator at code 8 in place of the ideal bias, so the replica's VBN and the generator's IB2 are judged as well, and refuses in the same way. The swing limit is taken from the levels that the free nodes reach at slow_hot, as the gate drive of MNO and MPO above their threshold, and a limit below ``-swing`` is refused.
+
+The quiescent VDS of MND at fast_cold must be at least 50 mV. Below it I_Q follows VBN steeply, and the mismatch of the VBN replica and of MN4 reaches I_Q (R18). Each corner's op is followed by a DC step of VBN by 5 mV, and the estimate of sigma(I_Q)/I_Q adds the largest VBN share over the corners, |dI_Q/dVBN| times the sigma of VBN (MN4 and the replica of ``bias_gen``, 0.18 um by 1 um) over I_Q, to the share of the mirrors and driver pairs.
+
+A released node B is a node of high impedance, because MN4 then carries a fixed current and MND sits deep in triode. With ``out`` held near the sink limit, the stage then rings at about 52 MHz for every Miller network (R17). The damping RC (RZ in series with MC from node B to vss) makes node B resistive above 1/(2 pi RZ CZ), which settles the released state and also lifts the local margin of the narrow cascode in the quiescent state.
+
+``tests/release.test`` holds the checks either side of their limits (a ratio of 1.299 and 1.301, two points in both orders, 49.9 and 50.1 mV, a swing 1 mV either side), garbled runs, the arguments, and two second simulations: the free node B sits above the forced level wherever the ratio exceeds 1, and below it on the landed stage (ratio 0.749 at tt), and dI_Q/dVBN at tt agrees with a follower that the tool did not write within 20 % (-0.164 against -0.168 uA/mV).
 
 Stage loop bench
 ----------------
@@ -115,14 +143,23 @@ sections 2.1 and 2.2)
 ``-cc`` or ``-rc`` not positive (ngspice refuses 0 ohm)   exit 2
 an op that does not hold the output at mid-supply         exit 3, the current left in the source
 I_Q not within 2 % after 8 ops                            exit 3, the last I_Q
+``-cascode`` outside (0, 1], ``-lift``, ``-rz`` or        exit 2
+``-cz`` negative, ``-rz`` without ``-cz`` or the reverse
+MN4 below 0.15 um                                         exit 3
+a release ratio below 1.3 at any of the four points       exit 3, the point and both currents
+MNO unable to carry the peak with its gate at the supply  exit 3
+MND's VDS at fast_cold below 50 mV                        exit 3
+a released swing limit below ``-swing``                   exit 3, both free levels
 ========================================================  ==========================================
 
 ``tests/size.test`` (size-5.x) and ``tests/arguments.test`` hold a case for each refusal, with the borderline values of alpha (0.001 and 0.999), a table cut short and the two refusals of the closure. At alpha 0.001 an earlier rule took one unit for both IB1 and IB2, which would have set I_Q to zero, and the mirror units now have to keep alpha itself.
 
-The swing check is a first-order estimate from the tables' VT and beta. The swing row of the specification is judged by the line driver's own bench, which is not built yet.
+The first swing check, before the closure, is a first-order estimate from the tables' VT and beta with each driver node a saturation voltage from its rail. The second takes the levels that the released nodes reach. The swing row of the specification is judged by the line driver's own bench, which is not built yet.
 
 Sizing study
 ------------
+
+The study below was run on the sizing before the release of node B was built, with MN4 as wide as MND, no lift and no damping RC, and with the first stage limited at 0.6 uA. It has not been rerun since, so its tables hold neither the release ratio, nor ``ring_mv`` at the drive limits, nor MND's VDS, nor the VBN share of sigma, and its figures are those of that sizing.
 
 ``make study`` runs ``study/sizing.tcl``. It sizes every point with ``mast size lv`` in its own folder under ``build/study/points``, runs the stage loop bench on the point's schematic at tt, slow_hot and fast_cold, and writes the tables below to ``build/study/tables.rst`` and the figures to ``doc/figures``. It reuses a point whose arguments, tool and tables are unchanged, and ``-fresh`` clears ``build/study`` first. Every figure of this section comes from one run of ``tclsh study/sizing.tcl -jobs 8 -fresh`` on 2026-12-25, after the servo change of the closure, which took 2 min 37 s on 8 cores.
 
@@ -266,7 +303,7 @@ Of the 108 points of the calibration grid (-lmirror 2u, -vovm 0.2, -cc 4p, -rc 5
 Line driver sizing
 ------------------
 
-``make size`` runs ``mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u -vov 0.12 -vovm 0.25 -cc 6p -rc 500``, the arguments chosen by the sizing study below. That run gave the sizes and figures in this section.
+``make size`` runs ``mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.1 -lift 0.11 -rz 10k -cz 2p``. Alpha, n, gamma, the lengths and the Miller network were chosen by the sizing study below. The cascode ratio, the lift and the damping RC were chosen for the release of node B from runs of the line driver's schematic made outside the project on 2026-12-25 (MN4 of 0.2 to 0.42 um with VBN raised by 0 to 120 mV, and series RC networks of 2 to 20 kohm with 0.1 to 4 pF), and the tables of this section come from one run of the tool with these arguments on that day.
 
 ======  ============  ===========  =======  ====
 device  model         W            L        ng
@@ -275,63 +312,51 @@ MNO     sg13_lv_nmos  31.5 um      0.35 um  15
 MPO     sg13_lv_pmos  109.5 um     0.35 um  30
 MND     sg13_lv_nmos  2.1 um       0.35 um  1
 MPD     sg13_lv_pmos  7.3 um       0.35 um  2
-MN4     sg13_lv_nmos  2.1 um       0.35 um  1
+MN4     sg13_lv_nmos  0.21 um      0.35 um  1
 MP4     sg13_lv_pmos  7.3 um       0.35 um  2
-M1-M3   sg13_lv_nmos  1.74 um      2 um     2
+M1-M3   sg13_lv_nmos  1.58 um      2 um     2
 MI      sg13_lv_pmos  25.86 um     0.35 um  6
-MB1     sg13_lv_pmos  3.78 um      2 um     1
-MB2     sg13_lv_pmos  11.34 um     2 um     3
+MB1     sg13_lv_pmos  3.42 um      2 um     1
+MB2     sg13_lv_pmos  10.26 um     2 um     3
+RZ      rppd          0.5 um       19.42 um
+MC      sg13_lv_nmos  12.81 um     12.81 um 1
 ======  ============  ===========  =======  ====
 
-I_B closed at 8.63 uA against 13.3 uA from equation (25), in 2 operating points. IB1 is 4.31 uA and IB2 12.94 uA, and VBN and VBP are 0.473 V and 0.635 V at tt.
+I_B closed at 7.98 uA in 2 operating points. IB1 is 3.99 uA and IB2 11.98 uA, and VBN and VBP are 0.579 V and 0.640 V at tt.
 
-=========  ======  =======  =======  ========  ======  ======  =====
-corner     VBN V   VBP V    I_Q uA   I_DR uA   n_N     n_P     M2/M1
-=========  ======  =======  =======  ========  ======  ======  =====
-tt         0.473   0.635    99.8     32.2      24.9    18.0    1.052
-slow_hot   0.497   0.611    94.0     32.3      23.5    17.1    1.037
-fast_cold  0.441   0.679    107.1    32.1      25.6    19.2    1.076
-=========  ======  =======  =======  ========  ======  ======  =====
+=========  ======  =======  =======  ========  ======  ======  =====  ===========  ============
+corner     VBN V   VBP V    I_Q uA   I_DR uA   n_N     n_P     M2/M1  MND VDS mV   dI_Q/dVBN
+                                                                                   uA/mV
+=========  ======  =======  =======  ========  ======  ======  =====  ===========  ============
+tt         0.579   0.640    100.0    30.6      30.0    18.1    1.049  63.1         -0.164
+slow_hot   0.601   0.616    101.8    31.5      34.9    17.3    1.031  54.9         -0.179
+fast_cold  0.547   0.683    101.8    30.0      27.3    19.2    1.074  73.2         -0.122
+=========  ======  =======  =======  ========  ======  ======  =====  ===========  ============
 
-The effective ratios are 1.2 to 1.7 times n, because MND and MPD sit near the edge of triode while MNO and MPO sit at mid-supply, and the short length adds its own ratio error. The closed operating point absorbs both, and the predictions use n_eff = 2/(1/n_N + 1/n_P) = 20.9.
+The predictions use n_eff = 2/(1/n_N + 1/n_P). Q_B is 2.14, Q_C 0.310 and Q_D 13.6e-3, against 2.02, 0.467 and 15.3e-3 at n. Q_C read from the operating point is 0.306. The estimate of sigma(I_Q)/I_Q is 0.063, of which the mirrors and driver pairs give 0.055 and the VBN path 0.030 (17.1 mV of VBN sigma at slow_hot).
 
-================  ========  =========
-quantity          at n      effective
-================  ========  =========
-Q_B               2.02      2.12
-Q_C               0.467     0.335
-Q_D               15.3e-3   13.9e-3
-================  ========  =========
+=============  ======  =======  =======  =====  ========  ==========  ==========
+point          VBN V   IB2 uA   MN4 uA   ratio  node B V  B free V    A free V
+=============  ======  =======  =======  =====  ========  ==========  ==========
+tt             0.579   12.00    5.94     2.02   0.577     1.118       0.125
+slow_hot       0.601   11.95    4.71     2.54   0.642     1.132       0.224
+fast_cold      0.547   12.06    7.45     1.62   0.529     1.093       0.080
+ss_cold_low    0.635   11.89    4.39     2.71   0.643     1.093       0.087
+=============  ======  =======  =======  =====  ========  ==========  ==========
 
-Q_C read from the same operating point is 0.323. The estimate of sigma(I_Q)/I_Q is 0.054, against the 0.10 of the stretch row ``iq_sigma``, and the swing limit at slow_hot is 0.94 Vpp.
+``mast size bias`` repeats the check with the generator at code 8 (same day). The replica's VBN lies 88 mV above the tool's target at slow_hot and 45 mV below it at fast_cold, and the generator's IB2 falls to 7.7 uA at ss_cold_low, yet the least ratio is 1.71 (slow_hot), with 1.99 at tt, 2.31 at fast_cold and 2.36 at ss_cold_low. The swing limit from the released nodes at slow_hot is 0.99 Vpp.
 
-=========  =======  =======  =======  =========  =======  ========
-corner     f_A MHz  f_B MHz  f_M MHz  G_Mout mS  f_u MHz  lag deg
-=========  =======  =======  =======  =========  =======  ========
-tt         43.3     129.6    119.8    8.45       26.9     33.1
-slow_hot   39.3     107.8    91.6     6.15       19.6     29.6
-fast_cold  45.9     145.7    142.9    10.91      34.7     37.4
-=========  =======  =======  =======  =========  =======  ========
+=========  =======  =======  =======  =========  =========  =======  ========
+corner     f_A MHz  f_B MHz  f_M MHz  G_Mout mS  at DC mS   f_u MHz  lag deg
+=========  =======  =======  =======  =========  =========  =======  ========
+tt         42.7     262.2    121.6    6.16       11.95      19.6     26.1
+slow_hot   39.8     235.8    94.9     4.61       12.17      14.7     23.1
+fast_cold  44.6     289.5    143.1    7.78       12.09      24.8     29.8
+=========  =======  =======  =======  =========  =========  =======  ========
 
-The worst lag is 37.4 degrees at fast_cold, inside the rule of 40. The Miller network is 6 pF and 500 ohm.
+The worst lag is 29.8 degrees at fast_cold, inside the rule of 40. The rule was calibrated on stages without the RC, and the stage loop bench decides. On the schematic with ideal bias (``benches/stage_loop.sp`` through the study's bench runner, before the first stage of the benches was changed to its 5 uA limit) the outer margin was 87.3 to 87.5 degrees, the local margin 47.1 to 54.4 degrees, and the 10 mV step settled without ringing at all three corners. Without the RC the same stage kept an outer margin of 88 degrees, but its local margin fell to 21 degrees at slow_hot, because the narrow cascode lowers node B's conductance. An RC of 5 kohm and 0.4 pF settled the released state but left the local margin at 25 degrees at slow_hot.
 
-The stage bench and the stage loop bench were run by ``signoff run signoff/line_driver.toml`` on Magic's extraction of the layout with ``parasitics = "rc"`` (the run of this sizing, whose figures are in ``build/signoff/line_driver/spec/values.csv``). The schematic figures come from ``signoff sim signoff/line_driver.toml stage_loop --schematic``.
-
-=========  =======  ========  =====  ========  =======  =======  ========  ===========
-corner     I_Q uA   I_DR uA   Q_C    pm deg    UGF MHz  gm dB    ring mV   pm local deg
-=========  =======  ========  =====  ========  =======  =======  ========  ===========
-tt         101.7    32.4      0.319  86.8      2.30     23.1     < 1e-4    46.5
-slow_hot   99.3     32.5      0.328  85.4      2.21     20.8     < 1e-4    45.1
-fast_cold  103.5    32.4      0.313  87.6      2.26     25.4     < 1e-4    48.4
-schematic                            85.5 to   2.20 to  24.6 to  < 1e-4    52.7 to
-                                     87.6      2.29     29.5               54.9
-=========  =======  ========  =====  ========  =======  =======  ========  ===========
-
-Extraction costs 7 to 8 degrees of the margin at the stage output and about 4 dB of gain margin, and leaves the outer margin within 0.1 degree. The closed-loop step settles without ringing at every corner after extraction (``make step-plot`` after that run):
-
-.. image:: figures/step_extracted.png
-
-The bias is ideal and held at its tt values in every corner, so these figures show the stage alone. The binding rows of the specification, ``pm`` among them, are judged on ``line_driver`` with its bias generator, which is not built yet.
+The bias is ideal and held at its tt values in every corner for these stage figures. The binding rows of the specification are judged on ``line_driver`` with its bias generator.
 
 Tutorial sizing
 ---------------

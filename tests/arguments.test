@@ -67,12 +67,12 @@ test arguments-lv-3.1 {an operating point that leaves current in the held output
 } -result {1 3 1}
 
 # the servo leaves about 8 nA of a 5 uA I_Q in the held output
-test arguments-lv-3.3 {a 5 uA stage closes its operating point} -body {
+# the closure runs before the release check, which a stage in weak inversion can't pass
+test arguments-lv-3.3 {a 5 uA stage closes its operating point and is then judged on its release} -body {
     set build [linked_build lv-small]
-    lassign [run_mast [list size lv {*}$chosen -iq 5u -swing 0.1] $build] code output
-    set param [read_param [file join $build size line_driver.param]]
-    list $code [expr {abs([dict get $param iq_op] / 5e-6 - 1) <= 0.02}]
-} -result {0 1}
+    lassign [run_mast [list size lv {*}$chosen -iq 5u -swing 0.1 -cascode 0.5 -lift 0] $build] code output
+    list $code [regexp {node B does not let go} $output] [regexp {did not close} $output]
+} -result {3 1 0}
 
 # a stage whose I_Q does not follow I_B, in place of the simulator
 test arguments-lv-3.2 {I_Q that does not close after 8 operating points is refused} -setup {

@@ -40,9 +40,11 @@ set build [bias_build default]
 lassign [run_mast {size bias} $build] bias_code bias_output
 set netlist [mast::read_file [file join $build size bias_gen.spice]]
 
-test bias-1.1 {mast size bias sizes the generator and writes both netlists} -body {
-    list $stage_code $bias_code [written $build] [regexp -all -line {^(tt|slow_hot|fast_cold) } $bias_output]
-} -result {0 0 {bias_gen.spice line_driver.spice} 3}
+# each corner stands in the generator's table and again in the release table, with ss_cold_low
+test bias-1.1 {mast size bias sizes the generator, checks the release and writes both netlists} -body {
+    list $stage_code $bias_code [written $build] [regexp -all -line {^(tt|slow_hot|fast_cold) } $bias_output] \
+        [regexp -all -line {^ss_cold_low } $bias_output] [regexp -line {^release: least ratio} $bias_output]
+} -result {0 0 {bias_gen.spice line_driver.spice} 6 1 1}
 
 proc corner_row {output corner} {
     regexp -line "^$corner +(.*)$" $output -> rest

@@ -1,5 +1,6 @@
 ab_stage with its output held, ac from the input to the driver nodes
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
 .temp 27
 .include params.inc
 .include ab_stage.spice

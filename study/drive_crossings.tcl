@@ -1,0 +1,47 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+lassign [study_options drive_crossings $argv] jobs fresh
+
+# crossings of the operating range outside the locked corners, on the schematic line driver
+set crossings {
+    ss_cold_low {process ss temp -40 vdd 1.14 res res_wcs}
+    ff_hot_high {process ff temp 125 vdd 1.26 res res_bcs}
+}
+set benches {quiescent drive}
+set study build/study/drive_crossings
+set netlist build/size/line_driver.spice
+
+if {![file exists $netlist]} {
+    puts stderr "drive crossings: $netlist is missing, run make size first"
+    exit 2
+}
+if {$fresh} {file delete -force $study}
+set started [clock milliseconds]
+
+set folders {}
+dict for {name crossing} $crossings {
+    dict with crossing {}
+    set header [list ".lib cornerMOSlv.lib mos_$process" ".lib cornerRES.lib $res" ".temp $temp" \
+        ".param vdd=$vdd" ".include [file normalize $netlist]"]
+    foreach bench $benches {
+        set folder [file join $study ${name}_$bench]
+        mast::prepare_run $folder [mast::bench::deck benches/$bench.sp $header build]
+        lappend folders $folder
+    }
+}
+mast::run_pool $folders $jobs
+
+set names {iq_out_ua idr_ua ibias_ua idd_ua qc out_low_v out_high_v held_low_v held_high_v ring_low_mv ring_high_mv ring_mv}
+puts [format "%-12s %s" crossing [join $names " "]]
+dict for {name crossing} $crossings {
+    set figures {}
+    foreach bench $benches {
+        set figures [dict merge $figures [mast::figures [file join $study ${name}_$bench run.log]]]
+    }
+    set row {}
+    foreach key $names {
+        lappend row [expr {[dict exists $figures $key] ? [format %.4g [dict get $figures $key]] : "-"}]
+    }
+    puts [format "%-12s %s" $name [join $row " "]]
+}
+puts "took [elapsed] on $jobs jobs"
