@@ -1,7 +1,5 @@
 line_driver follower at mid-supply, quiescent currents
 .include $ROOT/build/size/miller.spice
-* first stage of 100 uS into 1 Mohm, fed with out - mid because the stage inverts, and limited to
-* 0.6 uA as in the stage bench so that the op can't settle with the input beyond the rails
 xdut in out vddo vdd vddb 0 code3 code2 code1 code0 line_driver
 vdd vdd 0 {vdd}
 vddo vddo 0 {vdd}
@@ -13,9 +11,14 @@ vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
 
+* first stage of 100 uS into 1 Mohm, fed with out - mid because the stage inverts, limited to 5 uA
+* and clamped to the rails as in the stage bench
+.model clamp d is=1e-15
 vmid mid 0 {vdd/2}
-bota 0 in i = 0.6u * tanh(100u * (v(out) - v(mid)) / 0.6u)
+bota 0 in i = 5u * tanh(100u * (v(out) - v(mid)) / 5u)
 rota in mid 1meg
+dtop in vdd clamp
+dbottom 0 in clamp
 ccomp in miller {cc}
 rcomp miller out {rc}
 rload out mid 500

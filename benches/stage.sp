@@ -10,12 +10,16 @@ vbp vbp 0 {vbp_ideal}
 xref vbm vddb ab_stage_reference
 iref vbm 0 {ib_ref}
 
-* first stage of 100 uS into 1 Mohm, fed with out - mid because the stage inverts. Its current is limited
-* to 0.6 uA so that the input stays inside the rails; without the limit the op can settle on a false
-* solution with the input far beyond them.
+* first stage of 100 uS into 1 Mohm, fed with out - mid because the stage inverts. Without a limit
+* the op can settle on a false solution with the input far beyond the rails, so the current is limited
+* to 5 uA (gm/ID of 20) and two diodes clamp the input to the rails. The diodes leak under 0.1 nA up
+* to 125 C.
+.model clamp d is=1e-15
 vmid mid 0 {vdd/2}
-bota 0 in i = 0.6u * tanh(100u * (v(out) - v(mid)) / 0.6u)
+bota 0 in i = 5u * tanh(100u * (v(out) - v(mid)) / 5u)
 rota in mid 1meg
+dtop in vdd clamp
+dbottom 0 in clamp
 rload out mid 500
 cload out mid 50p
 

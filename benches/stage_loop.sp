@@ -12,10 +12,13 @@ xref vbm vddb ab_stage_reference
 iref vbm 0 {ib_ref}
 
 * first stage as in the stage bench, fed with fb - ref because the stage inverts
+.model clamp d is=1e-15
 vmid mid 0 {vdd/2}
 vstep ref mid dc 0 pwl(0 0 0.2u 0 0.201u 10m)
-bota 0 in i = 0.6u * tanh(100u * (v(fb) - v(ref)) / 0.6u)
+bota 0 in i = 5u * tanh(100u * (v(fb) - v(ref)) / 5u)
 rota in mid 1meg
+dtop in vdd clamp
+dbottom 0 in clamp
 ccomp in miller {cc}
 rcomp miller out {rc}
 cload out mid 50p

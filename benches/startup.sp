@@ -3,6 +3,7 @@ line_driver start-up from supply ramps of 1 us and 1 ms
 * and the mid-supply reference ride the ramp. The dc value of each source is the full supply, so the
 * op gives the quiescent figure while the transient starts from 0 V.
 .include $ROOT/build/size/miller.spice
+.model clamp d is=1e-15
 .param tfast=1u tslow=1m
 
 xfast infast outfast vddofast vddfast vddbfast 0 code3fast 0 0 0 line_driver
@@ -11,8 +12,10 @@ vddofast vddofast 0 dc {vdd} pwl(0 0 {tfast} {vdd})
 vddbfast vddbfast 0 dc {vdd} pwl(0 0 {tfast} {vdd})
 vcodefast code3fast 0 dc {vdd} pwl(0 0 {tfast} {vdd})
 bmidfast midfast 0 v = 0.5 * v(vddbfast)
-botafast 0 infast i = 0.6u * tanh(100u * (v(outfast) - v(midfast)) / 0.6u)
+botafast 0 infast i = 5u * tanh(100u * (v(outfast) - v(midfast)) / 5u)
 rotafast infast midfast 1meg
+dtopfast infast vddfast clamp
+dbottomfast 0 infast clamp
 ccompfast infast millerfast {cc}
 rcompfast millerfast outfast {rc}
 rloadfast outfast midfast 500
@@ -24,8 +27,10 @@ vddoslow vddoslow 0 dc {vdd} pwl(0 0 {tslow} {vdd})
 vddbslow vddbslow 0 dc {vdd} pwl(0 0 {tslow} {vdd})
 vcodeslow code3slow 0 dc {vdd} pwl(0 0 {tslow} {vdd})
 bmidslow midslow 0 v = 0.5 * v(vddbslow)
-botaslow 0 inslow i = 0.6u * tanh(100u * (v(outslow) - v(midslow)) / 0.6u)
+botaslow 0 inslow i = 5u * tanh(100u * (v(outslow) - v(midslow)) / 5u)
 rotaslow inslow midslow 1meg
+dtopslow inslow vddslow clamp
+dbottomslow 0 inslow clamp
 ccompslow inslow millerslow {cc}
 rcompslow millerslow outslow {rc}
 rloadslow outslow midslow 500

@@ -276,6 +276,8 @@ The rows ``iq_out``, ``idd_total``, ``qc`` and ``startup`` are met at the three 
 
 The ``startup`` testbench ramps every supply, the trim bit of code 8 and the mid-supply reference from 0 V over 1 us in one follower and over 1 ms in another. The start-up figure is the time after the end of a ramp from which I(vddo) stays within 10 % of its final value, and the row takes the larger of the two ramps. The 1 ms ramp is settled at its end (0 us) at every corner, so the figure is that of the 1 us ramp. In the waveforms, I_Q overshoots to about 290 to 355 uA at the end of the 1 us ramp and settles within about 3 us.
 
+That run used the benches' earlier first stage, whose current was limited to 0.6 uA, and its slew into the Miller capacitor set most of those 3 us. With the present first stage (5 uA, clamped to the rails) the ``startup`` deck on the schematic netlist ``build/size/line_driver.spice``, run by hand at code 8, gives 0.04, 0.33 and 0.03 us at tt, slow_hot and fast_cold, against 2.30, 2.89 and 3.16 us with the earlier one, and an I_Q 0.1 uA lower. The extracted netlist has not been run with the present first stage.
+
 The start-up branch can't be shown through this row. In the fault check of an earlier signoff run on the same day, the line driver sized and drawn with ``tests/faults/startup_removed.patch`` (no MS1, MS2 or MS3) still started in 4.3 to 9.3 us after extraction, because the K = 4 core leaves its zero-current state through its own subthreshold gain. The fault entry ``startup_removed`` is therefore a command entry, which runs ``tests/bias.test`` bias-5.1 (the start-up branch on its nets and MS2 under 1 % of the core current at tt), and the miss is listed on ``signoff/pending`` as ``miss:startup-removed-spec``.
 
 Points outside the locked corners

@@ -75,7 +75,7 @@ A sizing beyond the rule is still written and exits with 0, with the verdict tha
 Stage loop bench
 ----------------
 
-``benches/stage_loop.sp`` holds ``ab_stage`` with ideal bias as in the stage bench, the first stage of 100 uA/V into 1 Mohm (current-limited to 0.6 uA as in the stage bench), the Miller network of ``miller.spice`` and 50 pF without a load resistor. Two Tian probes each take a voltage and a current injection in ac from 10 Hz to 1 GHz at 100 points a decade. The first (``vloop``) breaks only the outer loop at the first stage's input. The second (``vlocal``) breaks every loop at the stage output, the Miller loop included. The same deck then runs a 10 mV step at 0.2 us to 3.2 us. The post step ``benches/post.tcl loop`` reads the three files that the deck writes and prints the figures below.
+``benches/stage_loop.sp`` holds ``ab_stage`` with ideal bias as in the stage bench, the first stage of 100 uA/V into 1 Mohm (current-limited to 5 uA and clamped to the rails by two diodes, as in the stage bench), the Miller network of ``miller.spice`` and 50 pF without a load resistor. Two Tian probes each take a voltage and a current injection in ac from 10 Hz to 1 GHz at 100 points a decade. The first (``vloop``) breaks only the outer loop at the first stage's input. The second (``vlocal``) breaks every loop at the stage output, the Miller loop included. The same deck then runs a 10 mV step at 0.2 us to 3.2 us. The post step ``benches/post.tcl loop`` reads the three files that the deck writes and prints the figures below.
 
 =================  ====================================================================
 figure             meaning
@@ -92,6 +92,38 @@ figure             meaning
 =================  ====================================================================
 
 The step has settled when ``ring_mv`` is under 1 mV. A missing, garbled or short output file makes the post step exit with 1 and print nothing. The rows ``stage_pm`` (at least 65 degrees), ``stage_ring`` (at most 1 mV) and ``stage_pm_local`` (at least 40 degrees) are stretch rows on ``ab_stage``. ``tests/loop.test`` runs the bench on the landed tutorial sizing, which must print no ``pm_deg``, and on behavioural stages of known loop gain.
+
+Drive bench
+-----------
+
+``benches/drive.sp`` checks that ``line_driver`` (trim code 8, every supply at ``vdd``) reaches both ends of its swing into 500 ohm and stays quiet there. It holds three copies of the cell. The first has a source on ``in``, swept from 0 V to ``vdd`` in 10 mV steps, and 500 ohm from ``out`` to an ideal mid-supply source. The other two are followers with the first stage of the quiescent bench (100 uA/V into 1 Mohm, limited to 5 uA and clamped to the rails), the Miller network of ``miller.spice`` and 500 ohm in parallel with 50 pF to mid-supply. Their references hold ``out`` at 0.3 V and at 0.9 V, near the sink and source limits, and step by 1 mV at 1 us. The transient runs to 4 us at most 1 ns a step, so that a ring near 50 MHz is resolved, and saves only the three outputs. The deck prints the figures below and needs no post step.
+
+=================  ====================================================================
+figure             meaning
+=================  ====================================================================
+``out_low_v``      least v(out) of the swept copy
+``out_high_v``     greatest v(out) of the swept copy
+``held_low_v``     mean v(out) of the follower held at 0.3 V over the last microsecond
+``held_high_v``    mean v(out) of the follower held at 0.9 V over the last microsecond
+``ring_low_mv``    peak to peak of v(out) of the follower held at 0.3 V over the last
+                   microsecond
+``ring_high_mv``   the same at 0.9 V
+``ring_mv``        the larger of ``ring_low_mv`` and ``ring_high_mv``
+=================  ====================================================================
+
+A follower that can't reach its held point sits at its limit with the first stage clamped, so its ring figure says nothing about the released state. ``held_low_v`` and ``held_high_v`` show whether it did. The stretch rows ``drive_out_low`` (at most 0.2 V), ``drive_out_high`` (at least 1.0 V) and ``drive_ring`` (at most 1 mV) are on ``line_driver``.
+
+``tests/drive.test`` runs the bench at tt on the schematic netlists of ``tests/cases/drive``. ``ringing.spice`` is the landed line driver with MN4 at 0.2 um and VBN lifted by 0.11 V, which releases node B, and ``damped.spice`` adds 5 kohm of ``rppd`` and an NMOS gate capacitor in series from node B to ``vss``. ``landed.spice`` is the landed line driver, and ``high_ring.spice`` is a behavioural stage that injects 0.1 mA at 50 MHz into ``out`` only above mid-supply, so that ``ring_mv`` is also checked with the larger figure at the high held point. That run gave the figures below.
+
+===============  =============  ==============  =============  ==============  =============  ==============
+netlist          out_low_v V    out_high_v V    held_low_v V   held_high_v V   ring_low_mv    ring_high_mv
+===============  =============  ==============  =============  ==============  =============  ==============
+ringing          0.047          1.139           0.303          0.903           111.9          < 1e-6
+damped           0.047          1.139           0.303          0.903           < 1e-6         < 1e-6
+landed           0.394          1.139           0.394          0.903           < 1e-5         < 1e-6
+===============  =============  ==============  =============  ==============  =============  ==============
+
+The ringing case oscillates near 52 MHz at the low held point, and the test requires more than 1 mV there, less than 1 mV for the damped case and less than 0.2 V of ``out_low_v`` for both. The landed line driver stops at 0.394 V, so its follower never reaches 0.3 V.
 
 Argument checks
 ---------------

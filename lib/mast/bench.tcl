@@ -26,10 +26,16 @@ proc mast::bench::corner_header {corner netlist {vdd 1.2}} {
         ".include [file normalize $netlist]"]
 }
 
-# runs a loop bench at a corner in its own folder and returns its figures
-proc mast::bench::loop {path build corner folder {netlist ""}} {
-    if {$netlist eq ""} {set netlist [file join $build size ab_stage.spice]}
+# runs a bench at a corner in its own folder and returns the figures that the deck prints
+proc mast::bench::run {path build corner folder netlist} {
     mast::prepare_run $folder [deck $path [corner_header $corner $netlist] $build]
     mast::run_pool [list $folder] 1
+    return [mast::figures [file join $folder run.log]]
+}
+
+# runs a loop bench and returns the figures of its post step
+proc mast::bench::loop {path build corner folder {netlist ""}} {
+    if {$netlist eq ""} {set netlist [file join $build size ab_stage.spice]}
+    run $path $build $corner $folder $netlist
     return [mast::loop::figures $folder]
 }

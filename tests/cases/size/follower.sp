@@ -15,10 +15,14 @@ vbp vbp 0 {vbp}
 xref vbm vbm vddb vddb sg13_lv_pmos w={mirror_unit_w*mirror_units} l={mirror_l} ng=1
 iref vbm 0 {ib}
 
-* the stage inverts, so the first stage feeds out - mid into the input node
+* the stage inverts, so the first stage feeds out - mid into the input node. It is limited to 5 uA
+* and clamped to the rails as in the benches
+.model clamp d is=1e-15
 vmid mid 0 {vdd/2}
-bota 0 in i = 0.6u * tanh(100u * (v(out) - v(mid)) / 0.6u)
+bota 0 in i = 5u * tanh(100u * (v(out) - v(mid)) / 5u)
 rota in mid 1meg
+dtop in vdd clamp
+dbottom 0 in clamp
 rload out mid 500
 
 .control
