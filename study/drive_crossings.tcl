@@ -29,7 +29,8 @@ dict for {name crossing} $crossings {
         lappend folders $folder
     }
 }
-mast::run_pool $folders $jobs
+# a run that ngspice warns about still prints its figures; the table shows what each printed
+if {[catch {mast::run_pool $folders $jobs} message]} {puts "drive crossings: $message"}
 
 set names {iq_out_ua idr_ua ibias_ua idd_ua qc out_low_v out_high_v held_low_v held_high_v ring_low_mv ring_high_mv ring_mv}
 puts [format "%-12s %s" crossing [join $names " "]]
