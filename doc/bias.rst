@@ -54,7 +54,7 @@ Sizing
 ``mast size bias`` reads ``vdd``, ``ib``, ``lout``, the mirror unit, VBN and VBP from ``line_driver.param`` and sizes in this order:
 
 1. The DAC unit count is the one whose codes 0 and 15 come nearest ``-trim-low`` and ``-trim-high``. Each unit carries I_B/25 (0.345 uA).
-2. The NMOS unit (L = ``-lmirror``) runs at the lowest current density whose gm/ID stays at or below ``-gmid`` at every corner and temperature of the tables. MN1 and MN2 hold ``-core`` units, so each core branch carries 6/25 of I_B (2.0 uA).
+2. The NMOS unit (L = ``-lmirror``) runs at the lowest current density whose gm/ID stays at or below ``-gmid`` at every corner and temperature of the tables. MN1 and MN2 hold ``-core`` units, so each core branch carries 6/25 of I_B (2.0 uA). If the unit comes out under the 0.15 um minimum width and ``-lmirror`` was not given, MN1, MN2, the DAC and MN3 step to L = 8 um, where the density is about half, and the step is printed. The README's ``mast size lv`` example (I_B 6.1 uA) needs this: its unit of 0.244 uA would be 0.147 um wide at 4 um and is 0.28 um at 8 um. A step needs ``build/char/sg13_lv_nmos_8u.tsv`` (``make build/char/sg13_lv_nmos_8u.tsv``), which the line driver's own sizing, at 4 um, does not.
 3. The PMOS unit (L = ``-lcore``) is sized the same way at 0.85 times ``-gmid``, because the 4x device sits on the resistor's drop and its body effect raises gm/ID above the table's value.
 4. R starts from the equation above. The ops at tt then scale R by the square root of the current error until I_B lies within 1 % of ``ib``, and a secant on the widths of MP3 and MN3 brings VBN and VBP within 2 mV of their targets. At most 8 ops are run.
 5. The same sizing runs at slow_hot and fast_cold, each with its own resistor corner.
@@ -67,7 +67,7 @@ option                         default                              meaning
 ``-param``                     ``build/size/line_driver.param``     operating point file of ``mast size lv``
 ``-core``                      6                                    units of MN1 and MN2
 ``-lcore``                     8u                                   length of MP1, MP2A, MP2B and MP3
-``-lmirror``                   4u                                   length of MN1, MN2, the DAC and MN3
+``-lmirror``                   4u, 8u if the DAC unit needs it      length of MN1, MN2, the DAC and MN3
 ``-gmid``                      12                                   bound on gm/ID of the multiplier
 ``-resistor``                  rppd                                 ``rppd``, ``rsil`` or ``series``
 ``-mix``                       0.25                                 share of ``rsil`` in the ``series`` resistor
@@ -77,7 +77,7 @@ option                         default                              meaning
 ``-budget``                    20u                                  bias current allowed at slow_hot
 =============================  ===================================  =============================================
 
-``mast size bias`` exits with 3 when the DAC unit falls under 0.15 um or the PMOS unit under 0.3 um, when the ops do not close within 8 runs, when the start-up switch carries more than 1 % of the core current at tt, when MP1, MP2A, MN1 or MN2 works above ``-gmid`` at tt, slow_hot or fast_cold, and when the cell draws more than ``-budget`` at slow_hot.
+``mast size bias`` exits with 3 when the DAC unit falls under 0.15 um at the ``-lmirror`` given (the message names ``-lmirror 8u`` below 8 um) or at 8 um, or the PMOS unit under 0.3 um, when the ops do not close within 8 runs, when the start-up switch carries more than 1 % of the core current at tt, when MP1, MP2A, MN1 or MN2 works above ``-gmid`` at tt, slow_hot or fast_cold, and when the cell draws more than ``-budget`` at slow_hot.
 
 The default sizing gives these operating points at code 8. slow_hot is ss at 125 C with ``res_wcs``, and fast_cold is ff at -40 C with ``res_bcs``. The last four columns are gm/ID (1/V).
 

@@ -111,6 +111,14 @@ interpolation between sweep points. The same criterion is used for both
 devices (2 µA at W = 10 µm, L = 0.5 µm), in place of the 0.025 µA per square
 that the kit notes give for the PMOS.
 
+The NMOS threshold falls with length, and at L = 8 µm the device carries
+about 132 nA at VGS = 0 at ff and 125 °C, above the 125 nA of the criterion,
+so its ``vt_cc`` lies below the table (-2.5 mV). Each run therefore ends with
+a second ``vgs`` sweep at every temperature, from -0.1 V up to 0, after the
+sweeps of the table, so those are the same as before. Its points are not
+written; they serve ``vt_cc`` only, where ID is already above the reference
+at VGS = 0. A ``vt_cc`` below -0.1 V is still refused.
+
 Reader
 ------
 

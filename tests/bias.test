@@ -2,6 +2,7 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 ensure_tables {0.35u 2u 4u}
 ensure_tables {8u} sg13_lv_pmos
+ensure_tables {8u} sg13_lv_nmos
 set tables [file join $test_build char]
 set chosen {size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u
     -vov 0.12 -vovm 0.25 -cc 6p -rc 500}
@@ -207,6 +208,7 @@ foreach {id words edit code pattern} {
     4.13 {-lcore 3u} {} 2 {sg13_lv_pmos_3u\.tsv is missing}
     4.14 {-speed 2} {} 2 {unknown option '-speed'}
     4.15 {-budget 15u} {} 3 {above its budget of 1.5e-05 A}
+    4.16 {-lmirror 4u} {regsub -line {^ib = .*$} $text {ib = 6.1e-06}} 3 {needs 1.4\de-07 m .* below the 0.15 um minimum; -lmirror 8u widens it}
 } {
     test bias-$id "mast size bias refuses [expr {$words eq {} ? {a garbled operating point} : $words}]" -body {
         set build [bias_build bad-$id $edit]
@@ -215,5 +217,27 @@ foreach {id words edit code pattern} {
         list $exit [regexp -- $pattern $output] [written $build]
     } -result [list $code 1 {}]
 }
+
+# the DAC unit of the line driver's own I_B fits at 4 um; that of the README's mast size lv example
+# (I_B 6.1 uA, 0.244 uA a unit) needs 0.147 um there, and the mirror and DAC step to 8 um
+proc nmos_lengths {netlist} {
+    set lengths {}
+    foreach {- length} [regexp -all -inline -line {^XM(?:N[1-3]|D[0-4]) .* sg13_lv_nmos \S+ l=(\S+) } $netlist] {
+        lappend lengths $length
+    }
+    return [list [llength $lengths] [lsort -unique $lengths]]
+}
+
+test bias-6.1 {the line driver's generator keeps its nmos mirror and DAC at 4 um} -body {
+    list [regexp {step to L = } $bias_output] [nmos_lengths $netlist]
+} -result {0 {8 4u}}
+
+test bias-6.2 {a DAC unit below 0.15 um at 4 um steps the nmos mirror and DAC to 8 um} -body {
+    set build [bias_build step {regsub -line {^ib = .*$} $text {ib = 6.1e-06}}]
+    lassign [run_mast {size bias} $build] code output
+    set text [mast::read_file [file join $build size bias_gen.spice]]
+    list $code [regexp -line {needs 1.4\de-07 m .* below the 0.15 um minimum; the nmos mirror and DAC step to L = 8u$} $output] \
+        [nmos_lengths $text] [regexp -line {^XMR .* l=2u } $text]
+} -result {0 1 {8 8u} 1}
 
 cleanupTests

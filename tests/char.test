@@ -227,5 +227,22 @@ test char-run-1 {sg13_lv_nmos at L = 0.5u in every corner} -body {
     unset -nocomplain env(MAST_BUILD)
 } -result {1 1 1 1 {ff fs sf ss tt}}
 
+# at L = 8 um the lv nmos carries 100 nA x W/L already at vgs = 0 at ff and 125 C (about 132 nA
+# for 125 nA), so vt_cc lies a few mV below the table and is found on the sweep below 0
+test char-run-2 {sg13_lv_nmos at L = 8u, whose vt_cc at ff and 125 C lies below 0} -body {
+    set build [file join $scratch long build]
+    set run [mast_run [list MAST_BUILD $build] char -dev sg13_lv_nmos -L 8u -jobs 2]
+    if {[dict get $run code] != 0} {error "mast char failed: [dict get $run errors]"}
+    set env(MAST_BUILD) $build
+    set table [mast::char_load sg13_lv_nmos 8u]
+    set sweep [mast::char_group $table vgs ff 125]
+    set reference [expr {100e-9 * 10 / 8}]
+    set vt_cc [dict get [mast::char_group $table summary ff 125] vt_cc]
+    list [lindex [dict get $sweep vgs] 0] [expr {[lindex [dict get $sweep id_per_w] 0] * 10e-6 > $reference}] \
+        [expr {$vt_cc < 0 && $vt_cc > -0.02}] [expr {[dict get [mast::char_group $table summary tt 27] vt_cc] > 0.1}]
+} -cleanup {
+    unset -nocomplain env(MAST_BUILD)
+} -result {0.000 1 1 1}
+
 file delete -force $scratch
 cleanupTests

@@ -134,6 +134,8 @@ proc mast::bias_parse {words} {
         }
     }
     if {[dict get $settings param] eq ""} {dict set settings param [build_dir size line_driver.param]}
+    # only a -lmirror left at its default may step to 8 um for the DAC unit
+    dict set settings lmirror_step [expr {![dict exists $words -lmirror]}]
     foreach name {lcore lmirror gmid rw segment budget} {
         if {!([dict get $settings $name] > 0)} {fail 2 "-$name must be positive, got [dict get $settings $name]"}
     }
@@ -144,6 +146,21 @@ proc mast::bias_parse {words} {
         fail 2 "-mix must lie inside (0, 1), got [dict get $settings mix]"
     }
     return $settings
+}
+
+# nmos mirror and DAC unit at the density of strong inversion everywhere; a unit below the
+# 0.15 um minimum steps the length to 8 um, where the density is about half, if step is set
+proc mast::bias_dac_unit {unit_current length gmid step} {
+    lassign [strong_density sg13_lv_nmos $length $gmid] density where
+    set unit [expr {floor($unit_current / $density * 1e8) / 1e8}]
+    if {$unit >= 0.15e-6} {return [list $length $unit $where]}
+    set need [format "a DAC unit of %.3g A at L = %s needs %.3g m to keep gm/ID at %g at %s, below the 0.15 um minimum" \
+        $unit_current [microns $length] [expr {$unit_current / $density}] $gmid $where]
+    if {$step && $length < 8e-6} {
+        puts "$need; the nmos mirror and DAC step to L = 8u"
+        return [bias_dac_unit $unit_current 8e-6 $gmid 0]
+    }
+    fail 3 "$need; [expr {$length < 8e-6 ? {-lmirror 8u widens it} : {a longer -lmirror widens it}}]"
 }
 
 # resistor segments of one kind for a resistance, each at most -segment long
@@ -336,13 +353,7 @@ proc mast::size_bias {words} {
     set trim [trim_units $trim_low $trim_high]
     set unit_current [expr {$ib / [dict get $trim units]}]
 
-    # nmos mirror and DAC at the density of strong inversion everywhere
-    lassign [strong_density sg13_lv_nmos $lmirror $gmid] density_n where_n
-    set unit_n [expr {floor($unit_current / $density_n * 1e8) / 1e8}]
-    if {$unit_n < 0.15e-6} {
-        fail 3 [format "a DAC unit of %.3g A at L = %s needs %.3g m to keep gm/ID at %g at %s, below the 0.15 um minimum" \
-            $unit_current [microns $lmirror] [expr {$unit_current / $density_n}] $gmid $where_n]
-    }
+    lassign [bias_dac_unit $unit_current $lmirror $gmid $lmirror_step] lmirror unit_n where_n
     set icore [expr {$core * $unit_current}]
 
     # the 4x device at the density of strong inversion, the 1x device one quarter of it; the 4x

@@ -5,6 +5,8 @@ namespace eval mast {
     variable char_vdd 1.2
     variable char_step 0.005
     variable char_curves {0.4 0.6 0.8 1.0 1.2}
+    # a second vgs sweep from this far below 0 up to 0, for a vt_cc that lies below the table
+    variable char_below 0.1
     variable char_sweep_columns {corner temp sweep vgs vds id_per_w gm_id gds_id}
     variable char_summary_columns {corner temp vt_sqrt beta beta_per_square vt_cc}
     variable char_cache {}
@@ -337,6 +339,7 @@ proc mast::char_deck {dev width length corner} {
     variable char_vdd
     variable char_step
     variable char_curves
+    variable char_below
     set sign [expr {$dev eq "sg13_lv_pmos" ? -1 : 1}]
     set half [expr {$sign * $char_vdd / 2.0}]
     set top [expr {$sign * $char_vdd}]
@@ -367,16 +370,26 @@ proc mast::char_deck {dev width length corner} {
             append deck "wrdata vds_${temp}_$curve.dat $vectors\n"
         }
     }
+
+    # the sweeps below 0 come last, so the runs before them are those of the table alone
+    foreach temp $char_temps {
+        append deck "\noption temp=$temp\n"
+        append deck "alter vd dc=$half\n"
+        append deck "dc vg [expr {-$sign * $char_below}] 0 $step\n"
+        append deck "wrdata below_$temp.dat $vectors\n"
+    }
     append deck ".endc\n.end\n"
     return $deck
 }
 
 # results of one corner run
 
-proc mast::char_points {path} {
+# a sweep from 0 to VDD unless its ends are given
+proc mast::char_points {path {from 0} {to {}}} {
     variable char_vdd
     variable char_step
-    set expected [expr {int(round($char_vdd / $char_step)) + 1}]
+    if {$to eq ""} {set to $char_vdd}
+    set expected [expr {int(round(($to - $from) / $char_step)) + 1}]
     set lines [split [string trim [read_file $path "ngspice output"]] \n]
     if {[llength $lines] != $expected + 1} {
         fail 2 "$path has [expr {[llength $lines] - 1}] points, expected $expected"
@@ -402,6 +415,9 @@ proc mast::char_check_temps {folder} {
     set expected {}
     foreach temp $char_temps {
         lappend expected {*}[lrepeat [expr {[llength $char_curves] + 1}] [format %g $temp]]
+    }
+    foreach temp $char_temps {
+        lappend expected [format %g $temp]
     }
     set log [file join $folder run.log]
     set found {}
@@ -431,6 +447,7 @@ proc mast::char_collect {folder dev width length corner} {
     variable char_temps
     variable char_curves
     variable char_vdd
+    variable char_below
     set sign [expr {$dev eq "sg13_lv_pmos" ? -1 : 1}]
     set reference [expr {100e-9 * $width / $length}]
     char_check_temps $folder
@@ -447,7 +464,20 @@ proc mast::char_collect {folder dev width length corner} {
             lappend ids [expr {-$sign * [lindex $point 1]}]
         }
         lassign [char_fit_sqrt $vgs $ids] vt beta
-        set vt_cc [char_vt_cc $vgs $ids $reference]
+
+        # a long nmos at ff and 125 C carries the reference current already at vgs = 0, so
+        # its vt_cc is sought on the sweep below 0 (whose last point, 0, the table holds)
+        set low_vgs {}
+        set low_ids {}
+        foreach point [lrange [char_points [file join $folder below_$temp.dat] -$char_below 0] 0 end-1] {
+            lappend low_vgs [expr {$sign * [lindex $point 0]}]
+            lappend low_ids [expr {-$sign * [lindex $point 1]}]
+        }
+        if {[lindex $ids 0] < $reference} {
+            set vt_cc [char_vt_cc $vgs $ids $reference]
+        } else {
+            set vt_cc [char_vt_cc [concat $low_vgs $vgs] [concat $low_ids $ids] $reference]
+        }
         lappend summary [join [list $corner $temp [format %.4f $vt] [format %.4e $beta] \
             [format %.4e [expr {$beta * $length / $width}]] [format %.4f $vt_cc]] \t]
 

@@ -10,7 +10,7 @@ The machine needs the chip tools of the project's machine image (ngspice, KLayou
 
 | command | does |
 |---|---|
-| `make` | device tables, sizing and layout of `ab_stage`, `bias_gen` and `line_driver` |
+| `make` | device tables, sizing and layout of `ab_stage`, `bias_gen` and `line_driver`; the sizing and the layouts are made again whenever `build/size` was sized with other arguments than the Makefile's `SIZE_ARGS` and `BIAS_ARGS`, by hand or by `make SIZE_ARGS='...'` |
 | `make test` | every test, then `make` |
 | `make study` | the sizing study of `doc/sizing.rst` (outside CI, needs gnuplot: `apt-get install gnuplot-nox`) |
 | `make bias-study` | the bias study of `doc/bias.rst` (outside CI, needs gnuplot) |
@@ -34,7 +34,7 @@ and `signoff run` compares it with the locked files.
 | `mast char -dev sg13_lv_nmos -L 1u` | `build/char/sg13_lv_nmos_1u.tsv` and its summary |
 | `mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5` | W/L table, mirror poles and stability verdict on stdout, `build/size/ab_stage.spice`, `build/size/line_driver.param`, `build/size/ab_stage_bias.spice`, `build/size/miller.spice` |
 | `mast size sdi -vdd 3 -iq 90u -m 5 -n 12 -gamma 5 -tech tests/fixtures/tutorial_035um.tech` | the SDI stage's devices and Quality Factors on stdout, or a refusal with the minimum supply (exit 3); no file |
-| `mast size bias` | `build/size/bias_gen.spice` and `build/size/line_driver.spice` from `build/size/line_driver.param`, with the devices, the resistor and I_B at three corners on stdout |
+| `mast size bias` | `build/size/bias_gen.spice` and `build/size/line_driver.spice` from `build/size/line_driver.param`, with the devices, the resistor and I_B at three corners on stdout; the NMOS mirror and DAC step from 4 um to 8 um, and say so, where the DAC unit would be under the minimum width (as for the `mast size lv` example above), which needs `make build/char/sg13_lv_nmos_8u.tsv` |
 | `mast layout -cell ab_stage` (or `bias_gen`, `line_driver`) | `build/gds/CELL.gds`; for `bias_gen` the drawn resistors are checked against the netlist |
 
 `mast help` lists every command with its options. Errors exit with 2 for a bad argument or input and with 3 where a design check refuses.
