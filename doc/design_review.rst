@@ -122,13 +122,14 @@ R12   A phase margin read from an ac run passes an    high      ``benches/stage_
                                                                 microsecond.                                    and loop-5.1 to loop-5.6 on the procedures. Fault
                                                                                                                 ``pm_without_step`` runs ``tests/loop.test`` with
                                                                                                                 the step check removed.
-R13   signoff's LVS does not compare the bodies of    medium    ``mast layout -cell bias_gen`` reads every      ``tests/layout.test`` layout-4.1 to layout-4.11,
-      resistors. A bias resistor drawn with half its            ``rppd`` body back from the GDS and compares    among them layout-4.4 (a body 0.95 % long passes),
-      squares passes LVS and doubles the beta                   its width, length and squares with the netlist  layout-4.5 (a body 1.05 % long fails on length and
-      multiplier's current through 1/R^2.                       within 1 %. A failing check exits with 3 and    squares), and layout-4.6 and layout-4.8 (half the
-                                                                leaves no GDS.                                  squares fails, in a list of bodies and in a GDS
-                                                                                                                drawn from an edited netlist). The ``quiescent``
-                                                                                                                rows are met (R2). Closed.
+R13   signoff's LVS does not compare the bodies of    medium    ``mast layout`` reads every ``rppd`` body of    ``tests/layout.test`` layout-4.1 to layout-4.11,
+      resistors. A bias resistor drawn with half its            ``bias_gen`` and ``ab_stage`` (RZ) back from    among them layout-4.4 (a body 0.95 % long passes),
+      squares passes LVS and doubles the beta                   the GDS, also inside ``line_driver``, and       layout-4.5 (a body 1.05 % long fails on length and
+      multiplier's current through 1/R^2.                       compares its width, length and squares with     squares), and layout-4.6 and layout-4.8 (half the
+                                                                the netlist within 1 %. A failing check exits   squares fails, in a list of bodies and in a GDS
+                                                                with 3 and leaves no GDS.                       drawn from an edited netlist), and layout-6.8 to
+                                                                                                                layout-6.12 for RZ. The ``quiescent`` rows are met
+                                                                                                                (R2). Closed.
 ====  ==============================================  ========  ==============================================  ==================================================
 
 Planted faults

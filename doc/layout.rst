@@ -34,11 +34,11 @@ ab_stage
      - p+ ring on vss
    * - nmos
      - driver_n
-     - MND, MN4
+     - MND, MN4, MC
      - p+ ring on vss
    * - nmos
      - mirror
-     - M1, M2, M3 and two dummies
+     - M1, M2, M3 and two dummies, RZ in a second row
      - p+ ring on vss
    * - pmos
      - output_p
@@ -62,6 +62,15 @@ longer than 80 um is folded into rows of the same finger. The mirror row holds o
 instance for each finger of M1, M2 and M3, spread evenly (1 2 3 1 2 3 for equal counts), with a
 dummy at each end whose gate, source and drain are on vss. A tie strip crosses every block
 between two rows.
+
+MC and RZ form the series RC from node B to vss (``XRZ b bz vss rppd`` and ``XMC vss bz vss vss
+sg13_lv_nmos``, a gate capacitor on ``bz``). MC stands in the driver row beside MN4, where the
+ring of the block ties its source, drain and bulk to vss. RZ lies lengthwise in a row of its own
+above the mirror, drawn like the resistor segments of ``bias_gen``, and its substrate terminal must
+be vss. The mirror block is the widest NMOS block, so a resistor up to about 24 um long (with the
+Makefile sizing) does not widen the cell. A netlist may leave out MC and RZ, as the default
+sizing of ``mast size lv`` does, and their rows are then not drawn. Every other device of a cell
+must be in its netlist.
 
 bias_gen
 ~~~~~~~~
@@ -126,6 +135,9 @@ drain pads of 0.30 um and with the channel centred between them. The gate then k
 the pads, so the finger pitch grows from L + 0.38 um to L + 0.44 um. The generator follows the
 same geometry and moves the gate bar up until its Metal1 clears the source and drain strips by
 M1.b. Such a finger must lie on the 10 nm grid, because the PCell draws no contacts otherwise.
+A finger off that grid, or under the 0.15 um of Act.a (also the PCell's least W), is refused with
+exit code 3. MN4 at a tenth of MND (0.21 um) is drawn this way, with one contact in each pad, and
+extracts as w=0.21u.
 
 Routing
 -------
@@ -207,9 +219,10 @@ Resistor check
 signoff's LVS merges series resistors and does not compare resistor bodies, so a segment drawn
 with half its squares would pass. ``mast layout`` therefore checks every drawn ``rppd`` body
 against the schematic before it puts the GDS in place. The bodies are read from the written GDS
-on PolyRes, each named by the holder cell that places its PCell (``bias_gen_R1`` for ``XR1``,
-also inside ``line_driver``). Width, length and squares must each agree with the netlist within
-1 %, the tolerance of signoff's device sizes. A missing body, an extra one, one drawn twice and a
+on PolyRes, each named by the holder cell that places its PCell (``bias_gen_R1`` for ``XR1`` and
+``ab_stage_RZ`` for ``XRZ``, also inside ``line_driver``). ``line_driver`` compares the bodies of
+both cells with the two subcircuits of its own netlist. Width, length and squares must each agree
+with the netlist within 1 %, the tolerance of signoff's device sizes. A missing body, an extra one, one drawn twice and a
 garbled entry fail the check, which exits with code 3 (2 for a garbled entry) and leaves no GDS.
 
 The check prints each segment's resistance by the kit's model at the typical corner (rsh_rppd
@@ -227,7 +240,10 @@ res_typ gave 10296 ohm. An earlier sizing drew segments of 0.5 by 19.33 um, whic
 ``tests/layout.test`` holds the check's cases: bodies read back from the example's GDS, a body
 0.95 % long (passes), one 1.05 % long and one of twice the width (fail), half the squares both
 in a list and in a GDS drawn from a netlist with XR2 at 10 um (fail), a missing segment, an extra
-one, one drawn twice, and garbled bodies and schematic entries.
+one, one drawn twice, and garbled bodies and schematic entries. For RZ it holds the body read back
+from a stage with the series RC, bodies 0.95 % longer and shorter (pass) and 1.05 % longer and
+shorter (fail), a stage drawn with half of RZ's squares, and a ``line_driver`` over that stage,
+which exits with 3 and writes no GDS.
 
 Rules followed
 --------------
@@ -309,7 +325,46 @@ drc, lvs and pex in their own runs. Only drc, lvs and pex were run. The fault en
 run again, and ``tests/faults/out_short.patch`` was rewritten for the new generator and shown to
 fail lvs on ``ab_stage``.
 
+The series RC and the narrow MN4 were laid out from the netlist of
+``tests/cases/layout/ab_stage_rc.spice`` (the Makefile sizing with MN4 at 0.21 um, RZ of 0.5 by
+9.6 um and MC of 6 by 6 um) in place of ``build/size/ab_stage.spice``, with the ab_stage
+subcircuit of ``build/size/line_driver.spice`` replaced by it, and judged by ``signoff run
+signoff/line_driver.toml --only drc,lvs``. The same run gave ``bias_gen`` 65.78 x 70.03 um
+(4607 um2), pass and pass. pex was not run on these cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size without RZ and MC
+     - Size with RZ and MC
+     - drc
+     - lvs
+   * - ab_stage
+     - 69.72 x 39.99 um (2788 um2)
+     - 70.52 x 49.28 um (3475 um2)
+     - pass
+     - pass, 14 devices and 8 ports
+   * - line_driver
+     - 141.18 x 70.03 um (9887 um2)
+     - 141.98 x 70.03 um (9943 um2)
+     - pass
+     - pass, 45 devices and 10 ports
+
+The cells without RZ and MC were drawn again by the changed generator from the Makefile netlists.
+Their GDS have the same shapes on every layer as before the change, and they passed drc and lvs
+with 12, 31 and 43 devices.
+
+Edits of the same stage were laid out and passed drc and lvs on ``ab_stage`` in runs of their own:
+MN4 at 0.15, 0.22, 0.25, 0.29, 0.30, 0.31, 0.7 and 2.1 um, RZ of 4 and 40 um, MC of 3 by 3 um,
+12 by 12 um, 12 by 12 um in 3 fingers, 6 by 6 um in 2 fingers and 9 by 4 um in 4 fingers (with
+RZ of 4 um), and the stage without RZ and MC at MN4 widths of 0.21 and 2.1 um. The largest cells
+came from RZ of 40 um (85.67 x 49.28 um) and MC of 12 by 12 um in 3 fingers (100.15 x 47.28 um).
+
 ``tests/layout.test`` checks the parsers and refusals of both cells, the top cells, the finger
 count of MNO, the width of out, the port pins, the common-centroid order of the K = 4 pair, the
 folding of MD0, the DAC block beside MN1 and MN2, the resistor check, and the top cell's routing
-of vbn, vbp, vbm and vss by a connectivity probe.
+of vbn, vbp, vbm and vss by a connectivity probe. For the series RC it checks the parser, the
+refusal of a garbled RZ, of an MC with its bulk off vss and of an RZ written as a transistor, the
+refusal of MN4 fingers of 0.215 um and 0.14 um, the holders of MC and RZ (and their absence in the
+first cut), the contacts and channel of the 0.21 um MN4, and the resistor check of RZ.

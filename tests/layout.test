@@ -3,6 +3,7 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 set cases [file join $repo tests cases layout]
 set first_cut [file join $cases ab_stage_first_cut.spice]
 set alternative [file join $cases ab_stage_alt.spice]
+set stage_rc [file join $cases ab_stage_rc.spice]
 set bias_example [file join $cases bias_gen_example.spice]
 set bias_alternative [file join $cases bias_gen_alt.spice]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
@@ -26,6 +27,11 @@ def region(cell, number, datatype):
 holder = layout.cell('ab_stage_MNO')
 gates = (region(holder, 5, 0) & region(holder, 1, 0)).merged() if holder else db.Region()
 print('mno_fingers %d' % gates.count())
+
+holder = layout.cell('ab_stage_MN4')
+if holder:
+    channel = (region(holder, 5, 0) & region(holder, 1, 0)).merged().bbox()
+    print('mn4 %d %.3f %.3f' % (region(holder, 6, 0).merged().count(), channel.height() * layout.dbu, channel.width() * layout.dbu))
 
 metal2 = region(top, 10, 0).merged()
 pins = db.Region(top.shapes(layout.layer(10, 2)))
@@ -263,17 +269,19 @@ set model [mast::layout::rppd_model $kit]
 set schematic [mast::layout::resistors [dict get [mast::layout::parse $bias_example bias_gen] devices] bias_gen]
 set drawn_example {{bias_gen_R1 500 20000} {bias_gen_R2 500 20000} {bias_gen_R3 500 20000}}
 
-proc checked {drawn} {
+proc checked {drawn {against {}}} {
     global schematic model
-    if {[catch {mast::layout::check_resistors $drawn $schematic $model} result options]} {
+    if {$against eq ""} {set against $schematic}
+    if {[catch {mast::layout::check_resistors $drawn $against $model} result options]} {
         return [list [lindex [dict get $options -errorcode] 1] $result]
     }
     return [list 0 [llength $result]]
 }
 
-proc with_body {name width length} {
+proc with_body {name width length {drawn {}}} {
     global drawn_example
-    return [lmap entry $drawn_example {
+    if {$drawn eq ""} {set drawn $drawn_example}
+    return [lmap entry $drawn {
         expr {[lindex $entry 0] eq $name ? [list $name $width $length] : $entry}
     }]
 }
@@ -333,20 +341,26 @@ test layout-4.11 {garbled bodies and a garbled schematic are refused} -body {
 
 # line driver: ab_stage and bias_gen side by side
 
-set line_folder [scratch line_driver]
-set line_netlist [file join $line_folder line_driver.spice]
-set parts {}
-foreach path [list $first_cut $bias_example] {
-    set channel [open $path]
-    lappend parts [read $channel]
-    close $channel
-}
-lappend parts {.subckt line_driver in out vddo vdd vddb vss trim[3] trim[2] trim[1] trim[0]
+proc line_driver_netlist {folder stage} {
+    global bias_example
+    set parts {}
+    foreach path [list $stage $bias_example] {
+        set channel [open $path]
+        lappend parts [read $channel]
+        close $channel
+    }
+    lappend parts {.subckt line_driver in out vddo vdd vddb vss trim[3] trim[2] trim[1] trim[0]
 Xstage in out vdd vddo vss vbn vbp vbm ab_stage
 Xbias vbn vbp vbm vddb vss trim[3] trim[2] trim[1] trim[0] bias_gen
 .ends line_driver
 }
-mast::write_file $line_netlist "* line_driver of the layout tests\n[join $parts {}]"
+    set path [file join $folder line_driver.spice]
+    mast::write_file $path "* line_driver of the layout tests\n[join $parts {}]"
+    return $path
+}
+
+set line_folder [scratch line_driver]
+set line_netlist [line_driver_netlist $line_folder $first_cut]
 laid_out line_stage $first_cut ab_stage $line_folder
 laid_out line_bias $bias_example bias_gen $line_folder
 set line_gds [laid_out line_top $line_netlist line_driver $line_folder]
@@ -386,5 +400,96 @@ test layout-5.5 {a line_driver without its bias instance is refused} -body {
     lassign [run_mast [list layout -cell line_driver -netlist $netlist -out $gds] $line_folder] code output
     list $code [file exists $gds]
 } -result {2 0}
+
+# series RC from B to vss and a narrow MN4
+
+test layout-6.1 {the parser reads RZ, MC and the narrow MN4} -body {
+    set devices [dict get [mast::layout::parse $stage_rc ab_stage] devices]
+    set resistor [dict get $devices RZ]
+    set capacitor [dict get $devices MC]
+    list [llength [dict keys $devices]] [dict get $devices MN4 w] \
+        [dict get $resistor s] [dict get $resistor d] [dict get $resistor b] [dict get $resistor kind] \
+        [dict get $resistor w] [dict get $resistor l] \
+        [dict get $capacitor d] [dict get $capacitor g] [dict get $capacitor s] [dict get $capacitor b] \
+        [dict get $capacitor kind] [dict get $capacitor w] [dict get $capacitor l] [dict get $capacitor ng]
+} -result {14 210 b bz vss rppd 500 9600 vss bz vss vss nmos 6000 6000 1}
+
+test layout-6.2 {a garbled RZ line is refused and nothing is written} -body {
+    refused garbled_rz [edited garbled_rz {^XRZ .*$} {XRZ b bz vss rppd w=0.5u l=nine} $stage_rc]
+} -result {2 {}}
+
+test layout-6.3 {an MC with its bulk off vss is refused and nothing is written} -body {
+    refused mc_bulk [edited mc_bulk {^XMC vss bz vss vss} {XMC vss bz vss vdd} $stage_rc]
+} -result {2 {}}
+
+test layout-6.4 {an RZ drawn as an nmos is refused and nothing is written} -body {
+    refused rz_nmos [edited rz_nmos {^XRZ .*$} {XRZ b bz vss vss sg13_lv_nmos w=0.5u l=9.6u ng=1} $stage_rc]
+} -result {2 {}}
+
+test layout-6.5 {an MN4 finger under 0.3 um and off the 10 nm grid, or under Act.a, is refused} -body {
+    list [refused mn4_off_grid [edited mn4_off_grid {^XMN4 (.*) w=0.21u} {XMN4 \1 w=0.215u} $stage_rc]] \
+        [refused mn4_under [edited mn4_under {^XMN4 (.*) w=0.21u} {XMN4 \1 w=0.14u} $stage_rc]]
+} -result {{3 {}} {3 {}}}
+
+set rc_gds [laid_out stage_rc $stage_rc]
+set rc [probe $rc_gds]
+
+test layout-6.6 {MC and RZ are drawn with the stage, and the first cut has neither} -body {
+    list [dict exists $rc holder_MC] [dict exists $rc holder_RZ] \
+        [dict exists $first holder_MC] [dict exists $first holder_RZ] [dict get $rc pins]
+} -result {1 1 0 0 {in out vbm vbn vbp vdd vddo vss}}
+
+test layout-6.7 {MN4 keeps its 0.21 um channel with a contact on its source and on its drain} -body {
+    list [dict get $rc mn4] [dict get $first mn4]
+} -result {{2 0.210 0.350} {12 2.000 1.000}}
+
+set rc_schematic [mast::layout::resistors [dict get [mast::layout::parse $stage_rc ab_stage] devices] ab_stage]
+
+test layout-6.8 {the drawn RZ body is read back and agrees with the netlist} -body {
+    set drawn [mast::layout::drawn_resistors $kit $rc_gds [mast::layout::layers $kit]]
+    list $drawn [checked $drawn $rc_schematic]
+} -result {{{ab_stage_RZ 500 9600}} {0 1}}
+
+test layout-6.9 {an RZ body 0.95 % off passes and one 1.05 % off fails, long or short} -body {
+    set drawn {{ab_stage_RZ 500 9600}}
+    list [lindex [checked [with_body ab_stage_RZ 500 9691 $drawn] $rc_schematic] 0] \
+        [lindex [checked [with_body ab_stage_RZ 500 9509 $drawn] $rc_schematic] 0] \
+        [lindex [checked [with_body ab_stage_RZ 500 9701 $drawn] $rc_schematic] 0] \
+        [lindex [checked [with_body ab_stage_RZ 500 9499 $drawn] $rc_schematic] 0]
+} -result {0 0 3 3}
+
+set short_rz_gds [laid_out short_rz [edited short_rz {^XRZ b bz vss rppd w=0.5u l=9.6u$} {XRZ b bz vss rppd w=0.5u l=4.8u} $stage_rc]]
+
+test layout-6.10 {a stage drawn with half of RZ's squares fails against the netlist} -body {
+    lassign [checked [mast::layout::drawn_resistors $kit $short_rz_gds [mast::layout::layers $kit]] $rc_schematic] code message
+    list $code [regexp {ab_stage_RZ: l is 4800} $message]
+} -result {3 1}
+
+# line driver with the series RC, from copies of the cells drawn above
+
+proc copied_cells {name stage_gds} {
+    global line_folder
+    set folder [scratch $name]
+    file mkdir [file join $folder gds]
+    file copy $stage_gds [file join $folder gds ab_stage.gds]
+    file copy [file join $line_folder gds bias_gen.gds] [file join $folder gds bias_gen.gds]
+    return $folder
+}
+
+set rc_folder [copied_cells line_rc $rc_gds]
+set rc_line_netlist [line_driver_netlist $rc_folder $stage_rc]
+set rc_line_gds [laid_out line_rc_top $rc_line_netlist line_driver $rc_folder]
+
+test layout-6.11 {the top cell's resistor check covers RZ beside the bias resistors} -body {
+    lsort -index 0 [mast::layout::drawn_resistors $kit $rc_line_gds [mast::layout::layers $kit]]
+} -result {{ab_stage_RZ 500 9600} {bias_gen_R1 500 20000} {bias_gen_R2 500 20000} {bias_gen_R3 500 20000}}
+
+test layout-6.12 {a top cell over a stage drawn with half of RZ is refused and nothing is written} -body {
+    set folder [copied_cells line_short_rz $short_rz_gds]
+    set netlist [line_driver_netlist $folder $stage_rc]
+    set gds [file join $folder gds line_driver.gds]
+    lassign [run_mast [list layout -cell line_driver -netlist $netlist -out $gds] $folder] code output
+    list $code [regexp {ab_stage_RZ: l is 4800} $output] [file exists $gds] [file exists $gds.part]
+} -result {3 1 0 0}
 
 cleanupTests

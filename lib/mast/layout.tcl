@@ -1,22 +1,25 @@
 package require json
 
 namespace eval mast::layout {
-    # per cell: ports, device blocks, row arrangements, tiers with ring nets, wide nets, style
+    # per cell: ports, device blocks, devices a netlist may leave out, row arrangements, tiers
+    # with ring nets, wide nets, style
     variable cells {
         ab_stage {
             ports {in out vdd vddo vss vbn vbp vbm}
             devices {
                 MNO nmos output_n  MND nmos driver_n  MN4 nmos driver_n
                 M1 nmos mirror  M2 nmos mirror  M3 nmos mirror
+                MC nmos driver_n  RZ rppd mirror
                 MPO pmos output_p  MPD pmos driver_p  MP4 pmos driver_p
                 MB1 pmos bias  MB2 pmos bias  MI pmos input
             }
+            optional {MC RZ}
             blocks {
                 output_n {{fold MNO}}
                 output_p {{fold MPO}}
-                driver_n {{row MND MN4}}
+                driver_n {{row MND MN4 MC}}
                 driver_p {{row MPD MP4}}
-                mirror {{interleave 1 M1 M2 M3}}
+                mirror {{interleave 1 M1 M2 M3} {stack RZ}}
                 bias {{row MB1 MB2}}
                 input {{row MI}}
             }
@@ -51,6 +54,7 @@ namespace eval mast::layout {
                 {resistor vss}
                 {pmos vddb}
             }
+            optional {}
             wide {}
             style {fold_length 55000 strip_height 30000 column_space 300 spine_inside 1 tier_gap 1500}
         }
@@ -59,6 +63,7 @@ namespace eval mast::layout {
     # the cell being drawn
     variable ports {}
     variable devices {}
+    variable optional {}
     variable blocks {}
     variable tiers {}
     variable wide_nets {}
@@ -91,7 +96,7 @@ namespace eval mast::layout {
 proc mast::layout::use_cell {cell} {
     variable cells
     variable base_style
-    foreach name {ports devices blocks tiers} {
+    foreach name {ports devices optional blocks tiers} {
         variable $name [dict get $cells $cell $name]
     }
     variable wide_nets [dict get $cells $cell wide]
@@ -135,6 +140,7 @@ proc mast::layout::subcircuits {path} {
 
 proc mast::layout::parse {path cell} {
     variable devices
+    variable optional
     variable ports
     use_cell $cell
     set file [file tail $path]
@@ -170,7 +176,7 @@ proc mast::layout::parse {path cell} {
     set known {}
     foreach {pattern kind block} $devices {
         set matched [lsearch -all -inline -glob [dict keys $found] $pattern]
-        if {![llength $matched]} {mast::fail 2 "$file: device $pattern is missing"}
+        if {![llength $matched] && $pattern ni $optional} {mast::fail 2 "$file: device $pattern is missing"}
         foreach name $matched {
             if {[dict get $found $name kind] ne $kind} {mast::fail 2 "$file: $name must be an $kind"}
             lappend known $name
@@ -498,26 +504,28 @@ proc mast::layout::block_rows {block devices well} {
     set rows {}
     foreach part [dict get $blocks $block] {
         set rest [lassign $part recipe]
+        set count 1
+        set fold [dict get $style fold_length]
+        if {$recipe eq "interleave"} {set rest [lassign $rest count]}
+        if {$recipe eq "stack" && [string is integer -strict [lindex $rest 0]]} {set rest [lassign $rest fold]}
+
+        # a part whose devices the netlist leaves out draws nothing
+        set present [names $devices $rest]
+        if {![llength $present]} continue
         switch -- $recipe {
-            fold {lappend rows {*}[fold $rest [dict get $devices $rest]]}
+            fold {lappend rows {*}[fold $present [dict get $devices $present]]}
             row {
-                lappend rows [lmap name [names $devices $rest] {whole $name [dict get $devices $name]}]
+                lappend rows [lmap name $present {whole $name [dict get $devices $name]}]
             }
             centroid {
-                set row [lmap name [names $devices $rest] {whole $name [dict get $devices $name]}]
+                set row [lmap name $present {whole $name [dict get $devices $name]}]
                 set row [linsert $row 0 [dummy [lindex $row 0] $well]]
                 lappend row [dummy [lindex $row end] $well]
                 lappend rows $row
             }
-            interleave {
-                lappend rows {*}[interleave [lindex $rest 0] [names $devices [lrange $rest 1 end]] $devices $well]
-            }
-            cross {lappend rows {*}[cross [names $devices $rest] $devices $well]}
-            stack {
-                set fold [dict get $style fold_length]
-                if {[string is integer -strict [lindex $rest 0]]} {set rest [lassign $rest fold]}
-                lappend rows {*}[stack [names $devices $rest] $devices $fold]
-            }
+            interleave {lappend rows {*}[interleave $count $present $devices $well]}
+            cross {lappend rows {*}[cross $present $devices $well]}
+            stack {lappend rows {*}[stack $present $devices $fold]}
             default {mast::fail 2 "block $block: no arrangement '$recipe'"}
         }
     }
@@ -727,7 +735,9 @@ proc mast::layout::tier_blocks {tier devices} {
     foreach {name well} $tier {
         set placed {}
         set width 0
-        foreach row [block_rows $name $devices $well] {
+        set rows [block_rows $name $devices $well]
+        if {![llength $rows]} continue
+        foreach row $rows {
             set at [expr {$x + $inset}]
             set line {}
             foreach item $row {
@@ -914,6 +924,7 @@ proc mast::layout::plan {netlist} {
     set index 0
     foreach tier $tiers {
         set blocks [tier_blocks $tier $found]
+        if {![llength $blocks]} continue
         set y [expr {[tier $index $blocks $y] + [dict get $style tier_gap]}]
         set right [expr {max($right, [dict get [lindex $blocks end] x1])}]
         incr index
@@ -1435,6 +1446,7 @@ proc mast::layout::top_script {cell folder offsets gds layers} {
 
 proc mast::layout::top_command {netlist_path gds} {
     variable rule
+    variable top_children
     variable base_style
     variable style $base_style
     set netlist [parse_top $netlist_path line_driver]
@@ -1446,8 +1458,11 @@ proc mast::layout::top_command {netlist_path gds} {
     lassign [top_plan $netlist [child_pins $kit $folder $layers]] offsets box
     run_script $kit $gds [top_script line_driver $folder $offsets $gds.part $layers]
 
-    # resistors as the top netlist holds them
-    set schematic [resistors [dict get [parse $netlist_path bias_gen] devices] bias_gen]
+    # resistors of both cells as the top netlist holds them
+    set schematic {}
+    foreach child $top_children {
+        set schematic [dict merge $schematic [resistors [dict get [parse $netlist_path $child] devices] $child]]
+    }
     finish $kit $gds $layers $schematic $box
 }
 

@@ -35,7 +35,7 @@ and `signoff run` compares it with the locked files.
 | `mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5` | W/L table, mirror poles and stability verdict on stdout, `build/size/ab_stage.spice`, `build/size/line_driver.param`, `build/size/ab_stage_bias.spice`, `build/size/miller.spice` |
 | `mast size sdi -vdd 3 -iq 90u -m 5 -n 12 -gamma 5 -tech tests/fixtures/tutorial_035um.tech` | the SDI stage's devices and Quality Factors on stdout, or a refusal with the minimum supply (exit 3); no file |
 | `mast size bias` | `build/size/bias_gen.spice` and `build/size/line_driver.spice` from `build/size/line_driver.param`, with the devices, the resistor and I_B at three corners on stdout |
-| `mast layout -cell ab_stage` (or `bias_gen`, `line_driver`) | `build/gds/CELL.gds`; for `bias_gen` the drawn resistors are checked against the netlist |
+| `mast layout -cell ab_stage` (or `bias_gen`, `line_driver`) | `build/gds/CELL.gds`; every drawn `rppd` body (those of `bias_gen`, and RZ of `ab_stage` where the netlist has one) is checked against the netlist |
 
 `mast help` lists every command with its options. Errors exit with 2 for a bad argument or input and with 3 where a design check refuses.
 
