@@ -34,8 +34,8 @@ and `signoff run` compares it with the locked files.
 | `mast char -dev sg13_lv_nmos -L 1u` | `build/char/sg13_lv_nmos_1u.tsv` and its summary |
 | `mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5` (with `-cascode`, `-lift`, `-rz` and `-cz` for MN4's width ratio, the VBN lift and the damping RC) | W/L table, mirror poles and stability verdict, release check of node B at four points, MND's VDS and the sigma estimate on stdout, `build/size/ab_stage.spice`, `build/size/line_driver.param`, `build/size/ab_stage_bias.spice`, `build/size/miller.spice` |
 | `mast size sdi -vdd 3 -iq 90u -m 5 -n 12 -gamma 5 -tech tests/fixtures/tutorial_035um.tech` | the SDI stage's devices and Quality Factors on stdout, or a refusal with the minimum supply (exit 3); no file |
-| `mast size bias` | `build/size/bias_gen.spice` and `build/size/line_driver.spice` from `build/size/line_driver.param`, with the devices, the resistor and I_B at three corners on stdout; the NMOS mirror and DAC step from 4 um to 8 um, and say so, where the DAC unit would be under the minimum width (as for the `mast size lv` example above), which needs `make build/char/sg13_lv_nmos_8u.tsv` |
-| `mast layout -cell ab_stage` (or `bias_gen`, `line_driver`) | `build/gds/CELL.gds`; for `bias_gen` the drawn resistors are checked against the netlist |
+| `mast size bias` | `build/size/bias_gen.spice` and `build/size/line_driver.spice` from `build/size/line_driver.param`, with the devices, the resistor, I_B at three corners and the release check with the replica's VBN on stdout; the NMOS mirror and DAC step from 4 um to 8 um, and say so, where the DAC unit would be under the minimum width (as for the `mast size lv` example above), which needs `make build/char/sg13_lv_nmos_8u.tsv` |
+| `mast layout -cell ab_stage` (or `bias_gen`, `line_driver`) | `build/gds/CELL.gds`; every drawn `rppd` body (those of `bias_gen`, and RZ of `ab_stage` where the netlist has one) is checked against the netlist |
 
 `mast help` lists every command with its options. Errors exit with 2 for a bad argument or input and with 3 where a design check refuses.
 
