@@ -199,12 +199,12 @@ Case 2 was checked in part with the sizing alone. ``mast size lv`` estimates the
 Findings on the drive
 ---------------------
 
-The review of the line driver's landing (R14, R15) and the review of the drive fix (R16 to R20) ran the landed netlist and the same netlist with MN4 and MP4 at half width. Their fixes are the release check of ``mast size lv`` and ``mast size bias``, MND's floor, the VBN share of the sigma estimate, the ``drive`` bench and the first stage of the benches (``doc/sizing.rst``, sections Release of node B and Drive bench). The half-width cascode was not taken: the line driver uses MN4 at a tenth of MND with VBN raised by 0.11 V and a damping RC on node B.
+The review of the line driver's landing (R14, R15) and the review of the drive fix (R16 to R20) ran the landed netlist and the same netlist with MN4 and MP4 at half width. Their fixes are the release check of ``mast size lv`` and ``mast size bias``, MND's floor, the VBN share of the sigma estimate, the ``drive`` bench and the first stage of the benches (``doc/sizing.rst``, sections Release of node B and Drive bench). The half-width cascode was not taken: the line driver uses MN4 at a tenth of MND with VBN raised by 0.13 V and a damping RC on node B.
 
 ====  ========  ==========================================================  ==========================================================
 id    severity  fix                                                         test or run
 ====  ========  ==========================================================  ==========================================================
-R14   high      MN4 at ``-cascode 0.1`` with ``-lift 0.11``; the release    ``tests/release.test`` release-1.x (either side of 1.3,
+R14   high      MN4 at ``-cascode 0.1`` with ``-lift 0.13``; the release    ``tests/release.test`` release-1.x (either side of 1.3,
                 check refuses a ratio below 1.3, and the swing estimate     both orders), release-4.1 to release-4.3 (the line
                 takes the levels of the released nodes                      driver passes, the landed stage reads 0.749 at tt);
                                                                             ``tests/drive.test`` on the landed netlist reads
@@ -215,7 +215,7 @@ R15   medium    clamp diodes on ``in`` and a 5 uA limit in every bench      ever
 R16   high      the release check runs at tt, slow_hot, fast_cold and ss    ``mast size bias`` gives a least ratio of 1.71 with the
                 at -40 C and 1.14 V, in ``mast size lv`` with the tool's    replica (``make size``, 2026-12-25); release-2.x on
                 VBN and in ``mast size bias`` with the replica's            garbled runs
-R17   high      a series RC of 10 kohm and 2 pF from node B to vss; the     ``tests/drive.test`` (a ringing netlist reads about
+R17   high      a series RC of 10 kohm and 4 pF from node B to vss; the     ``tests/drive.test`` (a ringing netlist reads about
                 ``drive`` bench kicks ``out`` at 0.3 V and 0.9 V with a     110 mV, the damped one under 1 mV); stretch row
                 step of 1 ns                                                ``drive_ring`` at three corners
 R18   high      MND's VDS at fast_cold at least 50 mV, the VBN share of     release-1.4 (49.9 and 50.1 mV), release-4.4 (dI_Q/dVBN

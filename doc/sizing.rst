@@ -335,7 +335,7 @@ Of the 108 points of the calibration grid (-lmirror 2u, -vovm 0.2, -cc 4p, -rc 5
 Line driver sizing
 ------------------
 
-``make size`` runs ``mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.1 -lift 0.11 -rz 10k -cz 2p``. Alpha, n, gamma, the lengths and the Miller network were chosen by the sizing study below. The cascode ratio, the lift and the damping RC were chosen for the release of node B from runs of the line driver's schematic made outside the project on 2026-12-25 (MN4 of 0.2 to 0.42 um with VBN raised by 0 to 120 mV, and series RC networks of 2 to 20 kohm with 0.1 to 4 pF), and the tables of this section come from one run of the tool with these arguments on that day.
+``make size`` runs ``mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.1 -lift 0.13 -rz 10k -cz 4p``. Alpha, n, gamma, the lengths and the Miller network were chosen by the sizing study below. The cascode ratio, the lift and the damping RC were chosen for the release of node B from runs of the line driver's schematic made outside the project on 2026-12-25 (MN4 of 0.2 to 0.42 um with VBN raised by 0 to 120 mV, and series RC networks of 2 to 20 kohm with 0.1 to 4 pF), and the tables of this section come from one run of the tool with these arguments on that day.
 
 ======  ============  ===========  =======  ====
 device  model         W            L        ng
@@ -351,7 +351,7 @@ MI      sg13_lv_pmos  25.86 um     0.35 um  6
 MB1     sg13_lv_pmos  3.42 um      2 um     1
 MB2     sg13_lv_pmos  10.26 um     2 um     3
 RZ      rppd          0.5 um       19.42 um
-MC      sg13_lv_nmos  12.81 um     12.81 um 1
+MC      sg13_lv_nmos  18.11 um     18.11 um 1
 ======  ============  ===========  =======  ====
 
 I_B closed at 7.98 uA in 2 operating points. IB1 is 3.99 uA and IB2 11.98 uA, and VBN and VBP are 0.579 V and 0.640 V at tt.
@@ -386,7 +386,19 @@ slow_hot   39.8     235.8    94.9     4.61       12.17      14.7     23.1
 fast_cold  44.6     289.5    143.1    7.78       12.09      24.8     29.8
 =========  =======  =======  =======  =========  =========  =======  ========
 
-The worst lag is 29.8 degrees at fast_cold, inside the rule of 40. The rule was calibrated on stages without the RC, and the stage loop bench decides. On the schematic with ideal bias (``benches/stage_loop.sp`` through the study's bench runner, before the first stage of the benches was changed to its 5 uA limit) the outer margin was 87.3 to 87.5 degrees, the local margin 47.1 to 54.4 degrees, and the 10 mV step settled without ringing at all three corners. Without the RC the same stage kept an outer margin of 88 degrees, but its local margin fell to 21 degrees at slow_hot, because the narrow cascode lowers node B's conductance. An RC of 5 kohm and 0.4 pF settled the released state but left the local margin at 25 degrees at slow_hot.
+The worst lag is 29.8 degrees at fast_cold, inside the rule of 40. The rule was calibrated on stages without the RC, and the stage loop bench decides. These are the figures of ``benches/stage_loop.sp`` on the schematic with ideal bias and the benches' 5 uA first stage, run through the bench runner of the study on 2026-12-25 for each network:
+
+============================  ===============  ===============  ===============
+network                       tt PM / local    slow_hot         fast_cold
+============================  ===============  ===============  ===============
+none                          88.4 / 42.2      89.4 / 21.4      87.8 / 53.5
+5 kohm, 0.4 pF                88.4 / 33.7      89.2 / 24.6      87.8 / 43.1
+10 kohm, 2 pF                 86.9 / 49.7      86.4 / 45.6      86.8 / 53.3
+10 kohm, 4 pF (chosen)        85.4 / 53.1      84.1 / 50.0      85.9 / 55.9
+20 kohm, 4 pF                 85.9 / 53.2      85.2 / 49.3      86.1 / 56.4
+============================  ===============  ===============  ===============
+
+The first two rows were run with the earlier 0.6 uA first stage. The 10 mV step settled without ringing in every case. Without the RC the narrow cascode lowers node B's conductance, and the local margin falls to 21 degrees at slow_hot. The 5 kohm and 0.4 pF network settles the released state but not this margin. With 10 kohm and 2 pF the extracted line driver kept 39.4 degrees at slow_hot (``signoff run`` of that sizing), just under the 40 of the stretch row ``stage_pm_local``, so the capacitor was doubled.
 
 The bias is ideal and held at its tt values in every corner for these stage figures. The binding rows of the specification are judged on ``line_driver`` with its bias generator.
 

@@ -1,5 +1,6 @@
 # every tests/*.test, or those named, in its own tclsh; a skipped test counts as a failure
-# unless -match narrows the run, which must then still pass at least one test in each file
+# unless -match narrows the run, which must then still pass at least one test in each file, or it
+# is a knownBug test that a miss row of signoff/pending names
 set here [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
@@ -14,6 +15,13 @@ if {[llength $options] % 2 || [llength [lsearch -all -inline -not -exact [dict k
     exit 1
 }
 set narrowed [dict exists $options -match]
+set pending_path [file join [file dirname $here] signoff pending]
+set pending ""
+if {[file readable $pending_path]} {
+    set channel [open $pending_path]
+    set pending [read $channel]
+    close $channel
+}
 
 # test files named on the command line, or every one
 set files [lmap name $names {file join $here $name}]
@@ -37,6 +45,20 @@ foreach file $files {
     if {$narrowed} {
         if {$pass == 0} {incr fail}
         set skip 0
+    }
+
+    # a knownBug test is a listed miss: named in a miss row of signoff/pending, run on its own, and
+    # still failing; one that passes counts as a failure, because its row must then go
+    foreach {line name} [regexp -all -inline -line {^\+\+\+\+ (\S+) SKIPPED: knownBug$} $output] {
+        if {$narrowed} break
+        if {![regexp -line "^miss:\\S+\\s.*\\m[string map {. \\.} $name]\\M" $pending]} continue
+        catch {exec [info nameofexecutable] $file -constraints knownBug -match $name 2>@1} alone
+        if {[regexp {Total\s+\d+\s+Passed\s+0\s+Skipped\s+\d+\s+Failed\s+1} $alone]} {
+            puts "known miss $name: fails as signoff/pending lists it"
+            incr skip -1
+        } else {
+            puts "known miss $name: does not fail as listed\n$alone"
+        }
     }
     incr failed [expr {$fail + $skip}]
     if {$fail + $skip > 0 || $status} {lappend broken [file tail $file]}

@@ -4,7 +4,7 @@ ensure_tables {0.35u 0.5u 2u}
 set tables [file join $test_build char]
 set cases [file join $repo tests cases sdi]
 set chosen {-vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u -vov 0.12 -vovm 0.25
-    -cascode 0.1 -lift 0.11 -rz 10k -cz 2p}
+    -cascode 0.1 -lift 0.13 -rz 10k -cz 4p}
 set sdi_args {-vdd 1.2 -rl 500 -cl 50p -iq 100u -m 5 -n 12 -gamma 5}
 
 proc linked_build {name} {

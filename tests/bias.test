@@ -5,7 +5,7 @@ ensure_tables {8u} sg13_lv_pmos
 ensure_tables {8u} sg13_lv_nmos
 set tables [file join $test_build char]
 set chosen {size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u
-    -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.1 -lift 0.11 -rz 10k -cz 2p}
+    -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.1 -lift 0.13 -rz 10k -cz 4p}
 
 # the line driver's stage, sized once; every bias run starts from a copy of its size folder
 set stage [scratch bias-stage]

@@ -4,7 +4,7 @@ ensure_tables {0.35u 0.5u 1u 2u 4u}
 set tables [file join $test_build char]
 set default_args {size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5}
 set chosen_args {size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u
-    -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.1 -lift 0.11 -rz 10k -cz 2p}
+    -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.1 -lift 0.13 -rz 10k -cz 4p}
 
 # a build folder that sees the shared tables
 proc sized_build {name} {

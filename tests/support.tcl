@@ -1,6 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
-configure -verbose e
+configure -verbose {error skip}
 
 # -match from tests/all.tcl narrows a file to the tests a planted fault needs
 configure {*}$argv

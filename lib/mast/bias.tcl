@@ -222,9 +222,10 @@ proc mast::bias_devices {plan} {
     }
     dict set devices MR [list vbm vbm vddb vddb sg13_lv_pmos [expr {$reference_units * $reference_w}] $reference_l $reference_units]
 
-    # replicas of MND and MPD for VBN and VBP
+    # VBN from a copy of MN4 at MN4's quiescent current over a resistor that stands for MND;
+    # VBP from a replica of MPD
     dict set devices MP3 [list vbn p1 vddb vddb sg13_lv_pmos $replica_feed_w $lengthp 1]
-    dict set devices MRN [list vbn vbn vss vss sg13_lv_nmos $replica_w $replica_l 1]
+    dict set devices MRN [list vbn vbn rn vss sg13_lv_nmos [dict get $replica_n w] [dict get $replica_n l] [dict get $replica_n ng]]
     dict set devices MN3 [list vbp n1 vss vss sg13_lv_nmos $replica_sink_w $lengthn 1]
     dict set devices MRP [list vbp vbp vddb vddb sg13_lv_pmos $replica_w $lout 1]
     return $devices
@@ -254,6 +255,16 @@ proc mast::bias_netlist {plan header} {
                 [microns [dict get $chain w]] [microns [dict get $chain l]]]
             set from $to
         }
+    }
+
+    # the replica's source resistor from rn to vss
+    set chain [dict get $plan shift]
+    set from rn
+    for {set segment 1} {$segment <= [dict get $chain count]} {incr segment} {
+        set to [expr {$segment == [dict get $chain count] ? "vss" : "rn$segment"}]
+        lappend lines [format "XRN%d %s %s vss %s w=%s l=%s" $segment $from $to [dict get $chain kind] \
+            [microns [dict get $chain w]] [microns [dict get $chain l]]]
+        set from $to
     }
     lappend lines ".ends bias_gen"
     return [join $lines \n]\n
@@ -348,8 +359,6 @@ proc mast::size_bias {words} {
     foreach dev {sg13_lv_nmos sg13_lv_pmos} {char_load $dev $lout}
     char_load sg13_lv_nmos $lmirror
     char_load sg13_lv_pmos $lcore
-    variable vbn_replica
-    char_load sg13_lv_nmos [dict get $vbn_replica l]
 
     # DAC units: I_B at code 8 on the reference of the stage's own mirror units
     set trim [trim_units $trim_low $trim_high]
@@ -368,12 +377,24 @@ proc mast::size_bias {words} {
     set beta [expr {[char_beta sg13_lv_pmos $lcore tt 27] * $unit_p / $lcore}]
     set resistance [expr {(1 - 1 / sqrt($bias_k)) * sqrt(2 / ($beta * $icore))}]
 
-    # replicas of fixed width at the output pair's length, fed with the current that gives their targets
+    # the VBN replica copies MN4 and carries its quiescent current alpha I_B, so its gate-source
+    # voltage follows MN4's at every corner; the resistor under it is closed on the VBN target.
+    # The VBP replica has a fixed width at the output pair's length, fed with the current that
+    # gives its target.
+    set stage [read_file [build_dir size ab_stage.spice] "stage netlist"]
+    if {![regexp -line {^XMN4 b vbn dn vss sg13_lv_nmos w=(\S+) l=(\S+) ng=(\d+)\s*$} $stage -> mn4_w mn4_l mn4_ng]} {
+        fail 2 "[build_dir size ab_stage.spice] has no MN4 line"
+    }
+    set replica_n [dict create w [value $mn4_w MN4] l [value $mn4_l MN4] ng $mn4_ng]
     set replica_w 0.18e-6
     set vbn [dict get $op vbn]
     set vsg [expr {$vdd - [dict get $op vbp]}]
-    set replica_l [dict get $vbn_replica l]
-    set current_n [expr {[dict get $vbn_replica w] * [density_for_vgs sg13_lv_nmos $replica_l $vbn "VBN target"]}]
+    set current_n [expr {[dict get $op alpha] * $ib}]
+    set vgs_n4 [char_vgs_for sg13_lv_nmos $lout tt 27 [expr {$current_n / [dict get $replica_n w]}]]
+    if {$vbn - $vgs_n4 < 0.01} {
+        fail 3 [format "the VBN target %.4f V leaves the MN4 replica no source voltage (its VGS is %.4f V at %.3g A)" $vbn $vgs_n4 $current_n]
+    }
+    set shift [expr {($vbn - $vgs_n4) / $current_n}]
     set current_p [expr {$replica_w * [density_for_vgs sg13_lv_pmos $lout $vsg "VDD - VBP target"]}]
     set feed_w [expr {$unit_p * $current_n / $icore}]
     set sink_w [expr {$unit_n * $current_p / $unit_current}]
@@ -381,8 +402,8 @@ proc mast::size_bias {words} {
     set plan [dict create nmos [dict create unit $unit_n l $lmirror] pmos [dict create unit $unit_p l $lcore] \
         core $core trim $trim reference_units [expr {int([dict get $op mirror_units])}] \
         reference_w [dict get $op mirror_unit_w] reference_l [dict get $op mirror_l] lout $lout \
-        replica_w $replica_w replica_l $replica_l replica_feed_w $feed_w replica_sink_w $sink_w \
-        resistors [bias_resistors $settings $resistance]]
+        replica_w $replica_w replica_n $replica_n replica_feed_w $feed_w replica_sink_w $sink_w \
+        resistors [bias_resistors $settings $resistance] shift [resistor_segments rppd $shift $rw $segment]]
 
     # operating points at tt: resistor to I_B at code 8, replicas to their targets
     set folder [build_dir size bias_runs]
@@ -400,8 +421,13 @@ proc mast::size_bias {words} {
         set resistance [expr {$resistance * sqrt(1 + $error_i)}]
         dict set plan resistors [bias_resistors $settings $resistance]
 
-        # secant on the log of each feed width, first guessing 60 mV for each factor e of current
-        foreach key {replica_feed_w replica_sink_w} error [list [expr {-$error_n}] $error_p] {
+        # the replica's resistor carries the error of VBN at the replica's current
+        set replica_current [dict get $result mp3_ids]
+        set shift [expr {min(3 * $shift, max($shift / 3, $shift - $error_n / $replica_current))}]
+        dict set plan shift [resistor_segments rppd $shift $rw $segment]
+
+        # secant on the log of the feed width, first guessing 60 mV for each factor e of current
+        foreach key {replica_sink_w} error [list $error_p] {
             set now [expr {log([dict get $plan $key])}]
             set slope -0.06
             if {[dict exists $previous $key]} {
@@ -427,7 +453,6 @@ proc mast::size_bias {words} {
     bias_budget_check $corners $budget
 
     # node B must let go with the replica's VBN and the generator's IB2, code 8
-    set stage [read_file [build_dir size ab_stage.spice] "stage netlist"]
     if {![regsub -line {^\.subckt ab_stage (.*)$} $stage {.subckt ab_stage \1 b} stage_b]} {
         fail 2 "[build_dir size ab_stage.spice] has no .subckt ab_stage line"
     }
@@ -442,6 +467,14 @@ proc mast::size_bias {words} {
     }
     set released [release_run $decks $folder $jobs]
     set release [release_check $released]
+
+    # MND's floor with the replica's VBN
+    set decks {}
+    foreach point {tt slow_hot fast_cold} {
+        dict set decks $point [quiescent_deck $stage $generator $point $vdd]
+    }
+    set quiet [quiescent_run $decks $folder $jobs]
+    mnd_floor_check [dict get $quiet fast_cold vds_nd]
 
     set header [list "bias_gen, generated by mast size bias [join $words { }]" \
         [format "I_B %.4g A at code 8 from %s, R %.4g ohm" $ib [file tail $param] $resistance]]
@@ -461,6 +494,12 @@ proc mast::size_bias {words} {
     puts "release check with the replica's VBN and the generator's IB2 at code 8:"
     puts [release_table $released]
     puts [format "release: least ratio %.3f at %s, the rule asks %g" [dict get $release ratio] [dict get $release point] $::mast::release_rule]
+    puts ""
+    puts "quiescent stage with the generator at code 8, output held at mid-supply:"
+    puts [format "%-10s %8s %11s" corner "I_Q uA" "MND VDS mV"]
+    dict for {point result} $quiet {
+        puts [format "%-10s %8.2f %11.1f" $point [expr {[dict get $result iq] * 1e6}] [expr {[dict get $result vds_nd] * 1e3}]]
+    }
     return 0
 }
 

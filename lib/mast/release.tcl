@@ -151,3 +151,62 @@ proc mast::mnd_floor_check {vds} {
             [expr {$vds * 1e3}] [expr {$mnd_floor * 1e3}]]
     }
 }
+
+# quiescent op of the stage under a given bias, the output held at mid-supply by a servo on `in`
+proc mast::quiescent_deck {stage bias point vdd} {
+    variable release_points
+    if {![dict exists $release_points $point]} {
+        fail 2 "unknown point '$point' (known: [join [dict keys $release_points] {, }])"
+    }
+    set spec [dict get $release_points $point]
+    set supply [expr {$vdd * [dict get $spec scale]}]
+    set half [expr {$supply / 2.0}]
+    set start [expr {$supply - 0.4}]
+    dict with spec {}
+    return [subst -nocommands {quiescent stage, $point
+.lib cornerMOSlv.lib mos_$process
+.lib cornerRES.lib $res
+.temp $temp
+$stage
+x1 in out vdd vddo 0 vbn vbp vbm ab_stage
+vdd vdd 0 $supply
+vddo vddo 0 $supply
+vddb vddb 0 $supply
+$bias
+vhold out 0 $half
+bservo in 0 v = max(0, min($supply, $start + 1e7 * i(vhold)))
+.control
+set num_threads=1
+op
+let iq = -i(vddo)
+let ihold = i(vhold)
+let vds_nd = v(x1.dn)
+echo "iq = \$&iq"
+echo "ihold = \$&ihold"
+echo "vds_nd = \$&vds_nd"
+.endc
+.end
+}]
+}
+
+proc mast::quiescent_run {decks folder jobs} {
+    set folders {}
+    dict for {point deck} $decks {
+        prepare_run [file join $folder quiescent_$point] $deck
+        lappend folders [file join $folder quiescent_$point]
+    }
+    run_pool $folders $jobs
+    set results {}
+    dict for {point deck} $decks {
+        set run [file join $folder quiescent_$point]
+        set result [figures [file join $run run.log]]
+        foreach name {iq ihold vds_nd} {
+            if {![dict exists $result $name]} {fail 2 "quiescent op in $run printed no $name"}
+        }
+        if {abs([dict get $result ihold]) > 0.01 * abs([dict get $result iq])} {
+            fail 3 "quiescent op at $point did not settle: [dict get $result ihold] A left in the held output"
+        }
+        dict set results $point $result
+    }
+    return $results
+}

@@ -35,9 +35,6 @@ namespace eval mast {
     # tt with 0.6 to 0.8 V on its gate (0.19 to 0.20 pF)
     variable nmos_cox 12.2e-3
 
-    # diode of bias_gen that makes VBN; longer than the stage's devices for area and a small current
-    variable vbn_replica {w 0.18e-6 l 1e-6}
-
     # the most phase, in degrees, that the mirror poles may take at G_Mout/(2 pi C_L)
     variable stability_lag 40.0
 }
@@ -654,13 +651,6 @@ proc mast::size_swing_check {limit swing released} {
     }
 }
 
-# VT mismatch of the VBN replica in bias_gen, V
-proc mast::replica_sigma {} {
-    variable avt
-    variable vbn_replica
-    return [expr {[dict get $avt sg13_lv_nmos] / sqrt([dict get $vbn_replica w] * [dict get $vbn_replica l])}]
-}
-
 proc mast::size_headroom {settings devices bias} {
     dict with settings {}
     set drive [size_drive $settings $devices $bias]
@@ -770,9 +760,9 @@ proc mast::size_lv {words} {
     # MND's floor, then I_Q against VBN at every corner for the replica's share of sigma
     mnd_floor_check [dict get $corners fast_cold op vds_nd]
     variable avt
+    # MN4 and its copy in bias_gen, which makes VBN, count alike
     set mn4 [dict get $devices MN4]
-    set sigma_vbn [expr {hypot([dict get $avt sg13_lv_nmos] / sqrt([dict get $mn4 w] * [dict get $mn4 l]), \
-        [replica_sigma])}]
+    set sigma_vbn [expr {sqrt(2) * [dict get $avt sg13_lv_nmos] / sqrt([dict get $mn4 w] * [dict get $mn4 l])}]
     set worst_vbn 0
     dict for {corner data} $corners {
         set slope [expr {([dict get $data op iq_vbn] - [dict get $data op iq]) / 0.005}]
