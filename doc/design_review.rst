@@ -149,7 +149,8 @@ fault                  finding  patch                             fault command 
 ``vbn_off``            R4       VBN = VTn + VDSsat in             ``tests/equations.test``            none, no design is built
                                 ``mast size lv``                  equations-22a.1                     (``miss:vbn-off-spec``)
 ``vbn_off_sizing``     R4       as ``vbn_off``                    ``make size``, which must print     none, as ``vbn_off``
-                                                                  "leaves MND no drain voltage"
+                                                                  "below the floor of 50 mV" (MND's
+                                                                  VDS at fast_cold, R18)
 ``ib_swapped``         none     IB1 and IB2 mirror units          ``tests/equations.test``            ``qc`` can't be reached, no design is
                                 exchanged in ``mast size lv``     equations-23.1 to equations-23.5,   built (``miss:ib-swapped-spec``)
                                                                   of which 23.4 and 23.5 check the
@@ -219,10 +220,10 @@ R17   high      a series RC of 10 kohm and 4 pF from node B to vss; the     ``te
                 ``drive`` bench kicks ``out`` at 0.3 V and 0.9 V with a     110 mV, the damped one under 1 mV); stretch row
                 step of 1 ns                                                ``drive_ring`` at three corners
 R18   high      MND's VDS at fast_cold at least 50 mV, the VBN share of     release-1.4 (49.9 and 50.1 mV), release-4.4 (dI_Q/dVBN
-                sigma from dI_Q/dVBN at each corner, the VBN replica 1 um   against a follower); 40 samples at tt and fast_cold
-                long                                                        outside CI (``doc/sizing.rst``); the floor is checked
-                                                                            with the tool's VBN and not the replica's, listed as
-                                                                            ``miss:mnd-floor-replica``
+                sigma from dI_Q/dVBN at each corner, and VBN from a         against a follower), bias-4.17 (the floor with the
+                copy of MN4 over a resistor, so that it follows MN4 over    replica's VBN); 40 samples at tt and fast_cold
+                the corners; ``mast size bias`` checks the floor again      outside CI (``doc/sizing.rst``, section Mismatch)
+                with the replica
 R19   medium    none beyond R2's                                            ``brief:crossings``, ``miss:crossing-ff-125``
 R20   medium    MP4 stays as wide as MPD, and no rule covers node A         ``drive`` bench ``out_high_v``
 ====  ========  ==========================================================  ==========================================================

@@ -92,13 +92,41 @@ sink        ``in`` at the supply, ``out`` at the swing's lower end, node B free;
 source      ``in`` at 0, ``out`` at the swing's upper end, node A free; its level
 ==========  ===============================================================================
 
-A ratio below 1.3 at any point is refused with exit 3, naming the point and both currents. ``mast size bias`` runs the same decks with the bias generator at code 8 in place of the ideal bias, so the replica's VBN and the generator's IB2 are judged as well, and refuses in the same way. The swing limit is taken from the levels that the free nodes reach at slow_hot, as the gate drive of MNO and MPO above their threshold, and a limit below ``-swing`` is refused.
+A ratio below 1.3 at any point is refused with exit 3, naming the point and both currents. ``mast size bias`` runs the same decks with the bias generator at code 8 in place of the ideal bias, so the replica's VBN and the generator's IB2 are judged as well, and refuses in the same way. It also checks MND's floor below with the replica's VBN, in a quiescent op of the stage with the generator. The swing limit is taken from the levels that the free nodes reach at slow_hot, as the gate drive of MNO and MPO above their threshold, and a limit below ``-swing`` is refused.
 
-The quiescent VDS of MND at fast_cold must be at least 50 mV. Below it I_Q follows VBN steeply, and the mismatch of the VBN replica and of MN4 reaches I_Q (R18). Each corner's op is followed by a DC step of VBN by 5 mV, and the estimate of sigma(I_Q)/I_Q adds the largest VBN share over the corners, |dI_Q/dVBN| times the sigma of VBN (MN4 and the replica of ``bias_gen``, 0.18 um by 1 um) over I_Q, to the share of the mirrors and driver pairs.
+The quiescent VDS of MND at fast_cold must be at least 50 mV. Below it I_Q follows VBN steeply, and the mismatch of the VBN replica and of MN4 reaches I_Q (R18). Each corner's op is followed by a DC step of VBN by 5 mV, and the estimate of sigma(I_Q)/I_Q adds the largest VBN share over the corners, the magnitude of dI_Q/dVBN times the sigma of VBN (MN4 and its copy in ``bias_gen``, which makes VBN, each 3.9 mV um over the square root of its area) over I_Q, to the share of the mirrors and driver pairs.
 
 A released node B is a node of high impedance, because MN4 then carries a fixed current and MND sits deep in triode. With ``out`` held near the sink limit, the stage then rings at about 52 MHz for every Miller network (R17). The damping RC (RZ in series with MC from node B to vss) makes node B resistive above 1/(2 pi RZ CZ), which settles the released state and also lifts the local margin of the narrow cascode in the quiescent state.
 
 ``tests/release.test`` holds the checks either side of their limits (a ratio of 1.299 and 1.301, two points in both orders, 49.9 and 50.1 mV, a swing 1 mV either side), garbled runs, the arguments, and two second simulations: the free node B sits above the forced level wherever the ratio exceeds 1, and below it on the landed stage (ratio 0.749 at tt), and dI_Q/dVBN at tt agrees with a follower that the tool did not write within 20 % (-0.164 against -0.168 uA/mV).
+
+Mismatch
+--------
+
+The line driver's schematic was run with 40 mismatch samples at tt and at fast_cold outside CI (``signoff sim signoff/line_driver.toml quiescent --schematic --samples 40``, seeds 1 to 40, the kit's mismatch libraries, code 8) on 2026-12-25.
+
+=========  ===========  ==========  ==========  ==========  ===============
+corner     mean I_Q uA  sigma uA    sigma/mean  least uA    greatest uA
+=========  ===========  ==========  ==========  ==========  ===============
+tt         100.8        6.4         0.063       84.8        115.7
+fast_cold  117.2        10.3        0.088       93.2        140.8
+=========  ===========  ==========  ==========  ==========  ===============
+
+Every sample lies inside 60 to 160 uA, and sigma/mean is under the 0.10 of the stretch row ``iq_sigma`` at both corners. The tool's estimate is 0.064. With the earlier VBN replica (a diode of 0.18 um by 1 um) and ``-lift 0.11``, MND sat at 41.6 mV at fast_cold, and the same run gave 99.0 to 157.5 uA with a sigma/mean of 0.101 there.
+
+Drive at two crossings
+----------------------
+
+``tclsh study/drive_crossings.tcl -jobs 2 -fresh`` runs the ``quiescent`` and ``drive`` benches on the schematic line driver at two points of the operating range outside the locked corners. The run of 2026-12-25 (14 s) gave:
+
+==================================  ======  =========  ========  ===========  ============  =========
+crossing                            I_Q uA  total uA   bias uA   out_low_v V  out_high_v V  ring_mv
+==================================  ======  =========  ========  ===========  ============  =========
+ss, -40 C, 1.14 V, ``res_wcs``      65.3    97.1       11.6      0.039        1.084         6e-8
+ff, 125 C, 1.26 V, ``res_bcs``      180.0   258.7      27.4      0.068        1.190         8e-8
+==================================  ======  =========  ========  ===========  ============  =========
+
+The drive figures hold at both crossings. At ff, 125 C and 1.26 V, I_Q, the total and the bias current exceed 160, 220 and 20 uA, as the bias study found at 1.2 V (``doc/bias.rst``), and the miss is listed on ``signoff/pending``. ngspice warns of a singular matrix during the transients of the drive bench there, and the study script prints those figures all the same.
 
 Stage loop bench
 ----------------
@@ -335,58 +363,58 @@ Of the 108 points of the calibration grid (-lmirror 2u, -vovm 0.2, -cc 4p, -rc 5
 Line driver sizing
 ------------------
 
-``make size`` runs ``mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.1 -lift 0.13 -rz 10k -cz 4p``. Alpha, n, gamma, the lengths and the Miller network were chosen by the sizing study below. The cascode ratio, the lift and the damping RC were chosen for the release of node B from runs of the line driver's schematic made outside the project on 2026-12-25 (MN4 of 0.2 to 0.42 um with VBN raised by 0 to 120 mV, and series RC networks of 2 to 20 kohm with 0.1 to 4 pF), and the tables of this section come from one run of the tool with these arguments on that day.
+``make size`` runs ``mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.1 -lift 0.13 -rz 10k -cz 4p``. Alpha, n, gamma, the lengths and the Miller network were chosen by the sizing study below. The cascode ratio, the lift and the damping RC were chosen for the release of node B from runs of the line driver's schematic made outside the project on 2026-12-25 (MN4 of 0.2 to 0.42 um with VBN raised by 0 to 120 mV, series RC networks of 2 to 20 kohm with 0.1 to 6 pF, and lifts of 0.11, 0.12 and 0.13 V through ``mast size lv`` and ``mast size bias``). A lift of 0.11 V left MND at 51.8 mV at fast_cold with the generator, against the floor of 50 mV, and 0.13 V leaves 62.6 mV with a least release ratio of 1.77. The tables of this section come from the ``make size`` run of that day with these arguments.
 
-======  ============  ===========  =======  ====
-device  model         W            L        ng
-======  ============  ===========  =======  ====
-MNO     sg13_lv_nmos  31.5 um      0.35 um  15
-MPO     sg13_lv_pmos  109.5 um     0.35 um  30
-MND     sg13_lv_nmos  2.1 um       0.35 um  1
-MPD     sg13_lv_pmos  7.3 um       0.35 um  2
-MN4     sg13_lv_nmos  0.21 um      0.35 um  1
-MP4     sg13_lv_pmos  7.3 um       0.35 um  2
-M1-M3   sg13_lv_nmos  1.58 um      2 um     2
-MI      sg13_lv_pmos  25.86 um     0.35 um  6
-MB1     sg13_lv_pmos  3.42 um      2 um     1
-MB2     sg13_lv_pmos  10.26 um     2 um     3
+======  ============  ===========  ========  ====
+device  model         W            L         ng
+======  ============  ===========  ========  ====
+MNO     sg13_lv_nmos  31.5 um      0.35 um   15
+MPO     sg13_lv_pmos  109.5 um     0.35 um   30
+MND     sg13_lv_nmos  2.1 um       0.35 um   1
+MPD     sg13_lv_pmos  7.3 um       0.35 um   2
+MN4     sg13_lv_nmos  0.21 um      0.35 um   1
+MP4     sg13_lv_pmos  7.3 um       0.35 um   2
+M1-M3   sg13_lv_nmos  1.64 um      2 um      2
+MI      sg13_lv_pmos  25.86 um     0.35 um   6
+MB1     sg13_lv_pmos  3.56 um      2 um      1
+MB2     sg13_lv_pmos  10.68 um     2 um      3
 RZ      rppd          0.5 um       19.42 um
-MC      sg13_lv_nmos  18.11 um     18.11 um 1
-======  ============  ===========  =======  ====
+MC      sg13_lv_nmos  18.11 um     18.11 um  1
+======  ============  ===========  ========  ====
 
-I_B closed at 7.98 uA in 2 operating points. IB1 is 3.99 uA and IB2 11.98 uA, and VBN and VBP are 0.579 V and 0.640 V at tt.
+I_B closed at 8.21 uA in 2 operating points. IB1 is 4.10 uA and IB2 12.31 uA, and VBN and VBP are 0.600 V and 0.639 V at tt.
 
 =========  ======  =======  =======  ========  ======  ======  =====  ===========  ============
 corner     VBN V   VBP V    I_Q uA   I_DR uA   n_N     n_P     M2/M1  MND VDS mV   dI_Q/dVBN
                                                                                    uA/mV
 =========  ======  =======  =======  ========  ======  ======  =====  ===========  ============
-tt         0.579   0.640    100.0    30.6      30.0    18.1    1.049  63.1         -0.164
-slow_hot   0.601   0.616    101.8    31.5      34.9    17.3    1.031  54.9         -0.179
-fast_cold  0.547   0.683    101.8    30.0      27.3    19.2    1.074  73.2         -0.122
+tt         0.600   0.639    100.0    31.2      28.0    18.1    1.050  74.4         -0.129
+slow_hot   0.623   0.614    101.4    32.0      32.0    17.2    1.033  63.5         -0.160
+fast_cold  0.568   0.682    102.5    30.7      26.0    19.2    1.075  86.5         -0.091
 =========  ======  =======  =======  ========  ======  ======  =====  ===========  ============
 
-The predictions use n_eff = 2/(1/n_N + 1/n_P). Q_B is 2.14, Q_C 0.310 and Q_D 13.6e-3, against 2.02, 0.467 and 15.3e-3 at n. Q_C read from the operating point is 0.306. The estimate of sigma(I_Q)/I_Q is 0.063, of which the mirrors and driver pairs give 0.055 and the VBN path 0.030 (17.1 mV of VBN sigma at slow_hot).
+The predictions use n_eff = 2/(1/n_N + 1/n_P). Q_B is 2.13, Q_C 0.318 and Q_D 13.7e-3, against 2.02, 0.467 and 15.3e-3 at n. Q_C read from the operating point is 0.312. The estimate of sigma(I_Q)/I_Q is 0.064, of which the mirrors and driver pairs give 0.055 and the VBN path 0.032 (20.3 mV of VBN sigma from MN4 and its copy in ``bias_gen``, at slow_hot).
 
 =============  ======  =======  =======  =====  ========  ==========  ==========
 point          VBN V   IB2 uA   MN4 uA   ratio  node B V  B free V    A free V
 =============  ======  =======  =======  =====  ========  ==========  ==========
-tt             0.579   12.00    5.94     2.02   0.577     1.118       0.125
-slow_hot       0.601   11.95    4.71     2.54   0.642     1.132       0.224
-fast_cold      0.547   12.06    7.45     1.62   0.529     1.093       0.080
-ss_cold_low    0.635   11.89    4.39     2.71   0.643     1.093       0.087
+tt             0.600   12.34    6.79     1.82   0.577     1.105       0.122
+slow_hot       0.623   12.29    5.33     2.31   0.642     1.124       0.219
+fast_cold      0.568   12.40    8.54     1.45   0.529     1.065       0.078
+ss_cold_low    0.656   12.23    5.21     2.35   0.643     1.084       0.085
 =============  ======  =======  =======  =====  ========  ==========  ==========
 
-``mast size bias`` repeats the check with the generator at code 8 (same day). The replica's VBN lies 88 mV above the tool's target at slow_hot and 45 mV below it at fast_cold, and the generator's IB2 falls to 7.7 uA at ss_cold_low, yet the least ratio is 1.71 (slow_hot), with 1.99 at tt, 2.31 at fast_cold and 2.36 at ss_cold_low. The swing limit from the released nodes at slow_hot is 0.99 Vpp.
+``mast size bias`` repeats the check with the generator at code 8 (``doc/bias.rst``). The replica's VBN lies 75 mV above the tool's target at slow_hot and 26 mV below it at fast_cold, and the generator's IB2 falls to 7.9 uA at ss_cold_low, where the tool's ideal bias keeps 12.2 uA. The least ratio there is 1.77 (fast_cold), with 1.80 at tt, 1.88 at slow_hot and 1.79 at ss_cold_low. The swing limit from the released nodes at slow_hot is 0.99 Vpp.
 
 =========  =======  =======  =======  =========  =========  =======  ========
 corner     f_A MHz  f_B MHz  f_M MHz  G_Mout mS  at DC mS   f_u MHz  lag deg
 =========  =======  =======  =======  =========  =========  =======  ========
-tt         42.7     262.2    121.6    6.16       11.95      19.6     26.1
-slow_hot   39.8     235.8    94.9     4.61       12.17      14.7     23.1
-fast_cold  44.6     289.5    143.1    7.78       12.09      24.8     29.8
+tt         42.9     276.4    120.9    6.07       10.66      19.3     25.9
+slow_hot   39.9     243.1    94.3     4.58       10.79      14.6     23.0
+fast_cold  45.0     304.7    142.5    7.72       11.34      24.6     29.7
 =========  =======  =======  =======  =========  =========  =======  ========
 
-The worst lag is 29.8 degrees at fast_cold, inside the rule of 40. The rule was calibrated on stages without the RC, and the stage loop bench decides. These are the figures of ``benches/stage_loop.sp`` on the schematic with ideal bias and the benches' 5 uA first stage, run through the bench runner of the study on 2026-12-25 for each network:
+The worst lag is 29.7 degrees at fast_cold, inside the rule of 40. The rule was calibrated on stages without the RC, and the stage loop bench decides. These are the figures of ``benches/stage_loop.sp`` on the schematic with ideal bias and the benches' 5 uA first stage, run through the bench runner of the study on 2026-12-25 for each network, all with ``-lift 0.11``:
 
 ============================  ===============  ===============  ===============
 network                       tt PM / local    slow_hot         fast_cold
@@ -394,11 +422,11 @@ network                       tt PM / local    slow_hot         fast_cold
 none                          88.4 / 42.2      89.4 / 21.4      87.8 / 53.5
 5 kohm, 0.4 pF                88.4 / 33.7      89.2 / 24.6      87.8 / 43.1
 10 kohm, 2 pF                 86.9 / 49.7      86.4 / 45.6      86.8 / 53.3
-10 kohm, 4 pF (chosen)        85.4 / 53.1      84.1 / 50.0      85.9 / 55.9
+10 kohm, 4 pF                 85.4 / 53.1      84.1 / 50.0      85.9 / 55.9
 20 kohm, 4 pF                 85.9 / 53.2      85.2 / 49.3      86.1 / 56.4
 ============================  ===============  ===============  ===============
 
-The first two rows were run with the earlier 0.6 uA first stage. The 10 mV step settled without ringing in every case. Without the RC the narrow cascode lowers node B's conductance, and the local margin falls to 21 degrees at slow_hot. The 5 kohm and 0.4 pF network settles the released state but not this margin. With 10 kohm and 2 pF the extracted line driver kept 39.4 degrees at slow_hot (``signoff run`` of that sizing), just under the 40 of the stretch row ``stage_pm_local``, so the capacitor was doubled.
+The first two rows were run with the earlier 0.6 uA first stage. The 10 mV step settled without ringing in every case. Without the RC the narrow cascode lowers node B's conductance, and the local margin falls to 21 degrees at slow_hot. The 5 kohm and 0.4 pF network settles the released state but not this margin. With 10 kohm and 2 pF the extracted line driver kept 39.4 degrees at slow_hot (``signoff run`` of that sizing), just under the 40 of the stretch row ``stage_pm_local``, so the capacitor was doubled. With ``-lift 0.13`` and 10 kohm and 4 pF, the extracted stage with ideal bias (``signoff run`` of 2026-12-25) keeps an outer margin of 83.8 to 85.9 degrees and a local margin of 43.5 to 50.6 degrees, and its step settles.
 
 The bias is ideal and held at its tt values in every corner for these stage figures. The binding rows of the specification are judged on ``line_driver`` with its bias generator.
 

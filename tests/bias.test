@@ -41,11 +41,13 @@ set build [bias_build default]
 lassign [run_mast {size bias} $build] bias_code bias_output
 set netlist [mast::read_file [file join $build size bias_gen.spice]]
 
-# each corner stands in the generator's table and again in the release table, with ss_cold_low
-test bias-1.1 {mast size bias sizes the generator, checks the release and writes both netlists} -body {
+# each corner stands in the generator's table, the release table (with ss_cold_low) and the
+# quiescent table
+test bias-1.1 {mast size bias sizes the generator, checks the release and the floor and writes both netlists} -body {
     list $stage_code $bias_code [written $build] [regexp -all -line {^(tt|slow_hot|fast_cold) } $bias_output] \
-        [regexp -all -line {^ss_cold_low } $bias_output] [regexp -line {^release: least ratio} $bias_output]
-} -result {0 0 {bias_gen.spice line_driver.spice} 6 1 1}
+        [regexp -all -line {^ss_cold_low } $bias_output] [regexp -line {^release: least ratio} $bias_output] \
+        [regexp -line {^quiescent stage with the generator} $bias_output]
+} -result {0 0 {bias_gen.spice line_driver.spice} 9 1 1 1}
 
 proc corner_row {output corner} {
     regexp -line "^$corner +(.*)$" $output -> rest
@@ -199,7 +201,7 @@ foreach {id words edit code pattern} {
     4.2 {} {regsub -line {^ib = .*$} $text {ib = 8.6u}} 2 {cannot read 'ib = 8.6u'}
     4.3 {} {regsub -line {^mirror_l = .*\n} $text {}} 2 {has no 'mirror_l'}
     4.4 {} {regsub -line {^ib = .*$} $text {ib = -8.6e-06}} 2 {ib must be positive}
-    4.5 {} {regsub -line {^vbn = .*$} $text {vbn = 1.25}} 3 {VBN target of 1.25 V is above}
+    4.5 {} {regsub -line {^vbn = .*$} $text {vbn = 1.25}} 3 {VBN target of 1.25 V is above what the MN4 replica}
     4.6 {} {regsub -line {^vbp = .*$} $text {vbp = 1.15}} 3 {VDD - VBP target of 0.05 V is below}
     4.7 {-trim-low 0.5 -trim-high 1.1} {} 2 {can't be met by a 4-bit binary DAC}
     4.8 {-trim-low 1.1} {} 2 {must bracket code 8}
@@ -211,6 +213,7 @@ foreach {id words edit code pattern} {
     4.14 {-speed 2} {} 2 {unknown option '-speed'}
     4.15 {-budget 15u} {} 3 {above its budget of 1.5e-05 A}
     4.16 {-lmirror 4u} {regsub -line {^ib = .*$} $text {ib = 6.1e-06}} 3 {needs 1.4\de-07 m .* below the 0.15 um minimum; -lmirror 8u widens it}
+    4.17 {} {regsub -line {^vbn = .*$} $text {vbn = 0.55}} 3 {MND sits at a VDS of .* at fast_cold, below the floor of 50 mV}
 } {
     test bias-$id "mast size bias refuses [expr {$words eq {} ? {a garbled operating point} : $words}]" -body {
         set build [bias_build bad-$id $edit]

@@ -395,6 +395,11 @@ proc mast::size_bias {words} {
         fail 3 [format "the VBN target %.4f V leaves the MN4 replica no source voltage (its VGS is %.4f V at %.3g A)" $vbn $vgs_n4 $current_n]
     }
     set shift [expr {($vbn - $vgs_n4) / $current_n}]
+    set feed_vdsat [char_vdsat sg13_lv_pmos $lcore tt 27 [expr {$icore / $unit_p}]]
+    if {$vbn > $vdd - $feed_vdsat} {
+        fail 3 [format "the VBN target of %.4g V is above what the MN4 replica's feed MP3 reaches (%.4f V, its saturation voltage below %g V)" \
+            $vbn [expr {$vdd - $feed_vdsat}] $vdd]
+    }
     set current_p [expr {$replica_w * [density_for_vgs sg13_lv_pmos $lout $vsg "VDD - VBP target"]}]
     set feed_w [expr {$unit_p * $current_n / $icore}]
     set sink_w [expr {$unit_n * $current_p / $unit_current}]
@@ -518,6 +523,9 @@ proc mast::bias_report {plan op trim corners resistance beta icore unit_current 
         set total [expr {$total + [dict get $chain value]}]
     }
     puts [format "R %.4g ohm" $total]
+    set shift [dict get $plan shift]
+    puts [format "replica resistor under MRN: %d segments of %s x %s, %.4g ohm" [dict get $shift count] \
+        [microns [dict get $shift w]] [microns [dict get $shift l]] [dict get $shift value]]
     set hand [expr {2 / ($beta * $total ** 2) * (1 - 1 / sqrt($bias_k)) ** 2}]
     puts [format "core current at tt: 2/(beta R^2) (1 - 1/sqrt(K))^2 = %.4g A, operating point %.4g A" $hand [dict get $corners tt icore]]
     puts [format "trim: %d units at code 8 (%.4g A each), code 0 at %.3f, code 15 at %.3f" \
