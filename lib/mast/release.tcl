@@ -1,5 +1,16 @@
 namespace eval mast {}
 
+# process, temperature, resistor corner and supply of a release point
+proc mast::point_spec {point vdd} {
+    variable release_points
+    if {![dict exists $release_points $point]} {
+        fail 2 "unknown point '$point' (known: [join [dict keys $release_points] {, }])"
+    }
+    set spec [dict get $release_points $point]
+    dict set spec supply [expr {$vdd * [dict get $spec scale]}]
+    return $spec
+}
+
 # release check of node B and the released levels of both driver nodes at one point
 #
 # Three copies of the stage share one bias. The first has `in` at the supply, so M3 lets go of
@@ -8,16 +19,11 @@ namespace eval mast {}
 # ratio. The other two hold `out` at the swing's ends with `in` at either rail and leave the
 # driver nodes free, for the swing estimate.
 proc mast::release_deck {stage mno bias point vdd swing rl} {
-    variable release_points
-    if {![dict exists $release_points $point]} {
-        fail 2 "unknown release point '$point' (known: [join [dict keys $release_points] {, }])"
-    }
-    set spec [dict get $release_points $point]
-    set supply [expr {$vdd * [dict get $spec scale]}]
+    set spec [point_spec $point $vdd]
+    dict with spec {}
     set low [expr {($supply - $swing) / 2.0}]
     set high [expr {($supply + $swing) / 2.0}]
     set peak [expr {$swing / 2.0 / $rl}]
-    dict with spec {}
     return [subst -nocommands {release check, $point
 .lib cornerMOSlv.lib mos_$process
 .lib cornerRES.lib $res
@@ -80,21 +86,32 @@ proc mast::release_ideal_bias {bias reference} {
         [format "iref vbm 0 %.6g" [dict get $bias ib]]] \n]
 }
 
-# runs the decks of a dict point -> deck and returns point -> figures with the ratio added
-proc mast::release_run {decks folder jobs} {
+# runs the decks of a dict point -> deck, each in folder/PREFIX_POINT, and returns point -> figures,
+# refusing a run that printed fewer than the names asked for
+proc mast::point_runs {decks folder prefix jobs what names} {
     set folders {}
     dict for {point deck} $decks {
-        prepare_run [file join $folder release_$point] $deck
-        lappend folders [file join $folder release_$point]
+        prepare_run [file join $folder ${prefix}_$point] $deck
+        lappend folders [file join $folder ${prefix}_$point]
     }
     run_pool $folders $jobs
     set results {}
     dict for {point deck} $decks {
-        set run [file join $folder release_$point]
+        set run [file join $folder ${prefix}_$point]
         set result [figures [file join $run run.log]]
-        foreach name {mno_reach peak supply} {
-            if {![dict exists $result $name]} {fail 2 "release check in $run printed no $name"}
+        foreach name $names {
+            if {![dict exists $result $name]} {fail 2 "$what in $run printed no $name"}
         }
+        dict set results $point $result
+    }
+    return $results
+}
+
+# release decks of a dict point -> deck; returns point -> figures with the ratio added
+proc mast::release_run {decks folder jobs} {
+    set results {}
+    dict for {point result} [point_runs $decks $folder release $jobs "release check" {mno_reach peak supply}] {
+        set run [file join $folder release_$point]
         if {[dict get $result mno_reach] <= [dict get $result peak]} {
             fail 3 [format "MNO carries only %.4g A at %s with its gate at the supply, %.4g A needed at the swing's end" \
                 [dict get $result mno_reach] $point [dict get $result peak]]
@@ -154,15 +171,10 @@ proc mast::mnd_floor_check {vds} {
 
 # quiescent op of the stage under a given bias, the output held at mid-supply by a servo on `in`
 proc mast::quiescent_deck {stage bias point vdd} {
-    variable release_points
-    if {![dict exists $release_points $point]} {
-        fail 2 "unknown point '$point' (known: [join [dict keys $release_points] {, }])"
-    }
-    set spec [dict get $release_points $point]
-    set supply [expr {$vdd * [dict get $spec scale]}]
+    set spec [point_spec $point $vdd]
+    dict with spec {}
     set half [expr {$supply / 2.0}]
     set start [expr {$supply - 0.4}]
-    dict with spec {}
     return [subst -nocommands {quiescent stage, $point
 .lib cornerMOSlv.lib mos_$process
 .lib cornerRES.lib $res
@@ -190,23 +202,11 @@ echo "vds_nd = \$&vds_nd"
 }
 
 proc mast::quiescent_run {decks folder jobs} {
-    set folders {}
-    dict for {point deck} $decks {
-        prepare_run [file join $folder quiescent_$point] $deck
-        lappend folders [file join $folder quiescent_$point]
-    }
-    run_pool $folders $jobs
-    set results {}
-    dict for {point deck} $decks {
-        set run [file join $folder quiescent_$point]
-        set result [figures [file join $run run.log]]
-        foreach name {iq ihold vds_nd} {
-            if {![dict exists $result $name]} {fail 2 "quiescent op in $run printed no $name"}
-        }
+    set results [point_runs $decks $folder quiescent $jobs "quiescent op" {iq ihold vds_nd}]
+    dict for {point result} $results {
         if {abs([dict get $result ihold]) > 0.01 * abs([dict get $result iq])} {
             fail 3 "quiescent op at $point did not settle: [dict get $result ihold] A left in the held output"
         }
-        dict set results $point $result
     }
     return $results
 }
