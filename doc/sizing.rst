@@ -404,7 +404,7 @@ fast_cold      0.568   12.40    8.54     1.45   0.529     1.065       0.078
 ss_cold_low    0.656   12.23    5.21     2.35   0.643     1.084       0.085
 =============  ======  =======  =======  =====  ========  ==========  ==========
 
-``mast size bias`` repeats the check with the generator at code 8 (``doc/bias.rst``). The replica's VBN lies 75 mV above the tool's target at slow_hot and 26 mV below it at fast_cold, and the generator's IB2 falls to 7.9 uA at ss_cold_low, where the tool's ideal bias keeps 12.2 uA. The least ratio there is 1.77 (fast_cold), with 1.80 at tt, 1.88 at slow_hot and 1.79 at ss_cold_low. The swing limit from the released nodes at slow_hot is 0.99 Vpp.
+``mast size bias`` repeats the check with the generator at code 8 (``doc/bias.rst``). The replica's VBN lies 75 mV above the tool's target at slow_hot and 26 mV below it at fast_cold, and the generator's IB2 falls to 7.9 uA at ss_cold_low, where the tool's ideal bias keeps 12.2 uA. The least ratio there is 1.77 (fast_cold), with 1.80 at tt, 1.88 at slow_hot and 1.79 at ss_cold_low. The swing limit from the released nodes is 0.989 Vpp at slow_hot and 1.058 Vpp at tt. The DC transfer of the ``drive`` bench on the extracted line driver (``signoff run`` of 2026-12-25) reaches 0.053 to 1.131 V at tt and 0.078 to 1.101 V at slow_hot into 500 ohm to 0.6 V. The swing about mid-supply that both ends allow, twice the lesser distance from 0.6 V, is 1.061 Vpp at tt and 1.002 Vpp at slow_hot, so the estimate lies 0.3 % and 1.3 % below the bench. The landed sizing, whose node B did not let go, had an estimate of 0.94 Vpp at slow_hot against an ``out_low_v`` of 0.394 V at tt, a swing of 0.41 Vpp (R14).
 
 =========  =======  =======  =======  =========  =========  =======  ========
 corner     f_A MHz  f_B MHz  f_M MHz  G_Mout mS  at DC mS   f_u MHz  lag deg

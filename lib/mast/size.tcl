@@ -629,16 +629,16 @@ proc mast::size_swing_limit {settings drive} {
     return $low
 }
 
-# swing from the levels that the released driver nodes reach at slow_hot
-proc mast::size_released_swing {settings devices released} {
+# swing from the levels that the released driver nodes reach at a point, slow_hot unless named
+proc mast::size_released_swing {settings devices released {process ss} {temp 125}} {
     dict with settings {}
     set supply [dict get $released supply]
     set drive {}
     foreach {name dev gate} [list MNO sg13_lv_nmos [dict get $released vb_sink] \
         MPO sg13_lv_pmos [expr {$supply - [dict get $released va_source]}]] {
         set device [dict get $devices $name]
-        set beta [expr {[char_beta $dev $lout ss 125] * [dict get $device w] / [dict get $device l]}]
-        set overdrive [expr {$gate - abs([char_vt $dev $lout ss 125])}]
+        set beta [expr {[char_beta $dev $lout $process $temp] * [dict get $device w] / [dict get $device l]}]
+        set overdrive [expr {$gate - abs([char_vt $dev $lout $process $temp])}]
         dict set drive $name [dict create beta $beta drive [expr {max($overdrive, 0.0)}]]
     }
     return [size_swing_limit [dict replace $settings vdd $supply] $drive]
@@ -755,6 +755,7 @@ proc mast::size_lv {words} {
     set released [release_run $decks $folder $jobs]
     set release [release_check $released]
     set swing_limit [size_released_swing $settings $devices [dict get $released slow_hot]]
+    set swing_limit_tt [size_released_swing $settings $devices [dict get $released tt] tt 27]
     size_swing_check $swing_limit $swing [dict get $released slow_hot]
 
     # MND's floor, then I_Q against VBN at every corner for the replica's share of sigma
@@ -802,7 +803,7 @@ proc mast::size_lv {words} {
         qb [dict get $predicted qb] qc [dict get $predicted qc] qd [dict get $predicted qd] \
         qb_nominal [dict get $nominal qb] qc_nominal [dict get $nominal qc] qd_nominal [dict get $nominal qd] \
         sigma_iq_estimate $sigma_estimate sigma_mirrors [dict get $cut sigma_estimate] sigma_vbn $sigma_vbn \
-        swing_limit $swing_limit swing_limit_rails $swing_rails cascode $cascode lift $lift \
+        swing_limit $swing_limit swing_limit_tt $swing_limit_tt swing_limit_rails $swing_rails cascode $cascode lift $lift \
         release_ratio [dict get $release ratio] \
         mnd_vds_fast_cold [dict get $corners fast_cold op vds_nd] \
         cc $cc rc $rc stability_lag [dict get $stability lag] stability_rule [dict get $stability rule] \
@@ -857,7 +858,8 @@ proc mast::size_lv {words} {
     puts ""
     puts [release_table $released]
     puts [format "release: least ratio %.3f at %s, the rule asks %g" [dict get $release ratio] [dict get $release point] $::mast::release_rule]
-    puts [format "swing limit at slow_hot from the released nodes %.4f Vpp into %g ohm" $swing_limit $rl]
+    puts [format "swing limit from the released nodes %.4f Vpp at slow_hot and %.4f Vpp at tt into %g ohm" \
+        $swing_limit $swing_limit_tt $rl]
     puts ""
     puts [format "%-10s %8s %8s %8s %9s %9s %8s %8s" corner "f_A MHz" "f_B MHz" "f_M MHz" "G_Mout mS" "at DC mS" "f_u MHz" "lag deg"]
     dict for {corner data} $corners {
