@@ -3,13 +3,16 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 lassign [study_options sizing $argv] jobs fresh
 
 set study build/study
-set bench benches/stage_loop.sp
+set bench_decks {loop benches/stage_loop.sp drive benches/stage_drive.sp}
 set corners {tt slow_hot fast_cold}
 set rule $mast::stability_lag
-set fixed {-vdd 1.2 -rl 500 -cl 50p -iq 100u -swing 0.8}
-set keys {alpha n gamma lout vov lmirror vovm cc rc}
-set chosen {alpha 0.5 n 15 gamma 3 lout 0.35u vov 0.12 lmirror 2u vovm 0.25 cc 6p rc 500}
-set tutorial {alpha 0.2 n 50 gamma 5 lout 1u vov 0.12 lmirror 4u vovm 0.2 cc 6p rc 500}
+
+# one ngspice run a sizing, so that -jobs counts the cores in use
+set fixed {-vdd 1.2 -rl 500 -cl 50p -iq 100u -swing 0.8 -jobs 1}
+set keys {alpha n gamma lout vov lmirror vovm cc rc cascode lift rz cz}
+set chosen {alpha 0.5 n 15 gamma 3 lout 0.35u vov 0.12 lmirror 2u vovm 0.25 cc 6p rc 500 cascode 0.1 lift 0.11 rz 10k cz 2p}
+set tutorial {alpha 0.2 n 50 gamma 5 lout 1u vov 0.12 lmirror 4u vovm 0.2 cc 6p rc 500 cascode 1 lift 0 rz 0 cz 0}
+set undamped [dict replace $chosen rz 0 cz 0]
 set sweeps {
     alpha {0.2 0.3 0.4 0.5 0.6}
     n {10 12 15 20 25 50}
@@ -18,6 +21,10 @@ set sweeps {
     vov {0.10 0.12 0.15}
     vovm {0.2 0.25 0.3}
     lmirror {2u 4u}
+    cascode {0.1 0.15 0.25 0.5 1}
+    lift {0.05 0.08 0.11 0.14}
+    rz {5k 10k 20k}
+    cz {0.4p 1p 2p 4p}
 }
 set grid_axes {
     alpha {0.3 0.4 0.5}
@@ -26,7 +33,7 @@ set grid_axes {
     lout {0.35u 0.5u}
     vov {0.12 0.15}
 }
-set grid_fixed {lmirror 2u vovm 0.2 cc 4p rc 500}
+set grid_fixed {lmirror 2u vovm 0.2 cc 4p rc 500 cascode 0.1 lift 0.11 rz 10k cz 2p}
 set miller_cc {2p 3p 4p 6p 8p}
 set miller_rc {100 250 500 1k 2k}
 
@@ -66,8 +73,10 @@ dict for {swept values} $sweeps {
     }
 }
 lappend sweep_rows [list tutorial - [add_point $tutorial]]
+lappend sweep_rows [list undamped - [add_point $undamped]]
 set chosen_folder [point_folder $chosen]
 set tutorial_folder [point_folder $tutorial]
+set undamped_folder [point_folder $undamped]
 
 set grid_rows {}
 foreach alpha [dict get $grid_axes alpha] {
@@ -147,23 +156,42 @@ dict for {folder settings} $points {
 
 set bench_folders {}
 set bench_pending {}
+set drive_names {out_low_v out_high_v held_low_v held_high_v ring_low_mv ring_high_mv ring_mv}
 
-proc bench_prepare {build corner folder} {
-    set deck [mast::bench::deck $::bench [mast::bench::corner_header $corner [file join $build size ab_stage.spice]] $build]
-    lappend ::bench_folders $folder
-    set previous [file join $folder run.sp]
-    if {[file exists $previous] && [mast::read_file $previous] eq $deck && ![catch {mast::loop::figures $folder}]
-        && ![mast::ngspice_failed [file join $folder run.log]]} {
-        return
+proc bench_folder {build kind corner} {
+    if {$kind eq "loop"} {return [file join $build $corner]}
+    return [file join $build ${kind}_$corner]
+}
+
+# a drive run must print every figure of its deck
+proc bench_figures {kind folder} {
+    if {$kind eq "loop"} {return [mast::loop::figures $folder]}
+    set figures [mast::figures [file join $folder run.log]]
+    foreach name $::drive_names {
+        if {![dict exists $figures $name]} {mast::fail 2 "$folder printed no $name"}
     }
-    mast::prepare_run $folder $deck
-    lappend ::bench_pending $folder
+    return $figures
+}
+
+proc bench_prepare {build corner} {
+    foreach {kind path} $::bench_decks {
+        set folder [bench_folder $build $kind $corner]
+        set deck [mast::bench::deck $path [mast::bench::corner_header $corner [file join $build size ab_stage.spice]] $build]
+        lappend ::bench_folders [list $kind $folder]
+        set previous [file join $folder run.sp]
+        if {[file exists $previous] && [mast::read_file $previous] eq $deck && ![catch {bench_figures $kind $folder}]
+            && ![mast::ngspice_failed [file join $folder run.log]]} {
+            continue
+        }
+        mast::prepare_run $folder $deck
+        lappend ::bench_pending $folder
+    }
 }
 
 dict for {folder result} $sized {
     if {[dict get $result code] ne "0"} continue
     foreach corner $corners {
-        bench_prepare $folder $corner [file join $folder $corner]
+        bench_prepare $folder $corner
     }
 }
 
@@ -188,8 +216,10 @@ if {[dict get $sized $chosen_folder code] eq "0"} {
                 }
             }
             foreach corner $corners {
-                if {$changed} {file delete -force [file join $folder $corner]}
-                bench_prepare $folder $corner [file join $folder $corner]
+                if {$changed} {
+                    foreach kind [dict keys $bench_decks] {file delete -force [bench_folder $folder $kind $corner]}
+                }
+                bench_prepare $folder $corner
             }
             lappend miller_rows [list $cc $rc $folder]
         }
@@ -203,9 +233,10 @@ set pool_failed [bench_pool $bench_pending $jobs sizing]
 puts "benches done after [elapsed]"
 
 set benches {}
-foreach folder $bench_folders {
+foreach item $bench_folders {
+    lassign $item kind folder
     set failed [expr {$folder in $pool_failed || [mast::ngspice_failed [file join $folder run.log]]}]
-    if {!$failed && ![catch {mast::loop::figures $folder} values]} {
+    if {!$failed && ![catch {bench_figures $kind $folder} values]} {
         dict set benches $folder [dict create status ok figures $values]
     } else {
         dict set benches $folder [dict create status "failed $folder"]
@@ -241,11 +272,36 @@ proc extreme {function values} {
 proc least {values} {return [extreme min $values]}
 proc largest {values} {return [extreme max $values]}
 
+proc held {bench key target} {
+    set value [figure $bench $key]
+    return [expr {[string is double -strict $value] && abs($value - $target) <= 0.01}]
+}
+
+# the short reason of a refusal, with the release ratio or MND's VDS where the message gives them
+proc refusal_summary {result} {
+    set text [dict get $result refusal]
+    if {[dict get $result code] ne "3"} {
+        return [dict create label "failed, exit [dict get $result code]" kind failed ratio - vds -]
+    }
+    set summary [dict create label "refused, exit 3" kind other ratio - vds -]
+    if {[regexp {^node B does not let go at (\w+):.*\(ratio ([0-9.]+),} $text -> point ratio]} {
+        return [dict replace $summary label "refused, release at $point" kind release ratio $ratio]
+    }
+    if {[regexp {^MND sits at a VDS of ([0-9.]+) mV} $text -> vds]} {
+        return [dict replace $summary label "refused, MND VDS" kind floor vds $vds]
+    }
+    if {[string match "*below the 0.15 um minimum width*" $text]} {return [dict replace $summary label "refused, MN4 width" kind width]}
+    if {[string match "*short of the swing*" $text]} {return [dict replace $summary label "refused, swing" kind swing]}
+    if {[string match "*leaves MND no drain voltage*" $text]} {return [dict replace $summary label "refused, VBN headroom"]}
+    return $summary
+}
+
 # per-point summary over corners
 proc point_summary {folder} {
     set result [dict get $::sized $folder]
     if {[dict get $result code] ne "0"} {
-        return [dict create status refused code [dict get $result code] refusal [dict get $result refusal]]
+        return [dict merge [refusal_summary $result] \
+            [dict create status refused code [dict get $result code] refusal [dict get $result refusal]]]
     }
     set summary [dict create status sized]
     set ratios {}
@@ -253,16 +309,30 @@ proc point_summary {folder} {
     set local {}
     set ring {}
     set failed {}
+    set drive_ring {}
+    set out_low {}
+    set out_high {}
+    set drive_failed {}
+    set unheld {}
     foreach corner $::corners {
         lappend ratios [expr {[dict get $result param f_a_$corner] / [dict get $result param f_u_$corner]}]
-        set bench [file join $folder $corner]
-        if {![bench_ok $bench]} {
+        set bench [bench_folder $folder loop $corner]
+        if {[bench_ok $bench]} {
+            lappend pm [figure $bench pm_deg]
+            lappend local [figure $bench pm_local_deg]
+            lappend ring [figure $bench ring_mv]
+        } else {
             lappend failed $corner
+        }
+        set bench [bench_folder $folder drive $corner]
+        if {![bench_ok $bench]} {
+            lappend drive_failed $corner
             continue
         }
-        lappend pm [figure $bench pm_deg]
-        lappend local [figure $bench pm_local_deg]
-        lappend ring [figure $bench ring_mv]
+        lappend drive_ring [figure $bench ring_mv]
+        lappend out_low [figure $bench out_low_v]
+        lappend out_high [figure $bench out_high_v]
+        if {!([held $bench held_low_v 0.3] && [held $bench held_high_v 0.9])} {lappend unheld $corner}
     }
     dict set summary failed $failed
     dict set summary lag [dict get $result param stability_lag]
@@ -270,15 +340,25 @@ proc point_summary {folder} {
     dict set summary pm [least $pm]
     dict set summary local [least $local]
     dict set summary ring [largest $ring]
+    dict set summary drive_failed $drive_failed
+    dict set summary unheld $unheld
+    dict set summary drive_ring [largest $drive_ring]
+    dict set summary out_low [largest $out_low]
+    dict set summary out_high [least $out_high]
     return $summary
 }
 
 # sweep records
 
+set release_names [dict keys $mast::release_points]
 set header {sweep value folder arguments exit refusal qb qc qd qb_nominal qc_nominal qd_nominal qc_op sensitivity
-    sigma_iq_estimate swing_limit area_um2 n_eff worst_lag stable}
+    sigma_iq_estimate sigma_mirrors sigma_vbn swing_limit swing_limit_rails area_um2 n_eff worst_lag stable
+    release_ratio}
+foreach point $release_names {lappend header release_ratio_$point}
+lappend header mnd_vds_fast_cold_mv
 foreach corner $corners {
-    foreach key {f_a_mhz f_b_mhz f_mir_mhz f_u_mhz lag_deg bench pm_deg pm_local_deg ugf_mhz ring_mv crossings} {
+    foreach key {f_a_mhz f_b_mhz f_mir_mhz f_u_mhz lag_deg bench pm_deg pm_local_deg ugf_mhz ring_mv crossings
+            drive_bench out_low_v out_high_v held_low_v held_high_v ring_low_mv ring_high_mv} {
         lappend header ${key}_$corner
     }
 }
@@ -299,15 +379,21 @@ foreach item $sweep_rows {
     foreach key {qb qc qd qb_nominal qc_nominal qd_nominal} {lappend row [param $result $key]}
     lappend row [number [expr {[dict get $param idr_op] / [dict get $param iq_op]}]]
     lappend row [number [expr {1.0 / (2 * [dict get $settings alpha])}]]
-    lappend row [param $result sigma_iq_estimate] [param $result swing_limit] [number [dict get $result area]]
-    lappend row [param $result n_eff] [param $result stability_lag] [param $result stable %d]
+    foreach key {sigma_iq_estimate sigma_mirrors sigma_vbn swing_limit swing_limit_rails} {lappend row [param $result $key]}
+    lappend row [number [dict get $result area]]
+    lappend row [param $result n_eff] [param $result stability_lag] [param $result stable %d] [param $result release_ratio]
+    foreach point $release_names {lappend row [param $result release_ratio_$point]}
+    lappend row [param $result mnd_vds_fast_cold %.6g 1e3]
     foreach corner $corners {
         foreach key {f_a f_b f_mir f_u} {lappend row [param $result ${key}_$corner %.6g 1e-6]}
         lappend row [param $result lag_$corner]
-        set bench [file join $folder $corner]
+        set bench [bench_folder $folder loop $corner]
         lappend row [dict get $benches $bench status]
         foreach key {pm_deg pm_local_deg ugf_mhz ring_mv} {lappend row [figure $bench $key]}
         lappend row [figure $bench crossings %d]
+        set bench [bench_folder $folder drive $corner]
+        lappend row [dict get $benches $bench status]
+        foreach key {out_low_v out_high_v held_low_v held_high_v ring_low_mv ring_high_mv} {lappend row [figure $bench $key]}
     }
     lappend rows $row
 }
@@ -319,21 +405,24 @@ set rows {}
 foreach item $miller_rows {
     lassign $item cc rc folder
     foreach corner $corners {
-        set bench [file join $folder $corner]
+        set bench [bench_folder $folder loop $corner]
+        set drive [bench_folder $folder drive $corner]
         set row [list $cc $rc $corner $bench [dict get $benches $bench status]]
         foreach key {pm_deg pm_local_deg ugf_mhz ring_mv} {lappend row [figure $bench $key]}
-        lappend row [figure $bench crossings %d]
+        lappend row [figure $bench crossings %d] [dict get $benches $drive status]
+        foreach key {out_low_v out_high_v held_low_v held_high_v ring_mv} {lappend row [figure $drive $key]}
         lappend rows $row
     }
 }
-write_tsv [file join $study miller.tsv] {cc rc corner folder bench pm_deg pm_local_deg ugf_mhz ring_mv crossings} $rows
+write_tsv [file join $study miller.tsv] {cc rc corner folder bench pm_deg pm_local_deg ugf_mhz ring_mv crossings
+    drive_bench out_low_v out_high_v held_low_v held_high_v drive_ring_mv} $rows
 
 # grid records
 
-set grid_header [concat $keys {folder exit refusal}]
+set grid_header [concat $keys {folder exit refusal release_ratio mnd_vds_fast_cold_mv}]
 foreach corner $corners {lappend grid_header lag_$corner}
 foreach corner $corners {lappend grid_header pm_local_$corner}
-lappend grid_header worst_lag least_pm_local within_rule
+lappend grid_header drive_ring_mv worst_lag least_pm_local within_rule
 set rows {}
 foreach item $grid_rows {
     lassign $item settings folder
@@ -342,12 +431,13 @@ foreach item $grid_rows {
     foreach key $keys {lappend row [dict get $settings $key]}
     lappend row $folder [dict get $result code]
     if {[dict get $result code] ne "0"} {
-        lappend row [dict get $result refusal]
+        set refusal [refusal_summary $result]
+        lappend row [dict get $result refusal] [dict get $refusal ratio] [dict get $refusal vds]
         while {[llength $row] < [llength $grid_header]} {lappend row -}
         lappend rows $row
         continue
     }
-    lappend row -
+    lappend row - [param $result release_ratio] [param $result mnd_vds_fast_cold %.6g 1e3]
     set lags {}
     foreach corner $corners {
         lappend lags [param $result lag_$corner]
@@ -355,12 +445,12 @@ foreach item $grid_rows {
     }
     set locals {}
     foreach corner $corners {
-        set bench [file join $folder $corner]
+        set bench [bench_folder $folder loop $corner]
         lappend locals [expr {[bench_ok $bench] ? [figure $bench pm_local_deg] : "failed"}]
         lappend row [lindex $locals end]
     }
     set worst [largest $lags]
-    lappend row $worst [least $locals] [expr {$worst <= $rule}]
+    lappend row [dict get [point_summary $folder] drive_ring] $worst [least $locals] [expr {$worst <= $rule}]
     lappend rows $row
 }
 set grid_records $rows
@@ -369,13 +459,19 @@ write_tsv [file join $study grid.tsv] $grid_header $rows
 # tables
 
 set sweep_header {value Q_B "Q_C pred" "Q_C op" "Q_D x 1e3" "1/(2 alpha)" sigma "swing limit (Vpp)" "area (um2)"
-    "worst lag (deg)" "worst f_a/f_u" "least PM (deg)" "least local PM (deg)" "largest ring (mV)"}
+    "least release ratio" "MND VDS fast_cold (mV)" "worst lag (deg)" "worst f_a/f_u" "least PM (deg)"
+    "least local PM (deg)" "largest step ring (mV)" "largest drive ring (mV)" "highest out_low (V)"
+    "lowest out_high (V)"}
 
 proc sweep_table_row {value folder} {
     set result [dict get $::sized $folder]
     set summary [point_summary $folder]
+    set width [llength $::sweep_header]
     if {[dict get $summary status] eq "refused"} {
-        return [list $value "refused (exit [dict get $summary code])" - - - - - - - - - - - -]
+        set row [list $value [dict get $summary label] - - - - - - - \
+            [number [dict get $summary ratio] %.2f] [number [dict get $summary vds] %.1f]]
+        while {[llength $row] < $width} {lappend row -}
+        return $row
     }
     set param [dict get $result param]
     set settings [dict get $::points $folder]
@@ -384,14 +480,22 @@ proc sweep_table_row {value folder} {
         [number [expr {1e3 * [dict get $param qd]}] %.2f] \
         [number [expr {1.0 / (2 * [dict get $settings alpha])}] %.2f] \
         [param $result sigma_iq_estimate %.3f] [param $result swing_limit %.3f] \
-        [number [dict get $result area] %.0f] [number [dict get $summary lag] %.1f] \
+        [number [dict get $result area] %.0f] [param $result release_ratio %.2f] \
+        [param $result mnd_vds_fast_cold %.1f 1e3] [number [dict get $summary lag] %.1f] \
         [number [dict get $summary ratio] %.2f]]
     if {[llength [dict get $summary failed]]} {
-        set note "failed at [join [dict get $summary failed] {, }]"
-        return [concat $row [list $note - -]]
+        lappend row "failed at [join [dict get $summary failed] {, }]" - -
+    } else {
+        lappend row [number [dict get $summary pm] %.1f] [number [dict get $summary local] %.1f] \
+            [number [dict get $summary ring] %.3f]
     }
-    return [concat $row [list [number [dict get $summary pm] %.1f] [number [dict get $summary local] %.1f] \
-        [number [dict get $summary ring] %.3f]]]
+    if {[llength [dict get $summary drive_failed]]} {
+        lappend row "failed at [join [dict get $summary drive_failed] {, }]" - -
+        return $row
+    }
+    set ring [number [dict get $summary drive_ring] %.3f]
+    if {[llength [dict get $summary unheld]]} {append ring ", not held at [join [dict get $summary unheld] {, }]"}
+    return [concat $row [list $ring [number [dict get $summary out_low] %.3f] [number [dict get $summary out_high] %.3f]]]
 }
 
 proc describe {settings} {
@@ -404,8 +508,10 @@ proc describe {settings} {
 
 set sections {}
 lappend sections "The chosen point is [describe $chosen].\
-Every sweep row changes one argument of it. Extremes are taken over tt, slow_hot and fast_cold.\
-A PM of \"-\" means that the outer loop crossed unity more than once or that the step still rang by 1 mV or more at some corner."
+Every sweep row changes one argument of it. Extremes are taken over tt, slow_hot and fast_cold, and the drive ring\
+over both held points as well.\
+A PM of \"-\" means that the outer loop crossed unity more than once or that the step still rang by 1 mV or more at some corner.\
+A drive ring marked \"not held\" comes from a follower that stayed more than 10 mV from its held point."
 set refusals {}
 dict for {swept values} $sweeps {
     set rows {}
@@ -419,17 +525,22 @@ dict for {swept values} $sweeps {
     }
     lappend sections [rst_table "Sweep of $swept" [lreplace $sweep_header 0 0 $swept] $rows]
 }
-lappend sections [rst_table "Tutorial point ([describe $tutorial])" \
-    [lreplace $sweep_header 0 0 point] [list [sweep_table_row tutorial $tutorial_folder]]]
-if {[dict get $sized $tutorial_folder code] ne "0"} {
-    lappend refusals "tutorial point: [dict get $sized $tutorial_folder refusal]"
+foreach name {tutorial undamped} caption [list "Tutorial point ([describe $tutorial])" \
+        "Chosen point without the damping RC (-rz 0, -cz 0)"] {
+    set folder [set ${name}_folder]
+    lappend sections [rst_table $caption [lreplace $sweep_header 0 0 point] [list [sweep_table_row $name $folder]]]
+    if {[dict get $sized $folder code] ne "0"} {
+        lappend refusals "$name point: [dict get $sized $folder refusal]"
+    }
 }
 if {[llength $refusals]} {
     lappend sections "Refused points:\n\n[join [lmap line $refusals {string cat "* " $line}] \n]"
 }
 
 # miller tables, cc down and rc across
-foreach key {pm_deg pm_local_deg} caption {"Least PM (deg) of the Miller network" "Least local PM (deg) of the Miller network"} {
+foreach kind {loop loop drive} key {pm_deg pm_local_deg ring_mv} function {least least largest} format {%.1f %.1f %.3f} \
+        caption {"Least PM (deg) of the Miller network" "Least local PM (deg) of the Miller network"
+            "Largest drive ring (mV) of the Miller network"} {
     set rows {}
     foreach cc $miller_cc {
         set row [list $cc]
@@ -437,7 +548,7 @@ foreach key {pm_deg pm_local_deg} caption {"Least PM (deg) of the Miller network
             set folder [file join $study miller cc${cc}_rc$rc]
             set values {}
             foreach corner $corners {
-                set bench [file join $folder $corner]
+                set bench [bench_folder $folder $kind $corner]
                 if {![dict exists $benches $bench]} {
                     lappend values -
                 } elseif {![bench_ok $bench]} {
@@ -449,7 +560,7 @@ foreach key {pm_deg pm_local_deg} caption {"Least PM (deg) of the Miller network
             if {"failed" in $values} {
                 lappend row failed
             } else {
-                lappend row [number [least $values] %.1f]
+                lappend row [number [$function $values] $format]
             }
         }
         lappend rows $row
@@ -461,14 +572,24 @@ foreach key {pm_deg pm_local_deg} caption {"Least PM (deg) of the Miller network
 # grid summary
 set inside {}
 set outside {}
-set refused 0
+set refused [dict create release 0 floor 0 width 0 swing 0 other 0 failed 0]
+set grid_refusals {}
 set unknown 0
+set grid_ringing 0
 set exit_column [lsearch $grid_header exit]
-foreach row $grid_records {
+set ring_column [lsearch $grid_header drive_ring_mv]
+foreach item $grid_rows row $grid_records {
+    lassign $item settings folder
     if {[lindex $row $exit_column] ne "0"} {
-        incr refused
+        set kind [dict get [refusal_summary [dict get $sized $folder]] kind]
+        dict incr refused $kind
+        if {$kind eq "width"} continue
+        lappend grid_refusals "[describe [dict filter $settings script {key value} {dict exists $grid_axes $key}]]:\
+            [dict get $sized $folder refusal]"
         continue
     }
+    set ring [lindex $row $ring_column]
+    if {![string is double -strict $ring] || $ring >= 1} {incr grid_ringing}
     set local [lindex $row end-1]
     if {![string is double -strict $local]} {
         incr unknown
@@ -476,14 +597,23 @@ foreach row $grid_records {
     }
     if {[lindex $row end]} {lappend inside $local} else {lappend outside $local}
 }
-set line "Of the [llength $grid_records] points of the calibration grid (-lmirror 2u, -vovm 0.2, -cc 4p, -rc 500),\
-[llength $inside] lie within the rule of [format %g $rule] degrees of worst lag with a least local PM of\
-[expr {[llength $inside] ? [format %.1f [tcl::mathfunc::min {*}$inside]] : "-"}] degrees, and the\
+set total_refused [tcl::mathop::+ {*}[dict values $refused]]
+set line "Of the [llength $grid_records] points of the calibration grid ([describe $grid_fixed]),\
+the sizing refused or failed on $total_refused: [dict get $refused release] by the release check,\
+[dict get $refused floor] by MND's floor, [dict get $refused width] by MN4's minimum width,\
+[dict get $refused swing] by the swing check,\
+[dict get $refused other] by other checks and [dict get $refused failed] with a failed run.\
+Of the [expr {[llength $grid_records] - $total_refused}] sized points, [llength $inside] lie within the rule of\
+[format %g $rule] degrees of worst lag with a least local PM of\
+[expr {[llength $inside] ? [format %.1f [tcl::mathfunc::min {*}$inside]] : "-"}] degrees, and\
 [llength $outside] outside it reach a least local PM of\
-[expr {[llength $outside] ? [format %.1f [tcl::mathfunc::min {*}$outside]] : "-"}] degrees."
-if {$refused} {append line " $refused points were refused by the sizing."}
-if {$unknown} {append line " $unknown points have no local PM or a failed bench at some corner."}
+[expr {[llength $outside] ? [format %.1f [tcl::mathfunc::min {*}$outside]] : "-"}] degrees.\
+In the drive bench, $grid_ringing of the sized points ring by 1 mV or more or have no figure at some corner."
+if {$unknown} {append line " $unknown of the sized points have no local PM or a failed bench at some corner."}
 lappend sections $line
+if {[llength $grid_refusals]} {
+    lappend sections "Grid points refused or failed other than by MN4's width:\n\n[join [lmap line $grid_refusals {string cat "* " $line}] \n]"
+}
 mast::write_file [file join $study tables.rst] [join $sections \n\n]\n
 
 # figures
@@ -491,11 +621,10 @@ mast::write_file [file join $study tables.rst] [join $sections \n\n]\n
 set figures doc/figures
 set scratch [file join $study figures]
 file mkdir $figures $scratch
-set terminal "set terminal pngcairo size 800,500 font 'sans,10'"
-
-proc plot {name script} {
+proc plot {name script {height 500}} {
     set path [file join $::scratch $name.gp]
-    mast::write_file $path "$::terminal\nset output '[file join $::figures $name.png]'\n$script\n"
+    set terminal "set terminal pngcairo size 800,$height font 'sans,10'"
+    mast::write_file $path "$terminal\nset output '[file join $::figures $name.png]'\n$script\n"
     if {[catch {exec gnuplot $path} message]} {
         puts stderr "sizing study: gnuplot failed on $path: $message"
         exit 1
@@ -521,6 +650,27 @@ if {[llength $panels]} {
         append script "\nset title '$title, tt'\nplot '$step' using (\$1*1e6):2 with lines lw 1.5 notitle"
     }
     plot step "$script\nunset multiplot"
+}
+
+# drive followers of the chosen point with and without the damping RC, as moves from the level before the kick
+set drive_corner slow_hot
+set panels {}
+foreach folder [list $chosen_folder $undamped_folder] title {"chosen point" "chosen point without the damping RC"} {
+    set bench [bench_folder $folder drive $drive_corner]
+    if {![bench_ok $bench]} continue
+    set path [file join $bench drive.txt]
+    set first [regexp -all -inline {\S+} [lindex [split [mast::read_file $path] \n] 0]]
+    lappend panels $path $title [lindex $first 1] [lindex $first 3]
+}
+if {[llength $panels]} {
+    set script "set multiplot layout [expr {[llength $panels] / 4}],1\nset xrange \[0.9:1.6\]\nset grid"
+    append script "\nset xlabel 'time (us)'\nset ylabel 'move of v(out) (mV)'\nset key below"
+    foreach {path title low high} $panels {
+        append script "\nset title '$title, [string map {_ \\_} $drive_corner]'"
+        append script "\nplot '$path' using (\$1*1e6):((\$2-$low)*1e3) with lines lw 1.5 title 'held at 0.3 V', \\"
+        append script "\n     '' using (\$3*1e6):((\$4-$high)*1e3) with lines lw 1.5 title 'held at 0.9 V'"
+    }
+    plot drive "$script\nunset multiplot" 650
 }
 
 # local margin against lag over the grid
@@ -588,11 +738,11 @@ set y2label 'local PM at the worst corner (deg)'
 set ytics nomirror
 set y2tics
 set offsets graph 0.03, graph 0.03, 0, 0
-set key right center opaque
+set key below
 plot '$path' using 1:2 with linespoints pt 7 title 'Q_B', \\
      '' using 1:3 with linespoints pt 5 title 'Q_C predicted', \\
      '' using 1:4 with points pt 4 ps 1.2 title 'Q_C from the op', \\
      '' using 1:5 axes x1y2 with linespoints pt 9 dashtype 2 title 'local PM'"
 
-set pictures [lmap name {step lag_margin poles_n quality_alpha} {file join $figures $name.png}]
+set pictures [lmap name {step drive lag_margin poles_n quality_alpha} {file join $figures $name.png}]
 puts "study done after [elapsed]: [file join $study tables.rst], [join $pictures {, }]"
