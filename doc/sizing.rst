@@ -69,7 +69,7 @@ lag                     phase of G_Mout(f_u) against its DC value: the mirror no
 
 The first term of g_A is the adaptive load: MPD near the edge of triode has a large gds, and its drain node divides the current between MP4 and MPD's own output conductance. With the damping RC, 1/RZ is added to g_B for the poles and f_u, because RZ loads node B above 1/(2 pi RZ CZ). G_Mout at DC sees no RC, and the tool prints and writes both (``gmout`` near f_u and ``gmout_dc``).
 
-The stability rule is that the lag stays within 40 degrees at every corner. It comes from the calibration grid of the sizing study below, in which every point within the rule kept a margin of at least 39 degrees in the loop broken at the stage output, while points beyond it fell to 2.4 degrees. The tool prints f_A, f_B, the mirror node pole f_M, G_Mout, f_u and the lag at tt, slow_hot and fast_cold, then one verdict line, for example::
+The stability rule is that the lag stays within 40 degrees at every corner. It was set on a calibration grid of stages without the release of node B, in which every point within the rule kept a margin of at least 39 degrees in the loop broken at the stage output, while points beyond it fell to 2.4 degrees. On the line driver's topology (narrow MN4, lift and damping RC) the same grid keeps only 29.2 degrees within the rule (sizing study below), so there the rule is a first screen and the stage loop bench decides. The tool prints f_A, f_B, the mirror node pole f_M, G_Mout, f_u and the lag at tt, slow_hot and fast_cold, then one verdict line, for example::
 
    stability: the mirror poles take 37.4 degrees at G_Mout/(2 pi C_L) at fast_cold, the rule allows 40; the follower is expected to settle at 50 pF without a load resistor
 
@@ -153,6 +153,15 @@ landed           0.394          1.139           0.394          0.903           <
 
 The ringing case oscillates near 52 MHz at the low held point, and the test requires more than 1 mV there, less than 1 mV for the damped case and less than 0.2 V of ``out_low_v`` for both. The landed line driver stops at 0.394 V, so its follower never reaches 0.3 V.
 
+``benches/stage_drive.sp`` is the same bench on ``ab_stage`` with the ideal bias of the stage bench (``ab_stage_bias.spice``), as ``benches/stage_loop.sp`` is the loop bench on the stage. Its three copies share the bias sources and the reference of the IB mirror, and its held points, kicks, step limit and figures are those of the drive bench. It also writes the two followers' outputs to ``drive.txt``. The stretch rows ``stage_drive_out_low`` (at most 0.2 V), ``stage_drive_out_high`` (at least 1.0 V) and ``stage_drive_ring`` (at most 1 mV) are on ``ab_stage``, and the sizing study runs the bench on every sized point. ``tests/drive.test`` runs it at tt on the cases of ``tests/cases/drive``: the line driver's stage (``stage_damped``), the same stage with RZ and MC taken out (``stage_ringing``) and a behavioural stage that rings only above mid-supply (``stage_high_ring``). A build folder without the ideal bias must fail the run. A run of the test file on 2026-12-25 gave the figures below.
+
+===============  =============  ==============  =============  ==============  =============  ==============
+case             out_low_v V    out_high_v V    held_low_v V   held_high_v V   ring_low_mv    ring_high_mv
+===============  =============  ==============  =============  ==============  =============  ==============
+stage_ringing    0.048          1.139           0.303          0.903           109.8          0.62
+stage_damped     0.048          1.139           0.303          0.903           < 1e-7         < 1e-7
+===============  =============  ==============  =============  ==============  =============  ==============
+
 Argument checks
 ---------------
 
@@ -191,131 +200,226 @@ The first swing check, before the closure, is a first-order estimate from the ta
 Sizing study
 ------------
 
-The study below was run on the sizing before the release of node B was built, with MN4 as wide as MND, no lift and no damping RC, and with the first stage limited at 0.6 uA. It has not been rerun since, so its tables hold neither the release ratio, nor ``ring_mv`` at the drive limits, nor MND's VDS, nor the VBN share of sigma, and its figures are those of that sizing.
+``make study`` runs ``study/sizing.tcl``. It sizes every point with ``mast size lv`` in its own folder under ``build/study/points``, one ngspice run at a time for each sizing (``-jobs 1``), and runs the stage loop bench and the stage drive bench on the point's schematic at tt, slow_hot and fast_cold. The tables below are written to ``build/study/tables.rst`` and the figures to ``doc/figures``. A point whose arguments, tool and tables are unchanged is reused, and ``-fresh`` clears ``build/study`` first. Every table and figure of this section comes from one run of ``tclsh study/sizing.tcl -jobs 4 -fresh`` on 2026-12-25, which sized 142 points and ran 558 bench decks in 651 s on 4 cores.
 
-``make study`` runs ``study/sizing.tcl``. It sizes every point with ``mast size lv`` in its own folder under ``build/study/points``, runs the stage loop bench on the point's schematic at tt, slow_hot and fast_cold, and writes the tables below to ``build/study/tables.rst`` and the figures to ``doc/figures``. It reuses a point whose arguments, tool and tables are unchanged, and ``-fresh`` clears ``build/study`` first. Every figure of this section comes from one run of ``tclsh study/sizing.tcl -jobs 8 -fresh`` on 2026-12-25, after the servo change of the closure, which took 2 min 37 s on 8 cores.
+The line driver's point is alpha 0.5, n 15, gamma 3, ``-lout 0.35u``, ``-vov 0.12``, ``-lmirror 2u``, ``-vovm 0.25``, ``-cc 6p``, ``-rc 500``, ``-cascode 0.1``, ``-lift 0.11``, ``-rz 10k`` and ``-cz 2p``. Each sweep changes one argument of it, and the extremes are taken over the three corners, and for the drive bench over both held points as well.
 
-The line driver's point is alpha 0.5, n 15, gamma 3, ``-lout 0.35u``, ``-vov 0.12``, ``-lmirror 2u``, ``-vovm 0.25``, ``-cc 6p`` and ``-rc 500``. Each sweep changes one argument of it, and the extremes are taken over the three corners. A PM of "-" means that the outer loop crossed unity more than once or that the step still rang by 1 mV or more at some corner. The local PM is the margin of the loop broken at the stage output, Q_D is the prediction of equation (35c) with the effective ratio, the sensitivity of I_Q to a mirror error is 1/(2 alpha) (R1), sigma is the tool's estimate of sigma(I_Q)/I_Q, and the area is the sum of W L over the stage's devices.
+=========================  ===================================================================
+column                     meaning
+=========================  ===================================================================
+Q_D x 1e3                  prediction of equation (35c) with the effective ratio
+1/(2 alpha)                sensitivity of I_Q to a mirror error (R1)
+sigma                      the tool's estimate of sigma(I_Q)/I_Q, the VBN share included
+area                       sum of W L over the stage's devices, RZ and MC included
+least release ratio        least ratio of IB2 to MN4's current over the four release points
+MND VDS fast_cold          quiescent drain voltage of MND at fast_cold
+least PM                   outer margin of the stage loop bench; "-" where the outer loop
+                           crossed unity more than once or the step still rang by 1 mV or
+                           more at some corner
+least local PM             margin of the loop broken at the stage output
+largest step ring          ``ring_mv`` of the stage loop bench
+largest drive ring         ``ring_mv`` of the stage drive bench; "not held" would mark a
+                           follower more than 10 mV from its held point
+highest out_low            worst ``out_low_v`` of the stage drive bench
+lowest out_high            worst ``out_high_v`` of the stage drive bench
+=========================  ===================================================================
 
-Stability decides the point. The driver-node pole f_A falls with n and with the output length, and G_Mout/(2 pi C_L) hardly moves, so f_A crosses it near n = 25 (``poles_n.png``). With n = 50 the local margin falls to 7.7 degrees, and with L = 1 um to 27 degrees. Within that limit the choices are:
+A refused point gives the check that refused it, with the release ratio where that check is the release, and a point whose sizing failed gives its exit code.
 
-* n 15 is the largest ratio whose worst lag stays inside the rule with room. n 20 is beyond it (53 degrees), and n 12 raises Q_C from 0.323 to 0.403 against the limit of 0.45.
-* alpha 0.5 halves the sensitivity of the tutorial's 0.2 and gives a measured Q_C of 0.323. A larger alpha also raises the local margin (``quality_alpha.png``), but alpha 0.6 brings Q_B below the 2 of the stretch row ``qb``.
-* gamma 3 keeps the predicted Q_B at 2.12. A smaller gamma lowers G_Mout, and with it f_u, so it buys margin at the cost of Q_B (1.73 at gamma 2).
-* L = 0.35 um is the shortest characterised length. At 0.5 um the worst lag is 47 degrees, beyond the rule.
-* ``-vov 0.12``: 0.10 V widens the output pair and puts the lag beyond the rule, and 0.15 V is refused by the swing check at slow_hot.
-* ``-lmirror 2u``, the shortest length the plan allows for M1 to M3, and ``-vovm 0.25``. At 4 um the mirror node pole alone takes the lag to 65 degrees. A higher saturation voltage of the mirrors raises that pole but takes gate drive from MNO, and the swing limit falls from 0.94 Vpp at 0.25 V to 0.90 Vpp at 0.3 V.
-* The Miller network is 6 pF and 500 ohm. The outer margin is 70 to 94 degrees over the whole network sweep, so the aim of 65 degrees is met everywhere. C_C sets the local margin (41 degrees at 2 pF, 53 at 6 pF) and R_C moves it little. 6 pF leaves a unity-gain frequency of 2.2 MHz.
+The chosen point meets every stretch row of ``ab_stage`` at the three corners. Its outer margin is 86.4 to 86.9 degrees, its local margin 45.6 degrees at slow_hot (49.7 at tt, 53.3 at fast_cold), and the 10 mV step and both held followers settle with less than 1e-7 mV of ring. The swept output reaches 0.039 to 0.070 V and 1.116 to 1.152 V. The least release ratio is 1.62 at fast_cold, MND sits at 73.2 mV there, and sigma is 0.063, of which the VBN path gives 0.030. The figure below shows its held followers at slow_hot beside the same sizing without the damping RC, whose follower at 0.3 V oscillates near 52 MHz.
 
-The stability rule was set on the calibration grid of 108 points (alpha 0.3 to 0.5, n 15 to 25, gamma 1.5 to 3, L of 0.35 and 0.5 um, ``-vov`` 0.12 and 0.15, with ``-lmirror 2u``, ``-vovm 0.2`` and 4 pF and 500 ohm). Of these, 18 lie within the rule with a least local PM of 39.0 degrees, and the 90 outside it reach 2.4 degrees. Per corner, no corner with a lag under 40 degrees had a local PM below 32 degrees (``lag_margin.png``). Slow_hot lies lowest, so the rule is least conservative there.
+.. image:: figures/drive.png
 
-.. image:: figures/lag_margin.png
+The other points fail for the reasons below.
+
+* The release check refuses ``-cascode`` 0.25, 0.5 and 1, with ratios of 0.93, 0.58 and 0.40 at fast_cold. At 0.15 the ratio is 1.32, just above the rule, and ``out_low_v`` rises to 0.108 V.
+* MN4 would fall under its 0.15 um minimum at n 25 (0.13 um), n 50 (0.06 um) and ``-vov 0.15`` (0.11 um), because MND narrows as n and the saturation voltage rise.
+* The sizings at ``-vovm 0.2``, ``-lift 0.05`` and ``-lift 0.14`` fail with exit 2, and so does the drive run of ``-lift 0.08`` at slow_hot. Each of these ngspice logs warns of a singular matrix at the internal node of RZ (``xrz.nr1#i2``) and then converges by gmin stepping, and ``mast`` counts every singular-matrix warning as a failed run. These points are not judged. The drive run of ``-lift 0.08`` printed its figures (a ring under 1e-7 mV), but they are not used.
+* alpha 0.2 (187 mV), alpha 0.3 (77 mV) and ``-lmirror 4u`` (110 mV) ring in the drive bench at the point held at 0.9 V. Their local margins are 5.8, 29.4 and 24.8 degrees, and their outer loops and steps still settle.
+* Without the damping RC the chosen point keeps an outer margin of 87.4 degrees, but its local margin falls to 20.5 degrees at slow_hot and the follower held at 0.3 V rings by 143 mV.
+* n 20 (34.4 degrees), ``-lout 0.5u`` (34.7), ``-lout 1u`` (11.2), ``-cz 0.4p`` (27.6) and ``-cz 1p`` (38.6) settle in both benches but stay under the 40 degrees of ``stage_pm_local``.
+* Q_C from the operating point is 0.453 at n 10, above the 0.45 of ``stage_qc``. Q_B falls under 2 at alpha 0.6 (1.99), gamma 1.5 (1.51) and gamma 2 (1.75).
+* The tutorial point passes the release check (1.44 at slow_hot) but lies far beyond the stability rule (149 degrees of lag). Its step grows into an oscillation between about 0.24 and 1.06 V at tt, and its held followers ring by up to 146 mV.
+
+.. image:: figures/step.png
+
+The chosen arguments stand against their neighbours as follows.
+
+* n 15 keeps the release ratio at 1.62. At n 20 it falls to 1.33 and the local margin to 34.4 degrees, and at n 12 Q_C rises from 0.306 to 0.378.
+* alpha 0.5 halves the sensitivity of the tutorial's 0.2. alpha 0.4 leaves 40.6 degrees of local margin, and alpha 0.6 brings Q_B under 2 and the release ratio to 1.46 (``quality_alpha.png``).
+* gamma 3 keeps Q_B at 2.14, and a smaller gamma buys a few degrees of local margin at the cost of Q_B.
+* L = 0.35 um is the shortest characterised length. At 0.5 um the worst lag is 40.1 degrees, beyond the rule.
+* ``-vov 0.12``. At 0.10 V the release ratio falls to 1.31, and at 0.15 V MN4 is too narrow.
+* ``-lmirror 2u`` and ``-vovm 0.25``. At 4 um the mirror node pole takes the lag to 51.5 degrees, and 0.3 V takes gate drive from MNO (swing limit 0.940 Vpp, ``out_high_v`` 1.100 V).
+* ``-cascode 0.1`` and ``-lift 0.11``. A wider MN4 is refused or sits at the rule, and a lift of 0.08 V leaves MND 54.7 mV at fast_cold.
+* ``-rz 10k`` and ``-cz 2p``. Every RC of the sweeps settles the released state, and the local margin at slow_hot rises with both (41.7 degrees at 5 kohm, 47.0 at 20 kohm, 38.6 at 1 pF, 50.0 at 4 pF). 2 pF is the smallest capacitor that keeps 40 degrees at 10 kohm, and MC takes 164 um2 of the stage's 275 um2.
+* The Miller network is 6 pF and 500 ohm. The outer margin runs from 57.8 to 96.9 degrees over the network sweep, so the aim of 65 degrees is missed at 2 pF with R_C up to 1 kohm. C_C sets the local margin (29.6 degrees at 2 pF, 45.6 at 6 pF) and R_C moves it little. No network rings in the drive bench. 6 pF leaves a unity-gain frequency of 2.7 MHz.
 
 .. image:: figures/poles_n.png
 
 .. image:: figures/quality_alpha.png
 
-The step of the tutorial point grows into an oscillation between about 0.46 and 1.02 V, while the line driver's point settles in about 0.2 us without ringing:
+The stability rule was first set on a calibration grid of stages with MN4 as wide as MND, no lift and no RC. The grid keeps its axes (alpha 0.3 to 0.5, n 15 to 25, gamma 1.5 to 3, L of 0.35 and 0.5 um, ``-vov`` 0.12 and 0.15, with ``-lmirror 2u``, ``-vovm 0.2`` and 4 pF and 500 ohm), and it is now sized with ``-cascode 0.1``, ``-lift 0.11``, ``-rz 10k`` and ``-cz 2p``, so the rule is recalibrated on the line driver's topology. The release check and MND's floor refuse none of the 108 points. MN4's minimum width refuses 63 (every point at ``-vov 0.15`` and every one at n 25 with L = 0.35 um), and 2 sizings fail with the singular-matrix warning above, which leaves 43. Of these, 7 lie within the rule with a least local PM of 29.2 degrees (alpha 0.5, n 20, gamma 1.5, L = 0.35 um, at slow_hot), and the 35 beyond it reach 3.1 degrees. One more point within the rule has a failed loop run at tt with the same warning. Only 2 of the 7 keep 40 degrees at every corner, so on this topology the rule of 40 degrees of lag no longer keeps the margin of ``stage_pm_local``, and the stage loop bench decides. None of the points within the rule rings in the drive bench, and the 13 that ring by 1 mV or more all lie beyond it. Slow_hot lies lowest in ``lag_margin.png``, so the rule is least conservative there.
 
-.. image:: figures/step.png
+.. image:: figures/lag_margin.png
 
 .. table:: Sweep of alpha
 
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   alpha  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest ring (mV)
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   0.2    2.940  0.735     0.452   18.07      2.50         0.056  0.942              533         96.9             0.73           87.4            14.2                  0.000
-   0.3    2.566  0.519     0.421   15.82      1.67         0.055  0.942              175         60.1             0.99           86.9            36.8                  0.000
-   0.4    2.310  0.405     0.375   14.64      1.25         0.055  0.942              117         42.5             1.16           86.2            49.1                  0.000
-   0.5    2.120  0.335     0.323   13.91      1.00         0.054  0.942              106         37.4             1.32           85.5            52.7                  0.000
-   0.6    1.971  0.287     0.284   13.41      0.83         0.054  0.942              100         34.1             1.49           84.6            54.8                  0.000
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
+   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   alpha  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   0.2    3.004  0.662     0.400   17.31      2.50         0.068  1.039              869         2.31                 59.2                    90.1             0.91           88.3            5.8                   0.000                   186.551                  0.069                1.132
+   0.3    2.606  0.473     0.374   15.34      1.67         0.064  1.036              374         2.03                 65.4                    54.0             1.32           87.7            29.4                  0.000                   76.994                   0.069                1.131
+   0.4    2.338  0.372     0.341   14.30      1.25         0.063  1.024              297         1.80                 70.2                    37.5             1.58           87.2            40.6                  0.000                   0.000                    0.070                1.128
+   0.5    2.140  0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
+   0.6    1.987  0.266     0.270   13.19      0.83         0.063  0.976              269         1.46                 74.0                    27.2             2.02           85.7            46.2                  0.000                   0.000                    0.071                1.113
+   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of n
 
-   ==  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   n   Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest ring (mV)
-   ==  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   10  1.997  0.504     0.484   15.67      1.00         0.051  0.942              134         31.2             1.92           85.4            57.1                  0.000
-   12  2.056  0.419     0.403   14.78      1.00         0.052  0.942              120         34.1             1.61           85.4            55.0                  0.000
-   15  2.120  0.335     0.323   13.91      1.00         0.054  0.942              106         37.4             1.32           85.5            52.7                  0.000
-   20  2.191  0.250     0.224   13.02      1.00         0.058  0.942              119         53.3             1.05           85.3            40.6                  0.000
-   25  2.237  0.199     0.172   12.49      1.00         0.065  0.982              130         65.6             0.83           85.1            32.4                  0.000
-   50  2.335  0.101     0.080   11.46      1.00         0.091  0.986              188         103.1            0.43           84.7            7.7                   0.000
-   ==  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
+   ==  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   n   Q_B                 Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   ==  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   10  2.029               0.458     0.453   15.18      1.00         0.058  0.987              300         1.78                 63.2                    26.4             2.30           87.1            48.5                  0.000                   0.000                    0.069                1.116
+   12  2.084               0.381     0.378   14.39      1.00         0.060  0.986              287         1.74                 65.8                    28.0             2.03           87.0            47.1                  0.000                   0.000                    0.069                1.115
+   15  2.140               0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
+   20  2.203               0.236     0.213   12.87      1.00         0.068  1.033              294         1.33                 84.5                    42.6             1.54           84.9            34.4                  0.000                   0.000                    0.084                1.131
+   25  refused, MN4 width  -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
+   50  refused, MN4 width  -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
+   ==  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of gamma
 
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   gamma  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest ring (mV)
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   1.5    1.499  0.335     0.323   13.91      1.00         0.054  0.942              101         30.7             1.63           83.9            55.9                  0.000
-   2      1.731  0.335     0.323   13.91      1.00         0.054  0.942              103         33.4             1.49           84.6            54.7                  0.000
-   3      2.120  0.335     0.323   13.91      1.00         0.054  0.942              106         37.4             1.32           85.5            52.7                  0.000
-   5      2.737  0.335     0.323   13.91      1.00         0.054  0.942              112         42.5             1.17           86.2            49.8                  0.000
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
+   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   gamma  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   1.5    1.514  0.310     0.306   13.64      1.00         0.063  0.986              270         1.62                 73.2                    24.4             2.21           85.1            47.3                  0.000                   0.000                    0.070                1.116
+   2      1.748  0.310     0.306   13.64      1.00         0.063  0.987              272         1.62                 73.2                    26.6             2.02           85.7            46.8                  0.000                   0.000                    0.070                1.116
+   3      2.140  0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
+   5      2.763  0.310     0.306   13.64      1.00         0.063  0.988              281         1.62                 73.2                    33.9             1.60           87.1            43.4                  0.000                   0.000                    0.070                1.116
+   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of lout
 
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   lout   Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest ring (mV)
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   0.35u  2.120  0.335     0.323   13.91      1.00         0.054  0.942              106         37.4             1.32           85.5            52.7                  0.000
-   0.5u   2.108  0.351     0.334   14.07      1.00         0.049  0.939              168         47.1             0.74           85.1            44.6                  0.000
-   1u     2.087  0.377     0.353   14.35      1.00         0.045  0.938              521         68.6             0.23           83.6            27.2                  0.000
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
+   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   lout   Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   0.35u  2.140  0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
+   0.5u   2.134  0.317     0.312   13.72      1.00         0.057  0.987              336         1.79                 63.6                    40.1             0.96           86.7            34.7                  0.000                   0.000                    0.073                1.115
+   1u     2.121  0.333     0.325   13.89      1.00         0.051  0.988              684         1.92                 55.9                    54.9             0.28           86.2            11.2                  0.000                   0.000                    0.075                1.116
+   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of vov
 
-   ====  ================  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   vov   Q_B               Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest ring (mV)
-   ====  ================  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   0.10  2.125             0.329     0.316   13.85      1.00         0.052  1.050              157         48.1             0.87           85.8            47.0                  0.000
-   0.12  2.120             0.335     0.323   13.91      1.00         0.054  0.942              106         37.4             1.32           85.5            52.7                  0.000
-   0.15  refused (exit 3)  -         -       -          -            -      -                  -           -                -              -               -                     -
-   ====  ================  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
+   ====  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   vov   Q_B                 Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   ====  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   0.10  2.136               0.315     0.307   13.70      1.00         0.056  1.058              329         1.31                 80.8                    39.0             1.18           85.8            41.7                  0.000                   0.000                    0.087                1.146
+   0.12  2.140               0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
+   0.15  refused, MN4 width  -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
+   ====  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of vovm
 
-   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   vovm  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest ring (mV)
-   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   0.2   2.121  0.334     0.315   13.90      1.00         0.055  0.971              131         40.7             1.32           85.5            50.0                  0.000
-   0.25  2.120  0.335     0.323   13.91      1.00         0.054  0.942              106         37.4             1.32           85.5            52.7                  0.000
-   0.3   2.120  0.335     0.327   13.91      1.00         0.054  0.903              93          35.4             1.33           85.1            54.6                  0.000
-   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
+   ====  ==============  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   vovm  Q_B             Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   ====  ==============  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   0.2   failed, exit 2  -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
+   0.25  2.140           0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
+   0.3   2.140           0.310     0.310   13.65      1.00         0.063  0.940              263         1.63                 74.0                    28.5             1.81           86.1            47.1                  0.000                   0.000                    0.071                1.100
+   ====  ==============  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of lmirror
 
-   =======  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   lmirror  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest ring (mV)
-   =======  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   2u       2.120  0.335     0.323   13.91      1.00         0.054  0.942              106         37.4             1.32           85.5            52.7                  0.000
-   4u       2.120  0.335     0.327   13.91      1.00         0.054  0.941              231         65.1             1.29           85.4            30.1                  0.000
-   =======  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
+   =======  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   lmirror  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   =======  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   2u       2.140  0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
+   4u       2.140  0.310     0.311   13.65      1.00         0.062  0.991              391         1.64                 74.0                    51.5             1.76           86.7            24.8                  0.000                   110.054                  0.070                1.117
+   =======  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
-.. table:: Tutorial point (alpha 0.2, n 50, gamma 5, -lout 1u, -vov 0.12, -lmirror 4u, -vovm 0.2, -cc 6p, -rc 500)
+.. table:: Sweep of cascode
 
-   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   point     Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest ring (mV)
-   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
-   tutorial  4.465  0.254     0.203   13.06      2.50         0.049  0.966              595         149.1            0.03           -               -20.3                 700.185
-   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===============  =============  ==============  ====================  =================
+   =======  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   cascode  Q_B                            Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   =======  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   0.1      2.140                          0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
+   0.15     2.129                          0.323     0.315   13.79      1.00         0.058  0.992              278         1.32                 87.6                    29.9             1.83           85.4            46.9                  0.000                   0.000                    0.108                1.117
+   0.25     refused, release at fast_cold  -         -       -          -            -      -                  -           0.93                 -                       -                -              -               -                     -                       -                        -                    -
+   0.5      refused, release at fast_cold  -         -       -          -            -      -                  -           0.58                 -                       -                -              -               -                     -                       -                        -                    -
+   1        refused, release at fast_cold  -         -       -          -            -      -                  -           0.40                 -                       -                -              -               -                     -                       -                        -                    -
+   =======  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
-Refused points:
+.. table:: Sweep of lift
 
-* vov 0.15: MPO leaves the output short of the swing: 0.0007219 A available with 0.200 V across it and 0.532 V of gate drive at slow_hot, 0.0008 A needed for 0.8 Vpp into 500 ohm (limit 0.7668 Vpp)
+   ====  ==============  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   lift  Q_B             Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   ====  ==============  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   0.05  failed, exit 2  -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
+   0.08  2.154           0.293     0.292   13.47      1.00         0.067  1.001              276         1.92                 54.7                    31.2             1.74           86.7            44.1                  0.000                   failed at slow_hot       -                    -
+   0.11  2.140           0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
+   0.14  failed, exit 2  -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
+   ====  ==============  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+
+.. table:: Sweep of rz
+
+   ===  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   rz   Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   ===  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   5k   2.140  0.310     0.306   13.64      1.00         0.063  0.987              270         1.62                 73.2                    28.2             2.08           86.6            41.7                  0.000                   0.000                    0.070                1.116
+   10k  2.140  0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
+   20k  2.140  0.310     0.306   13.64      1.00         0.063  0.987              285         1.62                 73.2                    32.3             1.56           86.5            47.0                  0.000                   0.000                    0.070                1.116
+   ===  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+
+.. table:: Sweep of cz
+
+   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   cz    Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   0.4p  2.140  0.310     0.306   13.64      1.00         0.063  0.987              144         1.62                 73.2                    29.8             1.80           87.4            27.6                  0.000                   0.000                    0.070                1.116
+   1p    2.140  0.310     0.306   13.64      1.00         0.063  0.987              193         1.62                 73.2                    29.8             1.80           87.2            38.6                  0.000                   0.000                    0.070                1.116
+   2p    2.140  0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
+   4p    2.140  0.310     0.306   13.64      1.00         0.063  0.987              439         1.62                 73.2                    29.8             1.80           84.1            50.0                  0.000                   0.000                    0.070                1.116
+   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+
+.. table:: Tutorial point (alpha 0.2, n 50, gamma 5, -lout 1u, -vov 0.12, -lmirror 4u, -vovm 0.2, -cc 6p, -rc 500, -cascode 1, -lift 0, -rz 0, -cz 0)
+
+   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   point     Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   tutorial  4.465  0.254     0.203   13.06      2.50         0.051  1.010              595         1.44                 76.8                    149.1            0.03           -               -22.6                 862.748                 145.581                  0.097                1.127
+   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+
+.. table:: Chosen point without the damping RC (-rz 0, -cz 0)
+
+   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   point     Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   undamped  2.140  0.310     0.306   13.64      1.00         0.063  0.987              101         1.62                 73.2                    65.8             1.03           87.4            20.5                  0.000                   142.675                  0.070                1.116
+   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+
+Refused or failed points:
+
+* n 25: -cascode 0.1 gives MN4 0.13u, below the 0.15 um minimum width
+* n 50: -cascode 0.1 gives MN4 0.06u, below the 0.15 um minimum width
+* vov 0.15: -cascode 0.1 gives MN4 0.11u, below the 0.15 um minimum width
+* vovm 0.2: ngspice failed in build/study/points/alpha0.5_n15_gamma3_lout0.35u_vov0.12_lmirror2u_vovm0.2_cc6p_rc500_cascode0.1_lift0.11_rz10k_cz2p/size/runs/close_2 (see run.log there)
+* cascode 0.25: node B does not let go at fast_cold: IB2 1.285e-05 A against 1.39e-05 A in MN4 (ratio 0.925, the rule asks 1.3) with node B at 0.5286 V
+* cascode 0.5: node B does not let go at fast_cold: IB2 1.331e-05 A against 2.309e-05 A in MN4 (ratio 0.577, the rule asks 1.3) with node B at 0.5286 V
+* cascode 1: node B does not let go at fast_cold: IB2 1.367e-05 A against 3.449e-05 A in MN4 (ratio 0.396, the rule asks 1.3) with node B at 0.5286 V
+* lift 0.05: ngspice failed in build/study/points/alpha0.5_n15_gamma3_lout0.35u_vov0.12_lmirror2u_vovm0.25_cc6p_rc500_cascode0.1_lift0.05_rz10k_cz2p/size/runs/release_ss_cold_low (see run.log there)
+* lift 0.14: ngspice failed in build/study/points/alpha0.5_n15_gamma3_lout0.35u_vov0.12_lmirror2u_vovm0.25_cc6p_rc500_cascode0.1_lift0.14_rz10k_cz2p/size/runs/close_2 (see run.log there)
 
 .. table:: Least PM (deg) of the Miller network at the chosen sizing, cc down and rc (ohm) across
 
    ==  ======  ======  ======  =====  =====
    cc  rc 100  rc 250  rc 500  rc 1k  rc 2k
    ==  ======  ======  ======  =====  =====
-   2p  70.3    71.0    72.2    74.5   79.0
-   3p  77.1    77.8    79.0    81.3   86.0
-   4p  80.4    81.1    82.3    84.6   89.3
-   6p  83.6    84.3    85.5    87.8   92.6
-   8p  85.1    85.9    87.0    89.4   94.1
+   2p  57.8    58.8    60.3    63.3   68.9
+   3p  71.7    72.6    74.2    77.2   83.2
+   4p  78.3    79.2    80.8    83.8   89.8
+   6p  84.1    85.0    86.4    89.4   95.3
+   8p  86.0    86.9    88.3    91.2   96.9
    ==  ======  ======  ======  =====  =====
 
 .. table:: Least local PM (deg) of the Miller network at the chosen sizing, cc down and rc (ohm) across
@@ -323,14 +427,24 @@ Refused points:
    ==  ======  ======  ======  =====  =====
    cc  rc 100  rc 250  rc 500  rc 1k  rc 2k
    ==  ======  ======  ======  =====  =====
-   2p  40.7    40.7    40.8    40.8   40.6
-   3p  46.8    46.8    46.6    46.3   45.4
-   4p  50.0    49.9    49.7    49.1   47.8
-   6p  53.3    53.1    52.7    51.9   50.3
-   8p  54.9    54.6    54.2    53.3   51.5
+   2p  29.6    29.8    30.3    31.0   32.0
+   3p  37.1    37.3    37.5    37.9   38.1
+   4p  41.3    41.4    41.5    41.6   41.3
+   6p  45.7    45.7    45.6    45.4   44.6
+   8p  48.0    47.9    47.7    47.3   46.2
    ==  ======  ======  ======  =====  =====
 
-Of the 108 points of the calibration grid (-lmirror 2u, -vovm 0.2, -cc 4p, -rc 500), 18 lie within the rule of 40 degrees of worst lag with a least local PM of 39.0 degrees, and the 90 outside it reach a least local PM of 2.4 degrees.
+.. table:: Largest drive ring (mV) of the Miller network at the chosen sizing, cc down and rc (ohm) across
+
+   ==  ======  ======  ======  =====  =====
+   cc  rc 100  rc 250  rc 500  rc 1k  rc 2k
+   ==  ======  ======  ======  =====  =====
+   2p  0.000   0.000   0.000   0.000  0.000
+   3p  0.000   0.000   0.000   0.000  0.000
+   4p  0.000   0.000   0.000   0.000  0.000
+   6p  0.000   0.000   0.000   0.000  0.000
+   8p  0.000   0.000   0.000   0.000  0.000
+   ==  ======  ======  ======  =====  =====
 
 Line driver sizing
 ------------------
@@ -386,7 +500,7 @@ slow_hot   39.8     235.8    94.9     4.61       12.17      14.7     23.1
 fast_cold  44.6     289.5    143.1    7.78       12.09      24.8     29.8
 =========  =======  =======  =======  =========  =========  =======  ========
 
-The worst lag is 29.8 degrees at fast_cold, inside the rule of 40. The rule was calibrated on stages without the RC, and the stage loop bench decides. On the schematic with ideal bias (``benches/stage_loop.sp`` through the study's bench runner, before the first stage of the benches was changed to its 5 uA limit) the outer margin was 87.3 to 87.5 degrees, the local margin 47.1 to 54.4 degrees, and the 10 mV step settled without ringing at all three corners. Without the RC the same stage kept an outer margin of 88 degrees, but its local margin fell to 21 degrees at slow_hot, because the narrow cascode lowers node B's conductance. An RC of 5 kohm and 0.4 pF settled the released state but left the local margin at 25 degrees at slow_hot.
+The worst lag is 29.8 degrees at fast_cold, inside the rule of 40. On this topology the rule does not hold the local margin (sizing study below), and the stage loop bench decides. In the sizing study on the schematic with ideal bias the outer margin was 86.4 to 86.9 degrees, the local margin 45.6 to 53.3 degrees, and the 10 mV step and both followers of the stage drive bench settled at all three corners. Without the RC the same stage kept an outer margin of 87.4 degrees, but its local margin fell to 20.5 degrees at slow_hot, because the narrow cascode lowers node B's conductance, and its follower held at 0.3 V rang by 143 mV. An RC of 5 kohm and 0.4 pF settled the released state but left the local margin at 25 degrees at slow_hot.
 
 The bias is ideal and held at its tt values in every corner for these stage figures. The binding rows of the specification are judged on ``line_driver`` with its bias generator.
 

@@ -534,7 +534,7 @@ foreach name {tutorial undamped} caption [list "Tutorial point ([describe $tutor
     }
 }
 if {[llength $refusals]} {
-    lappend sections "Refused points:\n\n[join [lmap line $refusals {string cat "* " $line}] \n]"
+    lappend sections "Refused or failed points:\n\n[join [lmap line $refusals {string cat "* " $line}] \n]"
 }
 
 # miller tables, cc down and rc across

@@ -2,7 +2,7 @@
 
 mast sizes CMOS class-AB output stages on the IHP SG13G2 1.2 V devices and lays them out with the kit's SG13_dev PCells. The method follows "Design guidelines of CMOS class-AB output stages: a tutorial" (Aloisi, Di Cataldo, Giustolisi, Palumbo) and is proved on one line driver, the low-voltage adaptive-load stage of its section 4.2 (Fig. 8) with a beta-multiplier bias generator beside it.
 
-The line driver `line_driver` holds two cells side by side. `ab_stage` is built from device tables with the line driver's own arguments (alpha 0.5, n 15, gamma 3, output pair and drivers at 0.35 um), which the sizing study in `doc/sizing.rst` chose so that the follower settles at 50 pF without a load resistor. MN4 is a tenth as wide as MND with VBN raised by 0.11 V, so that node B lets go at full drive, and a series RC of 10 kohm and 2 pF from node B to vss keeps the released state from ringing. `bias_gen` is a K = 4 beta multiplier on `rppd` with a start-up branch, a 4-bit trim DAC and the replicas that make VBN and VBP (`doc/bias.rst`). The quiescent and start-up rows are met on the extracted line driver. The `drive` bench shows the output swing into 500 ohm and the ring of the released state. The trim register and the line driver's loop, THD, swing, Monte Carlo and Quality Factor benches are not built yet, and `signoff/pending` lists every open item.
+The line driver `line_driver` holds two cells side by side. `ab_stage` is built from device tables with the line driver's own arguments (alpha 0.5, n 15, gamma 3, output pair and drivers at 0.35 um), which the sizing study in `doc/sizing.rst` chose so that the follower settles at 50 pF without a load resistor. MN4 is a tenth as wide as MND with VBN raised by 0.11 V, so that node B lets go at full drive, and a series RC of 10 kohm and 2 pF from node B to vss keeps the released state from ringing. `bias_gen` is a K = 4 beta multiplier on `rppd` with a start-up branch, a 4-bit trim DAC and the replicas that make VBN and VBP (`doc/bias.rst`). The quiescent and start-up rows are met on the extracted line driver. The `drive` bench shows the output swing into 500 ohm and the ring of the released state, and `stage_drive` does the same for `ab_stage` with ideal bias. The trim register and the line driver's loop, THD, swing, Monte Carlo and Quality Factor benches are not built yet, and `signoff/pending` lists every open item.
 
 ## Use on a fresh machine
 
