@@ -10,7 +10,7 @@ set rule $mast::stability_lag
 # one ngspice run a sizing, so that -jobs counts the cores in use
 set fixed {-vdd 1.2 -rl 500 -cl 50p -iq 100u -swing 0.8 -jobs 1}
 set keys {alpha n gamma lout vov lmirror vovm cc rc cascode lift rz cz}
-set chosen {alpha 0.5 n 15 gamma 3 lout 0.35u vov 0.12 lmirror 2u vovm 0.25 cc 6p rc 500 cascode 0.1 lift 0.11 rz 10k cz 2p}
+set chosen {alpha 0.5 n 15 gamma 3 lout 0.35u vov 0.12 lmirror 2u vovm 0.25 cc 6p rc 500 cascode 0.1 lift 0.13 rz 10k cz 4p}
 set tutorial {alpha 0.2 n 50 gamma 5 lout 1u vov 0.12 lmirror 4u vovm 0.2 cc 6p rc 500 cascode 1 lift 0 rz 0 cz 0}
 set undamped [dict replace $chosen rz 0 cz 0]
 set sweeps {
@@ -22,9 +22,9 @@ set sweeps {
     vovm {0.2 0.25 0.3}
     lmirror {2u 4u}
     cascode {0.1 0.15 0.25 0.5 1}
-    lift {0.05 0.08 0.11 0.14}
+    lift {0.05 0.08 0.11 0.13 0.15}
     rz {5k 10k 20k}
-    cz {0.4p 1p 2p 4p}
+    cz {0.4p 1p 2p 4p 6p}
 }
 set grid_axes {
     alpha {0.3 0.4 0.5}
@@ -33,7 +33,7 @@ set grid_axes {
     lout {0.35u 0.5u}
     vov {0.12 0.15}
 }
-set grid_fixed {lmirror 2u vovm 0.2 cc 4p rc 500 cascode 0.1 lift 0.11 rz 10k cz 2p}
+set grid_fixed {lmirror 2u vovm 0.2 cc 4p rc 500 cascode 0.1 lift 0.13 rz 10k cz 4p}
 set miller_cc {2p 3p 4p 6p 8p}
 set miller_rc {100 250 500 1k 2k}
 

@@ -223,6 +223,18 @@ foreach {id words edit code pattern} {
     } -result [list $code 1 {}]
 }
 
+# the stage of the landed line driver, MN4 as wide as MND: the generator is sized, and its release
+# check then refuses it; the VBN replica copies the wide MN4, so VBN stays the target's
+test bias-4.19 {mast size bias refuses a stage whose node B does not let go with the generator's bias} -body {
+    set build [bias_build wide-cascode]
+    set path [file join $build size ab_stage.spice]
+    set text [mast::read_file $path]
+    regsub -line {^XMN4 b vbn dn vss sg13_lv_nmos w=\S+ } $text {XMN4 b vbn dn vss sg13_lv_nmos w=2.1u } text
+    mast::write_file $path $text
+    lassign [run_mast {size bias} $build] exit output
+    list $exit [regexp {node B does not let go at \S+: .*ratio 0\.\d+} $output] [written $build]
+} -result {3 1 {}}
+
 # the DAC unit of the line driver's own I_B fits at 4 um; that of the README's mast size lv example
 # (I_B 6.1 uA, 0.244 uA a unit) needs 0.147 um there, and the mirror and DAC step to 8 um
 proc nmos_lengths {netlist} {
