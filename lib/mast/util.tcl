@@ -162,10 +162,19 @@ proc mast::run_pool {folders {jobs 2}} {
     }
 }
 
+# A singular matrix in the first Newton pass of an op is common where a node hangs on a resistor
+# and a gate (the damping RC of node B), and ngspice then steps gmin or the sources; such a run
+# counts as failed only where no stepping completed after its last singular matrix.
 proc mast::ngspice_failed {log} {
     if {![file exists $log]} {return 1}
     set text [read_file $log]
-    return [regexp -line -nocase {^\s*(error|.*fatal|.*could not find|.*no such|.*singular matrix|.*timestep too small|.*simulation\(s\) aborted)} $text]
+    if {[regexp -line -nocase {^\s*(error|.*fatal|.*could not find|.*no such|.*timestep too small|.*simulation\(s\) aborted)} $text]} {
+        return 1
+    }
+    set singular [lindex [regexp -all -inline -indices -line -nocase {^.*singular matrix.*$} $text] end]
+    if {$singular eq ""} {return 0}
+    set rest [string range $text [lindex $singular 1] end]
+    return [expr {![regexp -line -nocase {^\s*note: (dynamic gmin|true gmin|gmin|source) stepping completed} $rest]}]
 }
 
 # name = value lines that a deck prints
