@@ -71,8 +71,9 @@ test arguments-lv-3.1 {an operating point that leaves current in the held output
 test arguments-lv-3.3 {a 5 uA stage closes its operating point and is then judged on its release} -body {
     set build [linked_build lv-small]
     lassign [run_mast [list size lv {*}$chosen -iq 5u -swing 0.1 -cascode 0.5 -lift 0] $build] code output
-    list $code [regexp {node B does not let go} $output] [regexp {did not close} $output]
-} -result {3 1 0}
+    regexp -line {^operating point closed: I_Q (\S+) A} $output -> iq
+    list $code [expr {abs($iq / 5e-6 - 1) <= 0.02}] [regexp {node B does not let go} $output]
+} -result {3 1 1}
 
 # a stage whose I_Q does not follow I_B, in place of the simulator
 test arguments-lv-3.2 {I_Q that does not close after 8 operating points is refused} -setup {

@@ -178,15 +178,16 @@ test size-5.20 {a missing table is named} -body {
     list $code [regexp {sg13_lv_nmos_1u\.tsv} $output] [file exists [file join $build size]]
 } -result {2 1 0}
 
-# 1 mV inside, the first swing check passes; the larger peak current can still fail the release
-# check that follows it, as it does for the tutorial sizing
-test size-5.21 {a swing 1 mV past the headroom limit is refused, 1 mV inside passes the headroom check} -body {
-    set limit [dict get $param swing_limit_rails]
-    set above [refused swing-above [list {*}$default_args -swing [expr {$limit + 0.001}]] 3 {short of the swing}]
+# the line driver's sizing, whose node B lets go at the larger peak current as well
+test size-5.21 {a swing 1 mV past the headroom limit is refused, 1 mV inside is accepted} -body {
+    set build [sized_build swing-limit]
+    run_mast $chosen_args $build
+    set limit [dict get [read_param [file join $build size line_driver.param]] swing_limit_rails]
+    set above [refused swing-above [list {*}$chosen_args -swing [expr {$limit + 0.001}]] 3 {short of the swing}]
     set build [sized_build swing-below]
-    lassign [run_mast [list {*}$default_args -swing [expr {$limit - 0.001}]] $build] below output
-    list $above [regexp {short of the swing} $output] [regexp {did not close} $output]
-} -result {{3 1 0} 0 0}
+    lassign [run_mast [list {*}$chosen_args -swing [expr {$limit - 0.001}]] $build] below
+    list $above $below
+} -result {{3 1 0} 0}
 
 test size-5.22 {-vdd 1.26 at the top of the operating range is accepted} -body {
     set build [sized_build vdd-high]

@@ -717,6 +717,8 @@ proc mast::size_lv {words} {
         set closed [size_close $settings $cut $folder]
     }
     set ib [dict get $closed ib]
+    puts [format "operating point closed: I_Q %.5g A at I_B %.5g A after %d operating points" \
+        [dict get $closed op iq] $ib [dict get $closed steps]]
     set scale [expr {$ib / [dict get $cut currents ib]}]
     set ib1 [expr {[dict get $cut currents ib1] * $scale}]
     set ib2 [expr {[dict get $cut currents ib2] * $scale}]
