@@ -228,9 +228,9 @@ The first swing check, before the closure, is a first-order estimate from the ta
 Sizing study
 ------------
 
-``make study`` runs ``study/sizing.tcl``. It sizes every point with ``mast size lv`` in its own folder under ``build/study/points``, one ngspice run at a time for each sizing (``-jobs 1``), and runs the stage loop bench and the stage drive bench on the point's schematic at tt, slow_hot and fast_cold. The tables below are written to ``build/study/tables.rst`` and the figures to ``doc/figures``. A point whose arguments, tool and tables are unchanged is reused, and ``-fresh`` clears ``build/study`` first. Every table and figure of this section comes from one run of ``tclsh study/sizing.tcl -jobs 4 -fresh`` on 2026-12-25, which sized 142 points and ran 558 bench decks in 651 s on 4 cores.
+``make study`` runs ``study/sizing.tcl``. It sizes every point with ``mast size lv`` in its own folder under ``build/study/points``, one ngspice run at a time for each sizing (``-jobs 1``), and runs the stage loop bench and the stage drive bench on the point's schematic at tt, slow_hot and fast_cold. The tables below are written to ``build/study/tables.rst`` and the figures to ``doc/figures``. A point whose arguments, tool and tables are unchanged is reused, and ``-fresh`` clears ``build/study`` first. Every table and figure of this section comes from one run of ``tclsh study/sizing.tcl -jobs 6 -fresh`` on 2026-12-25, which sized 144 points and ran 552 bench decks in 519 s on 6 cores.
 
-The line driver's point is alpha 0.5, n 15, gamma 3, ``-lout 0.35u``, ``-vov 0.12``, ``-lmirror 2u``, ``-vovm 0.25``, ``-cc 6p``, ``-rc 500``, ``-cascode 0.1``, ``-lift 0.11``, ``-rz 10k`` and ``-cz 2p``. Each sweep changes one argument of it, and the extremes are taken over the three corners, and for the drive bench over both held points as well.
+The line driver's point is alpha 0.5, n 15, gamma 3, ``-lout 0.35u``, ``-vov 0.12``, ``-lmirror 2u``, ``-vovm 0.25``, ``-cc 6p``, ``-rc 500``, ``-cascode 0.1``, ``-lift 0.13``, ``-rz 10k`` and ``-cz 4p``. Each sweep changes one argument of it, and the extremes are taken over the three corners, and for the drive bench over both held points as well.
 
 =========================  ===================================================================
 column                     meaning
@@ -252,42 +252,42 @@ highest out_low            worst ``out_low_v`` of the stage drive bench
 lowest out_high            worst ``out_high_v`` of the stage drive bench
 =========================  ===================================================================
 
-A refused point gives the check that refused it, with the release ratio where that check is the release, and a point whose sizing failed gives its exit code.
+A refused point gives the check that refused it, with the release ratio where that check is the release.
 
-The chosen point meets every stretch row of ``ab_stage`` at the three corners. Its outer margin is 86.4 to 86.9 degrees, its local margin 45.6 degrees at slow_hot (49.7 at tt, 53.3 at fast_cold), and the 10 mV step and both held followers settle with less than 1e-7 mV of ring. The swept output reaches 0.039 to 0.070 V and 1.116 to 1.152 V. The least release ratio is 1.62 at fast_cold, MND sits at 73.2 mV there, and sigma is 0.063, of which the VBN path gives 0.030. The figure below shows its held followers at slow_hot beside the same sizing without the damping RC, whose follower at 0.3 V oscillates near 52 MHz.
+The chosen point meets every stretch row of ``ab_stage`` at the three corners. Its outer margin is 84.0 to 85.9 degrees, its least local margin 50.2 degrees (slow_hot), and the 10 mV step and both held followers settle with less than 1e-7 mV of ring. The swept output reaches 0.048 to 0.071 V and 1.117 to 1.152 V. The least release ratio is 1.45 at fast_cold, MND sits at 86.5 mV there, and sigma is 0.064, of which the VBN path gives 0.032. The figure below shows its held followers at slow_hot beside the same sizing without the damping RC, whose follower at 0.3 V oscillates near 52 MHz.
 
 .. image:: figures/drive.png
 
 The other points fail for the reasons below.
 
-* The release check refuses ``-cascode`` 0.25, 0.5 and 1, with ratios of 0.93, 0.58 and 0.40 at fast_cold. At 0.15 the ratio is 1.32, just above the rule, and ``out_low_v`` rises to 0.108 V.
+* The release check refuses ``-cascode`` 0.15 to 1 (ratios of 1.18, 0.82, 0.52 and 0.37 at fast_cold), n 20 (1.21), ``-vov 0.10`` (1.14) and ``-lift 0.15`` (1.29).
+* MND's floor refuses ``-lift 0.05`` (39.2 mV at fast_cold).
 * MN4 would fall under its 0.15 um minimum at n 25 (0.13 um), n 50 (0.06 um) and ``-vov 0.15`` (0.11 um), because MND narrows as n and the saturation voltage rise.
-* The sizings at ``-vovm 0.2``, ``-lift 0.05`` and ``-lift 0.14`` fail with exit 2, and so does the drive run of ``-lift 0.08`` at slow_hot. Each of these ngspice logs warns of a singular matrix at the internal node of RZ (``xrz.nr1#i2``) and then converges by gmin stepping, and ``mast`` counts every singular-matrix warning as a failed run. These points are not judged. The drive run of ``-lift 0.08`` printed its figures (a ring under 1e-7 mV), but they are not used.
-* alpha 0.2 (187 mV), alpha 0.3 (77 mV) and ``-lmirror 4u`` (110 mV) ring in the drive bench at the point held at 0.9 V. Their local margins are 5.8, 29.4 and 24.8 degrees, and their outer loops and steps still settle.
-* Without the damping RC the chosen point keeps an outer margin of 87.4 degrees, but its local margin falls to 20.5 degrees at slow_hot and the follower held at 0.3 V rings by 143 mV.
-* n 20 (34.4 degrees), ``-lout 0.5u`` (34.7), ``-lout 1u`` (11.2), ``-cz 0.4p`` (27.6) and ``-cz 1p`` (38.6) settle in both benches but stay under the 40 degrees of ``stage_pm_local``.
-* Q_C from the operating point is 0.453 at n 10, above the 0.45 of ``stage_qc``. Q_B falls under 2 at alpha 0.6 (1.99), gamma 1.5 (1.51) and gamma 2 (1.75).
-* The tutorial point passes the release check (1.44 at slow_hot) but lies far beyond the stability rule (149 degrees of lag). Its step grows into an oscillation between about 0.24 and 1.06 V at tt, and its held followers ring by up to 146 mV.
+* alpha 0.2 (181 mV), alpha 0.3 (61 mV) and ``-lmirror 4u`` (110 mV) ring in the drive bench at the point held at 0.9 V. Their local margins are 11.9, 35.8 and 30.1 degrees, and their outer loops and steps settle.
+* Without the damping RC the chosen point keeps an outer margin of 87.3 degrees, but its local margin falls to 25.8 degrees and its follower held at 0.3 V rings by 136 mV.
+* ``-lout 1u`` (18.1 degrees), ``-cz 0.4p`` (29.3) and ``-cz 1p`` (39.4) settle in both benches but stay under the 40 degrees of ``stage_pm_local``, and ``-lout 0.5u`` sits at 40.0.
+* Q_C from the operating point is 0.463 at n 10, above the 0.45 of ``stage_qc``. Q_B falls under 2 at alpha 0.6 (1.98), gamma 1.5 (1.51) and gamma 2 (1.74).
+* The tutorial point passes the release check (1.44) but lies far beyond the stability rule. Its step grows into an oscillation (863 mV of ring) and its held followers ring by up to 146 mV.
 
 .. image:: figures/step.png
 
 The chosen arguments stand against their neighbours as follows.
 
-* n 15 keeps the release ratio at 1.62. At n 20 it falls to 1.33 and the local margin to 34.4 degrees, and at n 12 Q_C rises from 0.306 to 0.378.
-* alpha 0.5 halves the sensitivity of the tutorial's 0.2. alpha 0.4 leaves 40.6 degrees of local margin, and alpha 0.6 brings Q_B under 2 and the release ratio to 1.46 (``quality_alpha.png``).
-* gamma 3 keeps Q_B at 2.14, and a smaller gamma buys a few degrees of local margin at the cost of Q_B.
-* L = 0.35 um is the shortest characterised length. At 0.5 um the worst lag is 40.1 degrees, beyond the rule.
-* ``-vov 0.12``. At 0.10 V the release ratio falls to 1.31, and at 0.15 V MN4 is too narrow.
-* ``-lmirror 2u`` and ``-vovm 0.25``. At 4 um the mirror node pole takes the lag to 51.5 degrees, and 0.3 V takes gate drive from MNO (swing limit 0.940 Vpp, ``out_high_v`` 1.100 V).
-* ``-cascode 0.1`` and ``-lift 0.11``. A wider MN4 is refused or sits at the rule, and a lift of 0.08 V leaves MND 54.7 mV at fast_cold.
-* ``-rz 10k`` and ``-cz 2p``. Every RC of the sweeps settles the released state, and the local margin at slow_hot rises with both (41.7 degrees at 5 kohm, 47.0 at 20 kohm, 38.6 at 1 pF, 50.0 at 4 pF). 2 pF is the smallest capacitor that keeps 40 degrees at 10 kohm, and MC takes 164 um2 of the stage's 275 um2.
-* The Miller network is 6 pF and 500 ohm. The outer margin runs from 57.8 to 96.9 degrees over the network sweep, so the aim of 65 degrees is missed at 2 pF with R_C up to 1 kohm. C_C sets the local margin (29.6 degrees at 2 pF, 45.6 at 6 pF) and R_C moves it little. No network rings in the drive bench. 6 pF leaves a unity-gain frequency of 2.7 MHz.
+* n 15 is the largest ratio that the release check passes. n 12 raises Q_C from 0.312 to 0.386.
+* alpha 0.5 halves the sensitivity of the tutorial's 0.2. alpha 0.4 keeps 46.4 degrees of local margin and raises Q_C to 0.354, and alpha 0.6 brings Q_B under 2 (``quality_alpha.png``).
+* gamma 3 keeps Q_B at 2.13, and a smaller gamma buys a few degrees of local margin at the cost of Q_B.
+* L = 0.35 um is the shortest characterised length. At 0.5 um the local margin falls to 40.0 degrees.
+* ``-vov 0.12``. At 0.10 V the release check refuses, and at 0.15 V MN4 is too narrow.
+* ``-lmirror 2u`` and ``-vovm 0.25``. At 4 um the local margin falls to 30.1 degrees and the follower held at 0.9 V rings, and 0.3 V takes gate drive from MNO (swing limit 0.944 Vpp).
+* ``-cascode 0.1`` and ``-lift 0.13``. Every wider MN4 is refused. The lift trades the release ratio (1.92 at 0.08 V, 1.45 at 0.13 V) against MND's VDS at fast_cold (54.8 mV at 0.08 V and 86.5 mV at 0.13 V with the tool's VBN). With the generator's replica, MND keeps 62.6 mV at fast_cold at 0.13 V and only 51.8 mV at 0.11 V (``doc/bias.rst``).
+* ``-rz 10k`` and ``-cz 4p``. Every RC of the sweeps settles the released state. The resistor moves the local margin little (48.1 degrees at 5 kohm, 49.8 at 20 kohm), and the capacitor sets it (29.3 degrees at 0.4 pF, 39.4 at 1 pF, 46.0 at 2 pF, 51.7 at 6 pF). 4 pF keeps the margin above 40 degrees after extraction, where 2 pF lost 6 degrees to 39.4 (section Line driver sizing). MC takes 328 um2 of the stage's 440 um2 of gate and resistor area.
+* The Miller network is 6 pF and 500 ohm. The outer margin runs from 58.7 to 95.5 degrees over the network sweep, so the aim of 65 degrees is missed at 2 pF with R_C up to 1 kohm. C_C sets the local margin (34.4 degrees at 2 pF, 50.2 at 6 pF) and R_C moves it little. No network rings in the drive bench. 6 pF leaves a unity-gain frequency of 2.7 MHz.
 
 .. image:: figures/poles_n.png
 
 .. image:: figures/quality_alpha.png
 
-The stability rule was first set on a calibration grid of stages with MN4 as wide as MND, no lift and no RC. The grid keeps its axes (alpha 0.3 to 0.5, n 15 to 25, gamma 1.5 to 3, L of 0.35 and 0.5 um, ``-vov`` 0.12 and 0.15, with ``-lmirror 2u``, ``-vovm 0.2`` and 4 pF and 500 ohm), and it is now sized with ``-cascode 0.1``, ``-lift 0.11``, ``-rz 10k`` and ``-cz 2p``, so the rule is recalibrated on the line driver's topology. The release check and MND's floor refuse none of the 108 points. MN4's minimum width refuses 63 (every point at ``-vov 0.15`` and every one at n 25 with L = 0.35 um), and 2 sizings fail with the singular-matrix warning above, which leaves 43. Of these, 7 lie within the rule with a least local PM of 29.2 degrees (alpha 0.5, n 20, gamma 1.5, L = 0.35 um, at slow_hot), and the 35 beyond it reach 3.1 degrees. One more point within the rule has a failed loop run at tt with the same warning. Only 2 of the 7 keep 40 degrees at every corner, so on this topology the rule of 40 degrees of lag no longer keeps the margin of ``stage_pm_local``, and the stage loop bench decides. None of the points within the rule rings in the drive bench, and the 13 that ring by 1 mV or more all lie beyond it. Slow_hot lies lowest in ``lag_margin.png``, so the rule is least conservative there.
+The stability rule was first set on a calibration grid of stages with MN4 as wide as MND, no lift and no RC. The grid keeps its axes (alpha 0.3 to 0.5, n 15 to 25, gamma 1.5 to 3, L of 0.35 and 0.5 um, ``-vov`` 0.12 and 0.15, with ``-lmirror 2u``, ``-vovm 0.2`` and 4 pF and 500 ohm), and it is now sized with ``-cascode 0.1``, ``-lift 0.13``, ``-rz 10k`` and ``-cz 4p``, so the rule is recalibrated on the line driver's topology. MN4's minimum width refuses 63 of the 108 points (every point at ``-vov 0.15`` and every one at n 25 with L = 0.35 um), the release check 3 (n 20 with L = 0.35 um, ratio 1.20), and MND's floor none, which leaves 42. Of these, 10 lie within the rule with a least local PM of 31.6 degrees, and the 32 beyond it reach 9.6 degrees. On this topology the rule of 40 degrees of lag no longer keeps the margin of ``stage_pm_local``, and the stage loop bench decides. In the drive bench, 13 of the sized points ring by 1 mV or more, all of them beyond the rule. Slow_hot lies lowest in ``lag_margin.png``, so the rule is least conservative there.
 
 .. image:: figures/lag_margin.png
 
@@ -296,35 +296,35 @@ The stability rule was first set on a calibration grid of stages with MN4 as wid
    =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
    alpha  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
    =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   0.2    3.004  0.662     0.400   17.31      2.50         0.068  1.039              869         2.31                 59.2                    90.1             0.91           88.3            5.8                   0.000                   186.551                  0.069                1.132
-   0.3    2.606  0.473     0.374   15.34      1.67         0.064  1.036              374         2.03                 65.4                    54.0             1.32           87.7            29.4                  0.000                   76.994                   0.069                1.131
-   0.4    2.338  0.372     0.341   14.30      1.25         0.063  1.024              297         1.80                 70.2                    37.5             1.58           87.2            40.6                  0.000                   0.000                    0.070                1.128
-   0.5    2.140  0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
-   0.6    1.987  0.266     0.270   13.19      0.83         0.063  0.976              269         1.46                 74.0                    27.2             2.02           85.7            46.2                  0.000                   0.000                    0.071                1.113
+   0.2    2.982  0.687     0.418   17.57      2.50         0.068  1.039              962         2.10                 71.0                    86.8             0.95           86.8            11.9                  0.000                   180.635                  0.069                1.132
+   0.3    2.592  0.489     0.392   15.51      1.67         0.065  1.034              523         1.84                 78.5                    51.0             1.35           85.9            35.8                  0.000                   61.315                   0.069                1.131
+   0.4    2.328  0.384     0.354   14.42      1.25         0.064  1.019              457         1.63                 84.1                    35.8             1.60           85.0            46.4                  0.000                   0.000                    0.070                1.126
+   0.5    2.133  0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
+   0.6    1.982  0.273     0.275   13.26      0.83         0.063  0.979              435         1.31                 87.3                    27.1             2.06           82.9            51.1                  0.000                   0.000                    0.094                1.114
    =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of n
 
-   ==  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   n   Q_B                 Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   ==  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   10  2.029               0.458     0.453   15.18      1.00         0.058  0.987              300         1.78                 63.2                    26.4             2.30           87.1            48.5                  0.000                   0.000                    0.069                1.116
-   12  2.084               0.381     0.378   14.39      1.00         0.060  0.986              287         1.74                 65.8                    28.0             2.03           87.0            47.1                  0.000                   0.000                    0.069                1.115
-   15  2.140               0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
-   20  2.203               0.236     0.213   12.87      1.00         0.068  1.033              294         1.33                 84.5                    42.6             1.54           84.9            34.4                  0.000                   0.000                    0.084                1.131
-   25  refused, MN4 width  -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
-   50  refused, MN4 width  -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
-   ==  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   ==  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   n   Q_B                            Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   ==  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   10  2.019                          0.472     0.463   15.33      1.00         0.058  0.988              466         1.58                 75.8                    25.9             2.38           85.3            53.3                  0.000                   0.000                    0.070                1.116
+   12  2.075                          0.393     0.386   14.51      1.00         0.061  0.988              453         1.55                 78.6                    27.7             2.09           84.8            51.8                  0.000                   0.000                    0.070                1.116
+   15  2.133                          0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
+   20  refused, release at fast_cold  -         -       -          -            -      -                  -           1.21                 -                       -                -              -               -                     -                       -                        -                    -
+   25  refused, MN4 width             -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
+   50  refused, MN4 width             -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
+   ==  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of gamma
 
    =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
    gamma  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
    =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   1.5    1.514  0.310     0.306   13.64      1.00         0.063  0.986              270         1.62                 73.2                    24.4             2.21           85.1            47.3                  0.000                   0.000                    0.070                1.116
-   2      1.748  0.310     0.306   13.64      1.00         0.063  0.987              272         1.62                 73.2                    26.6             2.02           85.7            46.8                  0.000                   0.000                    0.070                1.116
-   3      2.140  0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
-   5      2.763  0.310     0.306   13.64      1.00         0.063  0.988              281         1.62                 73.2                    33.9             1.60           87.1            43.4                  0.000                   0.000                    0.070                1.116
+   1.5    1.508  0.318     0.312   13.73      1.00         0.064  0.988              436         1.45                 86.5                    24.3             2.25           82.2            52.3                  0.000                   0.000                    0.071                1.116
+   2      1.742  0.318     0.312   13.73      1.00         0.064  0.988              437         1.45                 86.5                    26.5             2.05           83.0            51.6                  0.000                   0.000                    0.071                1.116
+   3      2.133  0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
+   5      2.754  0.318     0.312   13.73      1.00         0.064  0.990              446         1.45                 86.5                    33.8             1.63           84.8            47.9                  0.000                   0.000                    0.071                1.117
    =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of lout
@@ -332,38 +332,38 @@ The stability rule was first set on a calibration grid of stages with MN4 as wid
    =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
    lout   Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
    =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   0.35u  2.140  0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
-   0.5u   2.134  0.317     0.312   13.72      1.00         0.057  0.987              336         1.79                 63.6                    40.1             0.96           86.7            34.7                  0.000                   0.000                    0.073                1.115
-   1u     2.121  0.333     0.325   13.89      1.00         0.051  0.988              684         1.92                 55.9                    54.9             0.28           86.2            11.2                  0.000                   0.000                    0.075                1.116
+   0.35u  2.133  0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
+   0.5u   2.126  0.328     0.319   13.83      1.00         0.056  0.988              500         1.60                 76.2                    39.8             0.98           84.2            40.0                  0.000                   0.000                    0.074                1.115
+   1u     2.112  0.345     0.333   14.01      1.00         0.047  0.989              849         1.70                 67.9                    53.4             0.29           83.6            18.1                  0.000                   0.000                    0.075                1.116
    =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of vov
 
-   ====  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   vov   Q_B                 Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   ====  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   0.10  2.136               0.315     0.307   13.70      1.00         0.056  1.058              329         1.31                 80.8                    39.0             1.18           85.8            41.7                  0.000                   0.000                    0.087                1.146
-   0.12  2.140               0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
-   0.15  refused, MN4 width  -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
-   ====  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   vov   Q_B                            Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   0.10  refused, release at fast_cold  -         -       -          -            -      -                  -           1.14                 -                       -                -              -               -                     -                       -                        -                    -
+   0.12  2.133                          0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
+   0.15  refused, MN4 width             -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
+   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of vovm
 
-   ====  ==============  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   vovm  Q_B             Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   ====  ==============  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   0.2   failed, exit 2  -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
-   0.25  2.140           0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
-   0.3   2.140           0.310     0.310   13.65      1.00         0.063  0.940              263         1.63                 74.0                    28.5             1.81           86.1            47.1                  0.000                   0.000                    0.071                1.100
-   ====  ==============  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   vovm  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   0.2   2.134  0.317     0.304   13.72      1.00         0.064  1.014              465         1.43                 85.2                    32.0             1.83           83.9            48.0                  0.000                   0.000                    0.070                1.125
+   0.25  2.133  0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
+   0.3   2.133  0.319     0.316   13.74      1.00         0.064  0.944              428         1.46                 87.3                    28.4             1.84           83.8            51.5                  0.000                   0.000                    0.071                1.102
+   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of lmirror
 
    =======  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
    lmirror  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
    =======  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   2u       2.140  0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
-   4u       2.140  0.310     0.311   13.65      1.00         0.062  0.991              391         1.64                 74.0                    51.5             1.76           86.7            24.8                  0.000                   110.054                  0.070                1.117
+   2u       2.133  0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
+   4u       2.133  0.319     0.317   13.74      1.00         0.063  0.992              558         1.47                 87.4                    51.3             1.78           84.1            30.1                  0.000                   110.193                  0.071                1.117
    =======  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of cascode
@@ -371,32 +371,33 @@ The stability rule was first set on a calibration grid of stages with MN4 as wid
    =======  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
    cascode  Q_B                            Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
    =======  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   0.1      2.140                          0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
-   0.15     2.129                          0.323     0.315   13.79      1.00         0.058  0.992              278         1.32                 87.6                    29.9             1.83           85.4            46.9                  0.000                   0.000                    0.108                1.117
-   0.25     refused, release at fast_cold  -         -       -          -            -      -                  -           0.93                 -                       -                -              -               -                     -                       -                        -                    -
-   0.5      refused, release at fast_cold  -         -       -          -            -      -                  -           0.58                 -                       -                -              -               -                     -                       -                        -                    -
-   1        refused, release at fast_cold  -         -       -          -            -      -                  -           0.40                 -                       -                -              -               -                     -                       -                        -                    -
+   0.1      2.133                          0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
+   0.15     refused, release at fast_cold  -         -       -          -            -      -                  -           1.18                 -                       -                -              -               -                     -                       -                        -                    -
+   0.25     refused, release at fast_cold  -         -       -          -            -      -                  -           0.82                 -                       -                -              -               -                     -                       -                        -                    -
+   0.5      refused, release at fast_cold  -         -       -          -            -      -                  -           0.52                 -                       -                -              -               -                     -                       -                        -                    -
+   1        refused, release at fast_cold  -         -       -          -            -      -                  -           0.37                 -                       -                -              -               -                     -                       -                        -                    -
    =======  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of lift
 
-   ====  ==============  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   lift  Q_B             Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   ====  ==============  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   0.05  failed, exit 2  -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
-   0.08  2.154           0.293     0.292   13.47      1.00         0.067  1.001              276         1.92                 54.7                    31.2             1.74           86.7            44.1                  0.000                   failed at slow_hot       -                    -
-   0.11  2.140           0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
-   0.14  failed, exit 2  -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
-   ====  ==============  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   lift  Q_B                            Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
+   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   0.05  refused, MND VDS               -         -       -          -            -      -                  -           -                    39.2                    -                -              -               -                     -                       -                        -                    -
+   0.08  2.154                          0.293     0.292   13.47      1.00         0.071  1.001              440         1.92                 54.8                    31.2             1.74           84.2            48.8                  0.000                   0.000                    0.070                1.120
+   0.11  2.140                          0.310     0.306   13.64      1.00         0.066  0.987              439         1.62                 73.2                    29.8             1.80           84.1            50.0                  0.000                   0.000                    0.070                1.116
+   0.13  2.133                          0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
+   0.15  refused, release at fast_cold  -         -       -          -            -      -                  -           1.29                 -                       -                -              -               -                     -                       -                        -                    -
+   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of rz
 
    ===  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
    rz   Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
    ===  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   5k   2.140  0.310     0.306   13.64      1.00         0.063  0.987              270         1.62                 73.2                    28.2             2.08           86.6            41.7                  0.000                   0.000                    0.070                1.116
-   10k  2.140  0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
-   20k  2.140  0.310     0.306   13.64      1.00         0.063  0.987              285         1.62                 73.2                    32.3             1.56           86.5            47.0                  0.000                   0.000                    0.070                1.116
+   5k   2.133  0.318     0.312   13.73      1.00         0.064  0.989              435         1.45                 86.5                    28.2             2.09           83.3            48.1                  0.000                   0.000                    0.071                1.117
+   10k  2.133  0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
+   20k  2.133  0.318     0.312   13.73      1.00         0.064  0.989              450         1.45                 86.5                    31.9             1.61           85.0            49.8                  0.000                   0.000                    0.071                1.117
    ===  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Sweep of cz
@@ -404,10 +405,11 @@ The stability rule was first set on a calibration grid of stages with MN4 as wid
    ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
    cz    Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
    ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   0.4p  2.140  0.310     0.306   13.64      1.00         0.063  0.987              144         1.62                 73.2                    29.8             1.80           87.4            27.6                  0.000                   0.000                    0.070                1.116
-   1p    2.140  0.310     0.306   13.64      1.00         0.063  0.987              193         1.62                 73.2                    29.8             1.80           87.2            38.6                  0.000                   0.000                    0.070                1.116
-   2p    2.140  0.310     0.306   13.64      1.00         0.063  0.987              275         1.62                 73.2                    29.8             1.80           86.4            45.6                  0.000                   0.000                    0.070                1.116
-   4p    2.140  0.310     0.306   13.64      1.00         0.063  0.987              439         1.62                 73.2                    29.8             1.80           84.1            50.0                  0.000                   0.000                    0.070                1.116
+   0.4p  2.133  0.318     0.312   13.73      1.00         0.064  0.989              145         1.45                 86.5                    29.7             1.83           87.3            29.3                  0.000                   0.000                    0.071                1.117
+   1p    2.133  0.318     0.312   13.73      1.00         0.064  0.989              194         1.45                 86.5                    29.7             1.83           87.1            39.4                  0.000                   0.000                    0.071                1.117
+   2p    2.133  0.318     0.312   13.73      1.00         0.064  0.989              276         1.45                 86.5                    29.7             1.83           86.2            46.0                  0.000                   0.000                    0.071                1.117
+   4p    2.133  0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
+   6p    2.133  0.318     0.312   13.73      1.00         0.064  0.989              604         1.45                 86.5                    29.7             1.83           83.1            51.7                  0.000                   0.000                    0.071                1.117
    ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Tutorial point (alpha 0.2, n 50, gamma 5, -lout 1u, -vov 0.12, -lmirror 4u, -vovm 0.2, -cc 6p, -rc 500, -cascode 1, -lift 0, -rz 0, -cz 0)
@@ -415,7 +417,7 @@ The stability rule was first set on a calibration grid of stages with MN4 as wid
    ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
    point     Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
    ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   tutorial  4.465  0.254     0.203   13.06      2.50         0.051  1.010              595         1.44                 76.8                    149.1            0.03           -               -22.6                 862.748                 145.581                  0.097                1.127
+   tutorial  4.465  0.254     0.203   13.06      2.50         0.050  1.010              595         1.44                 76.8                    149.1            0.03           -               -22.6                 862.748                 145.581                  0.097                1.127
    ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 .. table:: Chosen point without the damping RC (-rz 0, -cz 0)
@@ -423,31 +425,33 @@ The stability rule was first set on a calibration grid of stages with MN4 as wid
    ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
    point     Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
    ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   undamped  2.140  0.310     0.306   13.64      1.00         0.063  0.987              101         1.62                 73.2                    65.8             1.03           87.4            20.5                  0.000                   142.675                  0.070                1.116
+   undamped  2.133  0.318     0.312   13.73      1.00         0.064  0.989              103         1.45                 86.5                    56.7             1.16           87.3            25.8                  0.000                   136.489                  0.071                1.117
    ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
 
 Refused or failed points:
 
+* n 20: node B does not let go at fast_cold: IB2 8.855e-06 A against 7.337e-06 A in MN4 (ratio 1.207, the rule asks 1.3) with node B at 0.5315 V
 * n 25: -cascode 0.1 gives MN4 0.13u, below the 0.15 um minimum width
 * n 50: -cascode 0.1 gives MN4 0.06u, below the 0.15 um minimum width
+* vov 0.10: node B does not let go at fast_cold: IB2 1.219e-05 A against 1.069e-05 A in MN4 (ratio 1.140, the rule asks 1.3) with node B at 0.4562 V
 * vov 0.15: -cascode 0.1 gives MN4 0.11u, below the 0.15 um minimum width
-* vovm 0.2: ngspice failed in build/study/points/alpha0.5_n15_gamma3_lout0.35u_vov0.12_lmirror2u_vovm0.2_cc6p_rc500_cascode0.1_lift0.11_rz10k_cz2p/size/runs/close_2 (see run.log there)
-* cascode 0.25: node B does not let go at fast_cold: IB2 1.285e-05 A against 1.39e-05 A in MN4 (ratio 0.925, the rule asks 1.3) with node B at 0.5286 V
-* cascode 0.5: node B does not let go at fast_cold: IB2 1.331e-05 A against 2.309e-05 A in MN4 (ratio 0.577, the rule asks 1.3) with node B at 0.5286 V
-* cascode 1: node B does not let go at fast_cold: IB2 1.367e-05 A against 3.449e-05 A in MN4 (ratio 0.396, the rule asks 1.3) with node B at 0.5286 V
-* lift 0.05: ngspice failed in build/study/points/alpha0.5_n15_gamma3_lout0.35u_vov0.12_lmirror2u_vovm0.25_cc6p_rc500_cascode0.1_lift0.05_rz10k_cz2p/size/runs/release_ss_cold_low (see run.log there)
-* lift 0.14: ngspice failed in build/study/points/alpha0.5_n15_gamma3_lout0.35u_vov0.12_lmirror2u_vovm0.25_cc6p_rc500_cascode0.1_lift0.14_rz10k_cz2p/size/runs/close_2 (see run.log there)
+* cascode 0.15: node B does not let go at fast_cold: IB2 1.285e-05 A against 1.092e-05 A in MN4 (ratio 1.176, the rule asks 1.3) with node B at 0.5286 V
+* cascode 0.25: node B does not let go at fast_cold: IB2 1.303e-05 A against 1.586e-05 A in MN4 (ratio 0.822, the rule asks 1.3) with node B at 0.5286 V
+* cascode 0.5: node B does not let go at fast_cold: IB2 1.346e-05 A against 2.59e-05 A in MN4 (ratio 0.520, the rule asks 1.3) with node B at 0.5286 V
+* cascode 1: node B does not let go at fast_cold: IB2 1.381e-05 A against 3.758e-05 A in MN4 (ratio 0.367, the rule asks 1.3) with node B at 0.5286 V
+* lift 0.05: MND sits at a VDS of 39.2 mV at fast_cold, below the floor of 50 mV, where I_Q follows the VBN replica's mismatch
+* lift 0.15: node B does not let go at fast_cold: IB2 1.247e-05 A against 9.641e-06 A in MN4 (ratio 1.293, the rule asks 1.3) with node B at 0.5286 V
 
 .. table:: Least PM (deg) of the Miller network at the chosen sizing, cc down and rc (ohm) across
 
    ==  ======  ======  ======  =====  =====
    cc  rc 100  rc 250  rc 500  rc 1k  rc 2k
    ==  ======  ======  ======  =====  =====
-   2p  57.8    58.8    60.3    63.3   68.9
-   3p  71.7    72.6    74.2    77.2   83.2
-   4p  78.3    79.2    80.8    83.8   89.8
-   6p  84.1    85.0    86.4    89.4   95.3
-   8p  86.0    86.9    88.3    91.2   96.9
+   2p  58.7    59.5    61.0    63.8   69.2
+   3p  70.1    71.0    72.4    75.4   81.0
+   4p  75.8    76.7    78.2    81.1   86.9
+   6p  81.6    82.5    84.0    86.9   92.7
+   8p  84.4    85.3    86.7    89.7   95.5
    ==  ======  ======  ======  =====  =====
 
 .. table:: Least local PM (deg) of the Miller network at the chosen sizing, cc down and rc (ohm) across
@@ -455,11 +459,11 @@ Refused or failed points:
    ==  ======  ======  ======  =====  =====
    cc  rc 100  rc 250  rc 500  rc 1k  rc 2k
    ==  ======  ======  ======  =====  =====
-   2p  29.6    29.8    30.3    31.0   32.0
-   3p  37.1    37.3    37.5    37.9   38.1
-   4p  41.3    41.4    41.5    41.6   41.3
-   6p  45.7    45.7    45.6    45.4   44.6
-   8p  48.0    47.9    47.7    47.3   46.2
+   2p  33.7    34.0    34.4    35.1   36.0
+   3p  41.5    41.7    41.9    42.2   42.3
+   4p  45.9    45.9    46.0    46.0   45.6
+   6p  50.4    50.4    50.2    49.9   49.0
+   8p  52.7    52.6    52.4    51.9   50.7
    ==  ======  ======  ======  =====  =====
 
 .. table:: Largest drive ring (mV) of the Miller network at the chosen sizing, cc down and rc (ohm) across
@@ -473,6 +477,7 @@ Refused or failed points:
    6p  0.000   0.000   0.000   0.000  0.000
    8p  0.000   0.000   0.000   0.000  0.000
    ==  ======  ======  ======  =====  =====
+
 
 Line driver sizing
 ------------------
@@ -530,7 +535,18 @@ fast_cold  45.0     304.7    142.5    7.72       11.34      24.6     29.7
 
 The worst lag is 29.7 degrees at fast_cold, inside the rule of 40. On this topology the rule does not hold the local margin (sizing study below), and the stage loop bench decides. These are the figures of ``benches/stage_loop.sp`` on the schematic with ideal bias and the benches' 5 uA first stage, run through the bench runner of the study on 2026-12-25 for each network, all with ``-lift 0.11``:
 
-============================  ===============  ===============  ========
+============================  ===============  ===============  ===============
+network                       tt PM / local    slow_hot         fast_cold
+============================  ===============  ===============  ===============
+none                          88.4 / 42.2      89.4 / 21.4      87.8 / 53.5
+5 kohm, 0.4 pF                88.4 / 33.7      89.2 / 24.6      87.8 / 43.1
+10 kohm, 2 pF                 86.9 / 49.7      86.4 / 45.6      86.8 / 53.3
+10 kohm, 4 pF                 85.4 / 53.1      84.1 / 50.0      85.9 / 55.9
+20 kohm, 4 pF                 85.9 / 53.2      85.2 / 49.3      86.1 / 56.4
+============================  ===============  ===============  ===============
+
+The first two rows were run with the earlier 0.6 uA first stage. The 10 mV step settled without ringing in every case. Without the RC the narrow cascode lowers node B's conductance, and the local margin falls to 21 degrees at slow_hot. The 5 kohm and 0.4 pF network settles the released state but not this margin. With 10 kohm and 2 pF the extracted line driver kept 39.4 degrees at slow_hot (``signoff run`` of that sizing), just under the 40 of the stretch row ``stage_pm_local``, so the capacitor was doubled. With ``-lift 0.13`` and 10 kohm and 4 pF, the extracted stage with ideal bias (``signoff run`` of 2026-12-25) keeps an outer margin of 83.8 to 85.9 degrees and a local margin of 43.5 to 50.6 degrees, and its step settles.
+
 The bias is ideal and held at its tt values in every corner for these stage figures. The binding rows of the specification are judged on ``line_driver`` with its bias generator.
 
 Tutorial sizing
@@ -546,7 +562,7 @@ slow_hot   2.01     6.62     19.6     11.53      36.7     143.2
 fast_cold  2.39     9.16     31.0     21.49      68.4     149.1
 =========  =======  =======  =======  =========  =======  ========
 
-Its netlist is kept as ``tests/cases/loop/landed``. In the stage loop bench, ``tests/loop.test`` gave a ring of 578, 684 and 189 mV at tt, slow_hot and fast_cold with 4 pF and 500 ohm, and 524, 647 and 176 mV with the tutorial's 2 pF and 60 ohm, and no ``pm_deg``.
+Its netlist is kept as ``tests/cases/loop/landed``. In the stage loop bench with the 5 uA first stage, ``tests/loop.test`` gave a ring of 749, 852 and 372 mV at tt, slow_hot and fast_cold with 4 pF and 500 ohm, and 808, 897 and 491 mV with the tutorial's 2 pF and 60 ohm (CI run of 2026-12-25), and no ``pm_deg``.
 
 Checks of the sizing
 --------------------
@@ -556,6 +572,6 @@ Checks of the sizing
 * The tutorial sizing's netlist, in a follower with a transconductance first stage that the tool does not write, gives I_Q within 10 % of ``-iq``.
 * A 1 mV step on the gate of M2 of the tutorial sizing moves I_Q by 1.92 % in that follower, against 1.90 % from (gm/ID)/(2 alpha) with gm/ID from the tables and the effective alpha of the operating point. The mismatch estimate rests on that factor.
 * The swing estimate gives 0.8 Vpp for beta 10 mA/V^2 and 0.5 V of drive into 500 ohm at 1.2 V, the root of x^2 + 0.4 x - 0.96 = 0, with the weaker device placed first and second.
-* An ac run of the line driver's stage with its output held (``tests/cases/size/poles.sp``) reads the poles as -3 dB points of v(a)/v(mir), v(b)/v(mir) and v(mir)/v(in), and G_Mout at 1 kHz. Against the predictions at tt it gave 45.6 MHz for f_A (predicted 43.3), 143.7 MHz for f_B (129.6), 131.8 MHz for f_M (119.8) and 8.49 mS for G_Mout (8.45),, and the test holds each within 20 %.
+* An ac run of the line driver's stage with its output held (``tests/cases/size/poles.sp``) reads the poles as -3 dB points of v(a)/v(mir), v(b)/v(mir) and v(mir)/v(in), and G_Mout at 1 kHz. The damping RC is left out of that run, because its doublet sits below the -3 dB point of node B, and f_B is predicted again without it. Against the predictions at tt it gave 44.9 MHz for f_A (predicted 42.9), 75.0 MHz for f_B (86.9), 132.8 MHz for f_M (120.8) and 12.14 mS for G_Mout at DC (10.66), and the test holds each within 20 % (size-9.1 in the CI run of 2026-12-25). With ``-lift 0.11`` f_B read 57.5 MHz against 72.3 MHz, 26 % off, so the model of node B holds less well the nearer MND sits to triode.
 * The lag of the pole model gives 45 degrees for one path with its pole at f, 18.43 degrees for two equal paths of which one has that pole, and 63.43 degrees with the mirror pole added. The adaptive load gives 91.08 uS for 100, 10, 100 and 1 uS, and gm when MPD is far in saturation.
 * The stability verdict is tested 0.1 degree either side of the rule and with two corners of unequal lag in both orders.

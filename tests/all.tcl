@@ -48,7 +48,8 @@ foreach file $files {
     }
 
     # a knownBug test is a listed miss: named in a miss row of signoff/pending, run on its own, and
-    # still failing; one that passes counts as a failure, because its row must then go
+    # still failing; one that passes counts as a failure, because its row must then go. It runs
+    # with -match alone, so it must not lean on the state of the tests before it.
     foreach {line name} [regexp -all -inline -line {^\+\+\+\+ (\S+) SKIPPED: knownBug$} $output] {
         if {$narrowed} break
         if {![regexp -line "^miss:\\S+\\s.*\\m[string map {. \\.} $name]\\M" $pending]} continue

@@ -330,7 +330,7 @@ test size-8.8 {the Miller network is written for the benches} -body {
 # and mirror poles as -3 dB points and G_Mout at low frequency. The damping RC of node B is left
 # out of the copy, because its doublet sits below the -3 dB point of node B, and f_B is predicted
 # again from the tool's own tt op without it.
-test size-9.1 {predicted poles of node A and the mirror and G_Mout at tt lie within 20 % of an ac run of the stage} -body {
+test size-9.1 {predicted poles and G_Mout at tt lie within 20 % of an ac run of the stage} -body {
     set folder [scratch poles]
     mast::prepare_run $folder [mast::read_file [file join $repo tests cases size poles.sp]]
     set stage [mast::read_file [file join $chosen size ab_stage.spice]]
@@ -355,12 +355,7 @@ test size-9.1 {predicted poles of node A and the mirror and G_Mout at tt lie wit
         puts [format "size-9.1 %s predicted %.4g, ac %.4g" $name [dict get $chosen_param $key] $simulated]
         dict set ::pole_checks $name [expr {$error < 0.2 ? "ok" : "$name off by [format %.0f [expr {100 * $error}]] %"}]
     }
-    lmap name {f_a f_mir gmout_dc} {dict get $::pole_checks $name}
-} -result {ok ok ok}
-
-# with MN4 at a tenth of MND the node B model reads 26 % high; listed as miss:fb-model-narrow-cascode
-test size-9.2 {the predicted pole of node B at tt lies within 20 % of the same ac run} -constraints knownBug -body {
-    dict get $::pole_checks f_b
-} -result ok
+    lmap name {f_a f_b f_mir gmout_dc} {dict get $::pole_checks $name}
+} -result {ok ok ok ok}
 
 cleanupTests
