@@ -117,7 +117,7 @@ Every sample lies inside 60 to 160 uA, and sigma/mean is under the 0.10 of the s
 Drive at two crossings
 ----------------------
 
-``tclsh study/drive_crossings.tcl -jobs 2 -fresh`` runs the ``quiescent`` and ``drive`` benches on the schematic line driver at two points of the operating range outside the locked corners. The run of 2026-12-25 (14 s) gave:
+``tclsh study/drive_crossings.tcl -jobs 2 -fresh`` runs the ``quiescent`` and ``drive`` benches on the schematic line driver at two points of the operating range outside the locked corners. The run of 2026-12-25 (16 s) gave:
 
 ==================================  ======  =========  ========  ===========  ============  =========
 crossing                            I_Q uA  total uA   bias uA   out_low_v V  out_high_v V  ring_mv
@@ -126,7 +126,7 @@ ss, -40 C, 1.14 V, ``res_wcs``      65.3    97.1       11.6      0.039        1.
 ff, 125 C, 1.26 V, ``res_bcs``      180.0   258.7      27.4      0.068        1.190         8e-8
 ==================================  ======  =========  ========  ===========  ============  =========
 
-The drive figures hold at both crossings. At ff, 125 C and 1.26 V, I_Q, the total and the bias current exceed 160, 220 and 20 uA, as the bias study found at 1.2 V (``doc/bias.rst``), and the miss is listed on ``signoff/pending``. ngspice warns of a singular matrix during the transients of the drive bench there, and the study script prints those figures all the same.
+The drive figures hold at both crossings. At ff, 125 C and 1.26 V, I_Q, the total and the bias current exceed 160, 220 and 20 uA, as the bias study found at 1.2 V (``doc/bias.rst``), and the miss is listed on ``signoff/pending``. In the drive bench at ss, -40 C and 1.14 V, ngspice warns of a singular matrix and then clears it by stepping, which ``mast`` does not count as a failed run.
 
 Stage loop bench
 ----------------
