@@ -169,7 +169,7 @@ figure             meaning
 
 A follower that can't reach its held point sits at its limit with the first stage clamped, so its ring figure says nothing about the released state. ``held_low_v`` and ``held_high_v`` show whether it did. The stretch rows ``drive_out_low`` (at most 0.2 V), ``drive_out_high`` (at least 1.0 V) and ``drive_ring`` (at most 1 mV) are on ``line_driver``.
 
-``tests/drive.test`` runs the bench at tt on the schematic netlists of ``tests/cases/drive``. ``ringing.spice`` is the landed line driver with MN4 at 0.2 um and VBN lifted by 0.11 V, which releases node B, and ``damped.spice`` adds 5 kohm of ``rppd`` and an NMOS gate capacitor in series from node B to ``vss``. ``landed.spice`` is the landed line driver, and ``high_ring.spice`` is a behavioural stage that injects 0.1 mA at 50 MHz into ``out`` only above mid-supply, so that ``ring_mv`` is also checked with the larger figure at the high held point. That run gave the figures below.
+``tests/drive.test`` runs the bench at tt on the schematic netlists of ``tests/cases/drive``. ``ringing.spice`` is the landed line driver with MN4 at 0.2 um and VBN lifted by 0.11 V, which releases node B, and ``damped.spice`` adds 5 kohm of ``rppd`` and an NMOS gate capacitor in series from node B to ``vss``. ``landed.spice`` is the landed line driver, and ``high_ring.spice`` is a behavioural stage that injects 0.1 mA at 50 MHz into ``out`` only above mid-supply, so that ``ring_mv`` is also checked with the larger figure at the high held point. A run of ``tests/drive.test`` on 2026-12-25 gave the figures below.
 
 ===============  =============  ==============  =============  ==============  =============  ==============
 netlist          out_low_v V    out_high_v V    held_low_v V   held_high_v V   ring_low_mv    ring_high_mv
@@ -181,7 +181,7 @@ landed           0.394          1.139           0.394          0.903           <
 
 The ringing case oscillates near 52 MHz at the low held point, and the test requires more than 1 mV there, less than 1 mV for the damped case and less than 0.2 V of ``out_low_v`` for both. The landed line driver stops at 0.394 V, so its follower never reaches 0.3 V.
 
-``benches/stage_drive.sp`` is the same bench on ``ab_stage`` with the ideal bias of the stage bench (``ab_stage_bias.spice``), as ``benches/stage_loop.sp`` is the loop bench on the stage. Its three copies share the bias sources and the reference of the IB mirror, and its held points, kicks, step limit and figures are those of the drive bench. It also writes the two followers' outputs to ``drive.txt``. The stretch rows ``stage_drive_out_low`` (at most 0.2 V), ``stage_drive_out_high`` (at least 1.0 V) and ``stage_drive_ring`` (at most 1 mV) are on ``ab_stage``, and the sizing study runs the bench on every sized point. ``tests/drive.test`` runs it at tt on the cases of ``tests/cases/drive``: the line driver's stage (``stage_damped``), the same stage with RZ and MC taken out (``stage_ringing``) and a behavioural stage that rings only above mid-supply (``stage_high_ring``). A build folder without the ideal bias must fail the run. A run of the test file on 2026-12-25 gave the figures below.
+``benches/stage_drive.sp`` is the same bench on ``ab_stage`` with the ideal bias of the stage bench (``ab_stage_bias.spice``), as ``benches/stage_loop.sp`` is the loop bench on the stage. Its three copies share the bias sources and the reference of the IB mirror, and its held points, kicks, step limit and figures are those of the drive bench. It also writes the two followers' outputs to ``drive.txt``. The stretch rows ``stage_drive_out_low`` (at most 0.2 V), ``stage_drive_out_high`` (at least 1.0 V) and ``stage_drive_ring`` (at most 1 mV) are on ``ab_stage``, and the sizing study runs the bench on every sized point. ``tests/drive.test`` runs it at tt on the cases of ``tests/cases/drive``: a stage sized during the release work with ``-lift 0.11`` and 2 pF (``stage_damped``), the same stage with RZ and MC taken out (``stage_ringing``) and a behavioural stage that rings only above mid-supply (``stage_high_ring``). A build folder without the ideal bias must fail the run. A run of the test file on 2026-12-25 gave the figures below.
 
 ===============  =============  ==============  =============  ==============  =============  ==============
 case             out_low_v V    out_high_v V    held_low_v V   held_high_v V   ring_low_mv    ring_high_mv
