@@ -223,6 +223,12 @@ foreach {id words edit code pattern} {
     } -result [list $code 1 {}]
 }
 
+test bias-4.18 {a VBN target 1 mV above the reach of the replica's feed is refused, 1 mV below it is accepted} -body {
+    set above [catch {mast::bias_replica_reach 1.001 1.2 0.2} message]
+    set below [catch {mast::bias_replica_reach 0.999 1.2 0.2}]
+    list $above [regexp {above what the MN4 replica's feed MP3 reaches \(1.0000 V} $message] $below
+} -result {1 1 0}
+
 # the stage of the landed line driver, MN4 as wide as MND: the generator is sized, and its release
 # check then refuses it; the VBN replica copies the wide MN4, so VBN stays the target's
 test bias-4.19 {mast size bias refuses a stage whose node B does not let go with the generator's bias} -body {

@@ -332,6 +332,14 @@ proc mast::bias_strong_check {corners gmid} {
     return $worst
 }
 
+# MP3 feeds the MN4 replica from vddb and must stay in saturation at the VBN target
+proc mast::bias_replica_reach {vbn vdd feed_vdsat} {
+    if {$vbn > $vdd - $feed_vdsat} {
+        fail 3 [format "the VBN target of %.4g V is above what the MN4 replica's feed MP3 reaches (%.4f V, its saturation voltage below %g V)" \
+            $vbn [expr {$vdd - $feed_vdsat}] $vdd]
+    }
+}
+
 # the start-up switch must let go of p1 once the core runs
 proc mast::bias_startup_check {result} {
     if {[dict get $result ms2_ids] > 0.01 * [dict get $result icore]} {
@@ -395,11 +403,7 @@ proc mast::size_bias {words} {
         fail 3 [format "the VBN target %.4f V leaves the MN4 replica no source voltage (its VGS is %.4f V at %.3g A)" $vbn $vgs_n4 $current_n]
     }
     set shift [expr {($vbn - $vgs_n4) / $current_n}]
-    set feed_vdsat [char_vdsat sg13_lv_pmos $lcore tt 27 [expr {$icore / $unit_p}]]
-    if {$vbn > $vdd - $feed_vdsat} {
-        fail 3 [format "the VBN target of %.4g V is above what the MN4 replica's feed MP3 reaches (%.4f V, its saturation voltage below %g V)" \
-            $vbn [expr {$vdd - $feed_vdsat}] $vdd]
-    }
+    bias_replica_reach $vbn $vdd [char_vdsat sg13_lv_pmos $lcore tt 27 [expr {$icore / $unit_p}]]
     set current_p [expr {$replica_w * [density_for_vgs sg13_lv_pmos $lout $vsg "VDD - VBP target"]}]
     set feed_w [expr {$unit_p * $current_n / $icore}]
     set sink_w [expr {$unit_n * $current_p / $unit_current}]
