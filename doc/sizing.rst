@@ -98,7 +98,7 @@ The quiescent VDS of MND at fast_cold must be at least 50 mV. Below it I_Q follo
 
 A released node B is a node of high impedance, because MN4 then carries a fixed current and MND sits deep in triode. With ``out`` held near the sink limit, the stage then rings at about 52 MHz for every Miller network (R17). The damping RC (RZ in series with MC from node B to vss) makes node B resistive above 1/(2 pi RZ CZ), which settles the released state and also lifts the local margin of the narrow cascode in the quiescent state.
 
-``tests/release.test`` holds the checks either side of their limits (a ratio of 1.299 and 1.301, two points in both orders, 49.9 and 50.1 mV, a swing 1 mV either side), garbled runs, the arguments, and two second simulations: the free node B sits above the forced level wherever the ratio exceeds 1, and below it on the landed stage (ratio 0.749 at tt), and dI_Q/dVBN at tt agrees with a follower that the tool did not write within 20 % (-0.164 against -0.168 uA/mV).
+``tests/release.test`` holds the checks either side of their limits (a ratio of 1.299 and 1.301, two points in both orders, 49.9 and 50.1 mV, a swing 1 mV either side, 1.01 % and 0.99 % of I_Q left in the held output of the quiescent op, MN4 at 0.14 um and 0.15 um), garbled runs and the arguments. It also compares three figures with a second simulation or a hand calculation. The free node B sits above the forced level wherever the ratio exceeds 1, and below it on the landed stage (ratio 0.749 at tt). MC as drawn gives 3.95 pF at 0.7 V of gate voltage in an ac run against ``-cz 4p``. dI_Q/dVBN at tt agrees with a follower that the tool did not write within 20 % (-0.130 against -0.133 uA/mV in the test run of 2026-12-25). The pole model adds exactly 1/RZ to node B and keeps G_Mout at DC.
 
 Mismatch
 --------

@@ -156,4 +156,61 @@ test release-4.4 {dI_Q/dVBN at tt lies within 20 % of a follower with VBN moved 
     expr {abs([dict get $param vbn_slope_tt] / $slope - 1) < 0.2}
 } -result 1
 
+# the damping RC in the pole model, against a hand calculation on the tool's own tt op: near f_u
+# node B gains 1/RZ of conductance, while G_Mout at DC stays that of the stage without the RC
+test release-5.1 {the pole model adds 1/RZ to node B and leaves G_Mout at DC alone} -body {
+    set op [mast::figures [file join $build size runs tt run.log]]
+    set bare [mast::stage_poles $op 50e-12]
+    set damped [mast::stage_poles $op 50e-12 10e3]
+    list [expr {abs([dict get $damped g_b] - [dict get $bare g_b] - 1e-4) < 1e-12}] \
+        [expr {abs([dict get $damped gmout_dc] / [dict get $bare gmout] - 1) < 1e-9}] \
+        [expr {abs([dict get $damped f_b] / [dict get $bare f_b] - [dict get $damped g_b] / [dict get $bare g_b]) < 1e-9}] \
+        [expr {[dict get $damped gmout] < [dict get $bare gmout]}]
+} -result {1 1 1 1}
+
+# second simulation: MC as the tool draws it, its gate at 0.7 V at tt, against -cz within 10 %
+test release-5.2 {the drawn MC gives the -cz of the sizing in an ac run} -body {
+    regexp -line {^XMC vss bz vss vss sg13_lv_nmos (w=\S+ l=\S+ ng=\d+)} [mast::read_file [file join $build size ab_stage.spice]] -> size
+    set folder [scratch release-cap]
+    mast::prepare_run $folder [join [list "gate capacitance of MC" ".lib cornerMOSlv.lib mos_tt" ".temp 27" \
+        "xmc 0 g 0 0 sg13_lv_nmos $size" "vg g 0 dc 0.7 ac 1" ".control" "set num_threads=1" "ac lin 1 1meg 1meg" \
+        "let cap = -imag(i(vg)) / (2 * pi * 1e6)" {echo "cap = $&cap"} ".endc" ".end"] \n]\n
+    mast::run_pool [list $folder] 1
+    set cap [dict get [mast::figures [file join $folder run.log]] cap]
+    puts [format "release-5.2 MC (%s) at 0.7 V: %.4g F against -cz 4e-12" $size $cap]
+    expr {abs($cap / 4e-12 - 1) < 0.1}
+} -result 1
+
+# the quiescent op with the generator: a servo that leaves 1 % of I_Q in the held output is
+# refused just past it, and a run without MND's drain voltage is an error
+proc fake_quiescent {name lines} {
+    set folder [scratch release-quiet-$name]
+    set deck [join [list "fake quiescent op" "r1 1 0 1k" "v1 1 0 1" ".control" "op" \
+        {*}[lmap line $lines {format {echo "%s"} $line}] ".endc" ".end"] \n]
+    return [verdict [list mast::quiescent_run [dict create fast_cold $deck] $folder 1]]
+}
+
+test release-5.3 {a held output with 1.01 % of I_Q left is refused, with 0.99 % accepted} -body {
+    set past [fake_quiescent past {{iq = 1e-4} {ihold = 1.01e-6} {vds_nd = 0.06}}]
+    set inside [fake_quiescent inside {{iq = 1e-4} {ihold = -0.99e-6} {vds_nd = 0.06}}]
+    list [lindex $past 0] [regexp {did not settle} [lindex $past 1]] [lindex $inside 0] \
+        [dict get [lindex $inside 1] fast_cold vds_nd]
+} -result {3 1 0 0.06}
+
+test release-5.4 {a quiescent run that prints no MND drain voltage is an error} -body {
+    set result [fake_quiescent garbled {{iq = 1e-4} {ihold = 0} {vds_nd = high}}]
+    list [lindex $result 0] [regexp {printed no vds_nd} [lindex $result 1]]
+} -result {2 1}
+
+# MN4's width: 0.069 of MND's 2.1 um grids to 0.14 um, 0.0715 to 0.15 um
+test release-5.5 {MN4 one grid step under 0.15 um is refused, at 0.15 um it is sized} -body {
+    set under [linked width-under]
+    lassign [run_mast [list {*}$chosen -cascode 0.069] $under] code_under output_under
+    set at [linked width-at]
+    lassign [run_mast [list {*}$chosen -cascode 0.0715] $at] code_at output_at
+    regexp -line {^MN4 +\S+ +(\S+)} $output_at -> width
+    list $code_under [regexp {MN4 0.14u, below the 0.15 um minimum} $output_under] \
+        [regexp {below the 0.15 um minimum} $output_at] $width
+} -result {3 1 0 0.15u}
+
 cleanupTests

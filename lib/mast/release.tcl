@@ -11,6 +11,11 @@ proc mast::point_spec {point vdd} {
     return $spec
 }
 
+# models and temperature of a deck
+proc mast::corner_lines {process res temp} {
+    return [join [list ".lib cornerMOSlv.lib mos_$process" ".lib cornerRES.lib $res" ".temp $temp"] \n]
+}
+
 # release check of node B and the released levels of both driver nodes at one point
 #
 # Three copies of the stage share one bias. The first has `in` at the supply, so M3 lets go of
@@ -24,10 +29,9 @@ proc mast::release_deck {stage mno bias point vdd swing rl} {
     set low [expr {($supply - $swing) / 2.0}]
     set high [expr {($supply + $swing) / 2.0}]
     set peak [expr {$swing / 2.0 / $rl}]
+    set models [corner_lines $process $res $temp]
     return [subst -nocommands {release check, $point
-.lib cornerMOSlv.lib mos_$process
-.lib cornerRES.lib $res
-.temp $temp
+$models
 $stage
 xcopy dcopy gcopy 0 0 sg13_lv_nmos $mno
 vdcopy dcopy 0 $low
@@ -175,10 +179,9 @@ proc mast::quiescent_deck {stage bias point vdd} {
     dict with spec {}
     set half [expr {$supply / 2.0}]
     set start [expr {$supply - 0.4}]
+    set models [corner_lines $process $res $temp]
     return [subst -nocommands {quiescent stage, $point
-.lib cornerMOSlv.lib mos_$process
-.lib cornerRES.lib $res
-.temp $temp
+$models
 $stage
 x1 in out vdd vddo 0 vbn vbp vbm ab_stage
 vdd vdd 0 $supply

@@ -346,10 +346,9 @@ proc mast::stage_op_deck {netlist reference settings bias corner} {
     set small [small_signal_lines]
     set vbn_moved [expr {$vbn + 0.005}]
     set res [dict get {tt res_typ slow_hot res_wcs fast_cold res_bcs} $corner]
+    set models [corner_lines $process $res $temp]
     return [subst -nocommands {ab_stage operating point, $corner
-.lib cornerMOSlv.lib mos_$process
-.lib cornerRES.lib $res
-.temp $temp
+$models
 $netlist
 x1 in out vdd vddo 0 vbn vbp vbm ab_stage
 vdd vdd 0 $vdd
