@@ -81,7 +81,7 @@ option                         default                              meaning
 ``-budget``                    20u                                  bias current allowed at slow_hot
 =============================  ===================================  =============================================
 
-``mast size bias`` exits with 3 when the DAC unit falls under 0.15 um at the ``-lmirror`` given (the message names ``-lmirror 8u`` below 8 um) or at 8 um, or the PMOS unit under 0.3 um, when the ops do not close within 8 runs, when the start-up switch carries more than 1 % of the core current at tt, when MP1, MP2A, MN1 or MN2 works above ``-gmid`` at tt, slow_hot or fast_cold, and when the cell draws more than ``-budget`` at slow_hot.
+``mast size bias`` exits with 3 when the DAC unit falls under 0.15 um at the ``-lmirror`` given (the message names ``-lmirror 8u`` below 8 um) or at 8 um, or the PMOS unit under 0.3 um, when the ops do not close within 8 runs, when the start-up switch carries more than 1 % of the core current at tt, when MP1, MP2A, MN1 or MN2 works above ``-gmid`` at tt, slow_hot or fast_cold, when the cell draws more than ``-budget`` at slow_hot, when the VBN target leaves the MN4 replica less than 10 mV of source voltage or lies above what MP3 reaches in saturation, when the release ratio with the generator falls below 1.3 at any of the four points, and when MND sits below 50 mV at fast_cold with the replica's VBN. A stage netlist without its MN4 or MNO line is refused with exit 2. ``tests/bias.test`` has a case for each, the replica's room and reach 1 mV either side of their limits.
 
 The default sizing gives these operating points at code 8. slow_hot is ss at 125 C with ``res_wcs``, and fast_cold is ff at -40 C with ``res_bcs``. The last four columns are gm/ID (1/V).
 

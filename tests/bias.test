@@ -229,6 +229,22 @@ test bias-4.18 {a VBN target 1 mV above the reach of the replica's feed is refus
     list $above [regexp {above what the MN4 replica's feed MP3 reaches \(1.0000 V} $message] $below
 } -result {1 1 0}
 
+test bias-4.20 {a VBN target 9 mV over the replica's VGS is refused, 11 mV over it is accepted} -body {
+    set under [catch {mast::bias_replica_room 0.509 0.5 4e-6} message]
+    set over [catch {mast::bias_replica_room 0.511 0.5 4e-6}]
+    list $under [regexp {leaves the MN4 replica no source voltage} $message] $over
+} -result {1 1 0}
+
+test bias-4.21 {a stage netlist without its MN4 line is refused before any run} -body {
+    set build [bias_build no-mn4]
+    set path [file join $build size ab_stage.spice]
+    set text [mast::read_file $path]
+    regsub -line {^XMN4 .*\n} $text {} text
+    mast::write_file $path $text
+    lassign [run_mast {size bias} $build] exit output
+    list $exit [regexp {has no MN4 line} $output] [written $build]
+} -result {2 1 {}}
+
 # the stage of the landed line driver, MN4 as wide as MND: the generator is sized, and its release
 # check then refuses it; the VBN replica copies the wide MN4, so VBN stays the target's
 test bias-4.19 {mast size bias refuses a stage whose node B does not let go with the generator's bias} -body {

@@ -332,6 +332,13 @@ proc mast::bias_strong_check {corners gmid} {
     return $worst
 }
 
+# the resistor under the MN4 replica needs at least 10 mV
+proc mast::bias_replica_room {vbn vgs current} {
+    if {$vbn - $vgs < 0.01} {
+        fail 3 [format "the VBN target %.4f V leaves the MN4 replica no source voltage (its VGS is %.4f V at %.3g A)" $vbn $vgs $current]
+    }
+}
+
 # MP3 feeds the MN4 replica from vddb and must stay in saturation at the VBN target
 proc mast::bias_replica_reach {vbn vdd feed_vdsat} {
     if {$vbn > $vdd - $feed_vdsat} {
@@ -399,9 +406,7 @@ proc mast::size_bias {words} {
     set vsg [expr {$vdd - [dict get $op vbp]}]
     set current_n [expr {[dict get $op alpha] * $ib}]
     set vgs_n4 [char_vgs_for sg13_lv_nmos $lout tt 27 [expr {$current_n / [dict get $replica_n w]}]]
-    if {$vbn - $vgs_n4 < 0.01} {
-        fail 3 [format "the VBN target %.4f V leaves the MN4 replica no source voltage (its VGS is %.4f V at %.3g A)" $vbn $vgs_n4 $current_n]
-    }
+    bias_replica_room $vbn $vgs_n4 $current_n
     set shift [expr {($vbn - $vgs_n4) / $current_n}]
     bias_replica_reach $vbn $vdd [char_vdsat sg13_lv_pmos $lcore tt 27 [expr {$icore / $unit_p}]]
     set current_p [expr {$replica_w * [density_for_vgs sg13_lv_pmos $lout $vsg "VDD - VBP target"]}]
