@@ -492,4 +492,45 @@ test layout-6.12 {a top cell over a stage drawn with half of RZ is refused and n
     list $code [regexp {ab_stage_RZ: l is 4800} $output] [file exists $gds] [file exists $gds.part]
 } -result {3 1 0 0}
 
+# a temporary folder in which the kit's PCell library can write none of its modules
+
+proc blocked_tmpdir {name} {
+    global kit
+    set folder [scratch $name]
+    set modules [glob -directory [file join $kit libs.tech klayout python sg13g2_pycell_lib ihp] *_code.py]
+    if {![llength $modules]} {error "no PCell modules found under $kit"}
+    foreach module $modules {
+        file mkdir [file join $folder [file rootname [file tail $module]]_pre.py]
+    }
+    return $folder
+}
+
+set blocked [blocked_tmpdir blocked_tmpdir]
+
+test layout-7.1 {mast layout writes the stage with every PCell module name taken in the caller's TMPDIR} -body {
+    set folder [scratch blocked_layout]
+    set gds [file join $folder gds ab_stage.gds]
+    lassign [run_mast [list layout -cell ab_stage -netlist $stage_rc -out $gds] $folder [list TMPDIR $blocked]] code output
+    list $code [file exists $gds] [dict get [probe $gds] top]
+} -result {0 1 ab_stage}
+
+test layout-7.2 {KLayout alone fails on the same script with that TMPDIR} -body {
+    set script [file join $repo build test scratch blocked_layout layout ab_stage.py]
+    set part [file join $repo build test scratch blocked_layout gds ab_stage.gds.part]
+    file delete $part
+    set status [catch {
+        exec env TMPDIR=$blocked KLAYOUT_PATH=[file join $kit libs.tech klayout] klayout -zz -r $script 2>@1
+    } output]
+    list [file exists $script] [expr {$status || [regexp -line {^(ERROR|Traceback)} $output]}] \
+        [regexp {pypreprocessor} $output] [file exists $part]
+} -result {1 1 1 0}
+
+test layout-7.3 {each KLayout run's own temporary folder is gone after the run} -body {
+    glob -nocomplain -directory [file join $repo build test scratch blocked_layout tmp] *
+} -result {}
+
+test layout-7.4 {the caller's blocked folder is left as it was} -body {
+    llength [glob -nocomplain -directory $blocked *]
+} -result [llength [glob -directory [file join $kit libs.tech klayout python sg13g2_pycell_lib ihp] *_code.py]]
+
 cleanupTests

@@ -1081,13 +1081,36 @@ proc mast::layout::microns {nm} {
 }
 
 # KLayout with the kit's PCells
+#
+# The kit's PCell library writes each preprocessed module to the temporary folder under a fixed
+# name and deletes it after loading, so runs that share a folder lose each other's files. Each
+# run therefore gets a fresh TMPDIR of its own, whatever the caller's TMPDIR is.
 proc mast::layout::klayout {kit script_path} {
     if {![llength [auto_execok klayout]]} {mast::fail 2 "klayout is not on PATH"}
-    set status [catch {exec env KLAYOUT_PATH=[file join $kit libs.tech klayout] klayout -zz -r $script_path 2>@1} output]
+    set scratch [private_folder]
+    try {
+        set status [catch {
+            exec env KLAYOUT_PATH=[file join $kit libs.tech klayout] TMPDIR=$scratch klayout -zz -r $script_path 2>@1
+        } output]
+    } finally {
+        file delete -force $scratch
+    }
     if {$status || [regexp -line {^(ERROR|Traceback)} $output]} {
         mast::fail 2 "klayout failed on $script_path: [string range [string trim $output] 0 2000]"
     }
     return $output
+}
+
+# an empty folder under build/tmp that no other run uses
+proc mast::layout::private_folder {} {
+    set base [mast::build_dir tmp]
+    file mkdir $base
+    for {set attempt 0} {$attempt < 100} {incr attempt} {
+        set path [file join $base klayout-[pid]-[clock clicks]-$attempt]
+        if {[catch {exec mkdir $path}]} continue
+        return $path
+    }
+    mast::fail 2 "no private temporary folder could be made under $base"
 }
 
 # script that writes path.part
