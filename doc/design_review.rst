@@ -228,6 +228,27 @@ R19   medium    none beyond R2's                                            ``br
 R20   medium    MP4 stays as wide as MPD, and no rule covers node A         ``drive`` bench ``out_high_v``
 ====  ========  ==========================================================  ==========================================================
 
+Findings on the landed drive fix
+--------------------------------
+
+A review of commit c13d236 ran its netlists at the worst corners (R22, R23). A fifth case, R21, was found in CI.
+
+====  ==========================================================  ========  ==========================================================
+id    failing case                                                severity  fix, and the test or run that covers it
+====  ==========================================================  ========  ==========================================================
+R21   ``signoff run`` on a clean clone pinned to 2 cores ended    high      Every KLayout run of ``mast`` gets a temporary folder of
+      in ERROR in the faults check on ``cut_spacing`` or                    its own through TMPDIR, made fresh under ``build/tmp``
+      ``out_short``, because the kit's PCell library writes each            and removed after the run (``mast::layout::klayout``).
+      preprocessed module to the temporary folder under a fixed             ``tests/layout.test`` layout-7.1 writes the stage with
+      name and deletes it once loaded, and signoff builds the               TMPDIR pointing at a folder in which every
+      faults side by side. ``study/layout_race.sh`` (four clones            ``<module>_pre.py`` of the library is a folder,
+      laying out the three cells together, three rounds) wrote              layout-7.2 shows KLayout alone failing on the same
+      30 of 36 layouts on c13d236, each failure a                           script there, and layout-7.3 shows the private folder
+      FileNotFoundError on a ``*_pre.py`` module.                           gone after the run. ``study/layout_race.sh`` on the
+                                                                            fixed tree: see ``doc/layout.rst``, section Temporary
+                                                                            folders.
+====  ==========================================================  ========  ==========================================================
+
 Open findings
 -------------
 
