@@ -1,7 +1,7 @@
 MAST := tclsh bin/mast
 JOBS ?= 2
 BIAS_ARGS ?=
-SIZE_ARGS ?= -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.1 -lift 0.13 -rz 10k -cz 4p
+SIZE_ARGS ?= -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.07 -lcascode 1u -lift 0.11 -rz 10k -cz 4p -ra 10k -ca 4p
 LENGTHS := 0.35u 0.5u 1u 2u 4u
 DEVICES := sg13_lv_nmos sg13_lv_pmos
 comma := ,

@@ -4,7 +4,7 @@ ensure_tables {0.35u 0.5u 2u}
 set tables [file join $test_build char]
 set cases [file join $repo tests cases sdi]
 set chosen {-vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u -vov 0.12 -vovm 0.25
-    -cascode 0.1 -lift 0.13 -rz 10k -cz 4p}
+    -cascode 0.07 -lcascode 1u -lift 0.11 -rz 10k -cz 4p -ra 10k -ca 4p}
 set sdi_args {-vdd 1.2 -rl 500 -cl 50p -iq 100u -m 5 -n 12 -gamma 5}
 
 proc linked_build {name} {
@@ -29,7 +29,7 @@ foreach {id words pattern} {
     1.3 {-gamma -5} {-gamma must be positive}
     1.4 {-rl 500x} {-rl: '500x' is not a number}
     1.5 {-vdd} {option -vdd needs a value}
-    1.6 {-lout 3u} {sg13_lv_nmos_3u\.tsv is missing}
+    1.6 {-lout 3u -lcascode 3u} {sg13_lv_nmos_3u\.tsv is missing}
     1.7 {-m 5} {unknown option '-m'}
     1.8 {-jobs 0} {-jobs must be a positive integer}
 } {

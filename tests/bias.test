@@ -5,7 +5,7 @@ ensure_tables {8u} sg13_lv_pmos
 ensure_tables {8u} sg13_lv_nmos
 set tables [file join $test_build char]
 set chosen {size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u
-    -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.1 -lift 0.13 -rz 10k -cz 4p}
+    -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.07 -lcascode 1u -lift 0.11 -rz 10k -cz 4p -ra 10k -ca 4p}
 
 # the line driver's stage, sized once; every bias run starts from a copy of its size folder
 set stage [scratch bias-stage]
@@ -41,13 +41,13 @@ set build [bias_build default]
 lassign [run_mast {size bias} $build] bias_code bias_output
 set netlist [mast::read_file [file join $build size bias_gen.spice]]
 
-# each corner stands in the generator's table, the release table (with ss_cold_low) and the
-# quiescent table
+# each corner stands in the generator's table, the release table (with ss_cold_low), the
+# quiescent table and the table of VBN shifts
 test bias-1.1 {mast size bias sizes the generator, checks the release and the floor and writes both netlists} -body {
     list $stage_code $bias_code [written $build] [regexp -all -line {^(tt|slow_hot|fast_cold) } $bias_output] \
         [regexp -all -line {^ss_cold_low } $bias_output] [regexp -line {^release: least ratio} $bias_output] \
         [regexp -line {^quiescent stage with the generator} $bias_output]
-} -result {0 0 {bias_gen.spice line_driver.spice} 9 1 1 1}
+} -result {0 0 {bias_gen.spice line_driver.spice} 12 1 1 1}
 
 proc corner_row {output corner} {
     regexp -line "^$corner +(.*)$" $output -> rest
@@ -118,6 +118,46 @@ test bias-5.1 {the start-up branch sits on its nets and its switch is off once t
     regexp -line {^start-up switch MS2 at tt: (\S+) A with the core at (\S+) A} $bias_output -> switch core
     list $nets [expr {$switch < 0.01 * $core}]
 } -result {{{s1 vss vddb vddb} {p1 s1 vss vss} {s1 n1 vss vss}} 1}
+
+# I_Q against VBN at fast_cold: the generator's slope that mast size bias prints, against a follower
+# on the built line driver with a source in series with VBN (the second simulation of R23)
+proc vbn_row {output point} {
+    set section [string range $output [string first "I_Q at the replica's VBN" $output] end]
+    regexp -line "^$point +(.*)$" $section -> rest
+    return [regexp -all -inline {\S+} $rest]
+}
+
+test bias-7.1 {dI_Q/dVBN at fast_cold lies within 20 % of a follower with a 5 mV source in series with VBN} -body {
+    set netlist_text [mast::read_file [file join $build size line_driver.spice]]
+    if {![regsub -line {^Xstage in out vdd vddo vss vbn vbp vbm ab_stage$} $netlist_text \
+            "Xstage in out vdd vddo vss vbns vbp vbm ab_stage\nvseries vbns vbn {dvbn}" edited]} {
+        error "no Xstage line in the built line driver"
+    }
+    set figures {}
+    foreach move {0 -0.005} {
+        set folder [scratch bias-series-$move]
+        mast::prepare_run $folder [mast::read_file [file join $repo tests cases bias follower_vbn_series.sp]]
+        mast::write_file [file join $folder line_driver.spice] ".param dvbn=$move\n$edited"
+        mast::run_pool [list $folder] 1
+        lappend figures [mast::figures [file join $folder run.log]]
+    }
+    set slope [expr {([dict get [lindex $figures 1] follower_iq] - [dict get [lindex $figures 0] follower_iq]) / -0.005}]
+    set moved [expr {[dict get [lindex $figures 1] follower_vbn] - [dict get [lindex $figures 0] follower_vbn]}]
+    lassign [vbn_row $bias_output fast_cold] vbn vds tool_slope
+    puts [format "bias-7.1 dI_Q/dVBN at fast_cold: mast size bias %.4g uA/mV, follower %.4g uA/mV (VBN %.4f V)" \
+        $tool_slope [expr {$slope * 1e3}] [dict get [lindex $figures 0] follower_vbn]]
+    list [expr {abs($moved + 0.005) < 1e-6}] [expr {abs($tool_slope / ($slope * 1e3) - 1) < 0.2}]
+} -result {1 1}
+
+test bias-7.2 {mast size bias prints I_Q at the replica's VBN and 3 sigma under it at each corner} -body {
+    set rows {}
+    foreach point {tt slow_hot fast_cold} {
+        lassign [vbn_row $bias_output $point] vbn vds slope iq low
+        lappend rows [expr {$slope < 0 && $low > $iq}]
+    }
+    regexp -line {^I_Q with VBN 3 sigma low at fast_cold: (\S+) uA$} $bias_output -> printed
+    lappend rows [expr {$printed == $low}]
+} -result {1 1 1 1}
 
 # a change of the VBN target reaches the generator (design review R4)
 test bias-2.1 {VBN 20 mV higher in line_driver.param moves the replica's VBN by 20 mV} -body {

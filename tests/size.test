@@ -4,7 +4,7 @@ ensure_tables {0.35u 0.5u 1u 2u 4u}
 set tables [file join $test_build char]
 set default_args {size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5}
 set chosen_args {size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u
-    -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.1 -lift 0.13 -rz 10k -cz 4p}
+    -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.07 -lcascode 1u -lift 0.11 -rz 10k -cz 4p -ra 10k -ca 4p}
 
 # a build folder that sees the shared tables
 proc sized_build {name} {
@@ -327,17 +327,19 @@ test size-8.8 {the Miller network is written for the benches} -body {
 } -match regexp -result {\.param cc=6e-12 rc=500\n}
 
 # second simulation: an ac run of the emitted stage with its output held reads the driver-node
-# and mirror poles as -3 dB points and G_Mout at low frequency. The damping RC of node B is left
-# out of the copy, because its doublet sits below the -3 dB point of node B, and f_B is predicted
-# again from the tool's own tt op without it.
+# and mirror poles as -3 dB points and G_Mout at low frequency. The damping RCs of nodes A and B
+# are left out of the copy, because their doublets sit below the -3 dB points of the nodes, and
+# f_A and f_B are predicted again from the tool's own tt op without them.
 test size-9.1 {predicted poles and G_Mout at tt lie within 20 % of an ac run of the stage} -body {
     set folder [scratch poles]
     mast::prepare_run $folder [mast::read_file [file join $repo tests cases size poles.sp]]
     set stage [mast::read_file [file join $chosen size ab_stage.spice]]
-    regsub -all -line {^X(RZ|MC) .*\n} $stage {} stage
+    regsub -all -line {^X(RZ|MC\d*|RA|MCA\d*) .*\n} $stage {} stage
     mast::write_file [file join $folder ab_stage.spice] $stage
     set op [mast::figures [file join $chosen size runs tt run.log]]
-    dict set chosen_param f_b_tt [dict get [mast::stage_poles $op 50e-12] f_b]
+    set bare [mast::stage_poles $op 50e-12]
+    dict set chosen_param f_a_tt [dict get $bare f_a]
+    dict set chosen_param f_b_tt [dict get $bare f_b]
     set lines {}
     foreach key {vdd ib vbn vbp mirror_units mirror_unit_w mirror_l vin_op} {
         lappend lines ".param $key=[dict get $chosen_param $key]"

@@ -196,6 +196,8 @@ op
 let iq = -i(vddo)
 let ihold = i(vhold)
 let vds_nd = v(x1.dn)
+let vbn_point = v(vbn)
+echo "vbn = \$&vbn_point"
 echo "iq = \$&iq"
 echo "ihold = \$&ihold"
 echo "vds_nd = \$&vds_nd"
@@ -204,8 +206,8 @@ echo "vds_nd = \$&vds_nd"
 }]
 }
 
-proc mast::quiescent_run {decks folder jobs} {
-    set results [point_runs $decks $folder quiescent $jobs "quiescent op" {iq ihold vds_nd}]
+proc mast::quiescent_run {decks folder jobs {prefix quiescent}} {
+    set results [point_runs $decks $folder $prefix $jobs "quiescent op" {iq ihold vds_nd vbn}]
     dict for {point result} $results {
         if {abs([dict get $result ihold]) > 0.01 * abs([dict get $result iq])} {
             fail 3 "quiescent op at $point did not settle: [dict get $result ihold] A left in the held output"

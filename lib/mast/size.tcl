@@ -14,7 +14,7 @@ namespace eval mast {
     variable size_defaults {
         -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5
         -swing 0.8 -lout 1u -lmirror 4u -vov 0.12 -vovm 0.2 -sigma 0.06
-        -finger 5u -cc 4p -rc 500 -cascode 1 -lift 0 -rz 0 -cz 0 -jobs 2
+        -finger 5u -cc 4p -rc 500 -cascode 1 -lcascode 0 -lift 0 -rz 0 -cz 0 -ra 0 -ca 0 -jobs 2
     }
 
     # points of the release check: the three corners and slow, cold and low supply
@@ -34,6 +34,13 @@ namespace eval mast {
     # inversion gate capacitance of the lv nmos, F/m^2, from an ac run of a 4 um x 4 um device at
     # tt with 0.6 to 0.8 V on its gate (0.19 to 0.20 pF)
     variable nmos_cox 12.2e-3
+
+    # the same for the lv pmos with its gate 0.55 to 0.65 V below its well, from an ac run of a
+    # 9.05 um x 9.05 um device at tt (0.92 to 0.96 pF)
+    variable pmos_cox 11.5e-3
+
+    # the model card's range of W and L; a larger MOS capacitor is split into equal devices
+    variable mos_side_limit 10e-6
 
     # the most phase, in degrees, that the mirror poles may take at G_Mout/(2 pi C_L)
     variable stability_lag 40.0
@@ -72,12 +79,14 @@ proc mast::size_check_arguments {settings} {
     }
     if {$swing >= $vdd} {fail 2 "-swing $swing is not below -vdd $vdd"}
     if {$cascode > 1} {fail 2 "-cascode must lie in (0, 1], got $cascode"}
-    foreach name {lift rz cz} {
+    foreach name {lcascode lift rz cz ra ca} {
         if {![expr {[dict get $settings $name] >= 0}]} {
             fail 2 "-$name must not be negative, got [dict get $settings $name]"
         }
     }
     if {($rz > 0) != ($cz > 0)} {fail 2 "-rz and -cz go together, got -rz $rz -cz $cz"}
+    if {($ra > 0) != ($ca > 0)} {fail 2 "-ra and -ca go together, got -ra $ra -ca $ca"}
+    if {$lcascode > 0 && $lcascode < $lout} {fail 2 "-lcascode $lcascode is shorter than -lout $lout"}
     if {![string is integer -strict $jobs] || $jobs < 1} {fail 2 "-jobs must be a positive integer, got $jobs"}
 }
 
@@ -162,14 +171,17 @@ proc mast::size_first_cut {settings {ib_scale 1.0}} {
         dict set devices $load [list dev $dev w [expr {$unit * $fingers}] l $lout ng $fingers]
     }
 
-    # MN4 at the cascode ratio, so that IB2 can outrun it once M3 lets go of node B
-    set width_n4 [grid [expr {$cascode * [dict get $devices MND w]}]]
+    # MN4 at the cascode ratio of W/L, so that IB2 can outrun it once M3 lets go of node B; a
+    # longer MN4 keeps the ratio on more area, because its VT offset against the VBN replica
+    # reaches I_Q
+    set length_n4 [expr {$lcascode > 0 ? $lcascode : $lout}]
+    set width_n4 [grid [expr {$cascode * [dict get $devices MND w] * $length_n4 / $lout}]]
     set fingers_n4 [dict get $devices MND ng]
     if {$width_n4 / $fingers_n4 < 0.15e-6} {set fingers_n4 [expr {max(1, int($width_n4 / 0.15e-6))}]}
     if {$width_n4 < 0.15e-6} {
         fail 3 [format "-cascode %g gives MN4 %s, below the 0.15 um minimum width" $cascode [microns $width_n4]]
     }
-    dict set devices MN4 [list dev $nmos w $width_n4 l $lout ng $fingers_n4]
+    dict set devices MN4 [list dev $nmos w $width_n4 l $length_n4 ng $fingers_n4]
 
     # input device: gamma times the beta of MND, equation (7)
     set beta_n [char_beta $nmos $lout tt 27]
@@ -228,18 +240,36 @@ proc mast::size_first_cut {settings {ib_scale 1.0}} {
     dict set devices MB2 [list dev $pmos w [expr {$unit_b * [dict get $k ib2]}] l $lmirror ng [dict get $k ib2]]
     set reference [list dev $pmos w [expr {$unit_b * $units}] l $lmirror ng $units]
 
-    # series RC that damps node B once it is released: one rppd body and a square nmos gate
+    # series RCs that damp the released driver nodes: one rppd body each, with nmos gates to vss
+    # on node B and pmos gates to vdd on node A
+    variable nmos_cox
+    variable pmos_cox
     if {$rz > 0} {
-        variable nmos_cox
         dict set devices RZ [resistor_segments rppd $rz 0.5e-6 1.0]
-        set side [expr {max(1e-6, ceil(sqrt($cz / $nmos_cox) * 1e8) / 1e8)}]
-        dict set devices MC [list dev $nmos w $side l $side ng 1]
+        dict set devices MC [mos_capacitor $nmos $cz $nmos_cox]
+    }
+    if {$ra > 0} {
+        dict set devices RA [resistor_segments rppd $ra 0.5e-6 1.0]
+        dict set devices MCA [mos_capacitor $pmos $ca $pmos_cox]
     }
 
     set estimate [expr {sqrt($driver_term + [mirror_term $gm_mirror $an $area_m $alpha] \
         + $gm_bias ** 2 * $ap ** 2 * (4 * $alpha ** 2 + 2) / (4 * $alpha ** 2 * $units * $unit_b * $lmirror))}]
     return [dict create devices $devices reference $reference currents $currents \
         sigma_estimate $estimate units $k]
+}
+
+# square gates of equal size, as few as keep each within the model's range
+proc mast::mos_capacitor {dev capacitance cox} {
+    variable mos_side_limit
+    set area [expr {$capacitance / $cox}]
+    set count [expr {max(1, int(ceil($area / $mos_side_limit ** 2 - 1e-9)))}]
+    set side [expr {max(1e-6, ceil(sqrt($area / $count) * 1e8 - 1e-6) / 1e8)}]
+    if {$side > $mos_side_limit} {
+        incr count
+        set side [expr {max(1e-6, ceil(sqrt($area / $count) * 1e8 - 1e-6) / 1e8)}]
+    }
+    return [dict create dev $dev w $side l $side ng 1 count $count]
 }
 
 proc mast::mirror_term {gm avt area alpha} {
@@ -300,12 +330,16 @@ proc mast::stage_netlist {devices header {extra {}}} {
         lappend lines [format "X%s %s %s w=%s l=%s ng=%d" $name [join $nets] [dict get $device dev] \
             [microns [dict get $device w]] [microns [dict get $device l]] [dict get $device ng]]
     }
-    if {[dict exists $devices RZ]} {
-        set body [dict get $devices RZ]
-        lappend lines [format "XRZ b bz vss rppd w=%s l=%s" [microns [dict get $body w]] [microns [dict get $body l]]]
-        set cap [dict get $devices MC]
-        lappend lines [format "XMC vss bz vss vss %s w=%s l=%s ng=%d" [dict get $cap dev] \
-            [microns [dict get $cap w]] [microns [dict get $cap l]] [dict get $cap ng]]
+    foreach {resistor capacitor node rail} {RZ MC b vss RA MCA a vdd} {
+        if {![dict exists $devices $resistor]} continue
+        set body [dict get $devices $resistor]
+        lappend lines [format "X%s %s %sz vss rppd w=%s l=%s" $resistor $node $node \
+            [microns [dict get $body w]] [microns [dict get $body l]]]
+        set cap [dict get $devices $capacitor]
+        for {set index 1} {$index <= [dict get $cap count]} {incr index} {
+            lappend lines [format "X%s%d %s %sz %s %s %s w=%s l=%s ng=%d" $capacitor $index $rail $node $rail $rail \
+                [dict get $cap dev] [microns [dict get $cap w]] [microns [dict get $cap l]] [dict get $cap ng]]
+        }
     }
     lappend lines ".ends ab_stage"
     return [join $lines \n]\n
@@ -344,7 +378,6 @@ proc mast::stage_op_deck {netlist reference settings bias corner} {
     set half [expr {$vdd / 2.0}]
     set start [expr {$vdd - 0.4}]
     set small [small_signal_lines]
-    set vbn_moved [expr {$vbn + 0.005}]
     set res [dict get {tt res_typ slow_hot res_wcs fast_cold res_bcs} $corner]
     set models [corner_lines $process $res $temp]
     return [subst -nocommands {ab_stage operating point, $corner
@@ -392,12 +425,6 @@ echo "vin = \$&vin"
 echo "vds_nd = \$&vdn"
 echo "vsd_pd = \$&vdp"
 $small
-
-* I_Q with VBN 5 mV higher, for the replica's share of sigma; a sweep of two steps converges where a second op can fail
-dc vbn $vbn $vbn_moved 0.0025
-let iq_sweep = -i(vddo)
-let iq_vbn = iq_sweep[length(iq_sweep) - 1]
-echo "iq_vbn = \$&iq_vbn"
 .endc
 .end
 }]
@@ -431,7 +458,7 @@ proc mast::stage_op {netlist reference settings bias corner folder} {
     set result [figures [file join $folder run.log]]
     variable stage_devices
     variable small_signal
-    set names {iq ino ind ipo ipd im1 im2 im3 idd ihold vin vds_nd vsd_pd iq_vbn}
+    set names {iq ino ind ipo ipd im1 im2 im3 idd ihold vin vds_nd vsd_pd}
     foreach device [dict keys $stage_devices] {
         foreach parameter $small_signal {lappend names [string tolower $device]_$parameter}
     }
@@ -457,7 +484,7 @@ proc mast::adaptive_load {gm_load gds_load gm_cascode gds_cascode} {
         / ($gm_cascode + $gds_cascode + $gds_load)}]
 }
 
-proc mast::stage_poles {op cl {rz 0}} {
+proc mast::stage_poles {op cl {rz 0} {ra 0}} {
     set pi [expr {acos(-1)}]
     foreach name [dict keys $op] {
         if {[regexp {^(m\w+)_(gm|gmb|gds|cgg|cdd|cjd|cgsol|cgdol)$} $name]} {set $name [dict get $op $name]}
@@ -473,13 +500,15 @@ proc mast::stage_poles {op cl {rz 0}} {
 
     # node A: MPD through MP4, sunk by M2 and fed by MB1
     set g_a [expr {[adaptive_load $mpd_gm $mpd_gds [expr {$mp4_gm + $mp4_gmb}] $mp4_gds] + $m2_gds + $mb1_gds}]
+    set g_a_dc $g_a
+    if {$ra > 0} {set g_a [expr {$g_a + 1.0 / $ra}]}
     set c_a [expr {[apply $gate mpo] + [apply $gate mpd] + [apply $drain m2] + [apply $drain mb1] + [apply $drain mp4]}]
 
     # node B: MND through MN4, sunk by M3 and fed by MB2
     set g_b [expr {[adaptive_load $mnd_gm $mnd_gds [expr {$mn4_gm + $mn4_gmb}] $mn4_gds] + $m3_gds + $mb2_gds}]
 
-    # near f_u the damping RC of node B counts as its resistor (it does above 1/(2 pi RZ CZ)),
-    # while G_Mout at DC sees no RC
+    # near f_u a damping RC counts as its resistor (it does above 1/(2 pi RZ CZ)), while G_Mout
+    # at DC sees no RC
     set g_b_dc $g_b
     if {$rz > 0} {set g_b [expr {$g_b + 1.0 / $rz}]}
     set c_b [expr {[apply $gate mno] + [apply $gate mnd] + [apply $drain m3] + [apply $drain mb2] + [apply $drain mn4]}]
@@ -492,7 +521,7 @@ proc mast::stage_poles {op cl {rz 0}} {
     set path_a [expr {$m2_gm * $mpo_gm / $g_a}]
     set path_b [expr {$m3_gm * $mno_gm / $g_b}]
     set gmout [expr {$mi_gm / $g_m * ($path_a + $path_b)}]
-    set gmout_dc [expr {$mi_gm / $g_m * ($path_a + $m3_gm * $mno_gm / $g_b_dc)}]
+    set gmout_dc [expr {$mi_gm / $g_m * ($m2_gm * $mpo_gm / $g_a_dc + $m3_gm * $mno_gm / $g_b_dc)}]
     set result [dict create gmout_dc $gmout_dc \
         g_a $g_a c_a $c_a f_a [expr {$g_a / (2 * $pi * $c_a)}] \
         g_b $g_b c_b $c_b f_b [expr {$g_b / (2 * $pi * $c_b)}] \
@@ -737,7 +766,7 @@ proc mast::size_lv {words} {
 
     # driver-node poles against the stage's unity-gain frequency at every corner
     dict for {corner data} $corners {
-        dict set corners $corner poles [stage_poles [dict get $data op] $cl $rz]
+        dict set corners $corner poles [stage_poles [dict get $data op] $cl $rz $ra]
     }
     set stability [stability_verdict $corners]
 
@@ -759,18 +788,29 @@ proc mast::size_lv {words} {
     set swing_limit_tt [size_released_swing $settings $devices [dict get $released tt] tt 27]
     size_swing_check $swing_limit $swing [dict get $released slow_hot]
 
-    # MND's floor, then I_Q against VBN at every corner for the replica's share of sigma
+    # MND's floor, then I_Q at the VBN that a copy of MN4 over a resistor gives at every corner,
+    # 5 mV and 3 sigma under it, for the replica's share of sigma
     mnd_floor_check [dict get $corners fast_cold op vds_nd]
-    variable avt
-    # MN4 and its copy in bias_gen, which makes VBN, count alike
     set mn4 [dict get $devices MN4]
-    set sigma_vbn [expr {sqrt(2) * [dict get $avt sg13_lv_nmos] / sqrt([dict get $mn4 w] * [dict get $mn4 l])}]
+    set sigma_vbn [vbn_sigma [dict get $mn4 w] [dict get $mn4 l]]
+    set replica_current [expr {$alpha * $ib}]
+    set replica_r [replica_resistance $mn4 $replica_current [dict get $closed bias vbn] [file join $folder replica]]
+    set replica_body [resistor_segments rppd $replica_r 0.5e-6 20e-6]
+    set bias_of [list apply {{corners reference ib mn4 current body point shift} {
+        set bias [dict get $corners $point bias]
+        return [join [list [format "vbp vbp 0 %.6g" [dict get $bias vbp]] \
+            [format "xref vbm vbm vddb vddb sg13_lv_pmos w=%s l=%s ng=%d" [microns [dict get $reference w]] \
+                [microns [dict get $reference l]] [dict get $reference ng]] \
+            [format "iref vbm 0 %.6g" $ib] [replica_lines $mn4 $current $body $shift]] \n]
+    } ::mast} $corners [dict get $cut reference] $ib $mn4 $replica_current $replica_body]
+    set shifted [vbn_shifts $netlist $bias_of [dict keys $corners] $vdd $sigma_vbn $folder $jobs]
     set worst_vbn 0
-    dict for {corner data} $corners {
-        set slope [expr {([dict get $data op iq_vbn] - [dict get $data op iq]) / 0.005}]
-        set share [expr {abs($slope) * $sigma_vbn / [dict get $data op iq]}]
-        dict set corners $corner vbn_slope $slope
+    dict for {corner result} $shifted {
+        set share [expr {abs([dict get $result slope]) * $sigma_vbn / [dict get $result iq]}]
+        dict set corners $corner vbn_slope [dict get $result slope]
         dict set corners $corner vbn_sigma $share
+        dict set corners $corner vbn_replica [dict get $result vbn]
+        dict set corners $corner iq_vbn_low [dict get $result iq_low]
         set worst_vbn [expr {max($worst_vbn, $share)}]
     }
     set sigma_estimate [expr {hypot([dict get $cut sigma_estimate], $worst_vbn)}]
@@ -804,6 +844,7 @@ proc mast::size_lv {words} {
         qb [dict get $predicted qb] qc [dict get $predicted qc] qd [dict get $predicted qd] \
         qb_nominal [dict get $nominal qb] qc_nominal [dict get $nominal qc] qd_nominal [dict get $nominal qd] \
         sigma_iq_estimate $sigma_estimate sigma_mirrors [dict get $cut sigma_estimate] sigma_vbn $sigma_vbn \
+        replica_resistance $replica_r \
         swing_limit $swing_limit swing_limit_tt $swing_limit_tt swing_limit_rails $swing_rails cascode $cascode lift $lift \
         release_ratio [dict get $release ratio] \
         mnd_vds_fast_cold [dict get $corners fast_cold op vds_nd] \
@@ -822,7 +863,7 @@ proc mast::size_lv {words} {
             lappend param [format "%s_%s = %.6g" $key $corner [dict get $data poles $key]]
         }
         lappend param [format "mnd_vds_%s = %.6g" $corner [dict get $data op vds_nd]]
-        foreach key {vbn_slope vbn_sigma} {
+        foreach key {vbn_slope vbn_sigma vbn_replica iq_vbn_low} {
             lappend param [format "%s_%s = %.6g" $key $corner [dict get $data $key]]
         }
     }
@@ -851,11 +892,10 @@ proc mast::size_lv {words} {
     puts [format "sigma(I_Q)/I_Q estimate %.3f: mirrors and driver pairs %.3f, VBN path %.3f (sigma of VBN %.1f mV, MN4 and replica)" \
         $sigma_estimate [dict get $cut sigma_estimate] $worst_vbn [expr {$sigma_vbn * 1e3}]]
     puts ""
-    puts [format "%-10s %10s %14s %10s" corner "MND VDS mV" "dI_Q/dVBN uA/mV" "VBN share"]
-    dict for {corner data} $corners {
-        puts [format "%-10s %10.1f %14.3f %10.3f" $corner [expr {[dict get $data op vds_nd] * 1e3}] \
-            [expr {[dict get $data vbn_slope] * 1e3}] [dict get $data vbn_sigma]]
-    }
+    puts [format "I_Q at the VBN of the MN4 copy over %.4g ohm, and with VBN %.1f mV (3 sigma) lower:" \
+        $replica_r [expr {3e3 * $sigma_vbn}]]
+    puts [vbn_table $shifted]
+    puts [format "I_Q with VBN 3 sigma low at fast_cold: %.2f uA" [expr {[dict get $shifted fast_cold iq_low] * 1e6}]]
     puts ""
     puts [release_table $released]
     puts [format "release: least ratio %.3f at %s, the rule asks %g" [dict get $release ratio] [dict get $release point] $::mast::release_rule]
@@ -907,4 +947,4 @@ proc mast::size_report {settings devices cut closed corners nominal predicted me
     puts [format "Q_C from the operating point %.4g" $measured_qc]
 }
 
-mast::register "size lv" {-vdd V -rl R -cl C -iq I -alpha A -n N -gamma G [-original] [-swing V] [-lout L] [-lmirror L] [-vov V] [-vovm V] [-sigma S] [-finger W] [-cc C] [-rc R] [-jobs N]} mast::size_lv
+mast::register "size lv" {-vdd V -rl R -cl C -iq I -alpha A -n N -gamma G [-original] [-swing V] [-lout L] [-lmirror L] [-vov V] [-vovm V] [-sigma S] [-finger W] [-cc C] [-rc R] [-cascode R] [-lcascode L] [-lift V] [-rz R] [-cz C] [-ra R] [-ca C] [-jobs N]} mast::size_lv
