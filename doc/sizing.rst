@@ -126,7 +126,7 @@ ss, -40 C, 1.14 V, ``res_wcs``      65.3    97.1       11.6      0.039        1.
 ff, 125 C, 1.26 V, ``res_bcs``      180.0   258.7      27.4      0.068        1.190         8e-8
 ==================================  ======  =========  ========  ===========  ============  =========
 
-The drive figures hold at both crossings. At ff, 125 C and 1.26 V, I_Q, the total and the bias current exceed 160, 220 and 20 uA, as the bias study found at 1.2 V (``doc/bias.rst``), and the miss is listed on ``signoff/pending``. In the drive bench at ss, -40 C and 1.14 V, ngspice warns of a singular matrix and then clears it by stepping, which ``mast`` does not count as a failed run.
+That run used the drive bench's earlier form, a 1 mV step on the reference of followers held at 0.3 V and 0.9 V. The drive figures hold at both crossings. At ff, 125 C and 1.26 V, I_Q, the total and the bias current exceed 160, 220 and 20 uA, as the bias study found at 1.2 V (``doc/bias.rst``), and the miss is listed on ``signoff/pending``. In the drive bench at ss, -40 C and 1.14 V, ngspice warns of a singular matrix and then clears it by stepping, which ``mast`` does not count as a failed run.
 
 Stage loop bench
 ----------------
@@ -152,36 +152,57 @@ The step has settled when ``ring_mv`` is under 1 mV. A missing, garbled or short
 Drive bench
 -----------
 
-``benches/drive.sp`` checks that ``line_driver`` (trim code 8, every supply at ``vdd``) reaches both ends of its swing into 500 ohm and stays quiet there. It holds three copies of the cell. The first has a source on ``in``, swept from 0 V to ``vdd`` in 10 mV steps, and 500 ohm from ``out`` to an ideal mid-supply source. The other two are followers with the first stage of the quiescent bench (100 uA/V into 1 Mohm, limited to 5 uA and clamped to the rails), the Miller network of ``miller.spice`` and 500 ohm in parallel with 50 pF to mid-supply. Their references hold ``out`` at 0.3 V and at 0.9 V, near the sink and source limits, and step by 1 mV at 1 us. The transient runs to 4 us at most 1 ns a step, so that a ring near 50 MHz is resolved, and saves only the three outputs. The deck prints the figures below and needs no post step.
+``benches/drive.sp`` checks that ``line_driver`` (trim code 8, every supply at ``vdd``) reaches both ends of its swing into 500 ohm and that its released states are quiet and stable. The first copy of the cell has a source on ``in``, swept from 0 V to ``vdd`` in 10 mV steps, and 500 ohm from ``out`` to an ideal mid-supply source. Six more copies are followers held at 0.2, 0.3, 0.9, 0.95, 1.0 and 1.05 V, near the sink and source limits. Each is an instance of the deck's subcircuit ``held``, which contains the first stage of the quiescent bench (100 uA/V into 1 Mohm, limited to 5 uA and clamped to the rails), the Miller network of ``miller.spice``, 500 ohm in parallel with 50 pF to mid-supply and a current pulse into ``out`` of 200 uA for 3 ns at 20 ns with edges of 0.1 ns (0.62 pC, parameter ``kick``). A Tian probe (``vprobeN`` and ``iprobeN``, N the level in mV) is placed between the line driver's ``out`` pin and the rest of the follower, so it breaks every loop through that pin, the Miller loop included.
 
-=================  ====================================================================
-figure             meaning
-=================  ====================================================================
-``out_low_v``      least v(out) of the swept copy
-``out_high_v``     greatest v(out) of the swept copy
-``held_low_v``     mean v(out) of the follower held at 0.3 V over the last microsecond
-``held_high_v``    mean v(out) of the follower held at 0.9 V over the last microsecond
-``ring_low_mv``    peak to peak of v(out) of the follower held at 0.3 V over the last
-                   microsecond
-``ring_high_mv``   the same at 0.9 V
-``ring_mv``        the larger of ``ring_low_mv`` and ``ring_high_mv``
-=================  ====================================================================
+The deck runs the dc sweep, an op that gives the held levels, two ac runs from 10 Hz to 1 GHz at 100 points a decade and a transient to 3 us after the pulse at most 0.2 ns a step. The first ac run injects a voltage in every probe at once and the second a current, because the followers share only ideal sources. The loop gain of each follower is written to ``gain_N.txt`` and the move of its output from the held level to ``kick_N.txt``. The move is written in place of the voltage because ``wrdata`` keeps nine digits. The post step ``benches/post.tcl drive`` reads these files and prints the figures below with those of the deck.
 
-A follower that can't reach its held point sits at its limit with the first stage clamped, so its ring figure says nothing about the released state. ``held_low_v`` and ``held_high_v`` show whether it did. The stretch rows ``drive_out_low`` (at most 0.2 V), ``drive_out_high`` (at least 1.0 V) and ``drive_ring`` (at most 1 mV) are on ``line_driver``.
+==================  ====================================================================
+figure              meaning
+==================  ====================================================================
+``out_low_v``       least v(out) of the swept copy
+``out_high_v``      greatest v(out) of the swept copy
+``held_N_v``        v(out) of the follower held at N mV, from the op
+``ring_N_mv``       peak to peak of its move over the last half microsecond of the
+                    transient, 2.5 to 3 us after the pulse
+``crossings_N``     unity-gain crossings of its loop gain
+``pm_N_deg``        180 degrees plus its phase at the last crossing, taken modulo 360
+                    degrees
+``gm_N_db``         least of -20 log10 abs(T) where the unwrapped phase passes -180
+                    degrees, modulo 360, above the last crossing
+``ring_mv``         the largest ``ring_N_mv``
+``held_gm_db``      the least ``gm_N_db``
+==================  ====================================================================
 
-``tests/drive.test`` runs the bench at tt on the schematic netlists of ``tests/cases/drive``. ``ringing.spice`` is the landed line driver with MN4 at 0.2 um and VBN lifted by 0.11 V, which releases node B, and ``damped.spice`` adds 5 kohm of ``rppd`` and an NMOS gate capacitor in series from node B to ``vss``. ``landed.spice`` is the landed line driver, and ``high_ring.spice`` is a behavioural stage that injects 0.1 mA at 50 MHz into ``out`` only above mid-supply, so that ``ring_mv`` is also checked with the larger figure at the high held point. A run of ``tests/drive.test`` on 2026-12-25 gave the figures below.
+``held_gm_db`` is printed only when every output sits within 10 mV of its level, every loop gain crosses unity exactly once with a phase margin above 0 degrees, and at least one phase passes -180 degrees above its crossing inside the sweep. Otherwise the post step names the reason on stderr, and the row ``drive_held_gm`` fails for want of a figure. A phase that passes -180 degrees below a single crossing leaves no passage above it, so the rule on the phase margin keeps such a loop from being read through the other levels alone. A missing, garbled or short output file makes the post step exit with 1 and print nothing.
 
-===============  =============  ==============  =============  ==============  =============  ==============
-netlist          out_low_v V    out_high_v V    held_low_v V   held_high_v V   ring_low_mv    ring_high_mv
-===============  =============  ==============  =============  ==============  =============  ==============
-ringing          0.047          1.139           0.303          0.903           111.9          < 1e-6
-damped           0.047          1.139           0.303          0.903           < 1e-6         < 1e-6
-landed           0.394          1.139           0.394          0.903           < 1e-5         < 1e-6
-===============  =============  ==============  =============  ==============  =============  ==============
+On c13d236 (below) the loop broken at ``out`` crosses unity at 14 to 48 MHz over tt, slow_hot, fast_cold and ff, -40 C, 1.26 V with ``res_wcs``, not near the 2.7 MHz of the outer loop, because the Miller loop keeps the loop gain above unity up to there. With MPO sourcing 0.7 to 0.8 mA the crossing falls close to the resonance of node A near 45 to 50 MHz, and the gain margin just above it sets how long the kick rings. A settled follower reads a ring near 1e-8 mV, the floor of the transient. At 100 points a decade the ac sweep resolves the half-power width of the closed-loop peak of 1/(1 + T) only for a low Q. Its Q agrees with that of the kicked envelope within 1 % at 8.5 and within 10 % at 12, but at ff, -40 C, 1.26 V with ``res_wcs`` it reads 21.8 where the envelope gives 44.8 and a linear sweep in 20 kHz steps gives 45.0. The bench prints no Q.
 
-The ringing case oscillates near 52 MHz at the low held point, and the test requires more than 1 mV there, less than 1 mV for the damped case and less than 0.2 V of ``out_low_v`` for both. The landed line driver stops at 0.394 V, so its follower never reaches 0.3 V.
+The transient takes about 15,100 points with seven copies of the line driver. On the schematic line driver one corner took 53 s on one core, 43 s of it in the transient and 4 s in the two ac runs. At 1.5 ms a point for one extracted copy the transient alone takes about 160 s a corner, and the three corners about 10 CPU minutes in all if the other analyses grow alike.
 
-``benches/stage_drive.sp`` is the same bench on ``ab_stage`` with the ideal bias of the stage bench (``ab_stage_bias.spice``), as ``benches/stage_loop.sp`` is the loop bench on the stage. Its three copies share the bias sources and the reference of the IB mirror, and its held points, kicks, step limit and figures are those of the drive bench. It also writes the two followers' outputs to ``drive.txt``. The stretch rows ``stage_drive_out_low`` (at most 0.2 V), ``stage_drive_out_high`` (at least 1.0 V) and ``stage_drive_ring`` (at most 1 mV) are on ``ab_stage``, and the sizing study runs the bench on every sized point. ``tests/drive.test`` runs it at tt on the cases of ``tests/cases/drive``: a stage sized during the release work with ``-lift 0.11`` and 2 pF (``stage_damped``), the same stage with RZ and MC taken out (``stage_ringing``) and a behavioural stage that rings only above mid-supply (``stage_high_ring``). A build folder without the ideal bias must fail the run. A run of the test file on 2026-12-25 gave the figures below.
+The stretch rows ``drive_out_low`` (at most 0.2 V), ``drive_out_high`` (at least 1.0 V), ``drive_ring`` (at most 1 mV) and ``drive_held_gm`` (at least 10 dB) are on ``line_driver``.
+
+``tests/drive.test`` runs the bench on the schematic netlists of ``tests/cases/drive``, two runs at a time. ``ringing.spice`` is the landed line driver with MN4 at 0.2 um and VBN lifted by 0.11 V, which releases node B, and ``damped.spice`` adds 5 kohm of ``rppd`` and an NMOS gate capacitor in series from node B to ``vss``. ``landed.spice`` is the landed line driver, and ``high_ring.spice`` is a behavioural stage that injects 0.1 mA at 50 MHz into ``out`` only while ``out`` is more than 0.1 V above mid-supply. These run at tt. ``c13d236.spice`` is the line driver of commit c13d236, whose node A is undamped, and ``trial_node_a.spice`` adds the trial RC of the design review to node A (10 kohm of ``rppd`` and four PMOS gate capacitors of 9.05 um to ``vdd``) with MC split in four. These run at fast_cold and at ff, -40 C, 1.26 V with ``res_wcs``, and c13d236 runs there once more with the pulse doubled. A run of ``tests/drive.test`` on 2026-12-25 gave the figures below, with the level of the largest ring and of the least margin in parentheses.
+
+==============  ===================  ===========  ============  ====================  ==============================
+netlist         corner               out_low_v V  out_high_v V  ring_mv               held_gm_db dB
+==============  ===================  ===========  ============  ====================  ==============================
+ringing         tt                   0.047        1.139         117 (0.2 V)           none, phase margin -10.6 and
+                                                                                      -13.7 deg at 0.2 and 0.3 V
+damped          tt                   0.047        1.139         < 1e-7                4.86 (0.95 V)
+landed          tt                   0.394        1.139         < 1e-6                none, held at 0.394 V
+c13d236         fast_cold            0.036        1.154         < 1e-7                2.28 (0.95 V)
+c13d236         ff, -40 C, 1.26 V    0.036        1.215         0.0075 (1.0 V)        0.67 (1.0 V)
+trial_node_a    fast_cold            0.036        1.154         < 1e-7                13.37 (0.95 V)
+trial_node_a    ff, -40 C, 1.26 V    0.036        1.215         < 1e-7                11.83 (1.0 V)
+==============  ===================  ===========  ============  ====================  ==============================
+
+The ringing case oscillates near 52 MHz on the sink side, and the test requires more than 1 mV there and no ``held_gm_db``. The damped case settles at every level, but its node A is undamped as in c13d236 and its held margin is under 10 dB. The landed line driver stops at 0.394 V, so its followers at 0.2 and 0.3 V are not held and cross unity nowhere. The test requires under 10 dB for c13d236 at both points and 10 dB or more with a ring under 1 mV for the trial.
+
+At the ff point the ring of c13d236 held at 1.0 V decays with a Q of 44.8, and the envelope fitted to its maxima, carried to the start of the window, gives 0.0075 mV as the bench reads. The test requires the two on the same side of 0.01 mV and within a factor of 2 of each other. At fast_cold held at 1.0 V the kick rings at 48.46 MHz with a Q of 8.46 from the decay of successive maxima, and the peak of 1/(1 + T) in the ac run lies at 48.98 MHz with a Q of 8.41 from its half-power width. The test requires the two Q within 30 % and the frequencies within 10 %.
+
+With the pulse doubled no held level, margin or crossing count moves. The rings do not double. At 1.0 V and 0.95 V they reach 0.81 and 0.82 times twice those of the single pulse, because the ring decays faster while it is large. The Q of the whole envelope falls from 44.8 to 44.1, while that of its maxima after 1 us stays at 45.1. Between 0.31 and 0.62 pC the ring per charge falls by 7.5 %. The test of a 10 % tolerance on the doubled rings is a listed miss (``miss:drive-kick-linearity``).
+
+``benches/stage_drive.sp`` is the same bench on ``ab_stage`` with the ideal bias of the stage bench (``ab_stage_bias.spice``), as ``benches/stage_loop.sp`` is the loop bench on the stage. Its three copies share the bias sources and the reference of the IB mirror. It keeps the drive bench's earlier form, two followers held at 0.3 V and 0.9 V whose references step by 1 mV at 1 us, a transient to 4 us at most 1 ns a step, and the figures ``held_low_v``, ``held_high_v``, ``ring_low_mv``, ``ring_high_mv`` and ``ring_mv`` (the larger of the two rings). It also writes the two followers' outputs to ``drive.txt``. The stretch rows ``stage_drive_out_low`` (at most 0.2 V), ``stage_drive_out_high`` (at least 1.0 V) and ``stage_drive_ring`` (at most 1 mV) are on ``ab_stage``, and the sizing study runs the bench on every sized point. ``tests/drive.test`` runs it at tt on the cases of ``tests/cases/drive``: a stage sized during the release work with ``-lift 0.11`` and 2 pF (``stage_damped``), the same stage with RZ and MC taken out (``stage_ringing``) and a behavioural stage that rings only above mid-supply (``stage_high_ring``). A build folder without the ideal bias must fail the run. A run of the test file on 2026-12-25 gave the figures below.
 
 ===============  =============  ==============  =============  ==============  =============  ==============
 case             out_low_v V    out_high_v V    held_low_v V   held_high_v V   ring_low_mv    ring_high_mv

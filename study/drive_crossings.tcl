@@ -32,12 +32,16 @@ dict for {name crossing} $crossings {
 # a run that ngspice warns about still prints its figures; the table shows what each printed
 if {[catch {mast::run_pool $folders $jobs} message]} {puts "drive crossings: $message"}
 
-set names {iq_out_ua idr_ua ibias_ua idd_ua qc out_low_v out_high_v held_low_v held_high_v ring_low_mv ring_high_mv ring_mv}
+set names {iq_out_ua idr_ua ibias_ua idd_ua qc out_low_v out_high_v ring_mv held_gm_db}
 puts [format "%-12s %s" crossing [join $names " "]]
 dict for {name crossing} $crossings {
     set figures {}
     foreach bench $benches {
-        set figures [dict merge $figures [mast::figures [file join $study ${name}_$bench run.log]]]
+        set folder [file join $study ${name}_$bench]
+        set figures [dict merge $figures [mast::figures [file join $folder run.log]]]
+        if {$bench eq "drive" && ![catch {mast::drive::figures $folder} drive]} {
+            set figures [dict merge $figures $drive]
+        }
     }
     set row {}
     foreach key $names {

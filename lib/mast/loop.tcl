@@ -100,9 +100,10 @@ proc mast::loop::margins {rows} {
     return $result
 }
 
-# peak to peak over the last window of a transient
-proc mast::loop::ring {rows} {
+# peak to peak over the last window of a transient, by default the step's
+proc mast::loop::ring {rows {window ""}} {
     variable ring_window
+    if {$window eq ""} {set window $ring_window}
     set end [lindex $rows end 0]
     set low ""
     set high ""
@@ -111,12 +112,12 @@ proc mast::loop::ring {rows} {
         lassign $row time value
         if {$time < $last_time} {mast::fail 2 "step times fall back at $time s"}
         set last_time $time
-        if {$time < $end - $ring_window} continue
+        if {$time < $end - $window} continue
         if {$low eq "" || $value < $low} {set low $value}
         if {$high eq "" || $value > $high} {set high $value}
     }
-    if {[lindex $rows 0 0] > $end - $ring_window} {
-        mast::fail 2 "the step lasts [format %.3g $end] s, shorter than its [format %g $ring_window] s window"
+    if {[lindex $rows 0 0] > $end - $window} {
+        mast::fail 2 "the step lasts [format %.3g $end] s, shorter than its [format %g $window] s window"
     }
     return [expr {$high - $low}]
 }
