@@ -34,11 +34,11 @@ ab_stage
      - p+ ring on vss
    * - nmos
      - driver_n
-     - MND, MN4, MC
+     - MND, MN4, then MC or MC1 to MCk
      - p+ ring on vss
    * - nmos
      - mirror
-     - M1, M2, M3 and two dummies, RZ in a second row
+     - M1, M2, M3 and two dummies, then RZ and RA in a row each
      - p+ ring on vss
    * - pmos
      - output_p
@@ -56,6 +56,10 @@ ab_stage
      - input
      - MI
      - n+ ring and n-well on vdd
+   * - pmos
+     - capacitor_a
+     - MCA1 to MCAk
+     - n+ ring and n-well on vdd
 
 MNO and MPO are single PCells with the netlist's ng. A device whose row of fingers would be
 longer than 80 um is folded into rows of the same finger. The mirror row holds one single-finger
@@ -63,14 +67,29 @@ instance for each finger of M1, M2 and M3, spread evenly (1 2 3 1 2 3 for equal 
 dummy at each end whose gate, source and drain are on vss. A tie strip crosses every block
 between two rows.
 
-MC and RZ form the series RC from node B to vss (``XRZ b bz vss rppd`` and ``XMC vss bz vss vss
-sg13_lv_nmos``, a gate capacitor on ``bz``). MC stands in the driver row beside MN4, where the
-ring of the block ties its source, drain and bulk to vss. RZ lies lengthwise in a row of its own
-above the mirror, drawn like the resistor segments of ``bias_gen``, and its substrate terminal must
-be vss. The mirror block is the widest NMOS block, so a resistor up to about 24 um long (with the
-Makefile sizing) does not widen the cell. A netlist may leave out MC and RZ, as the default
-sizing of ``mast size lv`` does, and their rows are then not drawn. Every other device of a cell
-must be in its netlist.
+The stage can carry two series RCs. RZ and MC damp node B to vss (``XRZ b bz vss rppd`` and
+``XMC1 vss bz vss vss sg13_lv_nmos``, gate capacitors on ``bz``), and RA and MCA damp node A to vdd
+(``XRA a az vss rppd`` and ``XMCA1 vdd az vdd vdd sg13_lv_pmos``, gate capacitors on ``az``). The
+sizing splits each capacitor into devices no larger than the model's 10 um a side, so a capacitor
+is a family of one to nine devices numbered from 1 (MC1 to MC9, MCA1 to MCA9). A single ``XMC``
+is also read in place of the MC family.
+
+MC or its family stands in the driver row after MN4, where the ring of the block ties the sources,
+drains and bulks to vss. The MCA devices have a block of their own at the right end of the pmos
+tier, whose n-well and ring on vdd take their sources, drains and bulks. Both are packed like the
+packed blocks of ``bias_gen``, into rows of at most 80 um. RZ and RA lie lengthwise
+in rows of their own above the mirror, RA over RZ, drawn like the resistor segments of
+``bias_gen``, and their substrate terminals must be vss. A resistor up to about 24 um long (with
+the Makefile sizing) is no longer than the mirror row and does not widen its block.
+
+A netlist may leave out either RC or both, as the default sizing of ``mast size lv`` does, and
+their rows and block are then not drawn. Every other device of a cell must be in its netlist. The
+following netlists are refused with exit code 2, and nothing is written:
+
+* a resistor without its capacitors, or capacitors without their resistor,
+* MC together with members of its family,
+* a member numbered 0 or above 9,
+* an MCA whose bulk is not vdd, or an MC whose bulk is not vss.
 
 bias_gen
 ~~~~~~~~
@@ -156,6 +175,12 @@ M1.b of each other on a shared track, the later one joins the earlier pad on Met
 via of its own. A resistor row keeps half of Sal.b beyond its SalBlock, so that two resistor rows
 facing each other across an empty channel keep Sal.b and EXTB.b.
 
+Two rows are not joined in this way where a drop of the upper row would pass the track of another
+net that the lower row drops to, within a pad and M1.b (0.47 um) of that drop, because the two
+Metal1 lines would short. A tie strip is placed between such rows instead. In ``bias_gen`` this
+happens once MRN is long enough to stand alone in its row of ``support_n`` (5 um, for example),
+where the vss drop of MS3 above it would otherwise run down across the rn drop of MRN.
+
 The generator inserts a tie strip where the rows since the last tie would exceed the cell's strip
 height. In ``ab_stage`` the strip height is 0, so a strip follows every row and no row is
 flipped. In ``bias_gen`` it is 30 um, so every Activ stays within 15 um of a tie vertically and
@@ -219,11 +244,12 @@ Resistor check
 signoff's LVS merges series resistors and does not compare resistor bodies, so a segment drawn
 with half its squares would pass. ``mast layout`` therefore checks every drawn ``rppd`` body
 against the schematic before it puts the GDS in place. The bodies are read from the written GDS
-on PolyRes, each named by the holder cell that places its PCell (``bias_gen_R1`` for ``XR1`` and
-``ab_stage_RZ`` for ``XRZ``, also inside ``line_driver``). ``line_driver`` compares the bodies of
-both cells with the two subcircuits of its own netlist. Width, length and squares must each agree
-with the netlist within 1 %, the tolerance of signoff's device sizes. A missing body, an extra one, one drawn twice and a
-garbled entry fail the check, which exits with code 3 (2 for a garbled entry) and leaves no GDS.
+on PolyRes, each named by the holder cell that places its PCell (``bias_gen_R1`` for ``XR1``,
+``ab_stage_RZ`` for ``XRZ`` and ``ab_stage_RA`` for ``XRA``, also inside ``line_driver``).
+``line_driver`` compares the bodies of both cells with the two subcircuits of its own netlist.
+Width, length and squares must each agree with the netlist within 1 %, the tolerance of signoff's
+device sizes. A missing body, an extra one, one drawn twice and a garbled entry fail the check,
+which exits with code 3 (2 for a garbled entry) and leaves no GDS.
 
 The check prints each segment's resistance by the kit's model at the typical corner (rsh_rppd
 from ``cornerRES.lib`` section res_typ, the rest from the ``rppd`` subcircuit of
@@ -243,7 +269,8 @@ in a list and in a GDS drawn from a netlist with XR2 at 10 um (fail), a missing 
 one, one drawn twice, and garbled bodies and schematic entries. For RZ it holds the body read back
 from a stage with the series RC, bodies 0.95 % longer and shorter (pass) and 1.05 % longer and
 shorter (fail), a stage drawn with half of RZ's squares, and a ``line_driver`` over that stage,
-which exits with 3 and writes no GDS.
+which exits with 3 and writes no GDS. RA has the same cases, from a stage with both RCs
+(``tests/cases/layout/ab_stage_damped.spice``, RA of 0.5 by 19.42 um).
 
 Rules followed
 --------------
@@ -285,8 +312,57 @@ Sign-off is run from the repository root::
 Results
 -------
 
-The cells below were built by ``make layout`` from the netlists of ``mast size lv`` (Makefile
-arguments) and ``mast size bias``, and judged by the sign-off command above.
+The cells below were drawn by ``mast layout`` in a copy of the repository from the netlists that
+``mast size lv`` and ``mast size bias`` wrote to ``build/size`` with the Makefile's arguments
+(MN4 and MRN at 0.42 by 1 um, RZ and RA of 0.5 by 19.42 um, four MC of 9.06 by 9.06 um and four
+MCA of 9.33 by 9.33 um), and judged by ``signoff run signoff/line_driver.toml --only drc,lvs``.
+pex was not run on them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - drc
+     - lvs
+   * - ab_stage
+     - 118.46 x 62.75 um
+     - 7433 um2
+     - pass
+     - pass, 22 devices and 8 ports
+   * - bias_gen
+     - 65.56 x 78.56 um
+     - 5150 um2
+     - pass
+     - pass, 35 devices and 9 ports
+   * - line_driver
+     - 189.70 x 78.56 um
+     - 14903 um2
+     - pass
+     - pass, 57 devices and 10 ports
+
+The stage of ``tests/cases/layout/ab_stage_damped.spice`` (MCA of 9.05 by 9.05 um and MN4 at
+0.42 by 0.7 um) and the bias generator of ``tests/cases/layout/bias_gen_replica.spice`` (MRN at
+0.42 by 0.7 um) were drawn the same way in place of the netlists in ``build/size`` and of both
+subcircuits of ``build/size/line_driver.spice``. They gave ``ab_stage`` 117.34 x 62.47 um
+(7330 um2), ``bias_gen`` 65.56 x 78.48 um (5145 um2) and ``line_driver`` 188.58 x 78.48 um
+(14800 um2), with drc passed and lvs passed on 22, 35 and 57 devices. With MN4 and MRN at 0.21 by
+0.35 um the three cells kept their sizes and passed drc and lvs again.
+
+Edits of these netlists passed drc and lvs on all three cells in runs of their own: MN4 and MRN at
+0.42 um wide and 0.13, 5 and 10 um long, one and nine devices in each capacitor family (nine also
+at 10 by 10 um), four MC without RA and MCA, and a single MC of 18.11 um beside RA and four MCA.
+With MRN at 5 or 10 um, ``bias_gen`` grows to 65.56 x 83.84 um by the tie strip that the crossing
+rule of the routing adds. Without that strip, rn was shorted to vss and lvs failed at both lengths.
+The largest cells came from nine capacitors of 10 by 10 um in each family (``ab_stage``
+134.82 x 92.85 um, ``line_driver`` 206.06 x 92.85 um or 19133 um2). The earlier case netlists of
+``tests/cases/layout`` and a stage with one MC of 18.11 um are drawn with the same boxes and
+PCells as before the capacitor families and the crossing rule were added.
+
+Before the series RCs, the cells below were built by ``make layout`` from the netlists of
+``mast size lv`` (Makefile arguments of the time) and ``mast size bias``, and judged by the
+sign-off command above.
 
 .. list-table::
    :header-rows: 1
@@ -367,4 +443,10 @@ folding of MD0, the DAC block beside MN1 and MN2, the resistor check, and the to
 of vbn, vbp, vbm and vss by a connectivity probe. For the series RC it checks the parser, the
 refusal of a garbled RZ, of an MC with its bulk off vss and of an RZ written as a transistor, the
 refusal of MN4 fingers of 0.215 um and 0.14 um, the holders of MC and RZ (and their absence in the
-first cut), the contacts and channel of the 0.21 um MN4, and the resistor check of RZ.
+first cut), the contacts and channel of the 0.21 um MN4, and the resistor check of RZ. For the two
+RCs it checks the parser on RA and both families, families of nine against MC0, MC10 and MCA10,
+garbled RA, MCA and MC lines, MCA bulks on vss and vddo, MC beside MC1, RA, MCA, RZ and MC each
+without its partner against RA with a single MCA, one gate of its own size for every
+capacitor with the MCA inside an n-well, every labelled net of the stage on its own, the channel
+of the 0.42 by 0.7 um MN4, and the resistor check of RA. For the routing it checks a 5 um MRN,
+whose nets stay apart, and the crossing rule at drops 0.469 and 0.47 um apart.

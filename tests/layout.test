@@ -4,6 +4,8 @@ set cases [file join $repo tests cases layout]
 set first_cut [file join $cases ab_stage_first_cut.spice]
 set alternative [file join $cases ab_stage_alt.spice]
 set stage_rc [file join $cases ab_stage_rc.spice]
+set stage_damped [file join $cases ab_stage_damped.spice]
+set bias_replica [file join $cases bias_gen_replica.spice]
 set bias_example [file join $cases bias_gen_example.spice]
 set bias_alternative [file join $cases bias_gen_alt.spice]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
@@ -54,11 +56,17 @@ for instance in top.each_inst():
         continue
     rows = set(inner.trans.disp.y for inner in cell.each_inst())
     box = cell.dbbox().transformed(instance.dcplx_trans)
-    print('holder_%s %.3f %.3f %.3f %.3f %d' % (cell.name[len(top.name) + 1:], box.left, box.bottom, box.right, box.top, len(rows)))
+    name = cell.name[len(top.name) + 1:]
+    print('holder_%s %.3f %.3f %.3f %.3f %d' % (name, box.left, box.bottom, box.right, box.top, len(rows)))
+    active = region(cell, 1, 0).transformed(instance.cplx_trans)
+    gates = (region(cell, 5, 0) & region(cell, 1, 0)).merged()
+    print('gates_%s %d %.3f %.3f' % (name, gates.count(), gates.bbox().height() * layout.dbu, gates.bbox().width() * layout.dbu))
+    well = region(top, 31, 0)
+    print('well_%s %s' % (name, 'none' if (active & well).is_empty() else 'all' if (active - well).is_empty() else 'part'))
 print('children ' + ' '.join(sorted('%s@%.3f' % (instance.cell.name, instance.dcplx_trans.disp.x) for instance in top.each_inst())))
 }
 
-# the net under every pin label of the cells that a top cell places, by Metal1 to Metal4
+# the net under every label of a cell and of the cells that a top cell places, by Metal1 to Metal4
 set net_script {
 import sys
 import klayout.db as db
@@ -77,10 +85,10 @@ l2n.extract_netlist()
 labels = top.begin_shapes_rec(layout.layer(10, 25))
 while not labels.at_end():
     shape = labels.shape()
-    if shape.is_text() and len(labels.path()) == 1:
+    if shape.is_text() and len(labels.path()) <= 1:
         net = l2n.probe_net(regions[2], labels.trans() * shape.text.trans.disp.to_p())
-        print('%s.%s %s' % (labels.path()[0].inst().cell.name, shape.text.string,
-                            net.circuit().name + ':' + net.expanded_name() if net else 'none'))
+        cell = labels.path()[0].inst().cell.name if labels.path() else top.name
+        print('%s.%s %s' % (cell, shape.text.string, net.circuit().name + ':' + net.expanded_name() if net else 'none'))
     labels.next()
 }
 
@@ -98,11 +106,25 @@ proc probe {gds} {
     return [python_probe $probe_script $gds]
 }
 
+# every label of a cell on a net of its own, by metal alone
+proc label_nets {gds cell} {
+    global net_script
+    set nets [dict filter [python_probe $net_script $gds] key $cell.*]
+    list [dict size $nets] [llength [lsort -unique [dict values $nets]]] [llength [lsearch -all [dict values $nets] none]]
+}
+
 # a refused netlist leaves the build folder empty
 proc refused {name netlist {cell ab_stage}} {
     set build [scratch $name]
     lassign [run_mast [list layout -cell $cell -netlist $netlist] $build] code output
     return [list $code [glob -nocomplain -directory $build *]]
+}
+
+# the same, and whether the refusal gives the expected reason
+proc refused_for {name netlist reason {cell ab_stage}} {
+    set build [scratch $name]
+    lassign [run_mast [list layout -cell $cell -netlist $netlist] $build] code output
+    return [list $code [glob -nocomplain -directory $build *] [regexp -- $reason $output]]
 }
 
 proc edited {name pattern replacement {source {}}} {
@@ -532,5 +554,156 @@ test layout-7.3 {each KLayout run's own temporary folder is gone after the run} 
 test layout-7.4 {the caller's blocked folder is left as it was} -body {
     llength [glob -nocomplain -directory $blocked *]
 } -result [llength [glob -directory [file join $kit libs.tech klayout python sg13g2_pycell_lib ihp] *_code.py]]
+
+# series RC from A to vdd, MC split into a family and a longer MN4
+
+# a stage with extra lines before its .ends
+proc extended {name lines {source {}}} {
+    global stage_damped
+    if {$source eq ""} {set source $stage_damped}
+    return [edited $name {^\.ends ab_stage$} "[join $lines \n]\n.ends ab_stage" $source]
+}
+
+proc family {prefix from to line} {
+    set result {}
+    for {set k $from} {$k <= $to} {incr k} {lappend result "X$prefix$k $line"}
+    return $result
+}
+
+set mc_line {vss bz vss vss sg13_lv_nmos w=9.06u l=9.06u ng=1}
+set mca_line {vdd az vdd vdd sg13_lv_pmos w=9.05u l=9.05u ng=1}
+
+test layout-8.1 {the parser reads RA, the MC family and the MCA family} -body {
+    set devices [dict get [mast::layout::parse $stage_damped ab_stage] devices]
+    set resistor [dict get $devices RA]
+    set capacitor [dict get $devices MC2]
+    set load [dict get $devices MCA3]
+    list [llength [dict keys $devices]] [lsort -dictionary [lsearch -all -inline -glob [dict keys $devices] MC*]] \
+        [dict get $resistor s] [dict get $resistor d] [dict get $resistor b] [dict get $resistor kind] \
+        [dict get $resistor w] [dict get $resistor l] \
+        [dict get $capacitor d] [dict get $capacitor g] [dict get $capacitor s] [dict get $capacitor b] \
+        [dict get $capacitor kind] [dict get $capacitor w] [dict get $capacitor l] \
+        [dict get $load d] [dict get $load g] [dict get $load s] [dict get $load b] \
+        [dict get $load kind] [dict get $load w] [dict get $load l]
+} -result {22 {MC1 MC2 MC3 MC4 MCA1 MCA2 MCA3 MCA4} a az vss rppd 500 19420 vss bz vss vss nmos 9060 9060 vdd az vdd vdd pmos 9050 9050}
+
+test layout-8.2 {families of nine are read, and MC10, MCA10 and MC0 are refused with nothing written} -body {
+    set nine [extended nine [concat [family MC 5 9 $mc_line] [family MCA 5 9 $mca_line]]]
+    list [llength [dict keys [dict get [mast::layout::parse $nine ab_stage] devices]]] \
+        [refused_for mc10 [extended mc10 [family MC 5 10 $mc_line]] {device MC10 has no place}] \
+        [refused_for mca10 [extended mca10 [family MCA 5 10 $mca_line]] {device MCA10 has no place}] \
+        [refused_for mc0 [extended mc0 [family MC 0 0 $mc_line]] {device MC0 has no place}]
+} -result {32 {2 {} 1} {2 {} 1} {2 {} 1}}
+
+test layout-8.3 {garbled RA, MCA and MC lines are refused and nothing is written} -body {
+    list [refused_for garbled_ra [edited garbled_ra {^XRA .*$} {XRA a az vss rppd w=0.5u l=nineteen} $stage_damped] \
+            {RA l: 'nineteen' is not a number}] \
+        [refused_for garbled_mca [edited garbled_mca {^XMCA2 .*$} {XMCA2 vdd az vdd sg13_lv_pmos w=9.05u l=9.05u ng=1} \
+            $stage_damped] {cannot read 'XMCA2}] \
+        [refused_for garbled_mc [edited garbled_mc {^XMC3 .*$} {XMC3 vss bz vss vss sg13_lv_nmos w=9.06u l=9.06u ng=one} \
+            $stage_damped] {cannot read 'XMC3}]
+} -result {{2 {} 1} {2 {} 1} {2 {} 1}}
+
+test layout-8.4 {an MCA with its bulk on vss or vddo is refused and nothing is written} -body {
+    list [refused_for mca_vss [edited mca_vss {^XMCA4 vdd az vdd vdd} {XMCA4 vdd az vdd vss} $stage_damped] \
+            {MCA4 has its bulk on vss, but its ring and well are vdd}] \
+        [refused_for mca_vddo [edited mca_vddo {^XMCA1 vdd az vdd vdd} {XMCA1 vdd az vdd vddo} $stage_damped] \
+            {MCA1 has its bulk on vddo}]
+} -result {{2 {} 1} {2 {} 1}}
+
+test layout-8.5 {MC1 beside a single MC is refused and nothing is written} -body {
+    refused_for mc_both [extended mc_both {{XMC vss bz vss vss sg13_lv_nmos w=6u l=6u ng=1}}] \
+        {MC and MC1, MC2, MC3, MC4 cannot be in one netlist}
+} -result {2 {} 1}
+
+test layout-8.6 {RA needs at least one MCA, and MCA, RZ and MC need their partners} -body {
+    set single [edited single_mca {^XMCA[2-4] .*$} {} $stage_damped]
+    list [llength [dict keys [dict get [mast::layout::parse $single ab_stage] devices]]] \
+        [refused_for no_mca [edited no_mca {^XMCA[1-4] .*$} {} $stage_damped] {RA has no capacitor}] \
+        [refused_for no_ra [edited no_ra {^XRA .*$} {} $stage_damped] {RA is missing for MCA1, MCA2, MCA3, MCA4}] \
+        [refused_for no_mc [edited no_mc {^XMC[1-4] .*$} {} $stage_damped] {RZ has no capacitor}] \
+        [refused_for no_rz [edited no_rz {^XRZ .*$} {} $stage_damped] {RZ is missing for MC1}]
+} -result {19 {2 {} 1} {2 {} 1} {2 {} 1} {2 {} 1}}
+
+set damped_gds [laid_out stage_damped $stage_damped]
+set damped [probe $damped_gds]
+
+test layout-8.7 {every capacitor is drawn as one gate of its size, the MCA inside an n-well and the MC outside} -body {
+    set found {}
+    foreach name {MC1 MC2 MC3 MC4 MCA1 MCA2 MCA3 MCA4} {
+        lappend found $name [dict get $damped gates_$name] [dict get $damped well_$name]
+    }
+    list $found [dict exists $damped holder_RA] [dict exists $damped holder_RZ] [dict get $damped pins]
+} -result {{MC1 {1 9.060 9.060} none MC2 {1 9.060 9.060} none MC3 {1 9.060 9.060} none MC4 {1 9.060 9.060} none MCA1 {1 9.050 9.050} all MCA2 {1 9.050 9.050} all MCA3 {1 9.050 9.050} all MCA4 {1 9.050 9.050} all} 1 1 {in out vbm vbn vbp vdd vddo vss}}
+
+test layout-8.8 {every labelled net of the damped stage is on its own, az and bz among them} -body {
+    set nets [dict filter [python_probe $net_script $damped_gds] key ab_stage.*]
+    list [label_nets $damped_gds ab_stage] [dict exists $nets ab_stage.az] [dict exists $nets ab_stage.bz]
+} -result {{15 15 0} 1 1}
+
+test layout-8.9 {an MN4 of 0.42 by 0.7 um is drawn with its width and length} -body {
+    list [dict get $damped mn4] [dict get $damped gates_MN4] [dict get $damped gates_MND]
+} -result {{2 0.420 0.700} {1 0.420 0.700} {1 2.100 0.350}}
+
+set damped_schematic [mast::layout::resistors [dict get [mast::layout::parse $stage_damped ab_stage] devices] ab_stage]
+
+test layout-8.10 {the drawn RA and RZ bodies are read back and agree with the netlist} -body {
+    set drawn [lsort -index 0 [mast::layout::drawn_resistors $kit $damped_gds [mast::layout::layers $kit]]]
+    list $drawn [checked $drawn $damped_schematic]
+} -result {{{ab_stage_RA 500 19420} {ab_stage_RZ 500 19420}} {0 2}}
+
+test layout-8.11 {an RA body 0.95 % off passes and one 1.05 % off fails, long or short} -body {
+    set drawn {{ab_stage_RA 500 19420} {ab_stage_RZ 500 19420}}
+    list [lindex [checked [with_body ab_stage_RA 500 19604 $drawn] $damped_schematic] 0] \
+        [lindex [checked [with_body ab_stage_RA 500 19236 $drawn] $damped_schematic] 0] \
+        [lindex [checked [with_body ab_stage_RA 500 19624 $drawn] $damped_schematic] 0] \
+        [lindex [checked [with_body ab_stage_RA 500 19216 $drawn] $damped_schematic] 0]
+} -result {0 0 3 3}
+
+set short_ra_gds [laid_out short_ra [edited short_ra {^XRA a az vss rppd w=0.5u l=19.42u$} {XRA a az vss rppd w=0.5u l=9.71u} $stage_damped]]
+
+test layout-8.12 {a stage drawn with half of RA's squares fails against the netlist} -body {
+    lassign [checked [mast::layout::drawn_resistors $kit $short_ra_gds [mast::layout::layers $kit]] $damped_schematic] code message
+    list $code [regexp {ab_stage_RA: l is 9710} $message]
+} -result {3 1}
+
+set damped_folder [copied_cells line_damped $damped_gds]
+set damped_line_gds [laid_out line_damped_top [line_driver_netlist $damped_folder $stage_damped] line_driver $damped_folder]
+
+test layout-8.13 {the top cell's resistor check covers RA beside RZ and the bias resistors} -body {
+    lsort -index 0 [mast::layout::drawn_resistors $kit $damped_line_gds [mast::layout::layers $kit]]
+} -result {{ab_stage_RA 500 19420} {ab_stage_RZ 500 19420} {bias_gen_R1 500 20000} {bias_gen_R2 500 20000} {bias_gen_R3 500 20000}}
+
+test layout-8.14 {a top cell over a stage drawn with half of RA is refused and nothing is written} -body {
+    set folder [copied_cells line_short_ra $short_ra_gds]
+    set netlist [line_driver_netlist $folder $stage_damped]
+    set gds [file join $folder gds line_driver.gds]
+    lassign [run_mast [list layout -cell line_driver -netlist $netlist -out $gds] $folder] code output
+    list $code [regexp {ab_stage_RA: l is 9710} $output] [file exists $gds] [file exists $gds.part]
+} -result {3 1 0 0}
+
+# replica MRN as long as MN4, and rows that would cross in a shared channel
+
+test layout-9.1 {an MRN of 0.42 by 5 um, alone in its row, is drawn with its length and leaves every net on its own} -body {
+    set gds [laid_out long_mrn [edited long_mrn {^XMRN (.*) w=0.42u l=0.7u} {XMRN \1 w=0.42u l=5u} $bias_replica] bias_gen]
+    lassign [label_nets $gds bias_gen] labels nets unnamed
+    list [expr {$labels == $nets}] $unnamed [dict get [probe $gds] gates_MRN]
+} -result {1 0 {1 0.420 5.000}}
+
+# two single fingers of 2 um length in rows that would share the channel of their sources and
+# drains, the lower one flipped; a pad is 0.29 um and M1.b 0.18 um, so drops closer than 0.47 um cross
+proc rows_apart {offset upper_source} {
+    set lower [dict replace [mast::layout::instance lower nmos 1000 2000 1 g1 p q] x 0]
+    set upper [dict replace [mast::layout::instance upper nmos 1000 2000 1 g2 $upper_source q] x $offset]
+    return [list [dict create flip 1 items [list $lower]] [dict create flip 0 items [list $upper]]]
+}
+
+test layout-9.2 {drops of two nets 0.469 um apart cross where the upper net's track lies lower, and 0.47 um apart do not} -setup {
+    mast::layout::use_cell bias_gen
+    set mast::layout::rule [mast::layout::rules $kit]
+} -body {
+    list [mast::layout::crossing {*}[rows_apart 469 r] {r p q}] [mast::layout::crossing {*}[rows_apart 470 r] {r p q}] \
+        [mast::layout::crossing {*}[rows_apart 469 r] {p q r}] [mast::layout::crossing {*}[rows_apart 0 p] {p q}]
+} -result {1 0 0 0}
 
 cleanupTests

@@ -1,31 +1,35 @@
 package require json
 
 namespace eval mast::layout {
-    # per cell: ports, device blocks, devices a netlist may leave out, row arrangements, tiers
-    # with ring nets, wide nets, style
+    # per cell: ports, device blocks, devices a netlist may leave out, resistors that come
+    # with their capacitors, devices that exclude each other, row arrangements, tiers with
+    # ring nets, wide nets, style
     variable cells {
         ab_stage {
             ports {in out vdd vddo vss vbn vbp vbm}
             devices {
                 MNO nmos output_n  MND nmos driver_n  MN4 nmos driver_n
                 M1 nmos mirror  M2 nmos mirror  M3 nmos mirror
-                MC nmos driver_n  RZ rppd mirror
+                MC nmos driver_n  MC[1-9] nmos driver_n  RZ rppd mirror  RA rppd mirror
                 MPO pmos output_p  MPD pmos driver_p  MP4 pmos driver_p
-                MB1 pmos bias  MB2 pmos bias  MI pmos input
+                MB1 pmos bias  MB2 pmos bias  MI pmos input  MCA[1-9] pmos capacitor_a
             }
-            optional {MC RZ}
+            optional {MC MC[1-9] RZ RA MCA[1-9]}
+            pairs {RZ {MC MC[1-9]} RA {MCA[1-9]}}
+            exclusive {{MC MC[1-9]}}
             blocks {
                 output_n {{fold MNO}}
                 output_p {{fold MPO}}
-                driver_n {{row MND MN4 MC}}
+                driver_n {{stack MND MN4 MC MC[1-9]}}
                 driver_p {{row MPD MP4}}
-                mirror {{interleave 1 M1 M2 M3} {stack RZ}}
+                mirror {{interleave 1 M1 M2 M3} {stack RZ} {stack RA}}
                 bias {{row MB1 MB2}}
                 input {{row MI}}
+                capacitor_a {{stack MCA[1-9]}}
             }
             tiers {
                 {output_n vss driver_n vss mirror vss}
-                {output_p vddo driver_p vdd bias vdd input vdd}
+                {output_p vddo driver_p vdd bias vdd input vdd capacitor_a vdd}
             }
             wide {out vss vddo vdd}
             style {}
@@ -55,6 +59,8 @@ namespace eval mast::layout {
                 {pmos vddb}
             }
             optional {}
+            pairs {}
+            exclusive {}
             wide {}
             style {fold_length 55000 strip_height 30000 column_space 300 spine_inside 1 tier_gap 1500}
         }
@@ -64,6 +70,8 @@ namespace eval mast::layout {
     variable ports {}
     variable devices {}
     variable optional {}
+    variable pairs {}
+    variable exclusive {}
     variable blocks {}
     variable tiers {}
     variable wide_nets {}
@@ -96,7 +104,7 @@ namespace eval mast::layout {
 proc mast::layout::use_cell {cell} {
     variable cells
     variable base_style
-    foreach name {ports devices optional blocks tiers} {
+    foreach name {ports devices optional pairs exclusive blocks tiers} {
         variable $name [dict get $cells $cell $name]
     }
     variable wide_nets [dict get $cells $cell wide]
@@ -141,6 +149,8 @@ proc mast::layout::subcircuits {path} {
 proc mast::layout::parse {path cell} {
     variable devices
     variable optional
+    variable pairs
+    variable exclusive
     variable ports
     use_cell $cell
     set file [file tail $path]
@@ -184,6 +194,30 @@ proc mast::layout::parse {path cell} {
     }
     foreach name [dict keys $found] {
         if {$name ni $known} {mast::fail 2 "$file: device $name has no place in $cell"}
+    }
+
+    # damping resistors and their capacitors
+    dict for {resistor capacitors} $pairs {
+        set present [names $found $resistor]
+        set loads [names $found $capacitors]
+        if {[llength $present] && ![llength $loads]} {
+            mast::fail 2 "$file: $resistor has no capacitor ([join $capacitors { or }])"
+        }
+        if {[llength $loads] && ![llength $present]} {
+            mast::fail 2 "$file: $resistor is missing for [join $loads {, }]"
+        }
+    }
+
+    # devices that exclude each other
+    foreach group $exclusive {
+        set present {}
+        foreach pattern $group {
+            set matched [names $found $pattern]
+            if {[llength $matched]} {lappend present [join $matched {, }]}
+        }
+        if {[llength $present] > 1} {
+            mast::fail 2 "$file: [join $present { and }] cannot be in one netlist"
+        }
     }
     return [dict create ports $subcircuit_ports devices $found]
 }
@@ -594,10 +628,32 @@ proc mast::layout::span {y height flip low high} {
     return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
 }
 
+# drops of an item as {side net x width}, side being the channel of sources or of gates
+proc mast::layout::terminals {item} {
+    variable rule
+    variable style
+    set x [dict get $item x]
+    set geometry [geometry $item]
+    set contact [dict get $rule Cnt_a]
+    if {[dict get $item kind] eq "rppd"} {
+        set body [expr {$x + [dict get $geometry body]}]
+        set end [dict get $geometry contact]
+        return [list [list sources [dict get $item s] [expr {$body + [dict get $item l] + $end}] $contact] \
+            [list sources [dict get $item d] [expr {$body - $end}] $contact]]
+    }
+    set result {}
+    set fingers [dict get $item ng]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend result [list sources [dict get $item [expr {$k % 2 ? "d" : "s"}]] [strip_centre $x $k $geometry] $contact]
+    }
+    set middle [expr {[gate_left $x [expr {($fingers - 1) / 2}] $geometry] + [snap [expr {[dict get $item l] / 2.0}]]}]
+    lappend result [list gates [dict get $item g] $middle [dict get $style gate_stub]]
+    return $result
+}
+
 # a resistor lies along the row: its PCell is turned by 90 degrees, so the PCell's lower
 # head (terminal 1) is at the right end
 proc mast::layout::place_resistor {item y row} {
-    variable rule
     variable placements
     set x [dict get $item x]
     set width [dict get $item wf]
@@ -608,11 +664,10 @@ proc mast::layout::place_resistor {item y row} {
     lappend placements [list [dict get $item device] rppd [dict create w [microns $width] l [microns $length]] \
         [expr {$body + $length}] $y 1 \
         [list PolyRes.drawing [list 0 0 $width $length] GatPoly.drawing [list 0 -$head $width [expr {$length + $head}]]]]
-    set middle [expr {$y + $width / 2}]
-    set contact [dict get $geometry contact]
-    set prefix [dict get $row sources]
-    drop $prefix,[dict get $item s] [expr {$body + $length + $contact}] [dict get $rule Cnt_a] $middle
-    drop $prefix,[dict get $item d] [expr {$body - $contact}] [dict get $rule Cnt_a] $middle
+    foreach terminal [terminals $item] {
+        lassign $terminal side net at size
+        drop [dict get $row $side],$net $at $size [expr {$y + $width / 2}]
+    }
 }
 
 # transistor with its Activ's lower edge at y
@@ -638,13 +693,6 @@ proc mast::layout::place_instance {item y row} {
             GatPoly.drawing [list [gate_left 0 0 $geometry] [expr {$offset - [dict get $rule Gat_c]}] \
                 [expr {[gate_left 0 [expr {$fingers - 1}] $geometry] + $length}] [dict get $geometry poly_top]]]]
 
-    # source and drain strips to their tracks
-    set strip [dict get $rule Cnt_a]
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set net [dict get $item [expr {$k % 2 ? "d" : "s"}]]
-        drop [dict get $row sources],$net [strip_centre $x $k $geometry] $strip [level $y $height $flip $strip]
-    }
-
     # gate bar beyond the finger ends, a contact on each finger
     set contact [dict get $rule Cnt_a]
     set enclosure [dict get $rule Cnt_d]
@@ -667,8 +715,13 @@ proc mast::layout::place_instance {item y row} {
         shape Cont.drawing [expr {$centre - $contact / 2}] $cut_y0 [expr {$centre + $contact / 2}] $cut_y1
     }
     shape Metal1.drawing [expr {$first - $contact / 2 - $end}] $metal_y0 [expr {$last + $contact / 2 + $end}] $metal_y1
-    set middle [lindex $centres [expr {($fingers - 1) / 2}]]
-    drop [dict get $row gates],[dict get $item g] $middle [dict get $style gate_stub] [expr {$flip ? $metal_y1 : $metal_y0}]
+
+    # source and drain strips and the gate bar to their tracks
+    foreach terminal [terminals $item] {
+        lassign $terminal side net at size
+        set from [expr {$side eq "gates" ? ($flip ? $metal_y1 : $metal_y0) : [level $y $height $flip $contact]}]
+        drop [dict get $row $side],$net $at $size $from
+    }
 }
 
 # one pSD box over a row of pmos, so that the gaps between instances leave no notch
@@ -770,6 +823,35 @@ proc mast::layout::merge {first second} {
     return $first
 }
 
+# whether a drop of the upper row would pass the track of another net that the lower row drops
+# to, within a pad and M1.b of that drop, in the channel the two rows would share
+proc mast::layout::crossing {lower upper nets} {
+    variable rule
+    variable style
+    set reach [expr {[dict get $style pad] + [dict get $rule M1_b]}]
+    set facing [expr {[dict get $lower flip] ? "sources" : "gates"}]
+    set rising {}
+    foreach item [dict get $lower items] {
+        foreach terminal [terminals $item] {
+            if {[lindex $terminal 0] eq $facing} {lappend rising $terminal}
+        }
+    }
+    foreach item [dict get $upper items] {
+        foreach terminal [terminals $item] {
+            lassign $terminal side net x
+            if {$side ne $facing} continue
+            foreach other $rising {
+                lassign $other - other_net other_x
+                if {$other_net ne $net && abs($other_x - $x) < $reach
+                        && [lsearch -exact $nets $net] < [lsearch -exact $nets $other_net]} {
+                    return 1
+                }
+            }
+        }
+    }
+    return 0
+}
+
 # one tier from height y; returns its top
 proc mast::layout::tier {index blocks y} {
     variable style
@@ -785,11 +867,12 @@ proc mast::layout::tier {index blocks y} {
     # nets, height and gate reach of each row
     set rows {}
     for {set r 0} {$r < $row_count} {incr r} {
-        set row [dict create sd {} gate {} height 0 reach 0 depth 0]
+        set row [dict create sd {} gate {} height 0 reach 0 depth 0 items {}]
         foreach block $blocks {
             if {$r == 0} {dict set row sd [merge [dict get $row sd] [list [dict get $block well]]]}
             foreach item [lindex [dict get $block rows] $r] {
                 set geometry [geometry $item]
+                dict lappend row items $item
                 dict set row sd [merge [dict get $row sd] [list [dict get $item s] [dict get $item d]]]
                 if {[dict get $item kind] ne "rppd"} {dict set row gate [merge [dict get $row gate] [list [dict get $item g]]]}
                 dict set row height [expr {max([dict get $row height], [dict get $geometry height])}]
@@ -800,33 +883,36 @@ proc mast::layout::tier {index blocks y} {
         lappend rows $row
     }
 
-    # a tie strip follows a row unless the rows since the last tie fit in strip_height
+    # a tie strip follows a row unless the rows since the last tie fit in strip_height; a row
+    # that follows another without a strip between them is flipped, its gates below and its
+    # sources and drains above, so that the two share the channel between them
     set strips {}
+    set channels {}
     set since 0
+    set flipped 0
     for {set r 0} {$r < $row_count} {incr r} {
         set row [lindex $rows $r]
         set height [expr {[channel [dict get $row sd]] + [channel [dict get $row gate]] + 2 * $space + 2 * $gap \
             + [dict get $rule Gat_c] + [dict get $row reach]}]
-        if {$r > 0 && ([dict get $style strip_height] == 0 || $since + $height + 2 * $clearance > [dict get $style strip_height])} {
+        set shared [expr {$r > 0 && [dict get $style strip_height] > 0 \
+            && $since + $height + 2 * $clearance <= [dict get $style strip_height]}]
+
+        # a drop that passes the track of another net would short it on Metal1, so two rows whose
+        # drops would cross in the shared channel get a strip between them instead
+        set facing [dict get $row [expr {$flipped ? "sd" : "gate"}]]
+        if {$shared && [crossing [lindex $rows $r-1] $row [merge [lindex $channels end] $facing]]} {set shared 0}
+        if {$r > 0 && !$shared} {
             lappend strips [expr {$r - 1}]
             set since 0
         }
         set since [expr {$since + $height}]
-    }
-
-    # a row that follows another without a strip between them is flipped, its gates below and
-    # its sources and drains above, so that the two share the channel between them
-    set channels {}
-    set flipped 0
-    for {set r 0} {$r < $row_count} {incr r} {
-        set row [lindex $rows $r]
-        set flipped [expr {$r > 0 && ($r - 1) ni $strips && !$flipped}]
+        set flipped [expr {$shared && !$flipped}]
         set low [dict get $row [expr {$flipped ? "gate" : "sd"}]]
         set high [dict get $row [expr {$flipped ? "sd" : "gate"}]]
-        if {$r == 0 || ($r - 1) in $strips} {
-            lappend channels $low
-        } else {
+        if {$shared} {
             lset channels end [merge [lindex $channels end] $low]
+        } else {
+            lappend channels $low
         }
         lappend channels $high
         dict set row flip $flipped
