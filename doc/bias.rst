@@ -14,56 +14,57 @@ with beta that of the 1x device. The temperature law of the real core departs fr
 
 The start-up branch holds MS1, MS2 and MS3. MS1 is a long, weak PMOS that pulls node ``s1`` up. While the core carries no current, ``s1`` stays high and MS2 pulls the PMOS gates ``p1`` down, which starts the loop. Once the core conducts, MS3 (gate on ``n1``) pulls ``s1`` low and MS2 turns off.
 
-The NMOS mirror unit is copied into the trim DAC. MD0 holds 17 units, and MD1 to MD4 hold 1, 2, 4 and 8 units behind the switches MW1 to MW4, which are driven by ``trim[0]`` to ``trim[3]``. The DAC current flows out of the diode-connected reference MR, whose gate is ``vbm``. At code 8 the DAC holds 25 units and MR carries I_B. Code 0 gives 0.68 I_B and code 15 gives 1.28 I_B, in steps of 0.04 I_B. MR is made of the stage's own mirror unit (2 units of 3.78 um at L = 2 um), so MB1 (1 unit) delivers IB1 = 0.5 I_B and MB2 (3 units) delivers IB2 = 1.5 I_B at alpha 0.5.
+The NMOS mirror unit is copied into the trim DAC. MD0 holds 17 units, and MD1 to MD4 hold 1, 2, 4 and 8 units behind the switches MW1 to MW4, which are driven by ``trim[0]`` to ``trim[3]``. The DAC current flows out of the diode-connected reference MR, whose gate is ``vbm``. At code 8 the DAC holds 25 units and MR carries I_B. Code 0 gives 0.68 I_B and code 15 gives 1.28 I_B, in steps of 0.04 I_B. MR is made of the stage's own mirror unit (2 units of 3.58 um at L = 2 um), so MB1 (1 unit) delivers IB1 = 0.5 I_B and MB2 (3 units) delivers IB2 = 1.5 I_B at alpha 0.5.
 
-VBN comes from MRN, a diode-connected copy of the stage's MN4, over the ``rppd`` resistor RN from its source to vss. MP3, which mirrors MP1, feeds MRN with MN4's quiescent current alpha I_B, so MRN's gate-source voltage follows MN4's over the corners, and RN stands for the drain voltage of MND under MN4. VBP comes from MRP, a diode-connected replica of MPD at the output pair's length, sunk by MN3, which mirrors MN1. The tool closes RN and the width of MN3 until VBN and VBP reach the targets in ``line_driver.param``.
+VBN comes from MRN, a diode-connected copy of the stage's MN4 (0.42 um by 1 um), over the ``rppd`` resistor RN from its source to vss. MP3, which mirrors MP1, feeds MRN with MN4's quiescent current alpha I_B, so MRN's gate-source voltage follows MN4's over the corners, and RN stands for the drain voltage of MND under MN4. VBP comes from MRP, a diode-connected replica of MPD at the output pair's length, sunk by MN3, which mirrors MN1. The tool closes RN and the width of MN3 until VBN and VBP reach the targets in ``line_driver.param``.
 
-An earlier VBN replica, a diode of 0.18 um by 1 um fed to reach the target at tt, gave VBN 88 mV above the tool's target at slow_hot and 45 mV below it at fast_cold, where MND then sat at a VDS of 41.6 mV, below its floor of 50 mV (``doc/sizing.rst``, section Release of node B). The copy of MN4 gives 75 mV above the target at slow_hot and 26 mV below it at fast_cold, and MND keeps 62.6 mV there.
+An earlier VBN replica, a diode of 0.18 um by 1 um fed to reach the target at tt, gave VBN 88 mV above the tool's target at slow_hot and 45 mV below it at fast_cold, where MND then sat at a VDS of 41.6 mV, below its floor of 50 mV (``doc/sizing.rst``, section Release of node B). The copy of MN4 gives 58 mV above the target at slow_hot and 23 mV below it at fast_cold, and MND keeps 66.3 mV there. MN4 and MRN are drawn at 1 um, four times the length of the output pair, so that their VT offset, which shifts VBN against MN4 and reaches I_Q through MND's drain voltage, has a sigma of 8.5 mV where the earlier 0.21 um by 0.35 um pair had 20.3 mV (design review R23).
 
-The table gives the default sizing, from ``make size`` (``mast size bias`` with no options) on 2026-12-25.
+The table gives the default sizing, from ``make size`` (``mast size bias`` with no options) on 2026-12-25 with the Makefile's ``SIZE_ARGS``.
 
 ===========  ====================  =============  =====  ======  ==  ================================
 device       drain gate source     model          W      L       ng  role
 ===========  ====================  =============  =====  ======  ==  ================================
-MP1          p1 p1 vddb            sg13_lv_pmos   2.19u  8u      1   1x device, diode
-MP2A         n1 p1 rp              sg13_lv_pmos   4.38u  8u      2   half of the 4x device
-MP2B         n1 p1 rp              sg13_lv_pmos   4.38u  8u      2   half of the 4x device
-MN1          n1 n1 vss             sg13_lv_nmos   1.14u  4u      6   NMOS mirror, diode
-MN2          p1 n1 vss             sg13_lv_nmos   1.14u  4u      6   NMOS mirror
+MP1          p1 p1 vddb            sg13_lv_pmos   2.21u  8u      1   1x device, diode
+MP2A         n1 p1 rp              sg13_lv_pmos   4.42u  8u      2   half of the 4x device
+MP2B         n1 p1 rp              sg13_lv_pmos   4.42u  8u      2   half of the 4x device
+MN1          n1 n1 vss             sg13_lv_nmos   1.2u   4u      6   NMOS mirror, diode
+MN2          p1 n1 vss             sg13_lv_nmos   1.2u   4u      6   NMOS mirror
 MS1          s1 vss vddb           sg13_lv_pmos   0.3u   16u     1   start-up pull-up
 MS2          p1 s1 vss             sg13_lv_nmos   0.5u   1u      1   start-up switch
 MS3          s1 n1 vss             sg13_lv_nmos   1u     1u      1   start-up sense
-MD0          vbm n1 vss            sg13_lv_nmos   3.23u  4u      17  DAC base, 17 units
-MD1          t0 n1 vss             sg13_lv_nmos   0.19u  4u      1   DAC bit 0, behind MW1
-MD2          t1 n1 vss             sg13_lv_nmos   0.38u  4u      2   DAC bit 1, behind MW2
-MD3          t2 n1 vss             sg13_lv_nmos   0.76u  4u      4   DAC bit 2, behind MW3
-MD4          t3 n1 vss             sg13_lv_nmos   1.52u  4u      8   DAC bit 3, behind MW4
+MD0          vbm n1 vss            sg13_lv_nmos   3.4u   4u      17  DAC base, 17 units
+MD1          t0 n1 vss             sg13_lv_nmos   0.2u   4u      1   DAC bit 0, behind MW1
+MD2          t1 n1 vss             sg13_lv_nmos   0.4u   4u      2   DAC bit 1, behind MW2
+MD3          t2 n1 vss             sg13_lv_nmos   0.8u   4u      4   DAC bit 2, behind MW3
+MD4          t3 n1 vss             sg13_lv_nmos   1.6u   4u      8   DAC bit 3, behind MW4
 MW1 to MW4   vbm trim[k] tk        sg13_lv_nmos   0.5u   0.13u   1   DAC switches
-MR           vbm vbm vddb          sg13_lv_pmos   7.12u  2u      2   reference of the IB1, IB2 mirror
-MP3          vbn p1 vddb           sg13_lv_pmos   4.56u  8u      1   feed of MRN
-MRN          vbn vbn rn            sg13_lv_nmos   0.21u  0.35u   1   copy of MN4
-RN1 to RN3   rn to vss             rppd           0.5u   13.42u      20.9 kohm under MRN
-MN3          vbp n1 vss            sg13_lv_nmos   0.58u  4u      1   sink of MRP
+MR           vbm vbm vddb          sg13_lv_pmos   7.16u  2u      2   reference of the IB1, IB2 mirror
+MP3          vbn p1 vddb           sg13_lv_pmos   4.6u   8u      1   feed of MRN
+MRN          vbn vbn rn            sg13_lv_nmos   0.42u  1u      1   copy of MN4
+RN1 to RN3   rn to vss             rppd           0.5u   13.68u      21.3 kohm under MRN
+MN3          vbp n1 vss            sg13_lv_nmos   0.6u   4u      1   sink of MRP
 MRP          vbp vbp vddb          sg13_lv_pmos   0.18u  0.35u   1   replica of MPD
 ===========  ====================  =============  =====  ======  ==  ================================
 
 Bulks are ``vddb`` for PMOS and ``vss`` for NMOS. The ports are ``vbn vbp vbm vddb vss trim[3] trim[2] trim[1] trim[0]``.
 
-The core resistor is a chain of 10 ``rppd`` segments of 0.5 um by 18.24 um (364.8 drawn squares), 94.03 kohm in all at the typical corner. The tool counts 260 ohm a square of the modelled width, which the kit's ``rppd`` model makes 12 nm wider than the drawn body, and a contact term of 35 ohm um at each end of a segment. No segment is longer than 20 um.
+The core resistor is a chain of 10 ``rppd`` segments of 0.5 um by 18.1 um (362.0 drawn squares), 93.31 kohm in all at the typical corner. The tool counts 260 ohm a square of the modelled width, which the kit's ``rppd`` model makes 12 nm wider than the drawn body, and a contact term of 35 ohm um at each end of a segment. No segment is longer than 20 um.
 
 Sizing
 ------
 
 ``mast size bias`` reads ``vdd``, ``ib``, ``lout``, the mirror unit, VBN and VBP from ``line_driver.param`` and sizes in this order:
 
-1. The DAC unit count is the one whose codes 0 and 15 come nearest ``-trim-low`` and ``-trim-high``. Each unit carries I_B/25 (0.345 uA).
+1. The DAC unit count is the one whose codes 0 and 15 come nearest ``-trim-low`` and ``-trim-high``. Each unit carries I_B/25 (0.332 uA).
 2. The NMOS unit (L = ``-lmirror``) runs at the lowest current density whose gm/ID stays at or below ``-gmid`` at every corner and temperature of the tables. MN1 and MN2 hold ``-core`` units, so each core branch carries 6/25 of I_B (2.0 uA). If the unit comes out under the 0.15 um minimum width and ``-lmirror`` was not given, MN1, MN2, the DAC and MN3 step to L = 8 um, where the density is about half, and the step is printed. The README's ``mast size lv`` example (I_B 6.1 uA) needs this: its unit of 0.244 uA would be 0.147 um wide at 4 um and is 0.28 um at 8 um. A step needs ``build/char/sg13_lv_nmos_8u.tsv`` (``make build/char/sg13_lv_nmos_8u.tsv``), which the line driver's own sizing, at 4 um, does not.
 3. The PMOS unit (L = ``-lcore``) is sized the same way at 0.85 times ``-gmid``, because the 4x device sits on the resistor's drop and its body effect raises gm/ID above the table's value.
-4. R starts from the equation above, and RN from the target VBN less MRN's gate-source voltage in the tables at MN4's quiescent density. The ops at tt then scale R by the square root of the current error until I_B lies within 1 % of ``ib``, move RN by the error of VBN over the replica's current, and a secant on the width of MN3 brings VBP to its target, until VBN and VBP lie within 2 mV. At most 8 ops are run.
+4. R starts from the equation above, and RN from an op at tt in which MRN's gate is forced to the target VBN and its source carries alpha I_B, so that RN is the source voltage over that current. No table is needed at MN4's length. The ops at tt then scale R by the square root of the current error until I_B lies within 1 % of ``ib``, move RN by the error of VBN over the replica's current, and a secant on the width of MN3 brings VBP to its target, until VBN and VBP lie within 2 mV. At most 8 ops are run.
 5. The same sizing runs at slow_hot and fast_cold, each with its own resistor corner.
 6. The release check of ``doc/sizing.rst`` runs with the generator at code 8 in place of the ideal bias, and a quiescent op of the stage with the generator, its output held at mid-supply, checks MND's floor of 50 mV at fast_cold.
+7. The same quiescent op runs at tt, slow_hot and fast_cold with a source in series between the generator's VBN and the stage's, at 0 V, -5 mV and -3 sigma of MN4 against MRN. The tool prints VBN, MND's VDS, dI_Q/dVBN and I_Q at the replica's VBN and 3 sigma under it, and the last line gives I_Q at fast_cold with VBN 3 sigma low.
 
-The equation gives 2.776 uA a branch for the final R, against 1.909 uA in the op, which is why R is closed in simulation.
+The equation gives 2.793 uA a branch for the final R, against 1.925 uA in the op, which is why R is closed in simulation.
 
 =============================  ===================================  =============================================
 option                         default                              meaning
@@ -88,12 +89,24 @@ The default sizing gives these operating points at code 8. slow_hot is ss at 125
 ==========  ========  =========  =========  =======  =======  ====  =====  =====  =====
 corner      I_B (uA)  core (uA)  bias (uA)  VBN (V)  VBP (V)  MP1   MP2A   MN1    MN2
 ==========  ========  =========  =========  =======  =======  ====  =====  =====  =====
-tt          8.197     1.909      17.414     0.6015   0.6378   4.75  9.08   9.07   9.05
-slow_hot    8.672     2.051      18.326     0.6747   0.5903   3.88  7.31   6.64   6.65
-fast_cold   8.434     1.928      17.912     0.5422   0.7090   5.29  10.46  11.04  10.97
+tt          8.278     1.925      17.565     0.5823   0.6378   4.75  9.08   9.24   9.22
+slow_hot    8.752     2.067      18.472     0.6624   0.5910   3.88  7.31   6.77   6.77
+fast_cold   8.525     1.945      18.089     0.5257   0.7081   5.28  10.46  11.26  11.18
 ==========  ========  =========  =========  =======  =======  ====  =====  =====  =====
 
-The targets at tt are I_B = 8.207 uA, VBN = 0.6001 V and VBP = 0.6385 V. The bias current is the sum of I_B in MR, the two core branches, the two replica branches and the start-up pull-up. The release check with the generator gives a least ratio of 1.77 (fast_cold), and the quiescent stage with the generator gives I_Q of 99.6, 99.6 and 114.9 uA and MND's VDS of 75.5, 87.4 and 62.6 mV at tt, slow_hot and fast_cold.
+The targets at tt are I_B = 8.288 uA, VBN = 0.5807 V and VBP = 0.6379 V. The bias current is the sum of I_B in MR, the two core branches, the two replica branches and the start-up pull-up. The release check with the generator gives a least ratio of 1.78 (ss_cold_low), and the quiescent stage with the generator gives I_Q of 99.6, 99.5 and 114.9 uA and MND's VDS of 80.4, 93.0 and 66.3 mV at tt, slow_hot and fast_cold.
+
+With VBN moved by the source in series, the same run gives the figures below. The shift of 25.5 mV is 3 sigma of MN4 against MRN, each 0.42 um by 1 um at 3.9 mV um.
+
+==========  =======  ==========  ===============  ======  =================  ==========
+corner      VBN (V)  MND VDS mV  dI_Q/dVBN uA/mV  I_Q uA  I_Q at -3 sigma    MND VDS mV
+==========  =======  ==========  ===============  ======  =================  ==========
+tt          0.5823   80.4        -0.122           99.63   103.27             64.3
+slow_hot    0.6624   93.0        -0.096           99.49   102.22             79.2
+fast_cold   0.5257   66.3        -0.214           114.87  121.64             50.0
+==========  =======  ==========  ===============  ======  =================  ==========
+
+``tests/bias.test`` bias-7.1 compares the slope at fast_cold with a follower on the built line driver that has a source of 0 and -5 mV in series with VBN (the test's own deck, with the first stage of the benches in place of the tool's servo). The run of 2026-12-25 gave -0.214 uA/mV against -0.2014 uA/mV, and the test holds them within 20 %. ``mast size lv`` models the generator's VBN by a copy of MN4 over an ideal alpha I_B and reads -0.168 uA/mV at fast_cold, because its ideal I_B and VBN leave I_Q 7 % lower and MND 0.8 mV higher there.
 
 Resistor
 --------

@@ -216,9 +216,10 @@ R15   medium    clamp diodes on ``in`` and a 5 uA limit in every bench      ever
 R16   high      the release check runs at tt, slow_hot, fast_cold and ss    ``mast size bias`` gives a least ratio of 1.71 with the
                 at -40 C and 1.14 V, in ``mast size lv`` with the tool's    replica (``make size``, 2026-12-25); release-2.x on
                 VBN and in ``mast size bias`` with the replica's            garbled runs
-R17   high      a series RC of 10 kohm and 4 pF from node B to vss; the     ``tests/drive.test`` (a ringing netlist reads about
-                ``drive`` bench kicks ``out`` at 0.3 V and 0.9 V with a     110 mV, the damped one under 1 mV); stretch row
-                step of 1 ns                                                ``drive_ring`` at three corners
+R17   high      a series RC of 10 kohm and 4 pF from node B to vss; the     ``tests/drive.test`` (a ringing netlist reads 117 mV
+                ``drive`` bench kicks followers held at 0.2 to 1.05 V       at 0.2 V, the damped one under 1e-7 mV); stretch
+                with 0.62 pC at most 0.2 ns a step                          rows ``drive_ring`` and ``drive_held_gm`` at three
+                                                                            corners
 R18   high      MND's VDS at fast_cold at least 50 mV, the VBN share of     release-1.4 (49.9 and 50.1 mV), release-4.4 (dI_Q/dVBN
                 sigma from dI_Q/dVBN at each corner, and VBN from a         against a follower), bias-4.17 (the floor with the
                 copy of MN4 over a resistor, so that it follows MN4 over    replica's VBN); 40 samples at tt and fast_cold
@@ -247,6 +248,43 @@ R21   ``signoff run`` on a clean clone pinned to 2 cores ended    high      Ever
       FileNotFoundError on a ``*_pre.py`` module.                           gone after the run. ``study/layout_race.sh`` on the
                                                                             fixed tree: see ``doc/layout.rst``, section Temporary
                                                                             folders.
+R22   With ``out`` held at 0.9 to 1.05 V, MPO sources 0.7 to      high      A series RC from node A to vdd, RA of 10 kohm of ``rppd``
+      0.8 mA and MPD sits at a VDS of 24 to 32 mV. A current                and MCA of four pmos gate capacitors of 9.33 um square,
+      pulse of about 0.6 pC into ``out`` starts a ring at 43 to             4 pF in all (``-ra 10k -ca 4p``), drawn in ``ab_stage``
+      50 MHz with a Q of about 12 at fast_cold and up to 49 at              and covered by the resistor check. MC is split into four
+      ff, -40 C, 1.26 V with ``res_wcs``, and with mismatch some            devices of 9.06 um square, each within the model's
+      held instances still ring 19 us later. The ``drive``                  range. The ``drive`` bench kicks followers held at 0.2,
+      bench's 1 mV step on the reference hardly excited this                0.3, 0.9, 0.95, 1.0 and 1.05 V with 0.62 pC, reads the
+      mode and read 6.5e-8 mV.                                              ring 2.5 to 3 us after the pulse and prints
+                                                                            ``held_gm_db`` from Tian's probe at ``out``, held by the
+                                                                            stretch row ``drive_held_gm`` (at least 10 dB).
+                                                                            ``tests/drive.test`` drive-5.1 and drive-5.2 show
+                                                                            c13d236 at 2.28 dB (fast_cold) and 0.67 dB (ff, -40 C,
+                                                                            1.26 V, ``res_wcs``), drive-5.4 the review's trial RC
+                                                                            at 13.37 and 11.83 dB, and drive-5.5 compares the Q of
+                                                                            the kicked ring with the peak of the ac run (8.46
+                                                                            against 8.41 at fast_cold). ``tclsh
+                                                                            study/held_mismatch.tcl -jobs 5 -fresh`` (40
+                                                                            mismatch samples at ff, -40 C, 1.26 V with each of
+                                                                            ``res_wcs`` and ``res_bcs``, sizing of b4c4af6, bench
+                                                                            of 1808efa, 1336 s) left none of the 480 held outputs
+                                                                            ringing above 0.01 mV 2.5 us after the pulse (largest
+                                                                            9.9e-8 mV) and a least held margin of 11.61 dB.
+R23   The replica gives VBN 26 mV under its target at             high      MN4's W/L is 0.07 times MND's, on a length of 1 um (0.42 um
+      fast_cold, so MND sits at 64 mV and I_Q moves 0.21 uA per             by 1 um, ``-cascode 0.07 -lcascode 1u``), and its copy
+      mV of VBN, against the tool's 0.091 at its own VBN. Over              MRN follows, so the sigma of VBN falls from 20.3 to 8.5
+      100 mismatch samples at fast_cold I_Q has a mean of 118.5             mV. ``-lift`` is 0.11 V, which keeps the least release
+      uA and a sigma of 10.6 uA (mean + 3 sigma 150.4 uA), and              ratio at 1.50 (tool) and 1.78 (generator) and MND at
+      over 400 the greatest is 159.3 uA with MND at 29 mV. MN4              66.3 mV at fast_cold with the replica. ``mast size lv``
+      and MRN are 0.21 um by 0.35 um.                                       and ``mast size bias`` read dI_Q/dVBN at the replica's
+                                                                            VBN and simulate VBN 3 sigma low (121.6 uA at fast_cold
+                                                                            with the generator). ``tests/bias.test`` bias-7.1 holds
+                                                                            the slope within 20 % of a follower with a source in
+                                                                            series with VBN on the built line driver (-0.214
+                                                                            against -0.201 uA/mV). 300 samples at fast_cold give a
+                                                                            mean of 117.3 uA, a sigma of 8.82 uA and a mean + 3
+                                                                            sigma of 143.8 uA (``doc/sizing.rst``, section
+                                                                            Mismatch).
 ====  ==========================================================  ========  ==========================================================
 
 Open findings

@@ -309,6 +309,13 @@ Sign-off is run from the repository root::
 
    signoff run signoff/line_driver.toml --only drc,lvs,pex
 
+Temporary folders
+-----------------
+
+The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name (``via_stack_code_pre.py`` and the like) and deletes it once loaded. Two KLayout runs that share the folder therefore delete each other's modules, and the later one stops on a FileNotFoundError. signoff builds its planted faults side by side, so CI met this (design review R21). Every KLayout run of ``mast``, the layout scripts and the resistor check alike, is given a fresh folder under ``build/tmp`` as TMPDIR, whatever TMPDIR the caller has, and the folder is removed after the run.
+
+``study/layout_race.sh COMMIT [ROUNDS] [BUILD]`` clones the repository four times at COMMIT and starts the layout of ``ab_stage``, ``bias_gen`` and ``line_driver`` in all four clones together, ROUNDS times over. On 2026-12-25 three rounds on c13d236, before the change, wrote 30 of 36 layouts, and each of the six failures was a FileNotFoundError on a ``*_pre.py`` module or the top cell that needed the missing GDS. Three rounds on f4a3e13, with the change, wrote 36 of 36. ``tests/layout.test`` layout-7.1 to layout-7.4 cover the change in CI: the stage is drawn with TMPDIR pointing at a folder in which every ``<module>_pre.py`` of the library is taken by a folder, KLayout alone fails on the same script there, and the private folder is gone after the run.
+
 Results
 -------
 

@@ -17,8 +17,10 @@ MPD, MP4     dp a vdd, a vbp dp              adaptive load of node A (gate of MP
 MND, MN4     dn b vss, b vbn dn              adaptive load of node B (gate of MNO)
 MPO, MNO     out a vddo, out b vss           output pair; only MPO sits on ``vddo``
 MB1, MB2     a vbm vdd, b vbm vdd            IB1 into node A, IB2 into node B
-RZ, MC       b bz vss, vss bz vss vss        damping RC of node B (``rppd`` and an nmos
-                                             gate), only with ``-rz`` and ``-cz``
+RZ, MCk      b bz vss, vss bz vss vss        damping RC of node B (``rppd`` and nmos
+                                             gates), only with ``-rz`` and ``-cz``
+RA, MCAk     a az vss, vdd az vdd vdd        damping RC of node A (``rppd`` and pmos
+                                             gates), only with ``-ra`` and ``-ca``
 ===========  ==============================  ==========================================
 
 Ports are ``in out vdd vddo vss vbn vbp vbm``.
@@ -29,10 +31,10 @@ First cut
 The currents follow equations (23) to (26): I_B = I_Q/(n alpha), IB1 = (1 - alpha) I_B, IB2 = (1 + alpha) I_B. With ``-original`` IB1 = I_B and M2 is (1 + alpha) times as wide as M3, as in equation (A.1).
 
 * MNO and MPO are sized for I_Q at the quiescent saturation voltage ``-vov`` (0.12 V), read as 2/(gm/ID) from the tables at tt and 27 C.
-* MND and MPD take whole fingers of the output device's unit finger, so n is a finger count. MP4 equals MPD. MN4 is ``-cascode`` times as wide as MND (default 1) and at least 0.15 um wide.
+* MND and MPD take whole fingers of the output device's unit finger, so n is a finger count. MP4 equals MPD. MN4's W/L is ``-cascode`` times that of MND (default 1), on the length ``-lcascode`` (the output pair's length by default), and MN4 is at least 0.15 um wide. A longer MN4 keeps its ratio on more area, which lowers its VT offset against the VBN replica that copies it.
 * MI is gamma times the beta of MND, equation (7), with the NMOS and PMOS beta per square of the tables.
 * VBN = VTn + 2 VDSsat and VBP = VDD - abs(VTp) - 2 VDSsat, equation (22), with VDSsat at the current density of MND and MPD. VBN is raised by ``-lift`` (default 0), which gives a narrow MN4 the gate voltage it needs and leaves MND its drain voltage.
-* With ``-rz`` and ``-cz``, RZ is one ``rppd`` body of 0.5 um width and MC a square nmos gate of ``-cz`` at 12.2 fF/um2, the inversion capacitance read from an ac run of a 4 um by 4 um device at tt.
+* With ``-rz`` and ``-cz``, RZ is one ``rppd`` body of 0.5 um width and MC a set of equal square nmos gates of ``-cz`` in all at 12.2 fF/um2, the inversion capacitance read from an ac run of a 4 um by 4 um device at tt. ``-ra`` and ``-ca`` give RA and MCA on node A the same way, with pmos gates to ``vdd`` at 11.5 fF/um2, read from an ac run of a 9.05 um by 9.05 um device at tt with its gate 0.55 to 0.65 V under its well (0.92 to 0.96 pF). A capacitor is split into as few devices as keep each gate within 10 um a side, the model card's range of W and L, and each device is a line of its own in the netlist (``XMC1``, ``XMC2`` and so on), never a multiplier.
 * M1 to M3 and the IB mirrors run at the saturation voltage ``-vovm`` (0.2 V) and are widened where the mismatch budget needs area. The budget keeps the estimate of sigma(I_Q)/I_Q under ``-sigma`` (0.06). It counts the factor 1/(2 alpha) on M2 against M3 and on IB2 - IB1, and the MND to MNO and MPD to MPO pairs without it. The coefficients are 3.9 mV um (NMOS) and 2.2 mV um (PMOS).
 
 The output pair and its drivers share ``-lout`` (default 1 um) and the mirrors ``-lmirror`` (default 4 um). Any length that the tables hold is sized. A short output length moves n_N and n_P away from n, which the closed operating point absorbs, and its effect on stability is judged by the rule below.
@@ -67,7 +69,7 @@ lag                     phase of G_Mout(f_u) against its DC value: the mirror no
                         by its share of G_Mout
 ======================  =====================================================================
 
-The first term of g_A is the adaptive load: MPD near the edge of triode has a large gds, and its drain node divides the current between MP4 and MPD's own output conductance. With the damping RC, 1/RZ is added to g_B for the poles and f_u, because RZ loads node B above 1/(2 pi RZ CZ). G_Mout at DC sees no RC, and the tool prints and writes both (``gmout`` near f_u and ``gmout_dc``).
+The first term of g_A is the adaptive load: MPD near the edge of triode has a large gds, and its drain node divides the current between MP4 and MPD's own output conductance. With the damping RCs, 1/RZ is added to g_B and 1/RA to g_A for the poles and f_u, because each resistor loads its node above 1/(2 pi R C). G_Mout at DC sees no RC, and the tool prints and writes both (``gmout`` near f_u and ``gmout_dc``).
 
 The stability rule is that the lag stays within 40 degrees at every corner. It was set on a calibration grid of stages without the release of node B, in which every point within the rule kept a margin of at least 39 degrees in the loop broken at the stage output, while points beyond it fell to 2.4 degrees. On the line driver's topology (narrow MN4, lift and damping RC) the same grid keeps only 29.2 degrees within the rule (sizing study below), so there the rule is a first screen and the stage loop bench decides. The tool prints f_A, f_B, the mirror node pole f_M, G_Mout, f_u and the lag at tt, slow_hot and fast_cold, then one verdict line, for example::
 
@@ -94,39 +96,41 @@ source      ``in`` at 0, ``out`` at the swing's upper end, node A free; its leve
 
 A ratio below 1.3 at any point is refused with exit 3, naming the point and both currents. ``mast size bias`` runs the same decks with the bias generator at code 8 in place of the ideal bias, so the replica's VBN and the generator's IB2 are judged as well, and refuses in the same way. It also checks MND's floor below with the replica's VBN, in a quiescent op of the stage with the generator. The swing limit is taken from the levels that the free nodes reach at slow_hot, as the gate drive of MNO and MPO above their threshold, and a limit below ``-swing`` is refused.
 
-The quiescent VDS of MND at fast_cold must be at least 50 mV. Below it I_Q follows VBN steeply, and the mismatch of the VBN replica and of MN4 reaches I_Q (R18). Each corner's op is followed by a DC step of VBN by 5 mV, and the estimate of sigma(I_Q)/I_Q adds the largest VBN share over the corners, the magnitude of dI_Q/dVBN times the sigma of VBN (MN4 and its copy in ``bias_gen``, which makes VBN, each 3.9 mV um over the square root of its area) over I_Q, to the share of the mirrors and driver pairs.
+The quiescent VDS of MND at fast_cold must be at least 50 mV. Below it I_Q follows VBN steeply, and the mismatch of the VBN replica and of MN4 reaches I_Q (R18). The generator makes VBN with a copy of MN4 over a resistor, which at fast_cold sits about 25 mV under the tool's VBN of equation (22a), so I_Q's sensitivity is read there (R23). ``mast size lv`` closes the copy's resistor in one op at tt (the copy forced to the tt VBN, its source carrying alpha I_B) and then runs a quiescent op at each corner with the copy fed by an ideal alpha I_B and a source in series between its gate and the stage's VBN, at 0 V, -5 mV and -3 sigma of VBN. The sigma of VBN counts MN4 and its copy, each 3.9 mV um over the square root of its area. The estimate of sigma(I_Q)/I_Q adds the largest VBN share over the corners, the magnitude of dI_Q/dVBN at the copy's VBN times the sigma of VBN over I_Q, to the share of the mirrors and driver pairs. The tool prints a table of the copy's VBN, MND's VDS, the slope and I_Q at the copy's VBN and 3 sigma under it, and then I_Q at fast_cold with VBN 3 sigma low. ``mast size bias`` does the same with the generator (``doc/bias.rst``).
 
-A released node B is a node of high impedance, because MN4 then carries a fixed current and MND sits deep in triode. With ``out`` held near the sink limit, the stage then rings at about 52 MHz for every Miller network (R17). The damping RC (RZ in series with MC from node B to vss) makes node B resistive above 1/(2 pi RZ CZ), which settles the released state and also lifts the local margin of the narrow cascode in the quiescent state.
+A released node B is a node of high impedance, because MN4 then carries a fixed current and MND sits deep in triode. With ``out`` held near the sink limit, the stage then rings at about 52 MHz for every Miller network (R17). The damping RC (RZ in series with MC from node B to vss) makes node B resistive above 1/(2 pi RZ CZ), which settles the released state and also lifts the local margin of the narrow cascode in the quiescent state. Node A does the same near the source limit: with MPO sourcing 0.7 to 0.8 mA, MPD sits at a VDS of 24 to 32 mV and node A's released state rings at 43 to 50 MHz with a Q of up to 49 (R22). RA in series with MCA from node A to vdd damps it. MCA's gates sit at node A's voltage, so their capacitance grows as node A falls with the drive.
 
-``tests/release.test`` holds the checks either side of their limits (a ratio of 1.299 and 1.301, two points in both orders, 49.9 and 50.1 mV, a swing 1 mV either side, 1.01 % and 0.99 % of I_Q left in the held output of the quiescent op, MN4 at 0.14 um and 0.15 um), garbled runs and the arguments. It also compares three figures with a second simulation or a hand calculation. The free node B sits above the forced level wherever the ratio exceeds 1, and below it on the landed stage (ratio 0.749 at tt). MC as drawn gives 3.95 pF at 0.7 V of gate voltage in an ac run against ``-cz 4p``. dI_Q/dVBN at tt agrees with a follower that the tool did not write within 20 % (-0.130 against -0.133 uA/mV in the test run of 2026-12-25). The pole model adds exactly 1/RZ to node B and keeps G_Mout at DC.
+``tests/release.test`` holds the checks either side of their limits (a ratio of 1.299 and 1.301, two points in both orders, 49.9 and 50.1 mV, a swing 1 mV either side, 1.01 % and 0.99 % of I_Q left in the held output of the quiescent op, MN4 at 0.14 um and 0.15 um, a VBN shift 0.09 and 0.11 mV off, a capacitor of exactly one 10 um gate and one a hair larger), garbled runs and the arguments. It also compares figures with a second simulation or a hand calculation. The free node B sits above the forced level wherever the ratio exceeds 1, and below it on the landed stage (ratio 0.749 at tt). MC as drawn gives 3.954 pF in four devices at 0.7 V of gate voltage, and MCA 4.01 pF in four devices 0.6 V under vdd, in ac runs against ``-cz 4p`` and ``-ca 4p``. dI_Q/dVBN at tt agrees with a follower that the tool did not write, with VBN moved down by 5 mV, within 20 % (-0.126 against -0.130 uA/mV in the test run of 2026-12-25). The pole model adds exactly 1/RZ to node B and 1/RA to node A and keeps G_Mout at DC, and the sigma of VBN for MN4 at 0.42 um by 1 um is 8.5105 mV against the hand figure sqrt(2) 3.9 mV um / sqrt(0.42 um2).
 
 Mismatch
 --------
 
-The line driver's schematic was run with 40 mismatch samples at tt and at fast_cold outside CI (``signoff sim signoff/line_driver.toml quiescent --schematic --samples 40``, seeds 1 to 40, the kit's mismatch libraries, code 8) on 2026-12-25.
+The line driver's schematic was run with the kit's mismatch libraries at code 8 outside CI on 2026-12-25, on the sizing of commit b4c4af6: 40 samples at tt and slow_hot (``signoff sim signoff/line_driver.toml quiescent --schematic --samples 40 --corner tt,slow_hot``, seeds 1 to 40) and 300 at fast_cold (the same with ``--samples 300 --corner fast_cold``, seeds 1 to 300).
 
-=========  ===========  ==========  ==========  ==========  ===============
-corner     mean I_Q uA  sigma uA    sigma/mean  least uA    greatest uA
-=========  ===========  ==========  ==========  ==========  ===============
-tt         100.8        6.4         0.063       84.8        115.7
-fast_cold  117.2        10.3        0.088       93.2        140.8
-=========  ===========  ==========  ==========  ==========  ===============
+===================  =======  ===========  ========  ==========  ========  ===========  ============
+corner               samples  mean I_Q uA  sigma uA  sigma/mean  least uA  greatest uA  mean + 3 sigma
+===================  =======  ===========  ========  ==========  ========  ===========  ============
+tt                   40       100.6        5.66      0.056       89.7      115.2        117.6
+slow_hot             40       100.7        4.12      0.041       92.5      111.3        113.1
+fast_cold            40       116.5        9.13      0.078       99.1      138.9        143.8
+fast_cold            300      117.3        8.82      0.075       97.0      144.2        143.8
+===================  =======  ===========  ========  ==========  ========  ===========  ============
 
-Every sample lies inside 60 to 160 uA, and sigma/mean is under the 0.10 of the stretch row ``iq_sigma`` at both corners. The tool's estimate is 0.064. With the earlier VBN replica (a diode of 0.18 um by 1 um) and ``-lift 0.11``, MND sat at 41.6 mV at fast_cold, and the same run gave 99.0 to 157.5 uA with a sigma/mean of 0.101 there.
+Every sample lies inside 60 to 160 uA, and sigma/mean is under the 0.10 of the stretch row ``iq_sigma`` at each corner. At fast_cold the mean plus 3 sigma over 300 samples is 143.8 uA, under the 145 uA that design review R23 asks, and the greatest sample is 144.2 uA (seed 297). The tool's estimate of sigma/mean is 0.056. With MN4 and its replica at 0.21 um by 0.35 um (commit c13d236) the review gave a mean of 118.5 uA and a sigma of 10.6 uA over 100 samples at fast_cold (mean plus 3 sigma 150.4 uA), and 159.3 uA at most over 400. With the earlier VBN replica (a diode of 0.18 um by 1 um) MND sat at 41.6 mV at fast_cold, and 40 samples gave up to 157.5 uA with a sigma/mean of 0.101 there.
 
 Drive at two crossings
 ----------------------
 
-``tclsh study/drive_crossings.tcl -jobs 2 -fresh`` runs the ``quiescent`` and ``drive`` benches on the schematic line driver at two points of the operating range outside the locked corners. The run of 2026-12-25 (16 s) gave:
+``tclsh study/drive_crossings.tcl -jobs 4 -fresh`` runs the ``quiescent`` and ``drive`` benches on the schematic line driver at two points of the operating range outside the locked corners. The run of 2026-12-25 on the sizing of commit b4c4af6 (74 s) gave:
 
-==================================  ======  =========  ========  ===========  ============  =========
-crossing                            I_Q uA  total uA   bias uA   out_low_v V  out_high_v V  ring_mv
-==================================  ======  =========  ========  ===========  ============  =========
-ss, -40 C, 1.14 V, ``res_wcs``      65.3    97.1       11.6      0.039        1.084         6e-8
-ff, 125 C, 1.26 V, ``res_bcs``      180.0   258.7      27.4      0.068        1.190         8e-8
-==================================  ======  =========  ========  ===========  ============  =========
+==================================  ======  =========  ========  ===========  ============  =========  =============
+crossing                            I_Q uA  total uA   bias uA   out_low_v V  out_high_v V  ring_mv    held_gm_db dB
+==================================  ======  =========  ========  ===========  ============  =========  =============
+ss, -40 C, 1.14 V, ``res_wcs``      65.4    97.5       11.7      0.039        1.084         7e-9       13.59
+ff, 125 C, 1.26 V, ``res_bcs``      183.7   263.3      27.6      0.067        1.190         2e-8       14.86
+==================================  ======  =========  ========  ===========  ============  =========  =============
 
-That run used the drive bench's earlier form, a 1 mV step on the reference of followers held at 0.3 V and 0.9 V. The drive figures hold at both crossings. At ff, 125 C and 1.26 V, I_Q, the total and the bias current exceed 160, 220 and 20 uA, as the bias study found at 1.2 V (``doc/bias.rst``), and the miss is listed on ``signoff/pending``. In the drive bench at ss, -40 C and 1.14 V, ngspice warns of a singular matrix and then clears it by stepping, which ``mast`` does not count as a failed run.
+The drive figures hold at both crossings. At ff, 125 C and 1.26 V, I_Q, the total and the bias current exceed 160, 220 and 20 uA, as the bias study found at 1.2 V (``doc/bias.rst``), and the miss is listed on ``signoff/pending``.
 
 Stage loop bench
 ----------------

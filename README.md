@@ -2,7 +2,7 @@
 
 mast sizes CMOS class-AB output stages on the IHP SG13G2 1.2 V devices and lays them out with the kit's SG13_dev PCells. The method follows "Design guidelines of CMOS class-AB output stages: a tutorial" (Aloisi, Di Cataldo, Giustolisi, Palumbo) and is proved on one line driver, the low-voltage adaptive-load stage of its section 4.2 (Fig. 8) with a beta-multiplier bias generator beside it.
 
-The line driver `line_driver` holds two cells side by side. `ab_stage` is built from device tables with the line driver's own arguments (alpha 0.5, n 15, gamma 3, output pair and drivers at 0.35 um), which the sizing study in `doc/sizing.rst` chose so that the follower settles at 50 pF without a load resistor. MN4 is a tenth as wide as MND with VBN raised by 0.13 V, so that node B lets go at full drive, and a series RC of 10 kohm and 4 pF from node B to vss keeps the released state from ringing. `bias_gen` is a K = 4 beta multiplier on `rppd` with a start-up branch, a 4-bit trim DAC and the replicas that make VBN and VBP (`doc/bias.rst`). The quiescent and start-up rows are met on the extracted line driver. The `drive` bench shows the output swing into 500 ohm and the ring of the released state, and `stage_drive` does the same for `ab_stage` with ideal bias. The trim register and the line driver's loop, THD, swing, Monte Carlo and Quality Factor benches are not built yet, and `signoff/pending` lists every open item.
+The line driver `line_driver` holds two cells side by side. `ab_stage` is built from device tables with the line driver's own arguments (alpha 0.5, n 15, gamma 3, output pair and drivers at 0.35 um), which the sizing study in `doc/sizing.rst` chose so that the follower settles at 50 pF without a load resistor. MN4's W/L is 0.07 times MND's, on a 1 um length, and VBN is raised by 0.11 V, so that node B lets go at full drive while its offset against the VBN replica stays small. Series RCs of 10 kohm and 4 pF from node B to vss and from node A to vdd keep the released states from ringing. `bias_gen` is a K = 4 beta multiplier on `rppd` with a start-up branch, a 4-bit trim DAC and the replicas that make VBN and VBP (`doc/bias.rst`). The quiescent and start-up rows are met on the extracted line driver. The `drive` bench shows the output swing into 500 ohm and the ring of the released state, and `stage_drive` does the same for `ab_stage` with ideal bias. The trim register and the line driver's loop, THD, swing, Monte Carlo and Quality Factor benches are not built yet, and `signoff/pending` lists every open item.
 
 ## Use on a fresh machine
 
@@ -32,10 +32,10 @@ and `signoff run` compares it with the locked files.
 | command | writes |
 |---|---|
 | `mast char -dev sg13_lv_nmos -L 1u` | `build/char/sg13_lv_nmos_1u.tsv` and its summary |
-| `mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5` (with `-cascode`, `-lift`, `-rz` and `-cz` for MN4's width ratio, the VBN lift and the damping RC) | W/L table, mirror poles and stability verdict, release check of node B at four points, MND's VDS and the sigma estimate on stdout, `build/size/ab_stage.spice`, `build/size/line_driver.param`, `build/size/ab_stage_bias.spice`, `build/size/miller.spice` |
+| `mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5` (with `-cascode` and `-lcascode` for MN4's W/L ratio and length, `-lift` for the VBN lift, `-rz`, `-cz`, `-ra` and `-ca` for the damping RCs of nodes B and A) | W/L table, mirror poles and stability verdict, release check of node B at four points, MND's VDS, I_Q at the VBN of an MN4 copy and 3 sigma under it, and the sigma estimate on stdout, `build/size/ab_stage.spice`, `build/size/line_driver.param`, `build/size/ab_stage_bias.spice`, `build/size/miller.spice` |
 | `mast size sdi -vdd 3 -iq 90u -m 5 -n 12 -gamma 5 -tech tests/fixtures/tutorial_035um.tech` | the SDI stage's devices and Quality Factors on stdout, or a refusal with the minimum supply (exit 3); no file |
-| `mast size bias` | `build/size/bias_gen.spice` and `build/size/line_driver.spice` from `build/size/line_driver.param`, with the devices, the resistor, I_B at three corners and the release check with the replica's VBN on stdout; the NMOS mirror and DAC step from 4 um to 8 um, and say so, where the DAC unit would be under the minimum width (as for the `mast size lv` example above), which needs `make build/char/sg13_lv_nmos_8u.tsv` |
-| `mast layout -cell ab_stage` (or `bias_gen`, `line_driver`) | `build/gds/CELL.gds`; every drawn `rppd` body (those of `bias_gen`, and RZ of `ab_stage` where the netlist has one) is checked against the netlist |
+| `mast size bias` | `build/size/bias_gen.spice` and `build/size/line_driver.spice` from `build/size/line_driver.param`, with the devices, the resistor, I_B at three corners, the release check with the replica's VBN and I_Q with VBN 3 sigma under the replica's on stdout; the NMOS mirror and DAC step from 4 um to 8 um, and say so, where the DAC unit would be under the minimum width (as for the `mast size lv` example above), which needs `make build/char/sg13_lv_nmos_8u.tsv` |
+| `mast layout -cell ab_stage` (or `bias_gen`, `line_driver`) | `build/gds/CELL.gds`; every drawn `rppd` body (those of `bias_gen`, and RZ and RA of `ab_stage` where the netlist has them) is checked against the netlist |
 
 `mast help` lists every command with its options. Errors exit with 2 for a bad argument or input and with 3 where a design check refuses.
 
