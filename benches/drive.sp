@@ -34,22 +34,16 @@ iprobe200 0 out200 dc 0 ac 0
 xhold300 drive300 out300 vdd mid held level=0.3
 vprobe300 drive300 out300 dc 0 ac 0
 iprobe300 0 out300 dc 0 ac 0
-xhold900 drive900 out900 vdd mid held level=0.9
-vprobe900 drive900 out900 dc 0 ac 0
-iprobe900 0 out900 dc 0 ac 0
 xhold950 drive950 out950 vdd mid held level=0.95
 vprobe950 drive950 out950 dc 0 ac 0
 iprobe950 0 out950 dc 0 ac 0
 xhold1000 drive1000 out1000 vdd mid held level=1.0
 vprobe1000 drive1000 out1000 dc 0 ac 0
 iprobe1000 0 out1000 dc 0 ac 0
-xhold1050 drive1050 out1050 vdd mid held level=1.05
-vprobe1050 drive1050 out1050 dc 0 ac 0
-iprobe1050 0 out1050 dc 0 ac 0
 
 .control
 set num_threads=1
-set levels = ( 200 300 900 950 1000 1050 )
+set levels = ( 200 300 950 1000 )
 save outdc
 foreach level $levels
     save out{$level} drive{$level} i(vprobe{$level})
@@ -91,9 +85,9 @@ foreach level $levels
     wrdata gain_{$level}.txt loop_gain
 end
 
-* at most 0.2 ns a step, 100 points a period of a ring near 50 MHz, to 3 us after the pulse; each
+* at most 0.2 ns a step, 100 points a period of a ring near 50 MHz, to 1.5 us after the pulse; each
 * output is written as its move from the held level, because wrdata keeps nine digits
-tran 0.2n 3.02u 0 0.2n
+tran 0.2n 1.52u 0 0.2n
 foreach level $levels
     let move = v(out{$level}) - op1.held_{$level}
     wrdata kick_{$level}.txt move

@@ -1,49 +1,62 @@
-ab_stage with ideal bias into 500 ohm, output limits and a 1 mV kick held near each of them
+ab_stage with ideal bias into 500 ohm, output limits, and followers held near each limit, kicked and probed
 .include $ROOT/build/size/ab_stage_bias.spice
 .include $ROOT/build/size/miller.spice
 .model clamp d is=1e-15
+.param kick=200u
 
-* ideal bias shared by the three copies
+* ideal bias; every copy has a reference of its own for the IB mirror, because a shared one
+* would couple the followers that the ac runs probe at once
 vdd vdd 0 {vdd}
 vddo vddo 0 {vdd}
-vddb vddb 0 {vdd}
 vbn vbn 0 {vbn_ideal}
 vbp vbp 0 {vbp_ideal}
-xref vbm vddb ab_stage_reference
-iref vbm 0 {ib_ref}
 vmid mid 0 {vdd/2}
 
 * dc transfer
-xdc indc outdc vdd vddo 0 vbn vbp vbm ab_stage
+xdc indc outdc vdd vddo 0 vbn vbp vbmdc ab_stage
+xrefdc vbmdc vdd ab_stage_reference
+irefdc vbmdc 0 {ib_ref}
 vin indc 0 {vdd/2}
 rloaddc outdc mid 500
 
-* followers held at 0.3 and 0.9 V, each with the first stage of the stage bench
-xlow inlow outlow vdd vddo 0 vbn vbp vbm ab_stage
-vreflow reflow 0 dc 0.3 pwl(0 0.3 1u 0.3 1.001u 0.301)
-botalow 0 inlow i = 5u * tanh(100u * (v(outlow) - v(reflow)) / 5u)
-rotalow inlow mid 1meg
-dtoplow inlow vdd clamp
-dbottomlow 0 inlow clamp
-ccomplow inlow millerlow {cc}
-rcomplow millerlow outlow {rc}
-rloadlow outlow mid 500
-cloadlow outlow mid 50p
+* follower held at level with the first stage of the stage bench, and 0.62 pC into out at 20 ns
+.subckt held drive out vdd vddo vbn vbp mid level=0.3
+xdut in drive vdd vddo 0 vbn vbp vbm ab_stage
+xref vbm vdd ab_stage_reference
+iref vbm 0 {ib_ref}
+vref ref 0 {level}
+bota 0 in i = 5u * tanh(100u * (v(out) - v(ref)) / 5u)
+rota in mid 1meg
+dtop in vdd clamp
+dbottom 0 in clamp
+ccomp in miller {cc}
+rcomp miller out {rc}
+rload out mid 500
+cload out mid 50p
+ikick 0 out pulse(0 {kick} 20n 0.1n 0.1n 3n 1)
+.ends held
 
-xhigh inhigh outhigh vdd vddo 0 vbn vbp vbm ab_stage
-vrefhigh refhigh 0 dc 0.9 pwl(0 0.9 1u 0.9 1.001u 0.901)
-botahigh 0 inhigh i = 5u * tanh(100u * (v(outhigh) - v(refhigh)) / 5u)
-rotahigh inhigh mid 1meg
-dtophigh inhigh vdd clamp
-dbottomhigh 0 inhigh clamp
-ccomphigh inhigh millerhigh {cc}
-rcomphigh millerhigh outhigh {rc}
-rloadhigh outhigh mid 500
-cloadhigh outhigh mid 50p
+* followers near the sink and source limits; each probe breaks every loop at the stage's out pin
+xhold200 drive200 out200 vdd vddo vbn vbp mid held level=0.2
+vprobe200 drive200 out200 dc 0 ac 0
+iprobe200 0 out200 dc 0 ac 0
+xhold300 drive300 out300 vdd vddo vbn vbp mid held level=0.3
+vprobe300 drive300 out300 dc 0 ac 0
+iprobe300 0 out300 dc 0 ac 0
+xhold950 drive950 out950 vdd vddo vbn vbp mid held level=0.95
+vprobe950 drive950 out950 dc 0 ac 0
+iprobe950 0 out950 dc 0 ac 0
+xhold1000 drive1000 out1000 vdd vddo vbn vbp mid held level=1.0
+vprobe1000 drive1000 out1000 dc 0 ac 0
+iprobe1000 0 out1000 dc 0 ac 0
 
 .control
 set num_threads=1
-save outdc outlow outhigh
+set levels = ( 200 300 950 1000 )
+save outdc
+foreach level $levels
+    save out{$level} drive{$level} i(vprobe{$level})
+end
 
 * input swept from rail to rail at the corner's supply
 let top = @vdd[dc]
@@ -53,23 +66,38 @@ let out_high_v = vecmax(v(outdc))
 echo "out_low_v = $&out_low_v"
 echo "out_high_v = $&out_high_v"
 
-* at most 1 ns a step, so that a ring near 50 MHz is resolved
-tran 1n 4u 0 1n
-meas tran pp_low pp v(outlow) from=3u to=4u
-meas tran pp_high pp v(outhigh) from=3u to=4u
-meas tran held_low avg v(outlow) from=3u to=4u
-meas tran held_high avg v(outhigh) from=3u to=4u
-let ring_low_mv = pp_low * 1e3
-let ring_high_mv = pp_high * 1e3
-let ring_mv = ring_low_mv
-if ring_high_mv > ring_low_mv
-    let ring_mv = ring_high_mv
+* held levels
+op
+foreach level $levels
+    let held = v(out{$level})
+    echo "held_{$level}_v = $&held"
+    let held_{$level} = held
 end
-echo "held_low_v = $&held_low"
-echo "held_high_v = $&held_high"
-echo "ring_low_mv = $&ring_low_mv"
-echo "ring_high_mv = $&ring_high_mv"
-echo "ring_mv = $&ring_mv"
-wrdata drive.txt v(outlow) v(outhigh)
+
+* Tian's probe in every follower at once, since they share only ideal sources
+foreach level $levels
+    alter vprobe{$level} ac = 1
+end
+ac dec 100 10 1g
+foreach level $levels
+    alter vprobe{$level} ac = 0
+    alter iprobe{$level} ac = 1
+end
+ac dec 100 10 1g
+
+* loop gain as in the drive bench
+foreach level $levels
+    let tv = -ac1.v(drive{$level}) / ac1.v(out{$level})
+    let i = ac2.i(vprobe{$level})
+    let loop_gain = -(tv * i + 1 + i) / (tv * (1 + i) + i + 2)
+    wrdata gain_{$level}.txt loop_gain
+end
+
+* moves from the held levels, to 1.5 us after the pulse at most 0.2 ns a step
+tran 0.2n 1.52u 0 0.2n
+foreach level $levels
+    let move = v(out{$level}) - op1.held_{$level}
+    wrdata kick_{$level}.txt move
+end
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The line driver was reviewed before any design work and again on its first landed stage. The design review of the line-driver plan found ten faults in the plan (R1 to R10) and three in the first landed ``ab_stage`` (R11 to R13). Every fix is written into the line driver's architecture, and none changed a limit of the specification. A second review, made by reading the plan and the specification without simulation, found three cases in the benches and the crossings study.
+The line driver was reviewed before any design work and again on its first landed stage. The design review of the line-driver plan found ten faults in the plan (R1 to R10) and three in the first landed ``ab_stage`` (R11 to R13). Every fix is written into the line driver's architecture, and none changed a limit of the specification. A second review, made by reading the plan and the specification without simulation, found three cases in the benches and the crossings study. A review of the landed drive fix ran the netlists of commit c13d236 at the worst corners and found two more faults (R22, R23), and a race between KLayout runs (R21) was found in CI.
 
 The fixes that belong to ``mast`` itself are built and tested. These are the closed operating point, the stability rule with the chosen sizing, the stage's own loop bench, the order of the SDI headroom and rating checks, the sizing of the bias generator, the resistor check of the layout, and the fault entries against the tool's own tests. The bias generator, the ``line_driver`` cell and its ``quiescent`` and ``startup`` benches are built, and their rows are met on the extracted line driver (``doc/bias.rst``, section Extracted line driver). The other ``line_driver`` benches are not built yet, and the findings that need them stay open on ``signoff/pending``.
 
@@ -217,7 +217,7 @@ R16   high      the release check runs at tt, slow_hot, fast_cold and ss    ``ma
                 at -40 C and 1.14 V, in ``mast size lv`` with the tool's    replica (``make size``, 2026-12-25); release-2.x on
                 VBN and in ``mast size bias`` with the replica's            garbled runs
 R17   high      a series RC of 10 kohm and 4 pF from node B to vss; the     ``tests/drive.test`` (a ringing netlist reads 117 mV
-                ``drive`` bench kicks followers held at 0.2 to 1.05 V       at 0.2 V, the damped one under 1e-7 mV); stretch
+                ``drive`` bench kicks followers held at 0.2 to 1.0 V        at 0.2 V, the damped one under 1e-7 mV); stretch
                 with 0.62 pC at most 0.2 ns a step                          rows ``drive_ring`` and ``drive_held_gm`` at three
                                                                             corners
 R18   high      MND's VDS at fast_cold at least 50 mV, the VBN share of     release-1.4 (49.9 and 50.1 mV), release-4.4 (dI_Q/dVBN
@@ -254,8 +254,8 @@ R22   With ``out`` held at 0.9 to 1.05 V, MPO sources 0.7 to      high      A se
       50 MHz with a Q of about 12 at fast_cold and up to 49 at              and covered by the resistor check. MC is split into four
       ff, -40 C, 1.26 V with ``res_wcs``, and with mismatch some            devices of 9.06 um square, each within the model's
       held instances still ring 19 us later. The ``drive``                  range. The ``drive`` bench kicks followers held at 0.2,
-      bench's 1 mV step on the reference hardly excited this                0.3, 0.9, 0.95, 1.0 and 1.05 V with 0.62 pC, reads the
-      mode and read 6.5e-8 mV.                                              ring 2.5 to 3 us after the pulse and prints
+      bench's 1 mV step on the reference hardly excited this                0.3, 0.95 and 1.0 V with 0.62 pC, reads the ring 1 to
+      mode and read 6.5e-8 mV.                                              1.5 us after the pulse and prints
                                                                             ``held_gm_db`` from Tian's probe at ``out``, held by the
                                                                             stretch row ``drive_held_gm`` (at least 10 dB).
                                                                             ``tests/drive.test`` drive-5.1 and drive-5.2 show
@@ -266,10 +266,11 @@ R22   With ``out`` held at 0.9 to 1.05 V, MPO sources 0.7 to      high      A se
                                                                             against 8.41 at fast_cold). ``tclsh
                                                                             study/held_mismatch.tcl -jobs 5 -fresh`` (40
                                                                             mismatch samples at ff, -40 C, 1.26 V with each of
-                                                                            ``res_wcs`` and ``res_bcs``, sizing of b4c4af6, bench
-                                                                            of 1808efa, 1336 s) left none of the 480 held outputs
-                                                                            ringing above 0.01 mV 2.5 us after the pulse (largest
-                                                                            9.9e-8 mV) and a least held margin of 11.61 dB.
+                                                                            ``res_wcs`` and ``res_bcs``, sizing of b4c4af6, the
+                                                                            six-follower bench of 1808efa run to 3 us, 1336 s)
+                                                                            left none of the 480 held outputs ringing above 0.01
+                                                                            mV 2.5 us after the pulse (largest 9.9e-8 mV) and a
+                                                                            least held margin of 11.61 dB.
 R23   The replica gives VBN 26 mV under its target at             high      MN4's W/L is 0.07 times MND's, on a length of 1 um (0.42 um
       fast_cold, so MND sits at 64 mV and I_Q moves 0.21 uA per             by 1 um, ``-cascode 0.07 -lcascode 1u``), and its copy
       mV of VBN, against the tool's 0.091 at its own VBN. Over              MRN follows, so the sigma of VBN falls from 20.3 to 8.5

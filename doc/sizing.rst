@@ -156,9 +156,9 @@ The step has settled when ``ring_mv`` is under 1 mV. A missing, garbled or short
 Drive bench
 -----------
 
-``benches/drive.sp`` checks that ``line_driver`` (trim code 8, every supply at ``vdd``) reaches both ends of its swing into 500 ohm and that its released states are quiet and stable. The first copy of the cell has a source on ``in``, swept from 0 V to ``vdd`` in 10 mV steps, and 500 ohm from ``out`` to an ideal mid-supply source. Six more copies are followers held at 0.2, 0.3, 0.9, 0.95, 1.0 and 1.05 V, near the sink and source limits. Each is an instance of the deck's subcircuit ``held``, which contains the first stage of the quiescent bench (100 uA/V into 1 Mohm, limited to 5 uA and clamped to the rails), the Miller network of ``miller.spice``, 500 ohm in parallel with 50 pF to mid-supply and a current pulse into ``out`` of 200 uA for 3 ns at 20 ns with edges of 0.1 ns (0.62 pC, parameter ``kick``). A Tian probe (``vprobeN`` and ``iprobeN``, N the level in mV) is placed between the line driver's ``out`` pin and the rest of the follower, so it breaks every loop through that pin, the Miller loop included.
+``benches/drive.sp`` checks that ``line_driver`` (trim code 8, every supply at ``vdd``) reaches both ends of its swing into 500 ohm and that its released states are quiet and stable. The first copy of the cell has a source on ``in``, swept from 0 V to ``vdd`` in 10 mV steps, and 500 ohm from ``out`` to an ideal mid-supply source. Four more copies are followers held at 0.2, 0.3, 0.95 and 1.0 V, near the sink and source limits. Each is an instance of the deck's subcircuit ``held``, which contains the first stage of the quiescent bench (100 uA/V into 1 Mohm, limited to 5 uA and clamped to the rails), the Miller network of ``miller.spice``, 500 ohm in parallel with 50 pF to mid-supply and a current pulse into ``out`` of 200 uA for 3 ns at 20 ns with edges of 0.1 ns (0.62 pC, parameter ``kick``). A Tian probe (``vprobeN`` and ``iprobeN``, N the level in mV) is placed between the line driver's ``out`` pin and the rest of the follower, so it breaks every loop through that pin, the Miller loop included.
 
-The deck runs the dc sweep, an op that gives the held levels, two ac runs from 10 Hz to 1 GHz at 100 points a decade and a transient to 3 us after the pulse at most 0.2 ns a step. The first ac run injects a voltage in every probe at once and the second a current, because the followers share only ideal sources. The loop gain of each follower is written to ``gain_N.txt`` and the move of its output from the held level to ``kick_N.txt``. The move is written in place of the voltage because ``wrdata`` keeps nine digits. The post step ``benches/post.tcl drive`` reads these files and prints the figures below with those of the deck.
+The deck runs the dc sweep, an op that gives the held levels, two ac runs from 10 Hz to 1 GHz at 100 points a decade and a transient to 1.5 us after the pulse at most 0.2 ns a step. The first ac run injects a voltage in every probe at once and the second a current, because the followers share only ideal sources. The loop gain of each follower is written to ``gain_N.txt`` and the move of its output from the held level to ``kick_N.txt``. The move is written in place of the voltage because ``wrdata`` keeps nine digits. The post step ``benches/post.tcl drive`` reads these files and prints the figures below with those of the deck.
 
 ==================  ====================================================================
 figure              meaning
@@ -167,7 +167,7 @@ figure              meaning
 ``out_high_v``      greatest v(out) of the swept copy
 ``held_N_v``        v(out) of the follower held at N mV, from the op
 ``ring_N_mv``       peak to peak of its move over the last half microsecond of the
-                    transient, 2.5 to 3 us after the pulse
+                    transient, 1 to 1.5 us after the pulse
 ``crossings_N``     unity-gain crossings of its loop gain
 ``pm_N_deg``        180 degrees plus its phase at the last crossing, taken modulo 360
                     degrees
@@ -181,11 +181,11 @@ figure              meaning
 
 On c13d236 (below) the loop broken at ``out`` crosses unity at 14 to 48 MHz over tt, slow_hot, fast_cold and ff, -40 C, 1.26 V with ``res_wcs``, not near the 2.7 MHz of the outer loop, because the Miller loop keeps the loop gain above unity up to there. With MPO sourcing 0.7 to 0.8 mA the crossing falls close to the resonance of node A near 45 to 50 MHz, and the gain margin just above it sets how long the kick rings. A settled follower reads a ring near 1e-8 mV, the floor of the transient. At 100 points a decade the ac sweep resolves the half-power width of the closed-loop peak of 1/(1 + T) only for a low Q. Its Q agrees with that of the kicked envelope within 1 % at 8.5 and within 10 % at 12, but at ff, -40 C, 1.26 V with ``res_wcs`` it reads 21.8 where the envelope gives 44.8 and a linear sweep in 20 kHz steps gives 45.0. The bench prints no Q.
 
-The transient takes about 15,100 points with seven copies of the line driver. On the schematic line driver one corner took 53 s on one core, 43 s of it in the transient and 4 s in the two ac runs. At 1.5 ms a point for one extracted copy the transient alone takes about 160 s a corner, and the three corners about 10 CPU minutes in all if the other analyses grow alike.
+The bench first held six followers (0.9 and 1.05 V as well) and ran to 3 us after the pulse. On the extracted line driver that took 18.5 minutes of one core at tt (``signoff sim signoff/line_driver.toml drive --corner tt -j 1`` on 2026-12-25, 15,100 transient points with seven copies of 160 transistors each), too much for CI on two cores, so it was cut to four followers and 1.5 us. In the runs of the six-follower bench the least margin and the largest ring always fell at 0.95 or 1.0 V, and the sink side at 0.2 or 0.3 V. The mismatch study ``study/held_mismatch.tcl`` runs the bench to 3 us after the pulse and reads 2.5 to 3 us, where design review R22 asks that no held output still rings above 0.01 mV.
 
 The stretch rows ``drive_out_low`` (at most 0.2 V), ``drive_out_high`` (at least 1.0 V), ``drive_ring`` (at most 1 mV) and ``drive_held_gm`` (at least 10 dB) are on ``line_driver``.
 
-``tests/drive.test`` runs the bench on the schematic netlists of ``tests/cases/drive``, two runs at a time. ``ringing.spice`` is the landed line driver with MN4 at 0.2 um and VBN lifted by 0.11 V, which releases node B, and ``damped.spice`` adds 5 kohm of ``rppd`` and an NMOS gate capacitor in series from node B to ``vss``. ``landed.spice`` is the landed line driver, and ``high_ring.spice`` is a behavioural stage that injects 0.1 mA at 50 MHz into ``out`` only while ``out`` is more than 0.1 V above mid-supply. These run at tt. ``c13d236.spice`` is the line driver of commit c13d236, whose node A is undamped, and ``trial_node_a.spice`` adds the trial RC of the design review to node A (10 kohm of ``rppd`` and four PMOS gate capacitors of 9.05 um to ``vdd``) with MC split in four. These run at fast_cold and at ff, -40 C, 1.26 V with ``res_wcs``, and c13d236 runs there once more with the pulse doubled. A run of ``tests/drive.test`` on 2026-12-25 gave the figures below, with the level of the largest ring and of the least margin in parentheses.
+``tests/drive.test`` runs the bench on the schematic netlists of ``tests/cases/drive``, two runs at a time. ``ringing.spice`` is the landed line driver with MN4 at 0.2 um and VBN lifted by 0.11 V, which releases node B, and ``damped.spice`` adds 5 kohm of ``rppd`` and an NMOS gate capacitor in series from node B to ``vss``. ``landed.spice`` is the landed line driver, and ``high_ring.spice`` is a behavioural stage that injects 0.1 mA at 50 MHz into ``out`` only while ``out`` is more than 0.1 V above mid-supply. These run at tt. ``c13d236.spice`` is the line driver of commit c13d236, whose node A is undamped, and ``trial_node_a.spice`` adds the trial RC of the design review to node A (10 kohm of ``rppd`` and four PMOS gate capacitors of 9.05 um to ``vdd``) with MC split in four. These run at fast_cold and at ff, -40 C, 1.26 V with ``res_wcs``, and c13d236 runs there once more with the pulse doubled. A run of ``tests/drive.test`` with the four-follower bench on 2026-12-25 gave the figures below, with the level of the largest ring and of the least margin in parentheses.
 
 ==============  ===================  ===========  ============  ====================  ==============================
 netlist         corner               out_low_v V  out_high_v V  ring_mv               held_gm_db dB
@@ -195,25 +195,31 @@ ringing         tt                   0.047        1.139         117 (0.2 V)     
 damped          tt                   0.047        1.139         < 1e-7                4.86 (0.95 V)
 landed          tt                   0.394        1.139         < 1e-6                none, held at 0.394 V
 c13d236         fast_cold            0.036        1.154         < 1e-7                2.28 (0.95 V)
-c13d236         ff, -40 C, 1.26 V    0.036        1.215         0.0075 (1.0 V)        0.67 (1.0 V)
+c13d236         ff, -40 C, 1.26 V    0.036        1.215         0.828 (1.0 V)         0.67 (1.0 V)
 trial_node_a    fast_cold            0.036        1.154         < 1e-7                13.37 (0.95 V)
 trial_node_a    ff, -40 C, 1.26 V    0.036        1.215         < 1e-7                11.83 (1.0 V)
 ==============  ===================  ===========  ============  ====================  ==============================
 
 The ringing case oscillates near 52 MHz on the sink side, and the test requires more than 1 mV there and no ``held_gm_db``. The damped case settles at every level, but its node A is undamped as in c13d236 and its held margin is under 10 dB. The landed line driver stops at 0.394 V, so its followers at 0.2 and 0.3 V are not held and cross unity nowhere. The test requires under 10 dB for c13d236 at both points and 10 dB or more with a ring under 1 mV for the trial.
 
-At the ff point the ring of c13d236 held at 1.0 V decays with a Q of 44.8, and the envelope fitted to its maxima, carried to the start of the window, gives 0.0075 mV as the bench reads. The test requires the two on the same side of 0.01 mV and within a factor of 2 of each other. At fast_cold held at 1.0 V the kick rings at 48.46 MHz with a Q of 8.46 from the decay of successive maxima, and the peak of 1/(1 + T) in the ac run lies at 48.98 MHz with a Q of 8.41 from its half-power width. The test requires the two Q within 30 % and the frequencies within 10 %.
+At the ff point the ring of c13d236 held at 1.0 V decays with a Q of 44.8, and the envelope fitted to its maxima, carried to the start of the window, gives 0.867 mV where the bench reads 0.828 mV. The test requires the two on the same side of 0.01 mV and within a factor of 2 of each other. At fast_cold held at 1.0 V the kick rings at 48.46 MHz with a Q of 8.46 from the decay of successive maxima, and the peak of 1/(1 + T) in the ac run lies at 48.98 MHz with a Q of 8.41 from its half-power width. The test requires the two Q within 30 % and the frequencies within 10 %.
 
-With the pulse doubled no held level, margin or crossing count moves. The rings do not double. At 1.0 V and 0.95 V they reach 0.81 and 0.82 times twice those of the single pulse, because the ring decays faster while it is large. The Q of the whole envelope falls from 44.8 to 44.1, while that of its maxima after 1 us stays at 45.1. Between 0.31 and 0.62 pC the ring per charge falls by 7.5 %. The test of a 10 % tolerance on the doubled rings is a listed miss (``miss:drive-kick-linearity``).
+With the pulse doubled no held level, margin or crossing count moves. The rings do not double. At 1.0 V and 0.95 V they reach 0.84 and 0.82 times twice those of the single pulse, because the ring decays faster while it is large. In the six-follower bench, read 2.5 to 3 us after the pulse, the Q of the whole envelope fell from 44.8 to 44.1 with the pulse doubled, while that of its maxima after 1 us stayed at 45.1, and between 0.31 and 0.62 pC the ring per charge fell by 7.5 %. The test of a 10 % tolerance on the doubled rings is a listed miss (``miss:drive-kick-linearity``).
 
-``benches/stage_drive.sp`` is the same bench on ``ab_stage`` with the ideal bias of the stage bench (``ab_stage_bias.spice``), as ``benches/stage_loop.sp`` is the loop bench on the stage. Its three copies share the bias sources and the reference of the IB mirror. It keeps the drive bench's earlier form, two followers held at 0.3 V and 0.9 V whose references step by 1 mV at 1 us, a transient to 4 us at most 1 ns a step, and the figures ``held_low_v``, ``held_high_v``, ``ring_low_mv``, ``ring_high_mv`` and ``ring_mv`` (the larger of the two rings). It also writes the two followers' outputs to ``drive.txt``. The stretch rows ``stage_drive_out_low`` (at most 0.2 V), ``stage_drive_out_high`` (at least 1.0 V) and ``stage_drive_ring`` (at most 1 mV) are on ``ab_stage``, and the sizing study runs the bench on every sized point. ``tests/drive.test`` runs it at tt on the cases of ``tests/cases/drive``: a stage sized during the release work with ``-lift 0.11`` and 2 pF (``stage_damped``), the same stage with RZ and MC taken out (``stage_ringing``) and a behavioural stage that rings only above mid-supply (``stage_high_ring``). A build folder without the ideal bias must fail the run. A run of the test file on 2026-12-25 gave the figures below.
+``benches/stage_drive.sp`` is the same bench on ``ab_stage`` with the ideal bias of the stage bench (``ab_stage_bias.spice``), as ``benches/stage_loop.sp`` is the loop bench on the stage. It holds a swept copy and the four followers of the drive bench, held at 0.2, 0.3, 0.95 and 1.0 V, with the same pulse, Tian probes, transient to 1.5 us after the pulse and output files. The post step is ``benches/post.tcl drive``, so the bench prints the figures of the drive bench. Every copy has a reference diode of its own for the IB mirror, fed from the ideal I_B, because one shared reference would couple the followers that the ac runs probe at the same time. On the schematic stage of the line driver's sizing one corner took 16 s on one core at tt, 14 s of it in the transient. On the extracted stage with the layout of commit f4a3e13 (``signoff sim signoff/line_driver.toml stage_drive --corner tt -j 1``, 2026-12-25) the deck took 85 s at tt, 65 s of it in the transient, so the three corners take about 4.5 CPU minutes. The extracted stage kept a held margin of 11.94 dB at 0.95 V there, against 14.19 dB on the schematic, and reached 0.054 to 1.129 V.
 
-===============  =============  ==============  =============  ==============  =============  ==============
-case             out_low_v V    out_high_v V    held_low_v V   held_high_v V   ring_low_mv    ring_high_mv
-===============  =============  ==============  =============  ==============  =============  ==============
-stage_ringing    0.048          1.139           0.303          0.903           109.8          0.62
-stage_damped     0.048          1.139           0.303          0.903           < 1e-7         < 1e-7
-===============  =============  ==============  =============  ==============  =============  ==============
+The stretch rows ``stage_drive_out_low`` (at most 0.2 V), ``stage_drive_out_high`` (at least 1.0 V), ``stage_drive_ring`` (at most 1 mV) and ``stage_drive_held_gm`` (at least 10 dB) are on ``ab_stage``, and the sizing study runs the bench on every sized point. ``tests/drive.test`` runs it at tt, in the same pool as the line driver's runs, on four cases of ``tests/cases/drive``: a stage sized during the release work with ``-lift 0.11`` and 2 pF on node B (``stage_damped``), the same stage with RZ and MC taken out (``stage_ringing``), the line driver's stage as sized at commit b4c4af6 with both RCs (``stage_line_driver``) and a behavioural stage that rings only above mid-supply (``stage_high_ring``). The test requires more than 1 mV of ring at 0.2 and 0.3 V and no ``held_gm_db`` for ``stage_ringing``, under 1 mV and under 10 dB for ``stage_damped``, and under 1 mV and 10 dB or more for ``stage_line_driver``. A build folder without the ideal bias must fail the run, and a kick file cut short must make the post step fail. A run of the test file on 2026-12-25 gave the figures below, with the level of the largest ring and of the least margin in parentheses.
+
+==================  ===========  ============  =======================  ==================================
+case                out_low_v V  out_high_v V  ring_mv                  held_gm_db dB
+==================  ===========  ============  =======================  ==================================
+stage_ringing       0.048        1.139         113 (0.2 V)              none, phase margin -9.7 and -12.7
+                                                                        deg at 0.2 and 0.3 V
+stage_damped        0.048        1.139         < 1e-7                   4.77 (0.95 V)
+stage_line_driver   0.048        1.139         4e-6 (0.2 V)             14.19 (0.95 V)
+stage_high_ring     -0.600       1.800         11.6 (0.95 and 1.0 V)    none, no phase passes -180 deg
+                                                                        above a crossing
+==================  ===========  ============  =======================  ==================================
 
 Argument checks
 ---------------
@@ -253,9 +259,9 @@ The first swing check, before the closure, is a first-order estimate from the ta
 Sizing study
 ------------
 
-``make study`` runs ``study/sizing.tcl``. It sizes every point with ``mast size lv`` in its own folder under ``build/study/points``, one ngspice run at a time for each sizing (``-jobs 1``), and runs the stage loop bench and the stage drive bench on the point's schematic at tt, slow_hot and fast_cold. The tables below are written to ``build/study/tables.rst`` and the figures to ``doc/figures``. A point whose arguments, tool and tables are unchanged is reused, and ``-fresh`` clears ``build/study`` first. Every table and figure of this section comes from one run of ``tclsh study/sizing.tcl -jobs 6 -fresh`` on 2026-12-25, which sized 144 points and ran 552 bench decks in 519 s on 6 cores.
+``make study`` runs ``study/sizing.tcl``. It sizes every point with ``mast size lv`` in its own folder under ``build/study/points``, one ngspice run at a time for each sizing (``-jobs 1``), and runs the stage loop bench and the stage drive bench on the point's schematic at tt, slow_hot and fast_cold. The tables below are written to ``build/study/tables.rst`` and the figures to ``doc/figures``. A point whose arguments, tool and tables are unchanged is reused. ``-fresh`` clears the study's own files under ``build/study`` and leaves the folders of other studies there. Every table and figure of this section comes from one run of ``tclsh study/sizing.tcl -jobs 5 -fresh`` on 2026-12-25, which sized 153 points (28 of them refused) and ran 900 bench decks in 5302 s on 5 cores, 722 s of it in the sizing.
 
-The line driver's point is alpha 0.5, n 15, gamma 3, ``-lout 0.35u``, ``-vov 0.12``, ``-lmirror 2u``, ``-vovm 0.25``, ``-cc 6p``, ``-rc 500``, ``-cascode 0.1``, ``-lift 0.13``, ``-rz 10k`` and ``-cz 4p``. Each sweep changes one argument of it, and the extremes are taken over the three corners, and for the drive bench over both held points as well.
+The line driver's point is alpha 0.5, n 15, gamma 3, ``-lout 0.35u``, ``-vov 0.12``, ``-lmirror 2u``, ``-vovm 0.25``, ``-cc 6p``, ``-rc 500``, ``-cascode 0.07``, ``-lcascode 1u``, ``-lift 0.11``, ``-rz 10k``, ``-cz 4p``, ``-ra 10k`` and ``-ca 4p``. Each sweep changes one argument of it. The extremes are taken over the three corners, and for the drive bench over the six held levels as well.
 
 =========================  ===================================================================
 column                     meaning
@@ -263,220 +269,267 @@ column                     meaning
 Q_D x 1e3                  prediction of equation (35c) with the effective ratio
 1/(2 alpha)                sensitivity of I_Q to a mirror error (R1)
 sigma                      the tool's estimate of sigma(I_Q)/I_Q, the VBN share included
-area                       sum of W L over the stage's devices, RZ and MC included
+area                       sum of W L over the stage's devices, both damping RCs included
 least release ratio        least ratio of IB2 to MN4's current over the four release points
-MND VDS fast_cold          quiescent drain voltage of MND at fast_cold
+MND VDS fast_cold          quiescent drain voltage of MND at fast_cold with the tool's VBN
 least PM                   outer margin of the stage loop bench; "-" where the outer loop
                            crossed unity more than once or the step still rang by 1 mV or
                            more at some corner
 least local PM             margin of the loop broken at the stage output
 largest step ring          ``ring_mv`` of the stage loop bench
 largest drive ring         ``ring_mv`` of the stage drive bench; "not held" would mark a
-                           follower more than 10 mV from its held point
+                           follower more than 10 mV from its held level
+least held GM              ``held_gm_db`` of the stage drive bench; "none" names the corners
+                           at which the post step printed none
 highest out_low            worst ``out_low_v`` of the stage drive bench
 lowest out_high            worst ``out_high_v`` of the stage drive bench
 =========================  ===================================================================
 
-A refused point gives the check that refused it, with the release ratio where that check is the release.
+A refused point gives the check that refused it, with the release ratio or MND's VDS where that check refused it.
 
-The chosen point meets every stretch row of ``ab_stage`` at the three corners. Its outer margin is 84.0 to 85.9 degrees, its least local margin 50.2 degrees (slow_hot), and the 10 mV step and both held followers settle with less than 1e-7 mV of ring. The swept output reaches 0.048 to 0.071 V and 1.117 to 1.152 V. The least release ratio is 1.45 at fast_cold, MND sits at 86.5 mV there, and sigma is 0.064, of which the VBN path gives 0.032. The figure below shows its held followers at slow_hot beside the same sizing without the damping RC, whose follower at 0.3 V oscillates near 52 MHz.
+The chosen point meets every stretch row of ``ab_stage`` at the three corners. Its outer margin is 82.8 to 85.0 degrees and its local margin 50.2 to 58.8 degrees, least at slow_hot. The 10 mV step and every kicked follower settle, and their rings lie at the floor of the transient near 1e-8 mV. The least held margin is 14.14 dB at fast_cold with ``out`` held at 1.0 V, and 14.20 and 15.10 dB at tt and slow_hot. The swept output reaches 0.040 to 0.070 V and 1.117 to 1.152 V. The least release ratio is 1.50 at fast_cold, and MND sits at 88.8 mV there with the tool's VBN. The VBN of the MN4 copy lies 30 mV lower at fast_cold, where MND sits at 67.1 mV, and at 50.9 mV with VBN 3 sigma lower still, which gives 112.1 uA of I_Q. Sigma is 0.056, of which the VBN path gives 0.013 (8.5 mV of VBN sigma).
+
+The figure below shows the followers held at 0.3 V and 0.95 V at tt after the pulse of 0.62 pC. At the chosen point both settle within about 0.15 us. Without the RC on node A the follower at 0.95 V rings at 46.9 MHz with a Q of 4.7 and a held margin of 4.75 dB. Without both RCs the follower at 0.3 V grows into an oscillation of 104 mV peak to peak near 49 MHz, and at slow_hot into one of 140 mV near 42 MHz.
 
 .. image:: figures/drive.png
 
-The other points fail for the reasons below.
+The other points fail the checks below.
 
-* The release check refuses ``-cascode`` 0.15 to 1 (ratios of 1.18, 0.82, 0.52 and 0.37 at fast_cold), n 20 (1.21), ``-vov 0.10`` (1.14) and ``-lift 0.15`` (1.29).
-* MND's floor refuses ``-lift 0.05`` (39.2 mV at fast_cold).
-* MN4 would fall under its 0.15 um minimum at n 25 (0.13 um), n 50 (0.06 um) and ``-vov 0.15`` (0.11 um), because MND narrows as n and the saturation voltage rise.
-* alpha 0.2 (181 mV), alpha 0.3 (61 mV) and ``-lmirror 4u`` (110 mV) ring in the drive bench at the point held at 0.9 V. Their local margins are 11.9, 35.8 and 30.1 degrees, and their outer loops and steps settle.
-* Without the damping RC the chosen point keeps an outer margin of 87.3 degrees, but its local margin falls to 25.8 degrees and its follower held at 0.3 V rings by 136 mV.
-* ``-lout 1u`` (18.1 degrees), ``-cz 0.4p`` (29.3) and ``-cz 1p`` (39.4) settle in both benches but stay under the 40 degrees of ``stage_pm_local``, and ``-lout 0.5u`` sits at 40.0.
-* Q_C from the operating point is 0.463 at n 10, above the 0.45 of ``stage_qc``. Q_B falls under 2 at alpha 0.6 (1.98), gamma 1.5 (1.51) and gamma 2 (1.74).
-* The tutorial point passes the release check (1.44) but lies far beyond the stability rule. Its step grows into an oscillation (863 mV of ring) and its held followers ring by up to 146 mV.
+* The release check refuses ``-cascode`` 0.1 and 0.15 (ratios of 1.16 and 0.84 at fast_cold), ``-vov 0.10`` (1.06) and ``-lift 0.15`` (1.22).
+* MND's floor refuses ``-lout 1u`` (41.5 mV at fast_cold).
+* MN4 would fall under its 0.15 um minimum at n 50 (0.13 um).
+* The swing check refuses ``-vov 0.15``, where MPO reaches only 0.767 Vpp at slow_hot.
+* The held margin stays under the 10 dB of ``stage_drive_held_gm`` at alpha 0.2 (5.71 dB at 0.95 V), alpha 0.3 (9.13 dB at 1.0 V), ``-lmirror 4u`` (7.89 dB at 1.0 V) and without the RC on node A (4.75 dB at 0.95 V). None of these rings in the drive bench.
+* The local margin stays under the 40 degrees of ``stage_pm_local`` at alpha 0.2 (22.2 degrees), n 20 (39.5), n 25 (32.1), ``-lmirror 4u`` (33.7), ``-cz 0.4p`` (27.4), ``-cz 1p`` (35.6) and without both RCs (25.5).
+* In the Miller network sweep the outer margin stays under the 65 degrees of ``stage_pm`` at 2 pF (43.3 to 53.6 degrees) and at 3 pF with R_C up to 1 kohm (59.1 to 64.7), and the local margin under 40 degrees at 2 pF (30.6 to 36.1) and at 3 pF with R_C up to 500 ohm (38.7 to 39.9).
+* Q_C from the operating point is 0.468 at n 10, above the 0.45 of ``stage_qc``. Q_B falls under 2 at alpha 0.6 (1.98), gamma 1.5 (1.51) and gamma 2 (1.74).
+* Without both RCs the follower held at 0.3 V rings by 140 mV, no held margin is printed at tt and slow_hot, and the local margin falls to 25.5 degrees. The outer loop keeps 87.4 degrees.
+* The tutorial point passes the release check (1.44) but lies far beyond the stability rule. Its step grows into an oscillation (863 mV of ring), its followers ring by up to 120 mV, and no held margin is printed at any corner.
 
 .. image:: figures/step.png
 
 The chosen arguments stand against their neighbours as follows.
 
-* n 15 is the largest ratio that the release check passes. n 12 raises Q_C from 0.312 to 0.386.
-* alpha 0.5 halves the sensitivity of the tutorial's 0.2. alpha 0.4 keeps 46.4 degrees of local margin and raises Q_C to 0.354, and alpha 0.6 brings Q_B under 2 (``quality_alpha.png``).
-* gamma 3 keeps Q_B at 2.13, and a smaller gamma buys a few degrees of local margin at the cost of Q_B.
-* L = 0.35 um is the shortest characterised length. At 0.5 um the local margin falls to 40.0 degrees.
-* ``-vov 0.12``. At 0.10 V the release check refuses, and at 0.15 V MN4 is too narrow.
-* ``-lmirror 2u`` and ``-vovm 0.25``. At 4 um the local margin falls to 30.1 degrees and the follower held at 0.9 V rings, and 0.3 V takes gate drive from MNO (swing limit 0.944 Vpp).
-* ``-cascode 0.1`` and ``-lift 0.13``. Every wider MN4 is refused. The lift trades the release ratio (1.92 at 0.08 V, 1.45 at 0.13 V) against MND's VDS at fast_cold (54.8 mV at 0.08 V and 86.5 mV at 0.13 V with the tool's VBN). With the generator's replica, MND keeps 62.6 mV at fast_cold at 0.13 V and only 51.8 mV at 0.11 V (``doc/bias.rst``).
-* ``-rz 10k`` and ``-cz 4p``. Every RC of the sweeps settles the released state. The resistor moves the local margin little (48.1 degrees at 5 kohm, 49.8 at 20 kohm), and the capacitor sets it (29.3 degrees at 0.4 pF, 39.4 at 1 pF, 46.0 at 2 pF, 51.7 at 6 pF). 4 pF keeps the margin above 40 degrees after extraction, where 2 pF lost 6 degrees to 39.4 (section Line driver sizing). MC takes 328 um2 of the stage's 440 um2 of gate and resistor area.
-* The Miller network is 6 pF and 500 ohm. The outer margin runs from 58.7 to 95.5 degrees over the network sweep, so the aim of 65 degrees is missed at 2 pF with R_C up to 1 kohm. C_C sets the local margin (34.4 degrees at 2 pF, 50.2 at 6 pF) and R_C moves it little. No network rings in the drive bench. 6 pF leaves a unity-gain frequency of 2.7 MHz.
+* n 15. n 20 and n 25 pass the release check (1.37 and 1.31) but lose local margin (39.5 and 32.1 degrees), and n 12 raises Q_C from the operating point from 0.314 to 0.391.
+* alpha 0.5 halves the sensitivity of the tutorial's 0.2. alpha 0.4 keeps 49.4 degrees of local margin and 12.40 dB of held margin, and alpha 0.6 brings Q_B under 2 (``quality_alpha.png``).
+* gamma 3 keeps Q_B at 2.13. gamma 5 lowers the held margin to 11.88 dB, and a smaller gamma costs Q_B.
+* L = 0.35 um is the shortest characterised length. At 0.5 um the local margin falls to 44.6 degrees and the held margin to 12.66 dB, and at 1 um MND's floor refuses.
+* ``-vov 0.12``. At 0.10 V the release check refuses, and at 0.15 V MPO can't deliver the swing.
+* ``-lmirror 2u`` and ``-vovm 0.25``. At 4 um the local margin falls to 33.7 degrees and the held margin to 7.89 dB, and 0.3 V takes gate drive from MNO (swing limit 0.946 Vpp).
+* ``-cascode 0.07``, ``-lcascode 1u`` and ``-lift 0.11``. A W/L ratio of 0.1 or more is refused, and 0.05 and 0.04 raise the release ratio (1.88 and 2.13) at the cost of MND's VDS (69.1 and 57.6 mV). At the same ratio a longer MN4 lowers the sigma of VBN (24.1 mV at 0.35 um, 17.0 mV at 0.5 um, 8.5 mV at 1 um, 4.3 mV at 2 um), the estimate of sigma (0.083, 0.067, 0.056 and 0.055) and I_Q at fast_cold with VBN 3 sigma low (134.0, 123.8, 112.1 and 106.8 uA), while the release ratio falls (1.76, 1.73, 1.50 and 1.34) and MND's VDS rises (68.2, 72.8, 88.8 and 102.1 mV). The lift trades the release ratio (2.10 at 0.05 V, 1.36 at 0.13 V) against MND's VDS (50.7 mV and 103.1 mV with the tool's VBN).
+* ``-rz 10k`` and ``-cz 4p``. The capacitor sets the local margin (27.4 degrees at 0.4 pF, 35.6 at 1 pF, 43.5 at 2 pF, 53.0 at 6 pF) and leaves the held margin at 13.8 to 14.2 dB. 5 kohm leaves 40.3 degrees of local margin, and 20 kohm raises it to 55.5 degrees but lowers the held margin to 11.03 dB.
+* ``-ra 10k`` and ``-ca 4p``. The resistor trades the held margin against the local margin (17.65 dB and 44.2 degrees at 5 kohm, 10.45 dB and 53.3 degrees at 20 kohm). The capacitor moves the held margin little (13.97 dB at 1 pF, 14.15 dB at 6 pF) and the local margin from 44.3 to 51.6 degrees. MCA takes 348 um2 and MC 328 um2 of the stage's 799 um2 of gate and resistor area.
+* The Miller network is 6 pF and 500 ohm. C_C sets the outer and local margins, which R_C raises a little, while R_C lowers the held margin from 14.91 dB at 8 pF and 100 ohm to 11.36 dB at 2 pF and 2 kohm. No network rings in the drive bench. 6 pF leaves a unity-gain frequency of 2.75 to 2.91 MHz.
 
 .. image:: figures/poles_n.png
 
 .. image:: figures/quality_alpha.png
 
-The stability rule was first set on a calibration grid of stages with MN4 as wide as MND, no lift and no RC. The grid keeps its axes (alpha 0.3 to 0.5, n 15 to 25, gamma 1.5 to 3, L of 0.35 and 0.5 um, ``-vov`` 0.12 and 0.15, with ``-lmirror 2u``, ``-vovm 0.2`` and 4 pF and 500 ohm), and it is now sized with ``-cascode 0.1``, ``-lift 0.13``, ``-rz 10k`` and ``-cz 4p``, so the rule is recalibrated on the line driver's topology. MN4's minimum width refuses 63 of the 108 points (every point at ``-vov 0.15`` and every one at n 25 with L = 0.35 um), the release check 3 (n 20 with L = 0.35 um, ratio 1.20), and MND's floor none, which leaves 42. Of these, 10 lie within the rule with a least local PM of 31.6 degrees, and the 32 beyond it reach 9.6 degrees. On this topology the rule of 40 degrees of lag no longer keeps the margin of ``stage_pm_local``, and the stage loop bench decides. In the drive bench, 13 of the sized points ring by 1 mV or more, all of them beyond the rule. Slow_hot lies lowest in ``lag_margin.png``, so the rule is least conservative there.
+The stability rule was first set on a calibration grid of stages with MN4 as wide as MND, no lift and no RC. The grid keeps its axes (alpha 0.3 to 0.5, n 15 to 25, gamma 1.5 to 3, L of 0.35 and 0.5 um, ``-vov`` 0.12 and 0.15, with ``-lmirror 2u``, ``-vovm 0.2`` and 4 pF and 500 ohm), and it is now sized with ``-cascode 0.07``, ``-lcascode 1u``, ``-lift 0.11`` and both RCs of 10 kohm and 4 pF. MN4's minimum width refuses 18 of the 108 points (every point at n 25 with ``-vov 0.15``), MND's floor 3 (alpha 0.3, n 15, L = 0.5 um, ``-vov 0.15``) and the release check none, which leaves 87. The RC on node A lowers the lag, and 86 of these lie within the rule, where the local margin reaches 7.9 degrees (alpha 0.3, n 25, gamma 1.5, L = 0.35 um, ``-vov 0.12``, at slow_hot). The one point beyond it (alpha 0.3, n 25, gamma 3) keeps 8.4 degrees, and 81 of the 87 stay under the 40 degrees of ``stage_pm_local`` at 4 pF. On this topology the rule of 40 degrees of lag does not predict the local margin, and the stage loop bench decides. No grid point rings in the drive bench, and 13 keep less than 10 dB of held margin (7.41 dB at least), every one at alpha 0.3 or 0.4 with ``-vov 0.12``. Slow_hot lies lowest in ``lag_margin.png``.
 
 .. image:: figures/lag_margin.png
 
 .. table:: Sweep of alpha
 
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   alpha  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   0.2    2.982  0.687     0.418   17.57      2.50         0.068  1.039              962         2.10                 71.0                    86.8             0.95           86.8            11.9                  0.000                   180.635                  0.069                1.132
-   0.3    2.592  0.489     0.392   15.51      1.67         0.065  1.034              523         1.84                 78.5                    51.0             1.35           85.9            35.8                  0.000                   61.315                   0.069                1.131
-   0.4    2.328  0.384     0.354   14.42      1.25         0.064  1.019              457         1.63                 84.1                    35.8             1.60           85.0            46.4                  0.000                   0.000                    0.070                1.126
-   0.5    2.133  0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
-   0.6    1.982  0.273     0.275   13.26      0.83         0.063  0.979              435         1.31                 87.3                    27.1             2.06           82.9            51.1                  0.000                   0.000                    0.094                1.114
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   alpha  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)  highest out_low (V)  lowest out_high (V)
+   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   0.2    2.974  0.696     0.425   17.67      2.50         0.060  1.039              1298        2.18                 72.8                    51.7             3.19           86.3            22.2                  0.000                   0.000                    5.71                0.069                1.132
+   0.3    2.587  0.494     0.397   15.57      1.67         0.058  1.034              881         1.91                 80.7                    25.8             4.27           85.2            42.9                  0.000                   0.000                    9.13                0.069                1.131
+   0.4    2.324  0.388     0.357   14.46      1.25         0.057  1.018              816         1.68                 86.7                    16.2             5.05           84.1            49.4                  0.000                   0.000                    12.40               0.070                1.126
+   0.5    2.131  0.321     0.314   13.76      1.00         0.056  0.990              799         1.50                 88.8                    12.9             5.70           82.8            50.2                  0.000                   0.000                    14.14               0.070                1.117
+   0.6    1.980  0.276     0.276   13.29      0.83         0.056  0.979              793         1.35                 89.7                    11.6             6.41           81.4            48.9                  0.000                   0.000                    14.60               0.071                1.113
+   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
 
 .. table:: Sweep of n
 
-   ==  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   n   Q_B                            Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   ==  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   10  2.019                          0.472     0.463   15.33      1.00         0.058  0.988              466         1.58                 75.8                    25.9             2.38           85.3            53.3                  0.000                   0.000                    0.070                1.116
-   12  2.075                          0.393     0.386   14.51      1.00         0.061  0.988              453         1.55                 78.6                    27.7             2.09           84.8            51.8                  0.000                   0.000                    0.070                1.116
-   15  2.133                          0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
-   20  refused, release at fast_cold  -         -       -          -            -      -                  -           1.21                 -                       -                -              -               -                     -                       -                        -                    -
-   25  refused, MN4 width             -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
-   50  refused, MN4 width             -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
-   ==  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   ==  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   n   Q_B                 Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)  highest out_low (V)  lowest out_high (V)
+   ==  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   10  2.013               0.481     0.468   15.42      1.00         0.052  0.989              826         1.53                 84.9                    14.6             5.49           84.9            54.0                  0.000                   0.000                    11.96               0.069                1.117
+   12  2.070               0.401     0.391   14.59      1.00         0.054  0.989              812         1.51                 86.9                    13.9             5.51           84.1            52.5                  0.000                   0.000                    12.93               0.070                1.116
+   15  2.131               0.321     0.314   13.76      1.00         0.056  0.990              799         1.50                 88.8                    12.9             5.70           82.8            50.2                  0.000                   0.000                    14.14               0.070                1.117
+   20  2.199               0.241     0.217   12.93      1.00         0.061  1.032              816         1.37                 90.6                    16.8             6.29           79.4            39.5                  0.000                   0.000                    12.01               0.071                1.131
+   25  2.243               0.192     0.167   12.42      1.00         0.068  1.036              828         1.31                 92.8                    18.2             6.73           75.3            32.1                  0.000                   0.000                    11.98               0.072                1.131
+   50  refused, MN4 width  -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                   -                    -
+   ==  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
 
 .. table:: Sweep of gamma
 
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   gamma  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   1.5    1.508  0.318     0.312   13.73      1.00         0.064  0.988              436         1.45                 86.5                    24.3             2.25           82.2            52.3                  0.000                   0.000                    0.071                1.116
-   2      1.742  0.318     0.312   13.73      1.00         0.064  0.988              437         1.45                 86.5                    26.5             2.05           83.0            51.6                  0.000                   0.000                    0.071                1.116
-   3      2.133  0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
-   5      2.754  0.318     0.312   13.73      1.00         0.064  0.990              446         1.45                 86.5                    33.8             1.63           84.8            47.9                  0.000                   0.000                    0.071                1.117
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   gamma  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)  highest out_low (V)  lowest out_high (V)
+   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   1.5    1.507  0.321     0.314   13.76      1.00         0.056  0.988              795         1.50                 88.8                    10.2             7.02           80.4            48.7                  0.000                   0.000                    16.89               0.070                1.116
+   2      1.740  0.321     0.314   13.76      1.00         0.056  0.989              796         1.50                 88.8                    11.3             6.40           81.6            49.6                  0.000                   0.000                    15.79               0.070                1.116
+   3      2.131  0.321     0.314   13.76      1.00         0.056  0.990              799         1.50                 88.8                    12.9             5.70           82.8            50.2                  0.000                   0.000                    14.14               0.070                1.117
+   5      2.751  0.321     0.314   13.76      1.00         0.056  0.990              805         1.50                 88.8                    15.2             5.07           83.9            50.0                  0.000                   0.000                    11.88               0.070                1.117
+   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
 
 .. table:: Sweep of lout
 
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   lout   Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   0.35u  2.133  0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
-   0.5u   2.126  0.328     0.319   13.83      1.00         0.056  0.988              500         1.60                 76.2                    39.8             0.98           84.2            40.0                  0.000                   0.000                    0.074                1.115
-   1u     2.112  0.345     0.333   14.01      1.00         0.047  0.989              849         1.70                 67.9                    53.4             0.29           83.6            18.1                  0.000                   0.000                    0.075                1.116
-   =====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   =====  ================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   lout   Q_B               Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)  highest out_low (V)  lowest out_high (V)
+   =====  ================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   0.35u  2.131             0.321     0.314   13.76      1.00         0.056  0.990              799         1.50                 88.8                    12.9             5.70           82.8            50.2                  0.000                   0.000                    14.14               0.070                1.117
+   0.5u   2.135             0.317     0.312   13.71      1.00         0.055  0.988              858         1.89                 63.2                    19.2             2.87           83.5            44.6                  0.000                   0.000                    12.66               0.073                1.115
+   1u     refused, MND VDS  -         -       -          -            -      -                  -           -                    41.5                    -                -              -               -                     -                       -                        -                   -                    -
+   =====  ================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
 
 .. table:: Sweep of vov
 
-   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   vov   Q_B                            Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   0.10  refused, release at fast_cold  -         -       -          -            -      -                  -           1.14                 -                       -                -              -               -                     -                       -                        -                    -
-   0.12  2.133                          0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
-   0.15  refused, MN4 width             -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                    -
-   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   vov   Q_B                            Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)  highest out_low (V)  lowest out_high (V)
+   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   0.10  refused, release at fast_cold  -         -       -          -            -      -                  -           1.06                 -                       -                -              -               -                     -                       -                        -                   -                    -
+   0.12  2.131                          0.321     0.314   13.76      1.00         0.056  0.990              799         1.50                 88.8                    12.9             5.70           82.8            50.2                  0.000                   0.000                    14.14               0.070                1.117
+   0.15  refused, swing                 -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                   -                    -
+   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
 
 .. table:: Sweep of vovm
 
-   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   vovm  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   0.2   2.134  0.317     0.304   13.72      1.00         0.064  1.014              465         1.43                 85.2                    32.0             1.83           83.9            48.0                  0.000                   0.000                    0.070                1.125
-   0.25  2.133  0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
-   0.3   2.133  0.319     0.316   13.74      1.00         0.064  0.944              428         1.46                 87.3                    28.4             1.84           83.8            51.5                  0.000                   0.000                    0.071                1.102
-   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   vovm  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)  highest out_low (V)  lowest out_high (V)
+   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   0.2   2.132  0.321     0.306   13.76      1.00         0.057  1.014              824         1.48                 87.5                    14.4             5.70           82.8            48.4                  0.000                   0.000                    13.03               0.070                1.125
+   0.25  2.131  0.321     0.314   13.76      1.00         0.056  0.990              799         1.50                 88.8                    12.9             5.70           82.8            50.2                  0.000                   0.000                    14.14               0.070                1.117
+   0.3   2.130  0.322     0.318   13.77      1.00         0.056  0.946              787         1.51                 89.7                    12.1             5.72           82.5            51.0                  0.000                   0.000                    14.91               0.071                1.102
+   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
 
 .. table:: Sweep of lmirror
 
-   =======  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   lmirror  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   =======  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   2u       2.133  0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
-   4u       2.133  0.319     0.317   13.74      1.00         0.063  0.992              558         1.47                 87.4                    51.3             1.78           84.1            30.1                  0.000                   110.193                  0.071                1.117
-   =======  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   =======  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   lmirror  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)  highest out_low (V)  lowest out_high (V)
+   =======  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   2u       2.131  0.321     0.314   13.76      1.00         0.056  0.990              799         1.50                 88.8                    12.9             5.70           82.8            50.2                  0.000                   0.000                    14.14               0.070                1.117
+   4u       2.130  0.322     0.319   13.77      1.00         0.056  0.991              918         1.52                 89.8                    28.3             5.54           83.2            33.7                  0.000                   0.000                    7.89                0.070                1.117
+   =======  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
 
 .. table:: Sweep of cascode
 
-   =======  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   cascode  Q_B                            Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   =======  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   0.1      2.133                          0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
-   0.15     refused, release at fast_cold  -         -       -          -            -      -                  -           1.18                 -                       -                -              -               -                     -                       -                        -                    -
-   0.25     refused, release at fast_cold  -         -       -          -            -      -                  -           0.82                 -                       -                -              -               -                     -                       -                        -                    -
-   0.5      refused, release at fast_cold  -         -       -          -            -      -                  -           0.52                 -                       -                -              -               -                     -                       -                        -                    -
-   1        refused, release at fast_cold  -         -       -          -            -      -                  -           0.37                 -                       -                -              -               -                     -                       -                        -                    -
-   =======  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   =======  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   cascode  Q_B                            Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)  highest out_low (V)  lowest out_high (V)
+   =======  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   0.04     2.157                          0.290     0.289   13.44      1.00         0.063  1.004              798         2.13                 57.6                    14.2             5.47           84.0            48.9                  0.000                   0.000                    13.61               0.069                1.121
+   0.05     2.145                          0.304     0.302   13.58      1.00         0.060  0.987              797         1.88                 69.1                    13.2             5.57           83.7            50.0                  0.000                   0.000                    14.21               0.069                1.116
+   0.07     2.131                          0.321     0.314   13.76      1.00         0.056  0.990              799         1.50                 88.8                    12.9             5.70           82.8            50.2                  0.000                   0.000                    14.14               0.070                1.117
+   0.1      refused, release at fast_cold  -         -       -          -            -      -                  -           1.16                 -                       -                -              -               -                     -                       -                        -                   -                    -
+   0.15     refused, release at fast_cold  -         -       -          -            -      -                  -           0.84                 -                       -                -              -               -                     -                       -                        -                   -                    -
+   =======  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+
+.. table:: Sweep of lcascode
+
+   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   lcascode  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)  highest out_low (V)  lowest out_high (V)
+   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   0.35u     2.149  0.299     0.298   13.54      1.00         0.083  0.993              797         1.76                 68.2                    13.1             5.67           83.7            49.8                  0.000                   0.000                    14.04               0.069                1.118
+   0.5u      2.143  0.307     0.304   13.61      1.00         0.067  0.988              797         1.73                 72.8                    13.0             5.65           83.5            50.1                  0.000                   0.000                    14.19               0.070                1.116
+   1u        2.131  0.321     0.314   13.76      1.00         0.056  0.990              799         1.50                 88.8                    12.9             5.70           82.8            50.2                  0.000                   0.000                    14.14               0.070                1.117
+   2u        2.124  0.330     0.319   13.85      1.00         0.055  0.992              802         1.34                 102.1                   12.8             5.81           81.8            50.0                  0.000                   0.000                    14.09               0.071                1.117
+   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
 
 .. table:: Sweep of lift
 
-   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   lift  Q_B                            Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   0.05  refused, MND VDS               -         -       -          -            -      -                  -           -                    39.2                    -                -              -               -                     -                       -                        -                    -
-   0.08  2.154                          0.293     0.292   13.47      1.00         0.071  1.001              440         1.92                 54.8                    31.2             1.74           84.2            48.8                  0.000                   0.000                    0.070                1.120
-   0.11  2.140                          0.310     0.306   13.64      1.00         0.066  0.987              439         1.62                 73.2                    29.8             1.80           84.1            50.0                  0.000                   0.000                    0.070                1.116
-   0.13  2.133                          0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
-   0.15  refused, release at fast_cold  -         -       -          -            -      -                  -           1.29                 -                       -                -              -               -                     -                       -                        -                    -
-   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   lift  Q_B                            Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)  highest out_low (V)  lowest out_high (V)
+   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   0.05  2.154                          0.293     0.292   13.46      1.00         0.061  1.001              798         2.10                 50.7                    14.6             5.25           83.3            48.8                  0.000                   0.000                    13.75               0.069                1.120
+   0.08  2.141                          0.309     0.305   13.63      1.00         0.058  0.988              798         1.77                 68.7                    13.3             5.52           83.2            49.9                  0.000                   0.000                    14.17               0.070                1.116
+   0.11  2.131                          0.321     0.314   13.76      1.00         0.056  0.990              799         1.50                 88.8                    12.9             5.70           82.8            50.2                  0.000                   0.000                    14.14               0.070                1.117
+   0.13  2.126                          0.328     0.318   13.83      1.00         0.056  0.991              801         1.36                 103.1                   12.9             5.76           82.5            50.3                  0.000                   0.000                    14.09               0.071                1.117
+   0.15  refused, release at fast_cold  -         -       -          -            -      -                  -           1.22                 -                       -                -              -               -                     -                       -                        -                   -                    -
+   ====  =============================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
 
 .. table:: Sweep of rz
 
-   ===  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   rz   Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   ===  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   5k   2.133  0.318     0.312   13.73      1.00         0.064  0.989              435         1.45                 86.5                    28.2             2.09           83.3            48.1                  0.000                   0.000                    0.071                1.117
-   10k  2.133  0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
-   20k  2.133  0.318     0.312   13.73      1.00         0.064  0.989              450         1.45                 86.5                    31.9             1.61           85.0            49.8                  0.000                   0.000                    0.071                1.117
-   ===  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   ===  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   rz   Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)  highest out_low (V)  lowest out_high (V)
+   ===  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   5k   2.131  0.321     0.314   13.76      1.00         0.056  0.990              794         1.50                 88.8                    10.8             7.01           82.4            40.3                  0.000                   0.000                    14.16               0.070                1.117
+   10k  2.131  0.321     0.314   13.76      1.00         0.056  0.990              799         1.50                 88.8                    12.9             5.70           82.8            50.2                  0.000                   0.000                    14.14               0.070                1.117
+   20k  2.131  0.321     0.314   13.76      1.00         0.056  0.990              809         1.50                 88.8                    15.8             4.72           83.9            55.5                  0.000                   0.000                    11.03               0.070                1.117
+   ===  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
 
 .. table:: Sweep of cz
 
-   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   cz    Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   0.4p  2.133  0.318     0.312   13.73      1.00         0.064  0.989              145         1.45                 86.5                    29.7             1.83           87.3            29.3                  0.000                   0.000                    0.071                1.117
-   1p    2.133  0.318     0.312   13.73      1.00         0.064  0.989              194         1.45                 86.5                    29.7             1.83           87.1            39.4                  0.000                   0.000                    0.071                1.117
-   2p    2.133  0.318     0.312   13.73      1.00         0.064  0.989              276         1.45                 86.5                    29.7             1.83           86.2            46.0                  0.000                   0.000                    0.071                1.117
-   4p    2.133  0.318     0.312   13.73      1.00         0.064  0.989              440         1.45                 86.5                    29.7             1.83           84.0            50.2                  0.000                   0.000                    0.071                1.117
-   6p    2.133  0.318     0.312   13.73      1.00         0.064  0.989              604         1.45                 86.5                    29.7             1.83           83.1            51.7                  0.000                   0.000                    0.071                1.117
-   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   cz    Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)  highest out_low (V)  lowest out_high (V)
+   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   0.4p  2.131  0.321     0.314   13.76      1.00         0.056  0.990              504         1.50                 88.8                    12.9             5.70           86.5            27.4                  0.000                   0.000                    13.80               0.070                1.117
+   1p    2.131  0.321     0.314   13.76      1.00         0.057  0.990              553         1.50                 88.8                    12.9             5.70           86.3            35.6                  0.000                   0.000                    14.20               0.070                1.117
+   2p    2.131  0.321     0.314   13.76      1.00         0.056  0.990              635         1.50                 88.8                    12.9             5.70           85.8            43.5                  0.000                   0.000                    14.17               0.070                1.117
+   4p    2.131  0.321     0.314   13.76      1.00         0.056  0.990              799         1.50                 88.8                    12.9             5.70           82.8            50.2                  0.000                   0.000                    14.14               0.070                1.117
+   6p    2.131  0.321     0.314   13.76      1.00         0.056  0.990              963         1.50                 88.8                    12.9             5.70           81.2            53.0                  0.000                   0.000                    14.13               0.070                1.117
+   ====  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
 
-.. table:: Tutorial point (alpha 0.2, n 50, gamma 5, -lout 1u, -vov 0.12, -lmirror 4u, -vovm 0.2, -cc 6p, -rc 500, -cascode 1, -lift 0, -rz 0, -cz 0)
+.. table:: Sweep of ra
 
-   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   point     Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   tutorial  4.465  0.254     0.203   13.06      2.50         0.050  1.010              595         1.44                 76.8                    149.1            0.03           -               -22.6                 862.748                 145.581                  0.097                1.127
-   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   ===  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   ra   Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)  highest out_low (V)  lowest out_high (V)
+   ===  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   5k   2.131  0.321     0.314   13.76      1.00         0.056  0.990              794         1.50                 88.8                    9.1              10.35          83.2            44.2                  0.000                   0.000                    17.65               0.070                1.117
+   10k  2.131  0.321     0.314   13.76      1.00         0.056  0.990              799         1.50                 88.8                    12.9             5.70           82.8            50.2                  0.000                   0.000                    14.14               0.070                1.117
+   20k  2.131  0.321     0.314   13.76      1.00         0.056  0.990              809         1.50                 88.8                    17.8             3.62           82.7            53.3                  0.000                   0.000                    10.45               0.070                1.117
+   ===  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
 
-.. table:: Chosen point without the damping RC (-rz 0, -cz 0)
+.. table:: Sweep of ca
 
-   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   point     Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  highest out_low (V)  lowest out_high (V)
-   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
-   undamped  2.133  0.318     0.312   13.73      1.00         0.064  0.989              103         1.45                 86.5                    56.7             1.16           87.3            25.8                  0.000                   136.489                  0.071                1.117
-   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===================  ===================
+   ==  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   ca  Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)  highest out_low (V)  lowest out_high (V)
+   ==  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   1p  2.131  0.321     0.314   13.76      1.00         0.056  0.990              538         1.50                 88.8                    12.9             5.70           84.1            44.3                  0.000                   0.000                    13.97               0.070                1.117
+   2p  2.131  0.321     0.314   13.76      1.00         0.056  0.990              625         1.50                 88.8                    12.9             5.70           83.8            47.1                  0.000                   0.000                    14.11               0.070                1.117
+   4p  2.131  0.321     0.314   13.76      1.00         0.056  0.990              799         1.50                 88.8                    12.9             5.70           82.8            50.2                  0.000                   0.000                    14.14               0.070                1.117
+   6p  2.131  0.321     0.314   13.76      1.00         0.056  0.990              973         1.50                 88.8                    12.9             5.70           82.1            51.6                  0.000                   0.000                    14.15               0.070                1.117
+   ==  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
 
-Refused or failed points:
+.. table:: Tutorial point (alpha 0.2, n 50, gamma 5, -lout 1u, -vov 0.12, -lmirror 4u, -vovm 0.2, -cc 6p, -rc 500, -cascode 1, -lcascode 0, -lift 0, -rz 0, -cz 0, -ra 0, -ca 0)
 
-* n 20: node B does not let go at fast_cold: IB2 8.855e-06 A against 7.337e-06 A in MN4 (ratio 1.207, the rule asks 1.3) with node B at 0.5315 V
-* n 25: -cascode 0.1 gives MN4 0.13u, below the 0.15 um minimum width
-* n 50: -cascode 0.1 gives MN4 0.06u, below the 0.15 um minimum width
-* vov 0.10: node B does not let go at fast_cold: IB2 1.219e-05 A against 1.069e-05 A in MN4 (ratio 1.140, the rule asks 1.3) with node B at 0.4562 V
-* vov 0.15: -cascode 0.1 gives MN4 0.11u, below the 0.15 um minimum width
-* cascode 0.15: node B does not let go at fast_cold: IB2 1.285e-05 A against 1.092e-05 A in MN4 (ratio 1.176, the rule asks 1.3) with node B at 0.5286 V
-* cascode 0.25: node B does not let go at fast_cold: IB2 1.303e-05 A against 1.586e-05 A in MN4 (ratio 0.822, the rule asks 1.3) with node B at 0.5286 V
-* cascode 0.5: node B does not let go at fast_cold: IB2 1.346e-05 A against 2.59e-05 A in MN4 (ratio 0.520, the rule asks 1.3) with node B at 0.5286 V
-* cascode 1: node B does not let go at fast_cold: IB2 1.381e-05 A against 3.758e-05 A in MN4 (ratio 0.367, the rule asks 1.3) with node B at 0.5286 V
-* lift 0.05: MND sits at a VDS of 39.2 mV at fast_cold, below the floor of 50 mV, where I_Q follows the VBN replica's mismatch
-* lift 0.15: node B does not let go at fast_cold: IB2 1.247e-05 A against 9.641e-06 A in MN4 (ratio 1.293, the rule asks 1.3) with node B at 0.5286 V
+   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===============================  ===================  ===================
+   point     Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)               highest out_low (V)  lowest out_high (V)
+   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===============================  ===================  ===================
+   tutorial  4.465  0.254     0.203   13.06      2.50         0.050  1.010              595         1.44                 76.8                    149.1            0.03           -               -22.6                 862.748                 119.940                  none at tt, slow_hot, fast_cold  0.097                1.127
+   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===============================  ===================  ===================
+
+.. table:: Chosen point without the damping RCs (-rz 0, -cz 0, -ra 0, -ca 0)
+
+   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ====================  ===================  ===================
+   point     Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)    highest out_low (V)  lowest out_high (V)
+   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ====================  ===================  ===================
+   undamped  2.131  0.321     0.314   13.76      1.00         0.056  0.990              103         1.50                 88.8                    57.4             1.15           87.4            25.5                  0.000                   140.029                  none at tt, slow_hot  0.070                1.117
+   ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ====================  ===================  ===================
+
+.. table:: Chosen point without the RC on node A (-ra 0, -ca 0)
+
+   ===========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   point        Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)  highest out_low (V)  lowest out_high (V)
+   ===========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+   node_b_only  2.131  0.321     0.314   13.76      1.00         0.056  0.990              441         1.50                 88.8                    29.8             1.83           84.0            50.2                  0.000                   0.000                    4.75                0.070                1.117
+   ===========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
+
+.. table:: Largest drive ring (mV) at each held level over the three corners, and the least held margin
+
+   ========================  ========  ========  ========  ========  ========  ========  ===============================  ======
+   point                     0.2 V     0.3 V     0.9 V     0.95 V    1 V       1.05 V    least held GM (dB)               at (V)
+   ========================  ========  ========  ========  ========  ========  ========  ===============================  ======
+   chosen point              4.54e-09  9.73e-09  1.94e-09  1.44e-08  1.27e-08  6.74e-09  14.14                            1
+   alpha 0.2                 1.23e-08  1.22e-08  6.56e-09  1.35e-08  2.05e-08  2.3e-09   5.71                             0.95
+   alpha 0.3                 7.94e-09  7.93e-09  1.16e-08  1.16e-08  1.39e-08  8.24e-09  9.13                             1
+   lmirror 4u                1.06e-08  6.68e-09  2e-08     2.39e-08  9.06e-09  4.96e-09  7.89                             1
+   tutorial point            5.45e-06  120       52.2      48.4      4.42e-06  1.03e-07  none at tt, slow_hot, fast_cold  -
+   without both RCs          113       140       7.62e-10  2.83e-08  9.26e-09  4.86e-09  none at tt, slow_hot             -
+   without the RC on node A  8.17e-09  2.73e-09  3.27e-08  1.15e-09  3e-08     1.01e-09  4.75                             0.95
+   ========================  ========  ========  ========  ========  ========  ========  ===============================  ======
 
 .. table:: Least PM (deg) of the Miller network at the chosen sizing, cc down and rc (ohm) across
 
    ==  ======  ======  ======  =====  =====
    cc  rc 100  rc 250  rc 500  rc 1k  rc 2k
    ==  ======  ======  ======  =====  =====
-   2p  58.7    59.5    61.0    63.8   69.2
-   3p  70.1    71.0    72.4    75.4   81.0
-   4p  75.8    76.7    78.2    81.1   86.9
-   6p  81.6    82.5    84.0    86.9   92.7
-   8p  84.4    85.3    86.7    89.7   95.5
+   2p  43.3    44.1    45.6    48.3   53.6
+   3p  59.1    60.1    61.7    64.7   70.5
+   4p  69.9    70.8    72.4    75.5   81.5
+   6p  80.4    81.3    82.8    85.9   91.9
+   8p  84.3    85.2    86.7    89.6   95.6
    ==  ======  ======  ======  =====  =====
 
 .. table:: Least local PM (deg) of the Miller network at the chosen sizing, cc down and rc (ohm) across
@@ -484,11 +537,11 @@ Refused or failed points:
    ==  ======  ======  ======  =====  =====
    cc  rc 100  rc 250  rc 500  rc 1k  rc 2k
    ==  ======  ======  ======  =====  =====
-   2p  33.7    34.0    34.4    35.1   36.0
-   3p  41.5    41.7    41.9    42.2   42.3
-   4p  45.9    45.9    46.0    46.0   45.6
-   6p  50.4    50.4    50.2    49.9   49.0
-   8p  52.7    52.6    52.4    51.9   50.7
+   2p  30.6    31.1    31.9    33.4   36.1
+   3p  38.7    39.2    39.9    41.2   43.4
+   4p  43.7    44.1    44.8    45.9   47.6
+   6p  49.5    49.7    50.2    51.0   52.1
+   8p  52.5    52.8    53.1    53.7   54.5
    ==  ======  ======  ======  =====  =====
 
 .. table:: Largest drive ring (mV) of the Miller network at the chosen sizing, cc down and rc (ohm) across
@@ -501,6 +554,18 @@ Refused or failed points:
    4p  0.000   0.000   0.000   0.000  0.000
    6p  0.000   0.000   0.000   0.000  0.000
    8p  0.000   0.000   0.000   0.000  0.000
+   ==  ======  ======  ======  =====  =====
+
+.. table:: Least held GM (dB) of the Miller network at the chosen sizing, cc down and rc (ohm) across
+
+   ==  ======  ======  ======  =====  =====
+   cc  rc 100  rc 250  rc 500  rc 1k  rc 2k
+   ==  ======  ======  ======  =====  =====
+   2p  14.21   13.98   13.61   12.90  11.36
+   3p  14.54   14.30   13.92   13.08  11.51
+   4p  14.69   14.45   14.05   13.17  11.58
+   6p  14.84   14.59   14.14   13.24  11.64
+   8p  14.91   14.66   14.18   13.28  11.67
    ==  ======  ======  ======  =====  =====
 
 

@@ -25,6 +25,13 @@ set points {
     ff_cold_high_bcs {process ff temp -40 vdd 1.26 res bcs}
 }
 set study build/study/held_mismatch/[file rootname [file tail $netlist]]
+
+# the bench stops 1.5 us after its pulse; here it runs to 3 us and reads 2.5 to 3 us
+if {![regexp -line {^tran 0.2n 1.52u 0 0.2n$} [mast::read_file benches/drive.sp]]} {
+    puts stderr "held mismatch study: benches/drive.sp has no transient to 1.52 us to lengthen"
+    exit 2
+}
+set mast::drive::kick_span 3e-6
 if {![file exists $netlist]} {
     puts stderr "held mismatch study: $netlist is missing, run make size first"
     exit 2
@@ -40,7 +47,8 @@ dict for {name point} $points {
         if {[file exists [file join $folder run.log]]} continue
         set header [list ".lib cornerMOSlv.lib mos_${process}_mismatch" ".lib cornerRES.lib res_${res}_mismatch" \
             ".option seed=$seed" ".temp $temp" ".param vdd=$vdd" ".include [file normalize $netlist]"]
-        mast::prepare_run $folder [mast::bench::deck benches/drive.sp $header build]
+        mast::prepare_run $folder [string map {{tran 0.2n 1.52u 0 0.2n} {tran 0.2n 3.02u 0 0.2n}} \
+            [mast::bench::deck benches/drive.sp $header build]]
         lappend folders $folder
     }
 }

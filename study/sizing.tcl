@@ -9,10 +9,13 @@ set rule $mast::stability_lag
 
 # one ngspice run a sizing, so that -jobs counts the cores in use
 set fixed {-vdd 1.2 -rl 500 -cl 50p -iq 100u -swing 0.8 -jobs 1}
-set keys {alpha n gamma lout vov lmirror vovm cc rc cascode lift rz cz}
-set chosen {alpha 0.5 n 15 gamma 3 lout 0.35u vov 0.12 lmirror 2u vovm 0.25 cc 6p rc 500 cascode 0.1 lift 0.13 rz 10k cz 4p}
-set tutorial {alpha 0.2 n 50 gamma 5 lout 1u vov 0.12 lmirror 4u vovm 0.2 cc 6p rc 500 cascode 1 lift 0 rz 0 cz 0}
-set undamped [dict replace $chosen rz 0 cz 0]
+set keys {alpha n gamma lout vov lmirror vovm cc rc cascode lcascode lift rz cz ra ca}
+set chosen {alpha 0.5 n 15 gamma 3 lout 0.35u vov 0.12 lmirror 2u vovm 0.25 cc 6p rc 500 cascode 0.07 lcascode 1u lift 0.11
+    rz 10k cz 4p ra 10k ca 4p}
+set tutorial {alpha 0.2 n 50 gamma 5 lout 1u vov 0.12 lmirror 4u vovm 0.2 cc 6p rc 500 cascode 1 lcascode 0 lift 0
+    rz 0 cz 0 ra 0 ca 0}
+set undamped [dict replace $chosen rz 0 cz 0 ra 0 ca 0]
+set node_b_only [dict replace $chosen ra 0 ca 0]
 set sweeps {
     alpha {0.2 0.3 0.4 0.5 0.6}
     n {10 12 15 20 25 50}
@@ -21,10 +24,13 @@ set sweeps {
     vov {0.10 0.12 0.15}
     vovm {0.2 0.25 0.3}
     lmirror {2u 4u}
-    cascode {0.1 0.15 0.25 0.5 1}
+    cascode {0.04 0.05 0.07 0.1 0.15}
+    lcascode {0.35u 0.5u 1u 2u}
     lift {0.05 0.08 0.11 0.13 0.15}
     rz {5k 10k 20k}
     cz {0.4p 1p 2p 4p 6p}
+    ra {5k 10k 20k}
+    ca {1p 2p 4p 6p}
 }
 set grid_axes {
     alpha {0.3 0.4 0.5}
@@ -33,7 +39,7 @@ set grid_axes {
     lout {0.35u 0.5u}
     vov {0.12 0.15}
 }
-set grid_fixed {lmirror 2u vovm 0.2 cc 4p rc 500 cascode 0.1 lift 0.13 rz 10k cz 4p}
+set grid_fixed {lmirror 2u vovm 0.2 cc 4p rc 500 cascode 0.07 lcascode 1u lift 0.11 rz 10k cz 4p ra 10k ca 4p}
 set miller_cc {2p 3p 4p 6p 8p}
 set miller_rc {100 250 500 1k 2k}
 
@@ -41,7 +47,12 @@ if {![file isdirectory build/char]} {
     puts stderr "sizing study: build/char is missing, run make tables first"
     exit 2
 }
-if {$fresh} {file delete -force $study}
+# -fresh clears only this study's files, because other studies keep their folders under build/study
+if {$fresh} {
+    foreach name {points miller figures sizing.tsv miller.tsv grid.tsv tables.rst} {
+        file delete -force [file join $study $name]
+    }
+}
 file mkdir $study
 set started [clock milliseconds]
 
@@ -74,9 +85,11 @@ dict for {swept values} $sweeps {
 }
 lappend sweep_rows [list tutorial - [add_point $tutorial]]
 lappend sweep_rows [list undamped - [add_point $undamped]]
+lappend sweep_rows [list node_b_only - [add_point $node_b_only]]
 set chosen_folder [point_folder $chosen]
 set tutorial_folder [point_folder $tutorial]
 set undamped_folder [point_folder $undamped]
+set node_b_only_folder [point_folder $node_b_only]
 
 set grid_rows {}
 foreach alpha [dict get $grid_axes alpha] {
@@ -156,20 +169,28 @@ dict for {folder settings} $points {
 
 set bench_folders {}
 set bench_pending {}
-set drive_names {out_low_v out_high_v held_low_v held_high_v ring_low_mv ring_high_mv ring_mv}
+
+# held levels in mV, as the drive deck lists them
+if {![regexp -line {^set levels = \(([0-9 ]+)\)$} [mast::read_file [dict get $bench_decks drive]] -> levels]} {
+    puts stderr "sizing study: [dict get $bench_decks drive] lists no held levels"
+    exit 2
+}
 
 proc bench_folder {build kind corner} {
     if {$kind eq "loop"} {return [file join $build $corner]}
     return [file join $build ${kind}_$corner]
 }
 
-# a drive run must print every figure of its deck
+# a drive run must print the transfer and every held level, and its post step must read the
+# run; the reasons that withhold held_gm_db are kept beside the figures
 proc bench_figures {kind folder} {
     if {$kind eq "loop"} {return [mast::loop::figures $folder]}
     set figures [mast::figures [file join $folder run.log]]
-    foreach name $::drive_names {
+    foreach name [concat {out_low_v out_high_v} [lmap level $::levels {string cat held_ $level _v}]] {
         if {![dict exists $figures $name]} {mast::fail 2 "$folder printed no $name"}
     }
+    set figures [dict merge $figures [mast::drive::figures $folder withheld]]
+    dict set figures withheld $withheld
     return $figures
 }
 
@@ -277,6 +298,26 @@ proc held {bench key target} {
     return [expr {[string is double -strict $value] && abs($value - $target) <= 0.01}]
 }
 
+# least held margin over the corners, or the corners at which the post step printed none
+proc held_margin {summary {format %.6g}} {
+    if {[llength [dict get $summary drive_failed]]} {return failed}
+    if {[llength [dict get $summary withheld]]} {return "none at [join [dict get $summary withheld] {, }]"}
+    return [number [dict get $summary held_gm] $format]
+}
+
+# level in volts of the largest or least value of a dict keyed by level in mV
+proc worst_level {values function} {
+    set best ""
+    dict for {level value} $values {
+        if {![string is double -strict $value]} {return [format %g [expr {$level / 1000.0}]]}
+        if {$best eq "" || ($function eq "max" ? $value > $found : $value < $found)} {
+            set best $level
+            set found $value
+        }
+    }
+    return [expr {$best eq "" ? "-" : [format %g [expr {$best / 1000.0}]]}]
+}
+
 # the short reason of a refusal, with the release ratio or MND's VDS where the message gives them
 proc refusal_summary {result} {
     set text [dict get $result refusal]
@@ -314,6 +355,10 @@ proc point_summary {folder} {
     set out_high {}
     set drive_failed {}
     set unheld {}
+    set held_gm {}
+    set withheld {}
+    set level_rings {}
+    set level_gm {}
     foreach corner $::corners {
         lappend ratios [expr {[dict get $result param f_a_$corner] / [dict get $result param f_u_$corner]}]
         set bench [bench_folder $folder loop $corner]
@@ -332,7 +377,19 @@ proc point_summary {folder} {
         lappend drive_ring [figure $bench ring_mv]
         lappend out_low [figure $bench out_low_v]
         lappend out_high [figure $bench out_high_v]
-        if {!([held $bench held_low_v 0.3] && [held $bench held_high_v 0.9])} {lappend unheld $corner}
+        if {[dict exists $::benches $bench figures held_gm_db]} {
+            lappend held_gm [figure $bench held_gm_db]
+        } else {
+            lappend withheld $corner
+        }
+        set all_held 1
+        foreach level $::levels {
+            dict lappend level_rings $level [figure $bench ring_${level}_mv]
+            set gm [figure $bench gm_${level}_db]
+            if {[string is double -strict $gm]} {dict lappend level_gm $level $gm}
+            if {![held $bench held_${level}_v [expr {$level / 1000.0}]]} {set all_held 0}
+        }
+        if {!$all_held} {lappend unheld $corner}
     }
     dict set summary failed $failed
     dict set summary lag [dict get $result param stability_lag]
@@ -345,6 +402,10 @@ proc point_summary {folder} {
     dict set summary drive_ring [largest $drive_ring]
     dict set summary out_low [largest $out_low]
     dict set summary out_high [least $out_high]
+    dict set summary held_gm [least $held_gm]
+    dict set summary withheld $withheld
+    dict set summary level_rings [dict map {level values} $level_rings {largest $values}]
+    dict set summary level_gm [dict map {level values} $level_gm {least $values}]
     return $summary
 }
 
@@ -356,9 +417,12 @@ set header {sweep value folder arguments exit refusal qb qc qd qb_nominal qc_nom
     release_ratio}
 foreach point $release_names {lappend header release_ratio_$point}
 lappend header mnd_vds_fast_cold_mv
+set drive_keys {out_low_v out_high_v}
+foreach level $levels {lappend drive_keys held_${level}_v ring_${level}_mv gm_${level}_db}
+lappend drive_keys ring_mv held_gm_db
 foreach corner $corners {
-    foreach key {f_a_mhz f_b_mhz f_mir_mhz f_u_mhz lag_deg bench pm_deg pm_local_deg ugf_mhz ring_mv crossings
-            drive_bench out_low_v out_high_v held_low_v held_high_v ring_low_mv ring_high_mv} {
+    foreach key [concat {f_a_mhz f_b_mhz f_mir_mhz f_u_mhz lag_deg iq_vbn_low_ua bench pm_deg pm_local_deg ugf_mhz
+            ring_mv crossings drive_bench} [lmap key $drive_keys {string cat drive_ $key}]] {
         lappend header ${key}_$corner
     }
 }
@@ -386,14 +450,14 @@ foreach item $sweep_rows {
     lappend row [param $result mnd_vds_fast_cold %.6g 1e3]
     foreach corner $corners {
         foreach key {f_a f_b f_mir f_u} {lappend row [param $result ${key}_$corner %.6g 1e-6]}
-        lappend row [param $result lag_$corner]
+        lappend row [param $result lag_$corner] [param $result iq_vbn_low_$corner %.6g 1e6]
         set bench [bench_folder $folder loop $corner]
         lappend row [dict get $benches $bench status]
         foreach key {pm_deg pm_local_deg ugf_mhz ring_mv} {lappend row [figure $bench $key]}
         lappend row [figure $bench crossings %d]
         set bench [bench_folder $folder drive $corner]
         lappend row [dict get $benches $bench status]
-        foreach key {out_low_v out_high_v held_low_v held_high_v ring_low_mv ring_high_mv} {lappend row [figure $bench $key]}
+        foreach key $drive_keys {lappend row [figure $bench $key]}
     }
     lappend rows $row
 }
@@ -410,19 +474,19 @@ foreach item $miller_rows {
         set row [list $cc $rc $corner $bench [dict get $benches $bench status]]
         foreach key {pm_deg pm_local_deg ugf_mhz ring_mv} {lappend row [figure $bench $key]}
         lappend row [figure $bench crossings %d] [dict get $benches $drive status]
-        foreach key {out_low_v out_high_v held_low_v held_high_v ring_mv} {lappend row [figure $drive $key]}
+        foreach key $drive_keys {lappend row [figure $drive $key]}
         lappend rows $row
     }
 }
-write_tsv [file join $study miller.tsv] {cc rc corner folder bench pm_deg pm_local_deg ugf_mhz ring_mv crossings
-    drive_bench out_low_v out_high_v held_low_v held_high_v drive_ring_mv} $rows
+write_tsv [file join $study miller.tsv] [concat {cc rc corner folder bench pm_deg pm_local_deg ugf_mhz ring_mv crossings
+    drive_bench} [lmap key $drive_keys {string cat drive_ $key}]] $rows
 
 # grid records
 
 set grid_header [concat $keys {folder exit refusal release_ratio mnd_vds_fast_cold_mv}]
 foreach corner $corners {lappend grid_header lag_$corner}
 foreach corner $corners {lappend grid_header pm_local_$corner}
-lappend grid_header drive_ring_mv worst_lag least_pm_local within_rule
+lappend grid_header drive_ring_mv held_gm_db worst_lag least_pm_local within_rule
 set rows {}
 foreach item $grid_rows {
     lassign $item settings folder
@@ -450,7 +514,8 @@ foreach item $grid_rows {
         lappend row [lindex $locals end]
     }
     set worst [largest $lags]
-    lappend row [dict get [point_summary $folder] drive_ring] $worst [least $locals] [expr {$worst <= $rule}]
+    set summary [point_summary $folder]
+    lappend row [dict get $summary drive_ring] [held_margin $summary] $worst [least $locals] [expr {$worst <= $rule}]
     lappend rows $row
 }
 set grid_records $rows
@@ -460,8 +525,8 @@ write_tsv [file join $study grid.tsv] $grid_header $rows
 
 set sweep_header {value Q_B "Q_C pred" "Q_C op" "Q_D x 1e3" "1/(2 alpha)" sigma "swing limit (Vpp)" "area (um2)"
     "least release ratio" "MND VDS fast_cold (mV)" "worst lag (deg)" "worst f_a/f_u" "least PM (deg)"
-    "least local PM (deg)" "largest step ring (mV)" "largest drive ring (mV)" "highest out_low (V)"
-    "lowest out_high (V)"}
+    "least local PM (deg)" "largest step ring (mV)" "largest drive ring (mV)" "least held GM (dB)"
+    "highest out_low (V)" "lowest out_high (V)"}
 
 proc sweep_table_row {value folder} {
     set result [dict get $::sized $folder]
@@ -490,12 +555,73 @@ proc sweep_table_row {value folder} {
             [number [dict get $summary ring] %.3f]
     }
     if {[llength [dict get $summary drive_failed]]} {
-        lappend row "failed at [join [dict get $summary drive_failed] {, }]" - -
+        lappend row "failed at [join [dict get $summary drive_failed] {, }]" - - -
         return $row
     }
     set ring [number [dict get $summary drive_ring] %.3f]
     if {[llength [dict get $summary unheld]]} {append ring ", not held at [join [dict get $summary unheld] {, }]"}
-    return [concat $row [list $ring [number [dict get $summary out_low] %.3f] [number [dict get $summary out_high] %.3f]]]
+    return [concat $row [list $ring [held_margin $summary %.2f] [number [dict get $summary out_low] %.3f] \
+        [number [dict get $summary out_high] %.3f]]]
+}
+
+# stretch rows of ab_stage that a sized point misses, and the line driver's rows on Q_B and sigma
+# as the tool predicts them, each with its figure
+proc misses {folder} {
+    set result [dict get $::sized $folder]
+    set param [dict get $result param]
+    set summary [point_summary $folder]
+    set found {}
+    set qc [expr {[dict get $param idr_op] / [dict get $param iq_op]}]
+    if {$qc > 0.45} {lappend found [format "Q_C from the op %.3f" $qc]}
+    if {[dict get $param qb] < 2} {lappend found [format "Q_B %.2f" [dict get $param qb]]}
+    if {[dict get $param sigma_iq_estimate] > 0.10} {lappend found [format "sigma %.3f" [dict get $param sigma_iq_estimate]]}
+    if {[llength [dict get $summary failed]]} {
+        lappend found "stage loop bench failed at [join [dict get $summary failed] {, }]"
+    } else {
+        set pm [dict get $summary pm]
+        if {![string is double -strict $pm]} {
+            lappend found "no outer PM"
+        } elseif {$pm < 65} {
+            lappend found [format "outer PM %.1f deg" $pm]
+        }
+        set local [dict get $summary local]
+        if {![string is double -strict $local] || $local < 40} {lappend found "local PM [number $local %.1f] deg"}
+        set ring [dict get $summary ring]
+        if {![string is double -strict $ring] || $ring >= 1} {lappend found "step ring [number $ring %.3g] mV"}
+    }
+    if {[llength [dict get $summary drive_failed]]} {
+        lappend found "stage drive bench failed at [join [dict get $summary drive_failed] {, }]"
+        return $found
+    }
+    if {[llength [dict get $summary unheld]]} {lappend found "a follower not held at [join [dict get $summary unheld] {, }]"}
+    set ring [dict get $summary drive_ring]
+    if {![string is double -strict $ring] || $ring >= 1} {
+        lappend found "drive ring [number $ring %.3g] mV at [worst_level [dict get $summary level_rings] max] V"
+    }
+    set margin [held_margin $summary]
+    if {![string is double -strict $margin]} {
+        lappend found "no held GM ($margin)"
+    } elseif {$margin < 10} {
+        lappend found [format "held GM %.2f dB at %s V" $margin [worst_level [dict get $summary level_gm] min]]
+    }
+    set low [dict get $summary out_low]
+    if {![string is double -strict $low] || $low > 0.2} {lappend found "out_low [number $low %.3f] V"}
+    set high [dict get $summary out_high]
+    if {![string is double -strict $high] || $high < 1.0} {lappend found "out_high [number $high %.3f] V"}
+    return $found
+}
+
+# largest ring at each held level over the corners, with the least held margin and its level
+proc level_row {label folder} {
+    set summary [point_summary $folder]
+    set row [list $label]
+    foreach level $::levels {
+        set ring [expr {[dict exists $summary level_rings $level] ? [dict get $summary level_rings $level] : "-"}]
+        lappend row [number $ring %.3g]
+    }
+    set margin [held_margin $summary %.2f]
+    lappend row $margin [expr {[string is double -strict $margin] ? [worst_level [dict get $summary level_gm] min] : "-"}]
+    return $row
 }
 
 proc describe {settings} {
@@ -509,9 +635,10 @@ proc describe {settings} {
 set sections {}
 lappend sections "The chosen point is [describe $chosen].\
 Every sweep row changes one argument of it. Extremes are taken over tt, slow_hot and fast_cold, and the drive ring\
-over both held points as well.\
+and held margin over the held levels as well.\
 A PM of \"-\" means that the outer loop crossed unity more than once or that the step still rang by 1 mV or more at some corner.\
-A drive ring marked \"not held\" comes from a follower that stayed more than 10 mV from its held point."
+A drive ring marked \"not held\" comes from a follower that stayed more than 10 mV from its held point, and a held\
+margin of \"none\" names the corners at which the post step printed no held_gm_db."
 set refusals {}
 dict for {swept values} $sweeps {
     set rows {}
@@ -525,8 +652,9 @@ dict for {swept values} $sweeps {
     }
     lappend sections [rst_table "Sweep of $swept" [lreplace $sweep_header 0 0 $swept] $rows]
 }
-foreach name {tutorial undamped} caption [list "Tutorial point ([describe $tutorial])" \
-        "Chosen point without the damping RC (-rz 0, -cz 0)"] {
+foreach name {tutorial undamped node_b_only} caption [list "Tutorial point ([describe $tutorial])" \
+        "Chosen point without the damping RCs (-rz 0, -cz 0, -ra 0, -ca 0)" \
+        "Chosen point without the RC on node A (-ra 0, -ca 0)"] {
     set folder [set ${name}_folder]
     lappend sections [rst_table $caption [lreplace $sweep_header 0 0 point] [list [sweep_table_row $name $folder]]]
     if {[dict get $sized $folder code] ne "0"} {
@@ -537,10 +665,36 @@ if {[llength $refusals]} {
     lappend sections "Refused or failed points:\n\n[join [lmap line $refusals {string cat "* " $line}] \n]"
 }
 
+# sized points of the sweeps and the three other points, each once
+set labelled [dict create $chosen_folder "chosen point"]
+set names {tutorial "tutorial point" undamped "without both RCs" node_b_only "without the RC on node A"}
+foreach item $sweep_rows {
+    lassign $item swept value folder
+    if {[dict exists $labelled $folder] || [dict get $sized $folder code] ne "0"} continue
+    dict set labelled $folder [expr {[dict exists $names $swept] ? [dict get $names $swept] : "$swept $value"}]
+}
+set missed {}
+set level_rows {}
+dict for {folder label} $labelled {
+    set found [misses $folder]
+    if {[llength $found]} {lappend missed "$label: [join $found {, }]"}
+    set drive_miss [expr {[llength [lsearch -all -inline -regexp $found {^(drive ring|no held GM|held GM|stage drive)}]] > 0}]
+    if {$drive_miss || $folder in [list $chosen_folder $undamped_folder $node_b_only_folder $tutorial_folder]} {
+        lappend level_rows [level_row $label $folder]
+    }
+}
+lappend sections [rst_table "Largest drive ring (mV) at each held level over the three corners, and the least held margin" \
+    [concat point [lmap level $levels {format "%g V" [expr {$level / 1000.0}]}] {"least held GM (dB)" "at (V)"}] $level_rows]
+if {[llength $missed]} {
+    lappend sections "Sized points that miss a stretch row of ab_stage (Q_C from the op 0.45, PM 65 deg, local PM\
+40 deg, step and drive ring 1 mV, held GM 10 dB, out_low 0.2 V, out_high 1.0 V), or whose predicted Q_B and sigma miss\
+the line driver's rows (2 and 0.10):\n\n[join [lmap line $missed {string cat "* " $line}] \n]"
+}
+
 # miller tables, cc down and rc across
-foreach kind {loop loop drive} key {pm_deg pm_local_deg ring_mv} function {least least largest} format {%.1f %.1f %.3f} \
-        caption {"Least PM (deg) of the Miller network" "Least local PM (deg) of the Miller network"
-            "Largest drive ring (mV) of the Miller network"} {
+foreach kind {loop loop drive drive} key {pm_deg pm_local_deg ring_mv held_gm_db} function {least least largest least} \
+        format {%.1f %.1f %.3f %.2f} caption {"Least PM (deg) of the Miller network" "Least local PM (deg) of the Miller network"
+            "Largest drive ring (mV) of the Miller network" "Least held GM (dB) of the Miller network"} {
     set rows {}
     foreach cc $miller_cc {
         set row [list $cc]
@@ -559,9 +713,11 @@ foreach kind {loop loop drive} key {pm_deg pm_local_deg ring_mv} function {least
             }
             if {"failed" in $values} {
                 lappend row failed
-            } else {
-                lappend row [number [$function $values] $format]
+                continue
             }
+            set value [number [$function $values] $format]
+            if {$value eq "-" && $key eq "held_gm_db"} {set value none}
+            lappend row $value
         }
         lappend rows $row
     }
@@ -576,8 +732,10 @@ set refused [dict create release 0 floor 0 width 0 swing 0 other 0 failed 0]
 set grid_refusals {}
 set unknown 0
 set grid_ringing 0
+set grid_low_margin 0
 set exit_column [lsearch $grid_header exit]
 set ring_column [lsearch $grid_header drive_ring_mv]
+set margin_column [lsearch $grid_header held_gm_db]
 foreach item $grid_rows row $grid_records {
     lassign $item settings folder
     if {[lindex $row $exit_column] ne "0"} {
@@ -590,6 +748,8 @@ foreach item $grid_rows row $grid_records {
     }
     set ring [lindex $row $ring_column]
     if {![string is double -strict $ring] || $ring >= 1} {incr grid_ringing}
+    set margin [lindex $row $margin_column]
+    if {![string is double -strict $margin] || $margin < 10} {incr grid_low_margin}
     set local [lindex $row end-1]
     if {![string is double -strict $local]} {
         incr unknown
@@ -608,7 +768,8 @@ Of the [expr {[llength $grid_records] - $total_refused}] sized points, [llength 
 [expr {[llength $inside] ? [format %.1f [tcl::mathfunc::min {*}$inside]] : "-"}] degrees, and\
 [llength $outside] outside it reach a least local PM of\
 [expr {[llength $outside] ? [format %.1f [tcl::mathfunc::min {*}$outside]] : "-"}] degrees.\
-In the drive bench, $grid_ringing of the sized points ring by 1 mV or more or have no figure at some corner."
+In the drive bench, $grid_ringing of the sized points ring by 1 mV or more or have no figure at some corner,\
+and $grid_low_margin keep less than 10 dB of held margin or print none at some corner."
 if {$unknown} {append line " $unknown of the sized points have no local PM or a failed bench at some corner."}
 lappend sections $line
 if {[llength $grid_refusals]} {
@@ -652,25 +813,23 @@ if {[llength $panels]} {
     plot step "$script\nunset multiplot"
 }
 
-# drive followers of the chosen point with and without the damping RC, as moves from the level before the kick
-set drive_corner slow_hot
+# kicked followers at 0.3 V and 0.95 V of the chosen point, without the RC on node A and without both RCs
+set drive_corner tt
 set panels {}
-foreach folder [list $chosen_folder $undamped_folder] title {"chosen point" "chosen point without the damping RC"} {
+foreach folder [list $chosen_folder $node_b_only_folder $undamped_folder] \
+        title {"chosen point" "without the RC on node A" "without both RCs"} {
     set bench [bench_folder $folder drive $drive_corner]
-    if {![bench_ok $bench]} continue
-    set path [file join $bench drive.txt]
-    set first [regexp -all -inline {\S+} [lindex [split [mast::read_file $path] \n] 0]]
-    lappend panels $path $title [lindex $first 1] [lindex $first 3]
+    if {[bench_ok $bench]} {lappend panels $bench $title}
 }
 if {[llength $panels]} {
-    set script "set multiplot layout [expr {[llength $panels] / 4}],1\nset xrange \[0.9:1.6\]\nset grid"
-    append script "\nset xlabel 'time (us)'\nset ylabel 'move of v(out) (mV)'\nset key below"
-    foreach {path title low high} $panels {
+    set script "set multiplot layout [expr {[llength $panels] / 2}],1\nset xrange \[0:0.6\]\nset grid"
+    append script "\nset xlabel 'time (us)'\nset ylabel 'move of v(out) (mV)'\nset key top right opaque"
+    foreach {bench title} $panels {
         append script "\nset title '$title, [string map {_ \\_} $drive_corner]'"
-        append script "\nplot '$path' using (\$1*1e6):((\$2-$low)*1e3) with lines lw 1.5 title 'held at 0.3 V', \\"
-        append script "\n     '' using (\$3*1e6):((\$4-$high)*1e3) with lines lw 1.5 title 'held at 0.9 V'"
+        append script "\nplot '[file join $bench kick_300.txt]' using (\$1*1e6):(\$2*1e3) with lines lw 1.5 title 'held at 0.3 V', \\"
+        append script "\n     '[file join $bench kick_950.txt]' using (\$1*1e6):(\$2*1e3) with lines lw 1.5 title 'held at 0.95 V'"
     }
-    plot drive "$script\nunset multiplot" 650
+    plot drive "$script\nunset multiplot" 900
 }
 
 # local margin against lag over the grid

@@ -2,6 +2,7 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set cases [file join $repo tests cases drive]
 set bench [file join $repo benches drive.sp]
+set stage_bench [file join $repo benches stage_drive.sp]
 set post_script [file join $repo benches post.tcl]
 set pi [expr {acos(-1)}]
 
@@ -26,7 +27,8 @@ proc post {folder} {
     return [list $code $output]
 }
 
-# runs of the bench: netlist, corner and, where it is not the deck's own, the pulse
+# runs of the bench: netlist, corner and, where it is not the deck's own, the pulse; a stage run
+# names the build folder of ab_stage under tests/cases/drive/stage_* and takes the stage bench
 set runs {
     ringing                 {netlist ringing corner tt}
     damped                  {netlist damped corner tt}
@@ -37,6 +39,10 @@ set runs {
     c13d236_ff_cold         {netlist c13d236 corner ff_cold}
     trial_ff_cold           {netlist trial_node_a corner ff_cold}
     c13d236_ff_cold_doubled {netlist c13d236 corner ff_cold kick 400u}
+    stage_ringing           {stage ringing corner tt}
+    stage_damped            {stage damped corner tt}
+    stage_high_ring         {stage high_ring corner tt}
+    stage_line_driver       {stage line_driver corner tt}
 }
 
 # ff, -40 C, 1.26 V with res_wcs lies outside the locked corners
@@ -50,22 +56,29 @@ proc header {corner netlist} {
 
 # makes the named runs that are not made yet, two at a time
 proc ensure {names} {
-    global runs cases bench run_figures run_reasons run_folders
+    global runs cases bench stage_bench run_figures run_reasons run_folders
     set pending {}
     foreach name $names {
         if {[info exists run_figures($name)]} continue
         set settings [dict get $runs $name]
-        set deck $bench
+        if {[dict exists $settings stage]} {
+            set deck $stage_bench
+            set build [file join $cases stage_[dict get $settings stage]]
+            set netlist [file join $build size ab_stage.spice]
+        } else {
+            set deck $bench
+            set build $cases
+            set netlist [file join $cases [dict get $settings netlist].spice]
+        }
         if {[dict exists $settings kick]} {
-            set text [mast::read_file $bench]
+            set text [mast::read_file $deck]
             set changed [string map [list ".param kick=200u" ".param kick=[dict get $settings kick]"] $text]
-            if {$changed eq $text} {error "the drive deck holds no .param kick=200u"}
-            set deck [file join [scratch drive-deck-$name] drive.sp]
+            if {$changed eq $text} {error "[file tail $deck] holds no .param kick=200u"}
+            set deck [file join [scratch drive-deck-$name] [file tail $deck]]
             mast::write_file $deck $changed
         }
         set folder [scratch drive-$name]
-        set netlist [file join $cases [dict get $settings netlist].spice]
-        mast::prepare_run $folder [mast::bench::deck $deck [header [dict get $settings corner] $netlist] $cases]
+        mast::prepare_run $folder [mast::bench::deck $deck [header [dict get $settings corner] $netlist] $build]
         set run_folders($name) $folder
         lappend pending $name
     }
@@ -150,7 +163,7 @@ test drive-2.1 {the landed line driver stops near 0.39 V, can't hold 0.2 or 0.3 
 
 # behavioural stage
 test drive-3.1 {ring_mv is the largest figure when the high levels ring} -body {
-    list [expr {[figure high_ring ring_900_mv] > 1}] [expr {[figure high_ring ring_300_mv] < 1}] \
+    list [expr {[figure high_ring ring_950_mv] > 1}] [expr {[figure high_ring ring_300_mv] < 1}] \
         [expr {[figure high_ring ring_mv] == [largest_ring high_ring]}]
 } -result {1 1 1}
 
@@ -159,43 +172,37 @@ test drive-3.2 {the transfer is swept from 0 V to vdd} -body {
 } -result {1 1}
 
 # ab_stage with ideal bias
-set stage_bench [file join $repo benches stage_drive.sp]
+test drive-4.1 {the stage without its RC oscillates with out held at 0.2 and 0.3 V, so no held margin} -body {
+    list [expr {[figure stage_ringing ring_200_mv] > 1}] [expr {[figure stage_ringing ring_300_mv] > 1}] \
+        [expr {[figure stage_ringing ring_mv] == max([figure stage_ringing ring_200_mv], [figure stage_ringing ring_300_mv])}] \
+        [expr {[figure stage_ringing ring_mv] == [largest_ring stage_ringing]}] [all_held stage_ringing] \
+        [expr {[figure stage_ringing pm_300_deg] <= 0}] [has stage_ringing held_gm_db]
+} -result {1 1 1 1 1 1 0}
 
-proc stage_drive {name} {
-    global stage_bench cases
-    set build [file join $cases stage_$name]
-    set figures [mast::bench::run $stage_bench $build tt [scratch stage-drive-$name] [file join $build size ab_stage.spice]]
-    puts [format "stage drive %s: out %.4f to %.4f V, held at %.4f and %.4f V, ring %.4g and %.4g mV" $name \
-        [dict get $figures out_low_v] [dict get $figures out_high_v] [dict get $figures held_low_v] \
-        [dict get $figures held_high_v] [dict get $figures ring_low_mv] [dict get $figures ring_high_mv]]
-    return $figures
-}
+test drive-4.2 {the stage with the RC on node B settles at every level, node A keeps under 10 dB} -body {
+    list [expr {[figure stage_damped ring_mv] < 1}] [all_held stage_damped] \
+        [llength $run_reasons(stage_damped)] [expr {[figure stage_damped held_gm_db] < 10}]
+} -result {1 1 0 1}
 
-set stage_ringing [stage_drive ringing]
-set stage_damped [stage_drive damped]
-set stage_high_ring [stage_drive high_ring]
+test drive-4.3 {the stages sink below 0.2 V and source above 1 V} -body {
+    set result {}
+    foreach name {stage_ringing stage_damped stage_line_driver} {
+        lappend result [expr {[figure $name out_low_v] < 0.2}] [expr {[figure $name out_high_v] > 1}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
 
-test drive-4.1 {the stage without its RC rings with out held at 0.3 V} -body {
-    list [expr {[dict get $stage_ringing ring_mv] > 1}] \
-        [expr {[dict get $stage_ringing ring_mv] == [dict get $stage_ringing ring_low_mv]}] \
-        [near [dict get $stage_ringing held_low_v] 0.3 0.01] [near [dict get $stage_ringing held_high_v] 0.9 0.01]
-} -result {1 1 1 1}
-
-test drive-4.2 {the line driver's stage settles at both held points} -body {
-    list [expr {[dict get $stage_damped ring_mv] < 1}] \
-        [near [dict get $stage_damped held_low_v] 0.3 0.01] [near [dict get $stage_damped held_high_v] 0.9 0.01]
-} -result {1 1 1}
-
-test drive-4.3 {both stages sink below 0.2 V and source above 1 V} -body {
-    list [expr {[dict get $stage_ringing out_low_v] < 0.2}] [expr {[dict get $stage_damped out_low_v] < 0.2}] \
-        [expr {[dict get $stage_ringing out_high_v] > 1}] [expr {[dict get $stage_damped out_high_v] > 1}]
-} -result {1 1 1 1}
-
-test drive-4.4 {ring_mv of the stage bench is the larger figure when the high point rings} -body {
-    list [expr {[dict get $stage_high_ring ring_high_mv] > 1}] [expr {[dict get $stage_high_ring ring_low_mv] < 1}] \
-        [expr {[dict get $stage_high_ring ring_mv] == [dict get $stage_high_ring ring_high_mv]}] \
-        [near [dict get $stage_high_ring out_low_v] -0.6 1e-6] [near [dict get $stage_high_ring out_high_v] 1.8 1e-6]
-} -result {1 1 1 1 1}
+test drive-4.4 {ring_mv of the stage bench is the largest ring when only the high levels ring} -body {
+    set high {}
+    foreach level [levels stage_high_ring] {
+        if {$level > 600} {lappend high [figure stage_high_ring ring_${level}_mv]}
+    }
+    list [expr {[tcl::mathfunc::min {*}$high] > 1}] [expr {[figure stage_high_ring ring_200_mv] < 1}] \
+        [expr {[figure stage_high_ring ring_300_mv] < 1}] \
+        [expr {[figure stage_high_ring ring_mv] == [tcl::mathfunc::max {*}$high]}] \
+        [expr {[figure stage_high_ring ring_mv] == [largest_ring stage_high_ring]}] \
+        [near [figure stage_high_ring out_low_v] -0.6 1e-6] [near [figure stage_high_ring out_high_v] 1.8 1e-6]
+} -result {1 1 1 1 1 1 1}
 
 test drive-4.5 {a build folder without the ideal bias fails the run} -body {
     set build [scratch stage-drive-no-bias]
@@ -207,6 +214,25 @@ test drive-4.5 {a build folder without the ideal bias fails the run} -body {
         message options]
     list $code [dict get $options -errorcode] [string match "ngspice failed in *" $message]
 } -result {1 {MAST 2} 1}
+
+test drive-4.6 {the line driver's stage with the RC on node A holds every level with 10 dB or more and no ring} -body {
+    list [all_held stage_line_driver] [llength $run_reasons(stage_line_driver)] \
+        [expr {[figure stage_line_driver held_gm_db] >= 10}] [expr {[figure stage_line_driver ring_mv] < 1}]
+} -result {1 0 1 1}
+
+test drive-4.7 {the post step prints held_gm_db of a stage run, and fails it once a kick is cut short} -body {
+    ensure stage_line_driver
+    set folder [scratch stage-drive-cut]
+    foreach path [glob -directory $run_folders(stage_line_driver) run.log gain_*.txt kick_*.txt] {
+        file copy $path $folder
+    }
+    lassign [post $folder] code output
+    set result [list $code [regexp -line {^held_gm_db = } $output]]
+    set lines [split [mast::read_file [file join $folder kick_1000.txt]] \n]
+    mast::write_file [file join $folder kick_1000.txt] [join [lrange $lines 0 999] \n]\n
+    lassign [post $folder] code output
+    lappend result $code [regexp -line {^\w+ = } $output] [regexp {kick_1000.txt spans} $output]
+} -result {0 1 1 0 1}
 
 # node A of c13d236, undamped, and with the trial RC to vdd
 test drive-5.1 {c13d236 holds every level with one crossing and keeps under 10 dB at fast_cold} -body {
@@ -464,7 +490,7 @@ test drive-6.7 {ring_mv is the largest ring over the levels, in either order and
 } -result {0.0040 0.0030 0.0040 0.0030 0.0040 0.0040}
 
 set brief_kick {}
-for {set k 0} {$k <= 200} {incr k} {lappend brief_kick [format "%g 0" [expr {$k * 10e-9}]]}
+for {set k 0} {$k <= 149} {incr k} {lappend brief_kick [format "%g 0" [expr {$k * 10e-9}]]}
 
 foreach {id name change pattern} [list \
     8.1 {gain_1000.txt missing} {file delete [file join $folder gain_1000.txt]} {gain_1000.txt is missing} \
@@ -472,8 +498,8 @@ foreach {id name change pattern} [list \
         {'abc' is not a finite number} \
     8.3 {nan in gain_300.txt} {mast::write_file [file join $folder gain_300.txt] "10 1000 -1\n20 -nan 0\n"} \
         {'-nan' is not a finite number} \
-    8.4 {a kick of 2 us} {mast::write_file [file join $folder kick_1000.txt] [join $brief_kick \n]} \
-        {shorter than the 3e-06 s after the pulse} \
+    8.4 {a kick of 1.49 us} {mast::write_file [file join $folder kick_1000.txt] [join $brief_kick \n]} \
+        {shorter than the 1.5e-06 s after the pulse} \
     8.5 {no held level in run.log} {mast::write_file [file join $folder run.log] "out_low_v = 0.05\n"} \
         {names no held level} \
     8.6 {run.log missing} {file delete [file join $folder run.log]} {run.log} \

@@ -1,8 +1,8 @@
 namespace eval mast::drive {
-    # a held output must sit this close to its level; the transient stops 3 us after the pulse,
+    # a held output must sit this close to its level; the transient stops 1.5 us after the pulse,
     # and the ring is read over its last half microsecond
     variable hold_limit 0.01
-    variable kick_span 3e-6
+    variable kick_span 1.5e-6
     variable ring_window 0.5e-6
 }
 
