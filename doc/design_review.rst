@@ -270,7 +270,10 @@ R22   With ``out`` held at 0.9 to 1.05 V, MPO sources 0.7 to      high      A se
                                                                             six-follower bench of 1808efa run to 3 us, 1336 s)
                                                                             left none of the 480 held outputs ringing above 0.01
                                                                             mV 2.5 us after the pulse (largest 9.9e-8 mV) and a
-                                                                            least held margin of 11.61 dB.
+                                                                            least held margin of 11.61 dB. The same study on
+                                                                            c13d236 with one sample (``-samples 1 -netlist
+                                                                            tests/cases/drive/c13d236.spice``, four-follower
+                                                                            bench) reads 6.53 mV at 0.95 V with ``res_wcs``.
 R23   The replica gives VBN 26 mV under its target at             high      MN4's W/L is 0.07 times MND's, on a length of 1 um (0.42 um
       fast_cold, so MND sits at 64 mV and I_Q moves 0.21 uA per             by 1 um, ``-cascode 0.07 -lcascode 1u``), and its copy
       mV of VBN, against the tool's 0.091 at its own VBN. Over              MRN follows, so the sigma of VBN falls from 20.3 to 8.5

@@ -121,13 +121,13 @@ Every sample lies inside 60 to 160 uA, and sigma/mean is under the 0.10 of the s
 Drive at two crossings
 ----------------------
 
-``tclsh study/drive_crossings.tcl -jobs 4 -fresh`` runs the ``quiescent`` and ``drive`` benches on the schematic line driver at two points of the operating range outside the locked corners. The run of 2026-12-25 on the sizing of commit b4c4af6 (74 s) gave:
+``tclsh study/drive_crossings.tcl -jobs 3 -fresh`` runs the ``quiescent`` and ``drive`` benches on the schematic line driver at two points of the operating range outside the locked corners. The run of 2026-12-25 on the sizing of commit b4c4af6 with the four-follower drive bench (33 s) gave:
 
 ==================================  ======  =========  ========  ===========  ============  =========  =============
 crossing                            I_Q uA  total uA   bias uA   out_low_v V  out_high_v V  ring_mv    held_gm_db dB
 ==================================  ======  =========  ========  ===========  ============  =========  =============
-ss, -40 C, 1.14 V, ``res_wcs``      65.4    97.5       11.7      0.039        1.084         7e-9       13.59
-ff, 125 C, 1.26 V, ``res_bcs``      183.7   263.3      27.6      0.067        1.190         2e-8       14.86
+ss, -40 C, 1.14 V, ``res_wcs``      65.4    97.5       11.7      0.039        1.084         8e-6       13.78
+ff, 125 C, 1.26 V, ``res_bcs``      183.7   263.3      27.6      0.067        1.190         2e-6       14.86
 ==================================  ======  =========  ========  ===========  ============  =========  =============
 
 The drive figures hold at both crossings. At ff, 125 C and 1.26 V, I_Q, the total and the bias current exceed 160, 220 and 20 uA, as the bias study found at 1.2 V (``doc/bias.rst``), and the miss is listed on ``signoff/pending``.
@@ -261,7 +261,7 @@ Sizing study
 
 ``make study`` runs ``study/sizing.tcl``. It sizes every point with ``mast size lv`` in its own folder under ``build/study/points``, one ngspice run at a time for each sizing (``-jobs 1``), and runs the stage loop bench and the stage drive bench on the point's schematic at tt, slow_hot and fast_cold. The tables below are written to ``build/study/tables.rst`` and the figures to ``doc/figures``. A point whose arguments, tool and tables are unchanged is reused. ``-fresh`` clears the study's own files under ``build/study`` and leaves the folders of other studies there. Every table and figure of this section comes from one run of ``tclsh study/sizing.tcl -jobs 5 -fresh`` on 2026-12-25, which sized 153 points (28 of them refused) and ran 900 bench decks in 5302 s on 5 cores, 722 s of it in the sizing.
 
-The line driver's point is alpha 0.5, n 15, gamma 3, ``-lout 0.35u``, ``-vov 0.12``, ``-lmirror 2u``, ``-vovm 0.25``, ``-cc 6p``, ``-rc 500``, ``-cascode 0.07``, ``-lcascode 1u``, ``-lift 0.11``, ``-rz 10k``, ``-cz 4p``, ``-ra 10k`` and ``-ca 4p``. Each sweep changes one argument of it. The extremes are taken over the three corners, and for the drive bench over the six held levels as well.
+The line driver's point is alpha 0.5, n 15, gamma 3, ``-lout 0.35u``, ``-vov 0.12``, ``-lmirror 2u``, ``-vovm 0.25``, ``-cc 6p``, ``-rc 500``, ``-cascode 0.07``, ``-lcascode 1u``, ``-lift 0.11``, ``-rz 10k``, ``-cz 4p``, ``-ra 10k`` and ``-ca 4p``. Each sweep changes one argument of it. The extremes are taken over the three corners, and for the drive bench over the six held levels as well. The run used the stage drive bench with six followers (0.2, 0.3, 0.9, 0.95, 1.0 and 1.05 V) read 2.5 to 3 us after the pulse, before the drive benches were cut to four followers and 1.5 us for CI time.
 
 =========================  ===================================================================
 column                     meaning

@@ -118,3 +118,12 @@ proc write_tsv {path header rows} {
     foreach row $rows {lappend lines [join $row \t]}
     mast::write_file $path [join $lines \n]\n
 }
+
+# models, temperature, supply and netlist of a bench deck; a seed picks the kit's mismatch sections
+proc bench_header {process res temp vdd netlist {seed ""}} {
+    set sections [expr {$seed eq "" ? "" : "_mismatch"}]
+    set lines [list ".lib cornerMOSlv.lib mos_$process$sections" ".lib cornerRES.lib $res$sections"]
+    if {$seed ne ""} {lappend lines ".option seed=$seed"}
+    lappend lines ".temp $temp" ".param vdd=$vdd" ".include [file normalize $netlist]"
+    return $lines
+}

@@ -21,8 +21,7 @@ set started [clock milliseconds]
 set folders {}
 dict for {name crossing} $crossings {
     dict with crossing {}
-    set header [list ".lib cornerMOSlv.lib mos_$process" ".lib cornerRES.lib $res" ".temp $temp" \
-        ".param vdd=$vdd" ".include [file normalize $netlist]"]
+    set header [bench_header $process $res $temp $vdd $netlist]
     foreach bench $benches {
         set folder [file join $study ${name}_$bench]
         mast::prepare_run $folder [mast::bench::deck benches/$bench.sp $header build]

@@ -45,8 +45,7 @@ dict for {name point} $points {
     for {set seed 1} {$seed <= $samples} {incr seed} {
         set folder [file join $study ${name}_$seed]
         if {[file exists [file join $folder run.log]]} continue
-        set header [list ".lib cornerMOSlv.lib mos_${process}_mismatch" ".lib cornerRES.lib res_${res}_mismatch" \
-            ".option seed=$seed" ".temp $temp" ".param vdd=$vdd" ".include [file normalize $netlist]"]
+        set header [bench_header $process res_$res $temp $vdd $netlist $seed]
         mast::prepare_run $folder [string map {{tran 0.2n 1.52u 0 0.2n} {tran 0.2n 3.02u 0 0.2n}} \
             [mast::bench::deck benches/drive.sp $header build]]
         lappend folders $folder

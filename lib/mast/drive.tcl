@@ -11,20 +11,7 @@ namespace eval mast::drive {
 # phase, the gain there in dB
 proc mast::drive::margins {rows} {
     set points [mast::loop::unwrap $rows]
-    set crossings 0
-    set last ""
-    for {set index 1} {$index < [llength $points]} {incr index} {
-        lassign [lindex $points [expr {$index - 1}]] f0 m0 p0
-        lassign [lindex $points $index] f1 m1 p1
-        set d0 [expr {20 * log10(max($m0, 1e-300))}]
-        set d1 [expr {20 * log10(max($m1, 1e-300))}]
-        if {($d0 > 0) != ($d1 > 0)} {
-            incr crossings
-            set share [expr {$d0 / ($d0 - $d1)}]
-            set last [list $index [expr {10 ** (log10($f0) + $share * (log10($f1) - log10($f0)))}] \
-                [expr {$p0 + $share * ($p1 - $p0)}]]
-        }
-    }
+    lassign [mast::loop::crossings $points] crossings last
     set result [dict create crossings $crossings margins {}]
     if {$last eq ""} {return $result}
     lassign $last start ugf phase

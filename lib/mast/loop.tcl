@@ -59,27 +59,34 @@ proc mast::loop::unwrap {rows} {
     return $result
 }
 
-# unity-gain crossings, the margin at the last one, the gain margin where the phase next
-# reaches -180 degrees; a crossing is interpolated in log frequency and in dB
-proc mast::loop::margins {rows} {
-    set points [unwrap $rows]
-    set crossings 0
-    set result [dict create gain_db [expr {20 * log10(max([lindex $points 0 1], 1e-300))}]]
-    set crossing ""
+# unity-gain crossings of unwrapped points, and the last one as its index, frequency and phase;
+# a crossing is interpolated in log frequency and in dB
+proc mast::loop::crossings {points} {
+    set count 0
+    set last ""
     for {set index 1} {$index < [llength $points]} {incr index} {
         lassign [lindex $points [expr {$index - 1}]] f0 m0 p0
         lassign [lindex $points $index] f1 m1 p1
         set d0 [expr {20 * log10(max($m0, 1e-300))}]
         set d1 [expr {20 * log10(max($m1, 1e-300))}]
         if {($d0 > 0) != ($d1 > 0)} {
-            incr crossings
+            incr count
             set share [expr {$d0 / ($d0 - $d1)}]
-            set crossing [list $index \
+            set last [list $index \
                 [expr {10 ** (log10($f0) + $share * (log10($f1) - log10($f0)))}] \
                 [expr {$p0 + $share * ($p1 - $p0)}]]
         }
     }
-    dict set result crossings $crossings
+    return [list $count $last]
+}
+
+# unity-gain crossings, the margin at the last one, the gain margin where the phase next
+# reaches -180 degrees
+proc mast::loop::margins {rows} {
+    set points [unwrap $rows]
+    set result [dict create gain_db [expr {20 * log10(max([lindex $points 0 1], 1e-300))}]]
+    lassign [crossings $points] count crossing
+    dict set result crossings $count
     if {$crossing eq ""} {return $result}
     lassign $crossing start frequency phase
     dict set result ugf $frequency
