@@ -127,3 +127,13 @@ proc bench_header {process res temp vdd netlist {seed ""}} {
     lappend lines ".temp $temp" ".param vdd=$vdd" ".include [file normalize $netlist]"
     return $lines
 }
+
+# a study's netlist must exist; -fresh empties its folder, and the clock starts
+proc study_start {name netlist study fresh} {
+    if {![file exists $netlist]} {
+        puts stderr "$name: $netlist is missing, run make size first"
+        exit 2
+    }
+    if {$fresh} {file delete -force $study}
+    set ::started [clock milliseconds]
+}

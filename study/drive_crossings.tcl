@@ -11,12 +11,7 @@ set benches {quiescent drive}
 set study build/study/drive_crossings
 set netlist build/size/line_driver.spice
 
-if {![file exists $netlist]} {
-    puts stderr "drive crossings: $netlist is missing, run make size first"
-    exit 2
-}
-if {$fresh} {file delete -force $study}
-set started [clock milliseconds]
+study_start "drive crossings" $netlist $study $fresh
 
 set folders {}
 dict for {name crossing} $crossings {

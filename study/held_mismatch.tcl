@@ -32,12 +32,7 @@ if {![regexp -line {^tran 0.2n 1.52u 0 0.2n$} [mast::read_file benches/drive.sp]
     exit 2
 }
 set mast::drive::kick_span 3e-6
-if {![file exists $netlist]} {
-    puts stderr "held mismatch study: $netlist is missing, run make size first"
-    exit 2
-}
-if {$fresh} {file delete -force $study}
-set started [clock milliseconds]
+study_start "held mismatch study" $netlist $study $fresh
 
 set folders {}
 dict for {name point} $points {
