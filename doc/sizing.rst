@@ -71,7 +71,7 @@ lag                     phase of G_Mout(f_u) against its DC value: the mirror no
 
 The first term of g_A is the adaptive load: MPD near the edge of triode has a large gds, and its drain node divides the current between MP4 and MPD's own output conductance. With the damping RCs, 1/RZ is added to g_B and 1/RA to g_A for the poles and f_u, because each resistor loads its node above 1/(2 pi R C). G_Mout at DC sees no RC, and the tool prints and writes both (``gmout`` near f_u and ``gmout_dc``).
 
-The stability rule is that the lag stays within 40 degrees at every corner. It was set on a calibration grid of stages without the release of node B, in which every point within the rule kept a margin of at least 39 degrees in the loop broken at the stage output, while points beyond it fell to 2.4 degrees. On the line driver's topology (narrow MN4, lift and damping RC) the same grid keeps only 29.2 degrees within the rule (sizing study below), so there the rule is a first screen and the stage loop bench decides. The tool prints f_A, f_B, the mirror node pole f_M, G_Mout, f_u and the lag at tt, slow_hot and fast_cold, then one verdict line, for example::
+The stability rule is that the lag stays within 40 degrees at every corner. It was set on a calibration grid of stages without the release of node B, in which every point within the rule kept a margin of at least 39 degrees in the loop broken at the stage output, while points beyond it fell to 2.4 degrees. On the line driver's topology (narrow MN4, lift and damping RCs) the same grid keeps only 7.9 degrees within the rule (sizing study below), so there the rule is a first screen and the stage loop bench decides. The tool prints f_A, f_B, the mirror node pole f_M, G_Mout, f_u and the lag at tt, slow_hot and fast_cold, then one verdict line, for example::
 
    stability: the mirror poles take 37.4 degrees at G_Mout/(2 pi C_L) at fast_cold, the rule allows 40; the follower is expected to settle at 50 pF without a load resistor
 
@@ -259,9 +259,9 @@ The first swing check, before the closure, is a first-order estimate from the ta
 Sizing study
 ------------
 
-``make study`` runs ``study/sizing.tcl``. It sizes every point with ``mast size lv`` in its own folder under ``build/study/points``, one ngspice run at a time for each sizing (``-jobs 1``), and runs the stage loop bench and the stage drive bench on the point's schematic at tt, slow_hot and fast_cold. The tables below are written to ``build/study/tables.rst`` and the figures to ``doc/figures``. A point whose arguments, tool and tables are unchanged is reused. ``-fresh`` clears the study's own files under ``build/study`` and leaves the folders of other studies there. Every table and figure of this section comes from one run of ``tclsh study/sizing.tcl -jobs 5 -fresh`` on 2026-12-25, which sized 153 points (28 of them refused) and ran 900 bench decks in 5302 s on 5 cores, 722 s of it in the sizing.
+``make study`` runs ``study/sizing.tcl``. It sizes every point with ``mast size lv`` in its own folder under ``build/study/points``, one ngspice run at a time for each sizing (``-jobs 1``), and runs the stage loop bench and the stage drive bench on the point's schematic at tt, slow_hot and fast_cold. The tables below are written to ``build/study/tables.rst`` and the figures to ``doc/figures``. A point whose arguments, tool and tables are unchanged is reused. ``-fresh`` clears the study's own files under ``build/study`` and leaves the folders of other studies there. Every table and figure of this section comes from one run of ``tclsh study/sizing.tcl -jobs 5 -fresh`` on 2026-12-25, which sized 153 points (28 of them refused) and ran 900 bench decks in 2406 s on 5 cores, 518 s of it in the sizing.
 
-The line driver's point is alpha 0.5, n 15, gamma 3, ``-lout 0.35u``, ``-vov 0.12``, ``-lmirror 2u``, ``-vovm 0.25``, ``-cc 6p``, ``-rc 500``, ``-cascode 0.07``, ``-lcascode 1u``, ``-lift 0.11``, ``-rz 10k``, ``-cz 4p``, ``-ra 10k`` and ``-ca 4p``. Each sweep changes one argument of it. The extremes are taken over the three corners, and for the drive bench over the six held levels as well. The run used the stage drive bench with six followers (0.2, 0.3, 0.9, 0.95, 1.0 and 1.05 V) read 2.5 to 3 us after the pulse, before the drive benches were cut to four followers and 1.5 us for CI time.
+The line driver's point is alpha 0.5, n 15, gamma 3, ``-lout 0.35u``, ``-vov 0.12``, ``-lmirror 2u``, ``-vovm 0.25``, ``-cc 6p``, ``-rc 500``, ``-cascode 0.07``, ``-lcascode 1u``, ``-lift 0.11``, ``-rz 10k``, ``-cz 4p``, ``-ra 10k`` and ``-ca 4p``. Each sweep changes one argument of it. The extremes are taken over the three corners, and for the drive bench over the four held levels as well.
 
 =========================  ===================================================================
 column                     meaning
@@ -287,7 +287,7 @@ lowest out_high            worst ``out_high_v`` of the stage drive bench
 
 A refused point gives the check that refused it, with the release ratio or MND's VDS where that check refused it.
 
-The chosen point meets every stretch row of ``ab_stage`` at the three corners. Its outer margin is 82.8 to 85.0 degrees and its local margin 50.2 to 58.8 degrees, least at slow_hot. The 10 mV step and every kicked follower settle, and their rings lie at the floor of the transient near 1e-8 mV. The least held margin is 14.14 dB at fast_cold with ``out`` held at 1.0 V, and 14.20 and 15.10 dB at tt and slow_hot. The swept output reaches 0.040 to 0.070 V and 1.117 to 1.152 V. The least release ratio is 1.50 at fast_cold, and MND sits at 88.8 mV there with the tool's VBN. The VBN of the MN4 copy lies 30 mV lower at fast_cold, where MND sits at 67.1 mV, and at 50.9 mV with VBN 3 sigma lower still, which gives 112.1 uA of I_Q. Sigma is 0.056, of which the VBN path gives 0.013 (8.5 mV of VBN sigma).
+The chosen point meets every stretch row of ``ab_stage`` at the three corners. Its outer margin is 82.8 to 85.0 degrees and its local margin 50.2 to 58.8 degrees, least at slow_hot. The 10 mV step settles, and every kicked follower recovers within about 0.15 us. From 1 to 1.5 us after the pulse the followers at 0.2 and 0.3 V still read up to 5.4e-6 mV, the tail of a recovery that does not oscillate, and those at 0.95 and 1.0 V under 2e-7 mV. The least held margin is 14.14 dB at fast_cold with ``out`` held at 1.0 V, and 14.20 and 15.10 dB at tt and slow_hot. The swept output reaches 0.040 to 0.070 V and 1.117 to 1.152 V. The least release ratio is 1.50 at fast_cold, and MND sits at 88.8 mV there with the tool's VBN. The VBN of the MN4 copy lies 30 mV lower at fast_cold, where MND sits at 67.1 mV, and at 50.9 mV with VBN 3 sigma lower still, which gives 112.1 uA of I_Q. Sigma is 0.056, of which the VBN path gives 0.013 (8.5 mV of VBN sigma).
 
 The figure below shows the followers held at 0.3 V and 0.95 V at tt after the pulse of 0.62 pC. At the chosen point both settle within about 0.15 us. Without the RC on node A the follower at 0.95 V rings at 46.9 MHz with a Q of 4.7 and a held margin of 4.75 dB. Without both RCs the follower at 0.3 V grows into an oscillation of 104 mV peak to peak near 49 MHz, and at slow_hot into one of 140 mV near 42 MHz.
 
@@ -350,7 +350,7 @@ The stability rule was first set on a calibration grid of stages with MN4 as wid
    12  2.070               0.401     0.391   14.59      1.00         0.054  0.989              812         1.51                 86.9                    13.9             5.51           84.1            52.5                  0.000                   0.000                    12.93               0.070                1.116
    15  2.131               0.321     0.314   13.76      1.00         0.056  0.990              799         1.50                 88.8                    12.9             5.70           82.8            50.2                  0.000                   0.000                    14.14               0.070                1.117
    20  2.199               0.241     0.217   12.93      1.00         0.061  1.032              816         1.37                 90.6                    16.8             6.29           79.4            39.5                  0.000                   0.000                    12.01               0.071                1.131
-   25  2.243               0.192     0.167   12.42      1.00         0.068  1.036              828         1.31                 92.8                    18.2             6.73           75.3            32.1                  0.000                   0.000                    11.98               0.072                1.131
+   25  2.243               0.192     0.167   12.42      1.00         0.068  1.036              828         1.31                 92.8                    18.2             6.73           75.3            32.1                  0.000                   0.001                    11.98               0.072                1.131
    50  refused, MN4 width  -         -       -          -            -      -                  -           -                    -                       -                -              -               -                     -                       -                        -                   -                    -
    ==  ==================  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ==================  ===================  ===================
 
@@ -487,7 +487,7 @@ The stability rule was first set on a calibration grid of stages with MN4 as wid
    ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===============================  ===================  ===================
    point     Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)               highest out_low (V)  lowest out_high (V)
    ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===============================  ===================  ===================
-   tutorial  4.465  0.254     0.203   13.06      2.50         0.050  1.010              595         1.44                 76.8                    149.1            0.03           -               -22.6                 862.748                 119.940                  none at tt, slow_hot, fast_cold  0.097                1.127
+   tutorial  4.465  0.254     0.203   13.06      2.50         0.050  1.010              595         1.44                 76.8                    149.1            0.03           -               -22.6                 862.748                 120.006                  none at tt, slow_hot, fast_cold  0.097                1.127
    ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ===============================  ===================  ===================
 
 .. table:: Chosen point without the damping RCs (-rz 0, -cz 0, -ra 0, -ca 0)
@@ -495,7 +495,7 @@ The stability rule was first set on a calibration grid of stages with MN4 as wid
    ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ====================  ===================  ===================
    point     Q_B    Q_C pred  Q_C op  Q_D x 1e3  1/(2 alpha)  sigma  swing limit (Vpp)  area (um2)  least release ratio  MND VDS fast_cold (mV)  worst lag (deg)  worst f_a/f_u  least PM (deg)  least local PM (deg)  largest step ring (mV)  largest drive ring (mV)  least held GM (dB)    highest out_low (V)  lowest out_high (V)
    ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ====================  ===================  ===================
-   undamped  2.131  0.321     0.314   13.76      1.00         0.056  0.990              103         1.50                 88.8                    57.4             1.15           87.4            25.5                  0.000                   140.029                  none at tt, slow_hot  0.070                1.117
+   undamped  2.131  0.321     0.314   13.76      1.00         0.056  0.990              103         1.50                 88.8                    57.4             1.15           87.4            25.5                  0.000                   140.028                  none at tt, slow_hot  0.070                1.117
    ========  =====  ========  ======  =========  ===========  =====  =================  ==========  ===================  ======================  ===============  =============  ==============  ====================  ======================  =======================  ====================  ===================  ===================
 
 .. table:: Chosen point without the RC on node A (-ra 0, -ca 0)
@@ -508,17 +508,17 @@ The stability rule was first set on a calibration grid of stages with MN4 as wid
 
 .. table:: Largest drive ring (mV) at each held level over the three corners, and the least held margin
 
-   ========================  ========  ========  ========  ========  ========  ========  ===============================  ======
-   point                     0.2 V     0.3 V     0.9 V     0.95 V    1 V       1.05 V    least held GM (dB)               at (V)
-   ========================  ========  ========  ========  ========  ========  ========  ===============================  ======
-   chosen point              4.54e-09  9.73e-09  1.94e-09  1.44e-08  1.27e-08  6.74e-09  14.14                            1
-   alpha 0.2                 1.23e-08  1.22e-08  6.56e-09  1.35e-08  2.05e-08  2.3e-09   5.71                             0.95
-   alpha 0.3                 7.94e-09  7.93e-09  1.16e-08  1.16e-08  1.39e-08  8.24e-09  9.13                             1
-   lmirror 4u                1.06e-08  6.68e-09  2e-08     2.39e-08  9.06e-09  4.96e-09  7.89                             1
-   tutorial point            5.45e-06  120       52.2      48.4      4.42e-06  1.03e-07  none at tt, slow_hot, fast_cold  -
-   without both RCs          113       140       7.62e-10  2.83e-08  9.26e-09  4.86e-09  none at tt, slow_hot             -
-   without the RC on node A  8.17e-09  2.73e-09  3.27e-08  1.15e-09  3e-08     1.01e-09  4.75                             0.95
-   ========================  ========  ========  ========  ========  ========  ========  ===============================  ======
+   ========================  ========  ========  ========  ========  ===============================  ======
+   point                     0.2 V     0.3 V     0.95 V    1 V       least held GM (dB)               at (V)
+   ========================  ========  ========  ========  ========  ===============================  ======
+   chosen point              5.01e-06  5.42e-06  3.78e-08  1.9e-07   14.14                            1
+   alpha 0.2                 4.16e-06  3.79e-06  4.92e-08  1.04e-07  5.71                             0.95
+   alpha 0.3                 4.44e-06  4.43e-06  4.83e-08  1.55e-07  9.13                             1
+   lmirror 4u                4.93e-06  5.36e-06  3.41e-08  1.36e-07  7.89                             1
+   tutorial point            0.0384    120       47.1      0.0411    none at tt, slow_hot, fast_cold  -
+   without both RCs          113       140       8.69e-08  7.65e-08  none at tt, slow_hot             -
+   without the RC on node A  2.18e-06  1.19e-06  1.16e-07  8.61e-08  4.75                             0.95
+   ========================  ========  ========  ========  ========  ===============================  ======
 
 .. table:: Least PM (deg) of the Miller network at the chosen sizing, cc down and rc (ohm) across
 
@@ -572,7 +572,7 @@ The stability rule was first set on a calibration grid of stages with MN4 as wid
 Line driver sizing
 ------------------
 
-``make size`` runs ``mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.1 -lift 0.13 -rz 10k -cz 4p``. Alpha, n, gamma, the lengths and the Miller network were chosen by the sizing study below. The cascode ratio, the lift and the damping RC were chosen for the release of node B from runs of the line driver's schematic made outside the project on 2026-12-25 (MN4 of 0.2 to 0.42 um with VBN raised by 0 to 120 mV, series RC networks of 2 to 20 kohm with 0.1 to 6 pF, and lifts of 0.11, 0.12 and 0.13 V through ``mast size lv`` and ``mast size bias``). A lift of 0.11 V left MND at 51.8 mV at fast_cold with the generator, against the floor of 50 mV, and 0.13 V leaves 62.6 mV with a least release ratio of 1.77. The tables of this section come from the ``make size`` run of that day with these arguments.
+``make size`` runs ``mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.5 -n 15 -gamma 3 -lout 0.35u -lmirror 2u -vov 0.12 -vovm 0.25 -cc 6p -rc 500 -cascode 0.07 -lcascode 1u -lift 0.11 -rz 10k -cz 4p -ra 10k -ca 4p``. Alpha, n, gamma, the lengths and the Miller network were chosen by the sizing study below. The damping RC of node B was chosen for the release of node B on the stage of commit c13d236 (MN4 at 0.21 um by 0.35 um), from runs of the line driver's schematic made outside the project on 2026-12-25 (MN4 of 0.2 to 0.42 um with VBN raised by 0 to 120 mV, series RC networks of 2 to 20 kohm with 0.1 to 6 pF, and lifts of 0.11, 0.12 and 0.13 V through ``mast size lv`` and ``mast size bias``). The RC on node A and MN4's length of 1 um came with design review R22 and R23. The W/L ratio of 0.07 and the lift of 0.11 V were then taken from ``mast size lv`` runs on a grid of ``-cascode`` 0.06, 0.07 and 0.08, ``-lcascode`` 0.7 and 1 um and ``-lift`` 0.11 and 0.13 V on 2026-12-25, outside ``make study``. Among the points whose least release ratio stays at 1.5 or more, it gives the least I_Q at fast_cold with VBN 3 sigma low (112.1 uA, ratio 1.50). Three points with a ratio of 1.31 to 1.36 reached 108.7 to 110.6 uA, and ``-cascode 0.08 -lcascode 1u -lift 0.13`` was refused at a ratio of 1.22. The figures below are from the ``make size`` of 2026-12-25 with these arguments.
 
 ======  ============  ===========  ========  ====
 device  model         W            L         ng
@@ -581,49 +581,50 @@ MNO     sg13_lv_nmos  31.5 um      0.35 um   15
 MPO     sg13_lv_pmos  109.5 um     0.35 um   30
 MND     sg13_lv_nmos  2.1 um       0.35 um   1
 MPD     sg13_lv_pmos  7.3 um       0.35 um   2
-MN4     sg13_lv_nmos  0.21 um      0.35 um   1
+MN4     sg13_lv_nmos  0.42 um      1 um      1
 MP4     sg13_lv_pmos  7.3 um       0.35 um   2
-M1-M3   sg13_lv_nmos  1.64 um      2 um      2
+M1-M3   sg13_lv_nmos  1.66 um      2 um      2
 MI      sg13_lv_pmos  25.86 um     0.35 um   6
-MB1     sg13_lv_pmos  3.56 um      2 um      1
-MB2     sg13_lv_pmos  10.68 um     2 um      3
-RZ      rppd          0.5 um       19.42 um
-MC      sg13_lv_nmos  18.11 um     18.11 um  1
+MB1     sg13_lv_pmos  3.58 um      2 um      1
+MB2     sg13_lv_pmos  10.74 um     2 um      3
+RZ, RA  rppd          0.5 um       19.42 um
+MC1-4   sg13_lv_nmos  9.06 um      9.06 um   1
+MCA1-4  sg13_lv_pmos  9.33 um      9.33 um   1
 ======  ============  ===========  ========  ====
 
-I_B closed at 8.21 uA in 2 operating points. IB1 is 4.10 uA and IB2 12.31 uA, and VBN and VBP are 0.600 V and 0.639 V at tt.
+I_B closed at 8.29 uA in 2 operating points. IB1 is 4.14 uA and IB2 12.43 uA, and VBN and VBP are 0.581 V and 0.638 V at tt. MND's VDS and dI_Q/dVBN below are read at the VBN of the MN4 copy, which is the tool's VBN at tt, 44 mV above it at slow_hot and 30 mV below it at fast_cold.
 
-=========  ======  =======  =======  ========  ======  ======  =====  ===========  ============
-corner     VBN V   VBP V    I_Q uA   I_DR uA   n_N     n_P     M2/M1  MND VDS mV   dI_Q/dVBN
-                                                                                   uA/mV
-=========  ======  =======  =======  ========  ======  ======  =====  ===========  ============
-tt         0.600   0.639    100.0    31.2      28.0    18.1    1.050  74.4         -0.129
-slow_hot   0.623   0.614    101.4    32.0      32.0    17.2    1.033  63.5         -0.160
-fast_cold  0.568   0.682    102.5    30.7      26.0    19.2    1.075  86.5         -0.091
-=========  ======  =======  =======  ========  ======  ======  =====  ===========  ============
+=========  ======  =======  =======  ========  ======  ======  =====  ===========  ============  ============
+corner     VBN V   VBP V    I_Q uA   I_DR uA   n_N     n_P     M2/M1  MND VDS mV   dI_Q/dVBN     I_Q at -3
+                                                                      at the copy  uA/mV         sigma uA
+=========  ======  =======  =======  ========  ======  ======  =====  ===========  ============  ============
+tt         0.581   0.638    100.0    31.4      27.4    18.1    1.051  79.2         -0.126        103.7
+slow_hot   0.604   0.614    101.4    32.2      31.2    17.2    1.033  89.1         -0.101        98.9
+fast_cold  0.549   0.681    103.2    30.9      25.9    19.2    1.076  67.1         -0.168        112.1
+=========  ======  =======  =======  ========  ======  ======  =====  ===========  ============  ============
 
-The predictions use n_eff = 2/(1/n_N + 1/n_P). Q_B is 2.13, Q_C 0.318 and Q_D 13.7e-3, against 2.02, 0.467 and 15.3e-3 at n. Q_C read from the operating point is 0.312. The estimate of sigma(I_Q)/I_Q is 0.064, of which the mirrors and driver pairs give 0.055 and the VBN path 0.032 (20.3 mV of VBN sigma from MN4 and its copy in ``bias_gen``, at slow_hot).
+The predictions use n_eff = 2/(1/n_N + 1/n_P). Q_B is 2.13, Q_C 0.321 and Q_D 13.8e-3, against 2.02, 0.467 and 15.3e-3 at n. Q_C read from the operating point is 0.314. The estimate of sigma(I_Q)/I_Q is 0.056, of which the mirrors and driver pairs give 0.055 and the VBN path 0.013 (8.5 mV of VBN sigma from MN4 and its copy in ``bias_gen``, at fast_cold). With the tool's own VBN, MND sits at 88.8 mV at fast_cold, above its floor of 50 mV.
 
 =============  ======  =======  =======  =====  ========  ==========  ==========
 point          VBN V   IB2 uA   MN4 uA   ratio  node B V  B free V    A free V
 =============  ======  =======  =======  =====  ========  ==========  ==========
-tt             0.600   12.34    6.79     1.82   0.577     1.105       0.122
-slow_hot       0.623   12.29    5.33     2.31   0.642     1.124       0.219
-fast_cold      0.568   12.40    8.54     1.45   0.529     1.065       0.078
-ss_cold_low    0.656   12.23    5.21     2.35   0.643     1.084       0.085
+tt             0.581   12.46    6.64     1.88   0.577     1.116       0.121
+slow_hot       0.604   12.41    5.09     2.44   0.642     1.133       0.217
+fast_cold      0.549   12.52    8.34     1.50   0.529     1.088       0.078
+ss_cold_low    0.637   12.35    6.69     1.85   0.643     1.067       0.084
 =============  ======  =======  =======  =====  ========  ==========  ==========
 
-``mast size bias`` repeats the check with the generator at code 8 (``doc/bias.rst``). The replica's VBN lies 75 mV above the tool's target at slow_hot and 26 mV below it at fast_cold, and the generator's IB2 falls to 7.9 uA at ss_cold_low, where the tool's ideal bias keeps 12.2 uA. The least ratio there is 1.77 (fast_cold), with 1.80 at tt, 1.88 at slow_hot and 1.79 at ss_cold_low. The swing limit from the released nodes is 0.989 Vpp at slow_hot and 1.058 Vpp at tt. The DC transfer of the ``drive`` bench on the extracted line driver (``signoff run`` of 2026-12-25) reaches 0.053 to 1.131 V at tt and 0.078 to 1.101 V at slow_hot into 500 ohm to 0.6 V. The swing about mid-supply that both ends allow, twice the lesser distance from 0.6 V, is 1.061 Vpp at tt and 1.002 Vpp at slow_hot, so the estimate lies 0.3 % and 1.3 % below the bench. The landed sizing, whose node B did not let go, had an estimate of 0.94 Vpp at slow_hot against an ``out_low_v`` of 0.394 V at tt, a swing of 0.41 Vpp (R14).
+``mast size bias`` repeats the check with the generator at code 8 (``doc/bias.rst``). The replica's VBN lies 58 mV above the tool's target at slow_hot and 23 mV below it at fast_cold, and the generator's IB2 falls to 8.0 uA at ss_cold_low, where the tool's ideal bias keeps 12.3 uA. The least ratio there is 1.78 (ss_cold_low), with 1.86 at tt, 1.98 at slow_hot and 1.78 at fast_cold. The swing limit from the released nodes is 0.990 Vpp at slow_hot and 1.058 Vpp at tt.
 
 =========  =======  =======  =======  =========  =========  =======  ========
 corner     f_A MHz  f_B MHz  f_M MHz  G_Mout mS  at DC mS   f_u MHz  lag deg
 =========  =======  =======  =======  =========  =========  =======  ========
-tt         42.9     276.4    120.9    6.07       10.66      19.3     25.9
-slow_hot   39.9     243.1    94.3     4.58       10.79      14.6     23.0
-fast_cold  45.0     304.7    142.5    7.72       11.34      24.6     29.7
+tt         93.8     278.4    120.6    3.91       10.48      12.5     10.8
+slow_hot   93.9     241.7    94.1     2.85       10.88      9.1      9.2
+fast_cold  92.8     305.0    142.4    5.12       11.36      16.3     12.9
 =========  =======  =======  =======  =========  =========  =======  ========
 
-The worst lag is 29.7 degrees at fast_cold, inside the rule of 40. On this topology the rule does not hold the local margin (sizing study below), and the stage loop bench decides. These are the figures of ``benches/stage_loop.sp`` on the schematic with ideal bias and the benches' 5 uA first stage, run through the bench runner of the study on 2026-12-25 for each network, all with ``-lift 0.11``:
+The worst lag is 12.9 degrees at fast_cold, inside the rule of 40. RA's 1/RA doubles node A's conductance near f_u, which lifts f_A and lowers G_Mout there. On this topology the rule does not hold the local margin (sizing study below), and the stage loop bench decides. The RC on node B was chosen earlier, on the stage of commit c13d236 (MN4 at 0.21 um by 0.35 um, no RC on node A). These are the figures of ``benches/stage_loop.sp`` on that stage's schematic with ideal bias and the benches' 5 uA first stage, run through the bench runner of the study on 2026-12-25 for each network, all with ``-lift 0.11``:
 
 ============================  ===============  ===============  ===============
 network                       tt PM / local    slow_hot         fast_cold
