@@ -275,6 +275,28 @@ test bias-4.20 {a VBN target 9 mV over the replica's VGS is refused, 11 mV over 
     list $under [regexp {leaves the MN4 replica no source voltage} $message] $over
 } -result {1 1 0}
 
+# the replica's resistor from a simulated op: the copy forced to its target carries alpha I_B, so
+# the source voltage over that current is the resistor (hand: drop / current), and a target whose
+# drop lands under 10 mV is refused through the same op; the copy's VGS is found again at a drop
+# near 10 mV, because body effect moves it with the source voltage
+test bias-4.22 {the replica's resistor is its simulated source drop over its current, and a drop under 10 mV is refused} -body {
+    set mn4 {w 0.42e-6 l 1e-6 ng 1}
+    set current 4.144e-6
+    set folder [scratch bias-replica-op]
+    set resistance [mast::replica_resistance $mn4 $current 0.5807 [file join $folder a]]
+    set drop [expr {$resistance * $current}]
+    set vgs [expr {0.5807 - $drop}]
+    foreach pass {b c} {
+        set target [expr {$vgs + 0.01}]
+        set vgs [expr {$target - [mast::replica_resistance $mn4 $current $target [file join $folder $pass]] * $current}]
+    }
+    set under [catch {mast::replica_resistance $mn4 $current [expr {$vgs + 0.008}] [file join $folder under]} message]
+    set over [catch {mast::replica_resistance $mn4 $current [expr {$vgs + 0.012}] [file join $folder over]}]
+    puts [format "bias-4.22 replica resistor %.1f ohm, drop %.4f V, VGS near 10 mV of drop %.4f V" $resistance $drop $vgs]
+    list [expr {$drop > 0.01 && $drop < 0.2}] [expr {abs($resistance / [dict get $param replica_resistance] - 1) < 0.01}] \
+        $under [regexp {leaves the MN4 replica no source voltage} $message] $over
+} -result {1 1 1 1 0}
+
 test bias-4.21 {a stage netlist without its MN4 line is refused before any run} -body {
     set build [bias_build no-mn4]
     set path [file join $build size ab_stage.spice]
