@@ -2,6 +2,7 @@ line_driver into 500 ohm, output limits, and followers held near each limit, kic
 .include $ROOT/build/size/miller.spice
 .model clamp d is=1e-15
 .param kick=200u
+.option klu
 
 * every copy at trim code 8
 vdd vdd 0 {vdd}

@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
-# post step of a bench: tclsh benches/post.tcl loop|drive|startup [RUN_FOLDER]; the folder
+# post step of a bench: tclsh benches/post.tcl loop|drive|startup|thd [RUN_FOLDER]; the folder
 # defaults to signoff's SIGNOFF_DIR
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require mast
 
-set steps {loop mast::loop::post drive mast::drive::post startup mast::startup::post}
+set steps {loop mast::loop::post drive mast::drive::post startup mast::startup::post thd mast::thd::post}
 lassign $argv step folder
 if {![dict exists $steps $step]} {
     puts stderr "post: name a step ([join [dict keys $steps] {, }]), got '$step'"

@@ -3,6 +3,7 @@ ab_stage with ideal bias into 500 ohm, output limits, and followers held near ea
 .include $ROOT/build/size/miller.spice
 .model clamp d is=1e-15
 .param kick=200u
+.option klu
 
 * ideal bias; every copy has a reference of its own for the IB mirror, because a shared one
 * would couple the followers that the ac runs probe at once

@@ -1,4 +1,4 @@
-ab_stage follower at 50 pF without a load resistor, loop gain by Tian's probe and a closed-loop step
+ab_stage follower at 50 pF without a load resistor, loop gain by Tian's probe, the closed-loop gain and a closed-loop step
 .include $ROOT/build/size/ab_stage_bias.spice
 .include $ROOT/build/size/miller.spice
 
@@ -14,7 +14,7 @@ iref vbm 0 {ib_ref}
 * first stage as in the stage bench, fed with fb - ref because the stage inverts
 .model clamp d is=1e-15
 vmid mid 0 {vdd/2}
-vstep ref mid dc 0 pwl(0 0 0.2u 0 0.201u 10m)
+vstep ref mid dc 0 ac 0 pwl(0 0 0.2u 0 0.201u 10m)
 bota 0 in i = 5u * tanh(100u * (v(fb) - v(ref)) / 5u)
 rota in mid 1meg
 dtop in vdd clamp
@@ -46,6 +46,12 @@ ac dec 100 10 1g
 alter vlocal ac = 0
 alter ilocal ac = 1
 ac dec 100 10 1g
+alter ilocal ac = 0
+
+* closed-loop gain from ref, for the margin's second reading
+alter vstep ac = 1
+ac dec 100 10 1g
+alter vstep ac = 0
 
 * Tian's loop gain with a = driven side, b = loaded side of the probe:
 * T = -(Tv i + 1 + i) / (Tv (1 + i) + i + 2), Tv = -v(a)/v(b) under voltage injection and
@@ -56,8 +62,10 @@ let loop_gain = -(tv_loop * i_loop + 1 + i_loop) / (tv_loop * (1 + i_loop) + i_l
 let tv_local = -ac3.v(outd) / ac3.v(out)
 let i_local = ac4.i(vlocal)
 let local_gain = -(tv_local * i_local + 1 + i_local) / (tv_local * (1 + i_local) + i_local + 2)
+let closed_gain = ac5.v(out)
 wrdata loop.txt loop_gain
 wrdata local.txt local_gain
+wrdata closed.txt closed_gain
 
 tran 1n 3.2u
 wrdata step.txt v(out)

@@ -80,6 +80,21 @@ proc step_rows {{high 0.0} {low 0.0}} {
     return $rows
 }
 
+# the closed-loop gain T/(1 + T) of loop gain rows, or -T/(1 - T) for the loop with its sign swapped
+proc closed_rows {rows {sign 1}} {
+    set result {}
+    foreach row $rows {
+        lassign $row f real imaginary
+        set real [expr {$sign * $real}]
+        set imaginary [expr {$sign * $imaginary}]
+        set denominator [expr {(1 + $real) ** 2 + $imaginary ** 2}]
+        lappend result [list $f \
+            [expr {$sign * ($real * (1 + $real) + $imaginary ** 2) / $denominator}] \
+            [expr {$sign * $imaginary / $denominator}]]
+    }
+    return $result
+}
+
 # a run folder made here, in which each text replaces its file and an empty text deletes it
 set hand_loop [two_pole_rows 1000 2e3 3e6]
 
@@ -89,6 +104,7 @@ proc hand_folder {name {step {}} {texts {}}} {
     set folder [scratch $name]
     write_rows [file join $folder loop.txt] $hand_loop
     write_rows [file join $folder local.txt] $hand_loop
+    write_rows [file join $folder closed.txt] [closed_rows $hand_loop]
     write_rows [file join $folder step.txt] $step
     dict for {file text} $texts {
         set path [file join $folder $file]
@@ -153,6 +169,10 @@ test loop-2.2 {unity crossing within 0.5 % and low-frequency gain within 0.01 dB
         [near [dict get $two_pole_figures gain_db] [dict get $ideal gain_db] 0.01]
 } -result {1 1}
 
+test loop-2.4 {the closed-loop gain of the two-pole loop gives its margin within 1 degree} -body {
+    near [dict get $two_pole_figures pm_closed_deg] [dict get $ideal pm] 1.0
+} -result 1
+
 test loop-2.3 {the two-pole loop settles within the step window} -body {
     expr {[dict get $two_pole_figures ring_mv] < 1}
 } -result 1
@@ -188,6 +208,9 @@ foreach {id name texts pattern} [list \
     4.4 {nine rows in loop.txt} [dict create loop.txt [join $short_rows \n]] {holds 9 rows} \
     4.5 {falling frequencies} [dict create loop.txt [join $falling_rows \n]] {do not rise} \
     4.6 {a 0.5 us step} [dict create step.txt [join $brief_step \n]] {shorter than its} \
+    4.11 {closed.txt missing} {closed.txt {}} {closed.txt is missing} \
+    4.12 {a closed-loop sweep short of the crossing} [dict create closed.txt [join $short_rows \n]] {holds 9 rows} \
+    4.13 {a closed-loop sweep that ends below the crossing} [dict create closed.txt [join [lrange $falling_rows 0 end] \n]] {do not rise} \
 ] {
     test loop-$id "refused: $name" -body {
         set folder [hand_folder loop-fault-$id {} $texts]
@@ -285,5 +308,58 @@ test loop-5.6 {a ring of 1.001 mV withholds the margin, 0.999 mV gives it} -body
         [format %.4f [dict get $below ring_mv]] \
         [near [dict get $below pm_deg] [dict get [two_pole_margin 1000 2e3 3e6] pm] 0.1]
 } -result {1.0010 0 0.9990 1}
+
+# second reading of the margin from the closed-loop gain
+test loop-6.1 {the closed-loop gain of the hand loop gives its margin within 0.1 degree} -body {
+    set figures [mast::loop::figures [hand_folder loop-closed]]
+    list [near [dict get $figures pm_closed_deg] [dict get [two_pole_margin 1000 2e3 3e6] pm] 0.1] \
+        [near [dict get $figures pm_closed_deg] [dict get $figures pm_deg] 0.1]
+} -result {1 1}
+
+test loop-6.2 {the closed-loop gain of the loop with its sign swapped is 50 degrees off or gives none} -body {
+    set folder [hand_folder loop-closed-swapped {} \
+        [dict create closed.txt [join [lmap row [closed_rows $hand_loop -1] {join $row { }}] \n]]]
+    set figures [mast::loop::figures $folder]
+    expr {![dict exists $figures pm_closed_deg]
+        || abs([dict get $figures pm_closed_deg] - [dict get $figures pm_deg]) > 50}
+} -result 1
+
+test loop-6.3 {a closed-loop gain under 1/2 at the crossing gives no second margin} -body {
+    set rows [lmap row [closed_rows $hand_loop] {list [lindex $row 0] [expr {0.45 * [lindex $row 1]}] [expr {0.45 * [lindex $row 2]}]}]
+    set figures [mast::loop::figures [hand_folder loop-closed-low {} \
+        [dict create closed.txt [join [lmap row $rows {join $row { }}] \n]]]]
+    list [dict exists $figures pm_closed_deg] [dict exists $figures pm_deg]
+} -result {0 1}
+
+test loop-6.4 {a sweep that ends below the crossing is refused} -body {
+    set rows [lrange [closed_rows $hand_loop] 0 500]
+    set folder [hand_folder loop-closed-end {} [dict create closed.txt [join [lmap row $rows {join $row { }}] \n]]]
+    lassign [failure {mast::loop::figures $folder}] code errorcode message
+    list $code $errorcode [regexp {does not reach} $message]
+} -result {1 {MAST 2} 1}
+
+# the line driver's loop bench on schematics
+set line_bench [file join $repo benches loop.sp]
+set line_cases [file join $repo tests cases line_driver]
+set tutorial_line [file join $line_cases tutorial]
+
+foreach corner {tt slow_hot fast_cold} id {7.1 7.2 7.3} {
+    test loop-$id "the tutorial's default sizing as a line driver prints no margin at $corner" -body {
+        set figures [mast::bench::loop $line_bench $tutorial_line $corner [scratch loop-line-tutorial-$corner] \
+            [file join $tutorial_line line_driver.spice]]
+        puts [format "loop-%s ring %.1f mV, %d crossings" $id [dict get $figures ring_mv] [dict get $figures crossings]]
+        list [dict exists $figures pm_deg] [expr {[dict get $figures ring_mv] > 1}]
+    } -result {0 1}
+}
+
+test loop-7.4 {the line driver at tt: one crossing, a settled step, and the closed-loop gain's margin within 2 degrees} -body {
+    set figures [mast::bench::loop $line_bench $line_cases tt [scratch loop-line-tt] \
+        [file join $line_cases 34227b0.spice]]
+    puts [format "loop-7.4 pm %.2f deg, from the closed-loop gain %.2f deg, ugf %.3f MHz, gain %.1f dB, ring %.3g mV" \
+        [dict get $figures pm_deg] [dict get $figures pm_closed_deg] [dict get $figures ugf_mhz] \
+        [dict get $figures gain_db] [dict get $figures ring_mv]]
+    list [dict get $figures crossings] [expr {[dict get $figures ring_mv] < 1}] \
+        [near [dict get $figures pm_closed_deg] [dict get $figures pm_deg] 2.0]
+} -result {1 1 1}
 
 cleanupTests

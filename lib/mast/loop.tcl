@@ -129,15 +129,41 @@ proc mast::loop::ring {rows {window ""}} {
     return [expr {$high - $low}]
 }
 
-# figures of a run folder that holds loop.txt, local.txt and step.txt
+# the margin that the closed-loop gain A/(1 + A) gives at the loop's unity-gain frequency, where
+# |1 + T| = 2 sin(pm/2); none where |A/(1 + A)| there is under 1/2
+proc mast::loop::closed_margin {rows ugf} {
+    set pi [expr {acos(-1)}]
+    set last_frequency -1
+    for {set index 1} {$index < [llength $rows]} {incr index} {
+        lassign [lindex $rows [expr {$index - 1}]] f0 r0 i0
+        lassign [lindex $rows $index] f1 r1 i1
+        if {$f0 <= $last_frequency || $f1 <= $f0} {mast::fail 2 "closed-loop frequencies do not rise at $f1 Hz"}
+        set last_frequency $f0
+        if {$ugf < $f0 || $ugf > $f1} continue
+        set share [expr {(log10($ugf) - log10($f0)) / (log10($f1) - log10($f0))}]
+        set d0 [expr {20 * log10(max(hypot($r0, $i0), 1e-300))}]
+        set d1 [expr {20 * log10(max(hypot($r1, $i1), 1e-300))}]
+        set gain [expr {10 ** (($d0 + $share * ($d1 - $d0)) / 20)}]
+        if {$gain < 0.5} {return ""}
+        return [expr {2 * asin(1 / (2 * $gain)) * 180 / $pi}]
+    }
+    mast::fail 2 "the closed-loop sweep does not reach [format %.4g $ugf] Hz"
+}
+
+# figures of a run folder that holds loop.txt, local.txt, closed.txt and step.txt
 proc mast::loop::figures {folder} {
     variable ring_limit_mv
     set loop [margins [read_rows [file join $folder loop.txt] 3 10]]
     set local [margins [read_rows [file join $folder local.txt] 3 10]]
+    set closed [read_rows [file join $folder closed.txt] 3 10]
     set ring_mv [expr {1e3 * [ring [read_rows [file join $folder step.txt] 2 10]]}]
 
     set result [dict create crossings [dict get $loop crossings] gain_db [dict get $loop gain_db] ring_mv $ring_mv]
-    if {[dict exists $loop ugf]} {dict set result ugf_mhz [expr {[dict get $loop ugf] / 1e6}]}
+    if {[dict exists $loop ugf]} {
+        dict set result ugf_mhz [expr {[dict get $loop ugf] / 1e6}]
+        set margin [closed_margin $closed [dict get $loop ugf]]
+        if {$margin ne ""} {dict set result pm_closed_deg $margin}
+    }
     if {[dict exists $loop gm_db]} {dict set result gm_db [dict get $loop gm_db]}
     if {[dict get $loop crossings] == 1 && $ring_mv < $ring_limit_mv} {
         dict set result pm_deg [dict get $loop pm]
