@@ -4,6 +4,7 @@ line_driver start-up from supply ramps of 1 us and 1 ms
 * op gives the quiescent figure while the transient starts from 0 V.
 .include $ROOT/build/size/miller.spice
 .model clamp d is=1e-15
+.option klu
 .param tfast=1u tslow=1m
 
 xfast infast outfast vddofast vddfast vddbfast 0 code3fast 0 0 0 line_driver

@@ -60,3 +60,33 @@ schematic, thd-5     tt         -69.26    -70.84    -75.69    -69.26      0.3994
 ===================  =========  ========  ========  ========  ==========  =========
 
 The extracted rows come from ``signoff sim signoff/line_driver.toml thd`` on 2026-12-25 with the layout of commit 34227b0. The waveform at slow_hot is a clean sine from 0.40 to 0.80 V, and the same in each of the four periods. Its error against the reference shows the kink of the crossover between MNO and MPO near each downward zero crossing.
+
+Swing bench
+-----------
+
+``benches/swing.tcl`` is a command bench, because its runs depend on each other. signoff starts it once a corner from the project's root with the corner's header and the extracted netlist, and it writes every deck into a folder of its own under the corner's run folder (``lib/mast/swing.tcl``). Each deck holds the follower of the THD bench with 500 ohm in parallel with 50 pF, driven by a 10 kHz sine about mid-supply, with ``reltol=1e-5`` and KLU.
+
+The amplitude search runs at most six short transients, each of three periods with the FFT over the last one in 2^11 samples at one sample a step. It measures 0.8 and 1.0 Vpp of input first, then brackets THD = -40 dB below the supply's peak to peak, and narrows the bracket by regula falsi on THD in dB. THD stays near -70 dB until the output clips and then rises by tens of dB within 50 mVpp, so every run that moves one end of the bracket halves the other end's distance from -40 dB. The amplitude found is the greatest measured at or under -40 dB. At that amplitude one full transient with the THD bench's window (2^13 samples over four periods after two of settling) gives ``swing_vpp``, twice the output fundamental, and ``thd_at_swing_db``. No ``swing_vpp`` is printed when the search can't bracket -40 dB or when the full FFT reads above it.
+
+Two windows of 10 us with a maximum step of 1 ns are then run at the amplitude found, each starting from its operating point 6 us before a negative or a positive output peak (design review R17). Their first 2 us are left out, a least-squares polynomial of fourth order is taken out of the rest, and the residual less its centred 1 us average gives the ripple above about 1 MHz. ``hf_ripple_mv`` is the larger peak to peak of the two windows. A 1 us average passes a 59 MHz ripple whole (a 1 mV ripple on a synthetic peak reads 1.001 mV) but also lets through part of the few hundred kilohertz in the edge by which the output leaves a clipped peak, so near -40 dB the figure reads that edge as well as any ringing. The stretch row ``hf_ripple`` asks for under 1 mV.
+
+=====================  ====================================================================
+figure                 meaning
+=====================  ====================================================================
+``search_runs``        short transients of the search
+``swing_vpp``          twice the output fundamental of the full FFT at the amplitude found
+``thd_at_swing_db``    THD of the full FFT there
+``hf_ripple_mv``       larger ripple of the two windows
+=====================  ====================================================================
+
+=========  ===========  =============  ===============  ==============  ==============
+corner     swing Vpp    THD there dB   input Vpp found  bracket above   hf_ripple mV
+=========  ===========  =============  ===============  ==============  ==============
+tt         1.069        -48.14         1.0711           1.0988          0.113
+slow_hot   1.020        -41.96         1.0238           1.0389          0.068
+fast_cold  1.116        -40.05         1.1192           1.1204          0.918
+=========  ===========  =============  ===============  ==============  ==============
+
+The figures come from ``signoff sim signoff/line_driver.toml swing`` on the extracted netlist on 2026-12-25 (layout of commit 34227b0), six search runs at each corner and 3 min 14 s for the three corners on three cores. At tt the search ended with 2.6 % between the ends of its bracket, so ``swing_vpp`` there lies up to that much under the crossing. At fast_cold the full transient shows the output flat at 1.14 V for about 10 us of each period, while the negative peak at 0.04 V stays round. The negative window at fast_cold carries no ringing, only the bend near 8 us where the output leaves its lowest level.
+
+On the schematic at tt (``tests/swing.test``) the search ends at 1.1102 Vpp of input with -40.20 dB and ``swing_vpp`` of 1.1066 Vpp. With the first stage's limit doubled the same search gives 1.1069 Vpp, 0.02 % more (design review R15), while ``hf_ripple_mv`` moves from 1.23 to 1.34 mV, because the edge it reads follows the first stage's recovery from its clamp.

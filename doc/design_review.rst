@@ -3,9 +3,9 @@ Design review findings
 
 The line driver was reviewed before any design work and again on its first landed stage. The design review of the line-driver plan found ten faults in the plan (R1 to R10) and three in the first landed ``ab_stage`` (R11 to R13). Every fix is written into the line driver's architecture, and none changed a limit of the specification. A second review, made by reading the plan and the specification without simulation, found three cases in the benches and the crossings study. A review of the landed drive fix ran the netlists of commit c13d236 at the worst corners and found two more faults (R22, R23), and a race between KLayout runs (R21) was found in CI.
 
-The fixes that belong to ``mast`` itself are built and tested. These are the closed operating point, the stability rule with the chosen sizing, the stage's own loop bench, the order of the SDI headroom and rating checks, the sizing of the bias generator, the resistor check of the layout, and the fault entries against the tool's own tests. The bias generator, the ``line_driver`` cell and its ``quiescent`` and ``startup`` benches are built, and their rows are met on the extracted line driver (``doc/bias.rst``, section Extracted line driver). The other ``line_driver`` benches are not built yet, and the findings that need them stay open on ``signoff/pending``.
+The fixes that belong to ``mast`` itself are built and tested. These are the closed operating point, the stability rule with the chosen sizing, the stage's own loop bench, the order of the SDI headroom and rating checks, the sizing of the bias generator, the resistor check of the layout, and the fault entries against the tool's own tests. The bias generator, the ``line_driver`` cell and its ``quiescent``, ``startup``, ``drive``, ``loop``, ``thd`` and ``swing`` benches are built. The rows of ``quiescent`` and ``startup`` are met on the extracted line driver (Bias generator, section Extracted line driver), and so are ``pm``, ``thd`` and ``swing`` (Benches of the line driver). The ``gmout``, ``qf``, ``mc`` and ``trim`` benches are not built yet, and the findings that need them stay open on ``signoff/pending``.
 
-Equation, section and table numbers refer to "Design guidelines of CMOS class-AB output stages: a tutorial". A test id names a test in ``tests/*.test``. A fault names an entry of ``signoff/line_driver.toml``, whose command runs the named tests, or ``make size``, on a copy of the tree with the patch applied.
+Equation, section and table numbers refer to "Design guidelines of CMOS class-AB output stages: a tutorial". A test id names a test in ``tests/*.test``. A fault names an entry of ``signoff/line_driver.toml``, whose command runs the named tests or ``make size``, or whose build makes the line driver, on a copy of the tree with the patch applied.
 
 Findings on the plan
 --------------------
@@ -35,38 +35,52 @@ R2    A K = 4 beta multiplier on ``rhigh`` (about     high      The bias generat
                                                                                                                 220 uA. The finding stays open under
                                                                                                                 ``brief:crossings`` only.
 R3    Halving the width of MNO moves I_Q by only a    high      The expected misses of ``spec:iq_out`` and      Fault ``mno_w_halved`` runs ``tests/size.test``
-      third. Half of n_N gives 67 uA from 100 uA                ``spec:swing`` are kept and listed with the     size-3.1 on the patched copy. The spec entries
-      (runs gave 62 to 96 uA over the corners), all             figures reached, and an entry against           (``iq_out``, ``swing``, ``qc_agreement``) come
-      inside 60 to 160 uA, and the halved MNO still             ``spec:qc_agreement`` is added (Q_C near 0.45,  with the ``line_driver`` benches and stay open.
-      meets the swing.                                          a 40 % miss). The tool is tested for            The hand figure is given below the table.
-                                                                W_MNO/W_MND = n in the emitted netlist. The
-                                                                design is not weakened to catch the fault.
+      third. Half of n_N gives 67 uA from 100 uA                ``spec:swing`` are kept and listed with the     size-3.1 on the patched copy, and
+      (runs gave 62 to 96 uA over the corners), all             figures reached. An entry against               ``mno_w_halved_sizing`` shows ``make size``
+      inside 60 to 160 uA, and the halved MNO still             ``spec:qc_agreement`` (Q_C near 0.45, a 40 %    refusing MNO halved in the netlist of
+      meets the swing.                                          miss) is to come with the ``qf`` bench. The     ``mast size lv``. Faults ``mno_w_halved_iq`` and
+                                                                tool is tested for W_MNO/W_MND = n in the       ``mno_w_halved_swing`` build the line driver with
+                                                                emitted netlist, and a patch that halves MNO    MNO halved, which still meets rows ``iq_out`` and
+                                                                after every check of ``mast size bias``         ``swing``, so neither entry is caught (section
+                                                                carries the fault into the built line driver.   Planted faults). The entry against
+                                                                The design is not weakened to catch the fault.  ``qc_agreement`` stays open. The hand figure is
+                                                                                                                given below the table.
 R4    A patch to the VBN rule of ``mast size lv``     high      ``mast size lv`` writes the VBN and VBP         Fault ``vbn_off`` runs ``tests/equations.test``
       changed only the printed value, because VBN is            targets to ``line_driver.param``, and           equations-22a.1 on the patched copy.
       made by the replica in ``bias_gen``. Through              ``mast size bias`` sizes the replicas MRN and   ``tests/bias.test`` bias-2.1 shows that a VBN
       the replica, a VBN one VDSsat low gives about             MRP, through their feeds MP3 and MN3, until     target 20 mV higher moves the built VBN by 20 mV
       145 uA at tt and is caught only near slow_hot.            VBN and VBP lie within 2 mV of them. The        within 2 mV. The patched ``mast size lv`` refuses
-                                                                tool's test of equation (22a) is planted as a   to size with exit 3, because its bias-room check
-                                                                fault command.                                  (``tests/size.test`` size-7.1) finds MND without
-                                                                                                                drain voltage. No design is built from it, so no
-                                                                                                                spec row can show the fault. Fault
-                                                                                                                ``vbn_off_sizing`` runs ``make size`` on the
-                                                                                                                patched copy and must print "leaves MND no drain
-                                                                                                                voltage", and the miss is listed as
+                                                                tool's test of equation (22a) is planted as a   to size with exit 3, because MND sits at a VDS of
+                                                                fault command.                                  39.6 mV at fast_cold, under its floor of 50 mV. No
+                                                                                                                design is built from it, so no spec row can show
+                                                                                                                the fault. Fault ``vbn_off_sizing`` runs ``make
+                                                                                                                size`` on the patched copy and must print "below
+                                                                                                                the floor of 50 mV", and the miss is listed as
                                                                                                                 ``miss:vbn-off-spec``.
-R5    With ``out`` held at 0.6 V, G_Mout fell by      high      Measured Q_B is to follow equation (1) with     ``tests/size.test`` size-9.1 (predicted poles and
-      3 dB at 8.7 MHz (55 Mrad/s), because gm_MPD               the DC G_Mout of a ``gmout`` bench, and         G_Mout at tt within 20 % of an ac run of the
+R5    With ``out`` held at 0.6 V, G_Mout fell by 3    high      Measured Q_B is to follow equation (1) with     ``tests/size.test`` size-9.1 (predicted poles and
+      dB at 8.7 MHz (55 Mrad/s), because gm_MPD                 the DC G_Mout of a ``gmout`` bench, and         G_Mout at tt within 20 % of an ac run of the
       drives the gate of the 143 um MPO, while                  ``qb_loop`` is to be printed beside ``qb``.     stage), and the stage's own loop bench with rows
       G_Mout/C_L is 916 Mrad/s. Q_B taken from the              ``mast size lv`` predicts the driver-node and   ``stage_pm``, ``stage_ring`` and
-      loop's second pole is about 0.5 against the               mirror poles and G_Mout at every corner, and    ``stage_pm_local``. The ``gmout`` and ``loop``
-      4.35 predicted.                                           the Miller network of 6 pF and 500 ohm leaves   benches on ``line_driver`` are not built, so rows
-                                                                a unity-gain frequency of 2.2 MHz, well below   ``pm`` and ``qb_agreement`` stay open.
-                                                                them.
-R6    ``linearize`` over a 4-period window returns    high      Exactly 2^N samples are taken, with the vector  A test of the FFT lines on an ideal source with
-      4097 points and ``fft`` pads them to 8192. A              cut if needed. The bench prints no figure       known harmonics, which must read -60 and -70 dB
-      test sine with HD2 at -60 dB and HD3 at -70 dB            unless bin 4 lies at the test frequency within  within 0.5 dB. It comes with the ``thd`` bench,
-      read +269 dB and +1.6 dB, and -59.9 dB and                0.1 % and the spectrum has 2^(N-1) + 1 points.  which is not built, so the finding stays open.
-      -69.9 dB only with exactly 4096 points.                   It is not built yet.
+      loop's second pole is about 0.5 against the               mirror poles and G_Mout at every corner, and    ``stage_pm_local``. The ``loop`` bench on
+      4.35 predicted.                                           the Miller network of 6 pF and 500 ohm leaves   ``line_driver`` meets row ``pm`` (R11). The
+                                                                a unity-gain frequency of 2.8 to 2.9 MHz,       ``gmout`` bench is not built, so row
+                                                                below them.                                     ``qb_agreement`` stays open.
+R6    ``linearize`` over a 4-period window returns    high      Exactly 2^N samples are taken, with the vector  ``tests/thd.test`` thd-1.1 to thd-1.4 run the
+      4097 points and ``fft`` pads them to 8192. A              cut if needed. The bench prints no figure       bench's own control lines on sine sources with HD2
+      test sine with HD2 at -60 dB and HD3 at -70 dB            unless bin 4 lies at the test frequency within  at -60 dB and HD3 at -70 dB, which read -60.000
+      read +269 dB and +1.6 dB, and -59.9 dB and                0.1 % and the spectrum has 2^(N-1) + 1 points.  and -70.000 dB. thd-2.1 to thd-2.8 refuse 2^N + 1
+      -69.9 dB only with exactly 4096 points.                   ``benches/thd.sp`` takes 2^13 samples over      samples and a spectrum one point short, give no
+                                                                four periods after two of settling, and its     figure for a source 0.101 % off the window and a
+                                                                post step (``lib/mast/thd.tcl``) cuts a window  figure for 0.099 %, and hold the limits of the
+                                                                that ``linearize`` returns one sample long and  grid and the sample count. thd-3.x refuse missing
+                                                                holds both checks.                              and garbled files, thd-4.x hold the amplitude and
+                                                                                                                bins against hand values, and thd-5.1 holds the
+                                                                                                                FFT within 1 dB of ngspice's ``fourier`` on the
+                                                                                                                schematic at tt (-69.26 dB from both). Row ``thd``
+                                                                                                                is met with -69.20, -65.01 and -75.32 dB at tt,
+                                                                                                                slow_hot and fast_cold
+                                                                                                                (``signoff sim signoff/line_driver.toml thd`` on
+                                                                                                                the extracted netlist, 2026-12-25). Closed.
 R7    XSPICE ``d_dff`` cells change state only on     high      ``trim`` is a transient that shifts each code   The ``trim`` bench, which must give a ratio of
       clock edges in a transient. In an op every                in with four clock edges, waits for settling    code 15 to code 0 near 1.86 with every step
       code sees the register's initial state, so                and averages I(vddo) over a window. It is not   positive, and row ``trim_step``. Neither is built,
@@ -93,7 +107,7 @@ R10   A PSP transient of about 140 devices cost       medium    A budget for eac
       2 cores.                                                  and the 400-sample Monte Carlo outside CI.
 ====  ==============================================  ========  ==============================================  ==================================================
 
-The hand figure of R3 follows from the closed loop, in which I_NO = I_PO and I_ND + I_PD = 2 alpha I_B, so I_Q = 2 alpha I_B/(1/n_P + 1/n_N). With n_P = n_N = n this is n alpha I_B. With n_N = n/2 it becomes 2 alpha I_B/(3/n), two thirds of that, so 100 uA falls to 67 uA.
+The hand figure of R3 follows from the closed loop, in which I_NO = I_PO and I_ND + I_PD = 2 alpha I_B, so I_Q = 2 alpha I_B/(1/n_P + 1/n_N). With n_P = n_N = n this is n alpha I_B. With n_N = n/2 it becomes 2 alpha I_B/(3/n), two thirds of that, so 100 uA falls to 67 uA. The built line driver with MNO halved keeps 0.73 to 0.76 of its I_Q over the corners (section Planted faults), more than the two thirds of the hand figure.
 
 Findings on the first landed stage
 ----------------------------------
@@ -109,19 +123,36 @@ R11   The stage oscillates inside its own Miller      high      ``mast size lv``
       as predicted) lie far below G_Mout/(2 pi C_L)             (Sizing of the low-voltage stage, section       size-9.1 (predicted poles against an ac run).
       (51 MHz), and the follower oscillated with                Mirror poles and stability). The sizing study   ``tests/loop.test`` loop-1.1 to loop-1.6 (the
       every Miller network tried.                               chose alpha 0.5, n 15, gamma 3 and L = 0.35 um  landed netlist rings by 176 to 684 mV at three
-                                                                for the output pair and its drivers.            corners and prints no ``pm_deg``). The stretch
-                                                                                                                rows ``stage_pm``, ``stage_ring`` and
+                                                                for the output pair and its drivers.            corners and prints no ``pm_deg``) and loop-7.1 to
+                                                                                                                loop-7.3 (the tutorial's default sizing built as a
+                                                                                                                line driver rings by 767, 827 and 667 mV at tt,
+                                                                                                                slow_hot and fast_cold and prints no ``pm_deg``).
+                                                                                                                The stretch rows ``stage_pm``, ``stage_ring`` and
                                                                                                                 ``stage_pm_local`` are met after extraction. Row
-                                                                                                                ``pm`` on ``line_driver`` stays open.
+                                                                                                                ``pm`` is met on the extracted line driver with
+                                                                                                                83.89, 80.03 and 87.02 deg, one crossing at each
+                                                                                                                corner and a ring under 1e-7 mV
+                                                                                                                (``signoff sim signoff/line_driver.toml loop``,
+                                                                                                                2026-12-25, layout of commit 34227b0). Closed.
 R12   A phase margin read from an ac run passes an    high      ``benches/stage_loop.sp`` unwraps the phase,    ``tests/loop.test`` loop-1.1 to loop-1.6 on the
       unstable loop. The landed stage with the                  reads the margin at the last unity-gain         landed netlist, loop-2.1 to loop-2.3 against the
-      tutorial's network (2 pF, 60 ohm) crosses                 crossing, counts the crossings and runs a       hand calculation of a two-pole loop within
-      unity once, and its unwrapped phase there                 10 mV closed-loop step in the same deck.        1 degree, loop-3.1 on the same loop with a
-      gives a margin that means nothing while the               ``pm_deg`` is printed only for one crossing     right-half-plane pole pair, loop-4.0 to loop-4.10
-      follower oscillates.                                      and a ring under 1 mV over the last             on missing and garbled output and refused decks,
-                                                                microsecond.                                    and loop-5.1 to loop-5.6 on the procedures. Fault
-                                                                                                                ``pm_without_step`` runs ``tests/loop.test`` with
-                                                                                                                the step check removed.
+      tutorial's network (2 pF, 60 ohm) crosses                 crossing, counts the crossings and runs a 10    hand calculation of a two-pole loop within 1
+      unity once, and its unwrapped phase there                 mV closed-loop step in the same deck.           degree, loop-3.1 on the same loop with a
+      gives a margin that means nothing while the               ``pm_deg`` is printed only for one crossing     right-half-plane pole pair, loop-4.0 to loop-4.13
+      follower oscillates.                                      and a ring under 1 mV over the last             on missing and garbled output, refused decks and a
+                                                                microsecond. ``benches/loop.sp`` does the same  missing or short ``closed.txt``, and loop-5.1 to
+                                                                on ``line_driver`` and reads the margin a       loop-5.6 on the procedures. loop-6.1 to loop-6.4
+                                                                second time from the closed-loop gain           hold the closed-loop gain's margin of the hand
+                                                                (``pm_closed_deg``).                            loop within 0.1 degree, read a loop of the wrong
+                                                                                                                sign more than 50 degrees off, give no second
+                                                                                                                margin for a gain under 1/2 and refuse a sweep
+                                                                                                                that ends short. loop-7.1 to loop-7.3 run
+                                                                                                                ``benches/loop.sp`` on the tutorial's sizing
+                                                                                                                (R11), and loop-7.4 on the schematic of the
+                                                                                                                present line driver at tt gives one crossing, a
+                                                                                                                settled step and 84.04 deg from both readings.
+                                                                                                                Fault ``pm_without_step`` runs ``tests/loop.test``
+                                                                                                                with the step check removed.
 R13   signoff's LVS does not compare the bodies of    medium    ``mast layout`` reads every ``rppd`` body of    ``tests/layout.test`` layout-4.1 to layout-4.11,
       resistors. A bias resistor drawn with half its            ``bias_gen`` and ``ab_stage`` (RZ) back from    among them layout-4.4 (a body 0.95 % long passes),
       squares passes LVS and doubles the beta                   the GDS, also inside ``line_driver``, and       layout-4.5 (a body 1.05 % long fails on length and
@@ -135,35 +166,48 @@ R13   signoff's LVS does not compare the bodies of    medium    ``mast layout`` 
 Planted faults
 --------------
 
-The faults below stand for R3, R4 and R12, for the exchange of IB1 and IB2 that the line driver's architecture lists among its planted faults, and for the removal of the start-up branch. Each patch under ``tests/faults/`` touches ``mast`` only, and each fault command runs the tool's own tests or ``make size``.
+The faults below stand for R3, R4 and R12, for the exchange of IB1 and IB2 that the line driver's architecture lists among its planted faults, and for the removal of the start-up branch. Each patch under ``tests/faults/`` touches ``mast`` only. A fault command runs the tool's own tests or ``make size``, and an entry without a command builds the line driver from the patched tool and must fail its spec row.
 
-The spec entries that the review asked for could not be shown. With ``ib_swapped`` or ``vbn_off`` applied, ``mast size lv`` refuses to size, so no design is built for a spec row to fail. Without its start-up branch, the extracted line driver still starts in 4.3 to 9.3 us against 100 us, because the K = 4 core leaves its zero-current state through its own subthreshold gain, so row ``startup`` can't fail either. Each of these faults is therefore caught by a command entry, and each miss is listed on ``signoff/pending``.
+Several spec entries that the review asked for could not be shown. With ``ib_swapped`` or ``vbn_off`` applied, ``mast size lv`` refuses to size, so no design is built for a spec row to fail. Without its start-up branch, the extracted line driver still starts in 4.3 to 9.3 us against 100 us, because the K = 4 core leaves its zero-current state through its own subthreshold gain, so row ``startup`` can't fail either. Each of these faults is therefore caught by a command entry, and each miss is listed on ``signoff/pending``. The entries of R3 through ``iq_out`` and ``swing`` do reach the built line driver, but it meets both rows, as R3 expects. They are kept and listed on ``signoff/pending`` as ``line_driver:faults:mno_w_halved_iq`` and ``line_driver:faults:mno_w_halved_swing``, and the fault itself is caught by size-3.1 and by MND's floor in ``make size``. The entry against ``qc_agreement`` waits for the ``qf`` bench (``brief:fault-mno-w-halved``).
 
-The ``signoff run signoff/line_driver.toml`` of 2026-12-25 that gave the figures of ``doc/bias.rst`` caught all nine fault entries. Its report names size-3.1, equations-22a, equations-23 and bias-5.1 for the four tool faults, ``loop.test`` for ``pm_without_step``, the two refusals of ``make size`` for ``ib_swapped_sizing`` and ``vbn_off_sizing``, and LVS and DRC of ``ab_stage`` for the layout faults ``out_short`` and ``cut_spacing``, which the table below leaves out.
+``tests/faults/mno_w_halved_built.patch`` makes ``mast size bias`` write MNO at half width into ``ab_stage.spice`` and ``line_driver.spice`` after every check, so the line driver built by ``make size && make layout`` carries it. On that copy, ``signoff sim`` of ``quiescent`` gives an I_Q of 75.7, 77.3 and 85.5 uA at tt, slow_hot and fast_cold, which is 0.75, 0.76 and 0.73 of the 101.5, 101.4 and 117.2 uA of the unpatched copy. ``signoff sim`` of ``swing`` gives 1.036, 0.946 and 1.067 Vpp, against 1.069, 1.020 and 1.116 Vpp unpatched (R14). ``tests/faults/mno_w_halved_netlist.patch`` halves MNO where ``mast size lv`` writes ``ab_stage.spice``, and ``make size`` on that copy stops in ``mast size bias`` at MND's VDS of 43.2 mV at fast_cold.
 
-=====================  =======  ================================  ==================================  ========================================
-fault                  finding  patch                             fault command runs                  spec entry through the built design
-=====================  =======  ================================  ==================================  ========================================
-``mno_w_halved``       R3       MNO drawn with half the width     ``tests/size.test`` size-3.1        ``iq_out`` and ``swing`` (expected
-                                that n times MND asks for                                             misses) and ``qc_agreement``, not added
-``vbn_off``            R4       VBN = VTn + VDSsat in             ``tests/equations.test``            none, no design is built
-                                ``mast size lv``                  equations-22a.1                     (``miss:vbn-off-spec``)
-``vbn_off_sizing``     R4       as ``vbn_off``                    ``make size``, which must print     none, as ``vbn_off``
-                                                                  "below the floor of 50 mV" (MND's
-                                                                  VDS at fast_cold, R18)
-``ib_swapped``         none     IB1 and IB2 mirror units          ``tests/equations.test``            ``qc`` can't be reached, no design is
-                                exchanged in ``mast size lv``     equations-23.1 to equations-23.5,   built (``miss:ib-swapped-spec``)
-                                                                  of which 23.4 and 23.5 check the
-                                                                  mirror units
-``ib_swapped_sizing``  none     as ``ib_swapped``                 ``make size``, which must print     none, as ``ib_swapped``
-                                                                  "operating point at tt did not
-                                                                  settle"
-``startup_removed``    none     MS1, MS2 and MS3 left out of      ``tests/bias.test`` bias-5.1        ``startup`` is still met
-                                ``bias_gen`` by                   (``-match bias-5.*``, must print    (``miss:startup-removed-spec``)
-                                ``mast size bias``                "==== bias-5.1")
-``pm_without_step``    R12      ``pm_deg`` printed without the    ``tests/loop.test``                 none, because the patch touches the loop
-                                step check                                                            bench's own procedure
-=====================  =======  ================================  ==================================  ========================================
+The ``signoff run signoff/line_driver.toml`` of 2026-12-25 that gave the figures of Bias generator, section Extracted line driver, caught all nine fault entries that the file then held. Its report names size-3.1, equations-22a, equations-23 and bias-5.1 for the four tool faults, ``loop.test`` for ``pm_without_step``, the two refusals of ``make size`` for ``ib_swapped_sizing`` and ``vbn_off_sizing``, and LVS and DRC of ``ab_stage`` for the layout faults ``out_short`` and ``cut_spacing``, which the table below leaves out.
+
+=======================  =======  ================================  ==================================  ========================================
+fault                    finding  patch                             fault command runs                  spec entry through the built design
+=======================  =======  ================================  ==================================  ========================================
+``mno_w_halved``         R3       MNO drawn with half the width     ``tests/size.test`` size-3.1        through ``mno_w_halved_iq`` and
+                                  that n times MND asks for                                             ``mno_w_halved_swing``, and
+                                                                                                        ``qc_agreement`` waits for the ``qf``
+                                                                                                        bench
+``mno_w_halved_sizing``  R3       MNO drawn at half width in the    ``make size``, which must print     none, no design is built
+                                  ``ab_stage.spice`` that           "below the floor of 50 mV" (MND's
+                                  ``mast size lv`` writes           VDS at fast_cold in
+                                                                    ``mast size bias``)
+``mno_w_halved_iq``      R3       MNO written at half width by      none, the line driver is built by   ``iq_out``, still met, so the entry is
+                                  ``mast size bias`` after every    ``make size && make layout``        not caught
+                                  check
+``mno_w_halved_swing``   R3       as ``mno_w_halved_iq``            none, as ``mno_w_halved_iq``        ``swing``, still met, so the entry is
+                                                                                                        not caught
+``vbn_off``              R4       VBN = VTn + VDSsat in             ``tests/equations.test``            none, no design is built
+                                  ``mast size lv``                  equations-22a.1                     (``miss:vbn-off-spec``)
+``vbn_off_sizing``       R4       as ``vbn_off``                    ``make size``, which must print     none, as ``vbn_off``
+                                                                    "below the floor of 50 mV" (MND's
+                                                                    VDS at fast_cold, R18)
+``ib_swapped``           none     IB1 and IB2 mirror units          ``tests/equations.test``            ``qc`` can't be reached, no design is
+                                  exchanged in ``mast size lv``     equations-23.1 to equations-23.5,   built (``miss:ib-swapped-spec``)
+                                                                    of which 23.4 and 23.5 check the
+                                                                    mirror units
+``ib_swapped_sizing``    none     as ``ib_swapped``                 ``make size``, which must print     none, as ``ib_swapped``
+                                                                    "operating point at tt did not
+                                                                    settle"
+``startup_removed``      none     MS1, MS2 and MS3 left out of      ``tests/bias.test`` bias-5.1        ``startup`` is still met
+                                  ``bias_gen`` by                   (``-match bias-5.*``, must print    (``miss:startup-removed-spec``)
+                                  ``mast size bias``                "==== bias-5.1")
+``pm_without_step``      R12      ``pm_deg`` printed without the    ``tests/loop.test``                 none, because the patch touches the loop
+                                  step check                                                            bench's own procedure
+=======================  =======  ================================  ==================================  ========================================
 
 Second review
 -------------
@@ -206,20 +250,33 @@ The review of the line driver's landing (R14, R15) and the review of the drive f
 id    severity  fix                                                         test or run
 ====  ========  ==========================================================  ==========================================================
 R14   high      MN4 at ``-cascode 0.1`` with ``-lift 0.13``; the release    ``tests/release.test`` release-1.x (either side of 1.3,
-                check refuses a ratio below 1.3, and the swing estimate     both orders), release-4.1 to release-4.3 (the line
-                takes the levels of the released nodes                      driver passes, the landed stage reads 0.749 at tt);
+                check refuses a ratio below 1.3, and the swing estimate     both orders), release-4.1 to release-4.3 (the line driver
+                takes the levels of the released nodes                      passes, the landed stage reads 0.749 at tt);
                                                                             ``tests/drive.test`` on the landed netlist reads
-                                                                            ``out_low_v`` of 0.394 V at tt; ``drive`` stretch rows
-R15   medium    clamp diodes on ``in`` and a 5 uA limit in every bench      every bench and ``tests/cases/size/follower.sp``; the
-                with a first stage                                          test of THD with the limit doubled comes with the
-                                                                            ``thd`` bench
+                                                                            ``out_low_v`` of 0.394 V at tt; ``drive`` stretch rows;
+                                                                            rows ``thd`` (R6) and ``swing`` are met at three corners
+                                                                            on the extracted line driver, the swing at 1.069, 1.020
+                                                                            and 1.116 Vpp from ``signoff sim`` of ``swing`` on
+                                                                            2026-12-25, and the step of the ``loop`` bench settles at
+                                                                            every corner (R11); the sizing's estimate reads 1.058 Vpp
+                                                                            at tt and 0.990 Vpp at slow_hot (Sizing of the low-voltage
+                                                                            stage, section Argument checks); swing-3.1 to swing-3.8
+                                                                            run the bench on the schematic at tt (1.1066 Vpp, within
+                                                                            10 % of the estimate)
+R15   medium    clamp diodes on ``in`` and a 5 uA limit in every bench      every bench and ``tests/cases/size/follower.sp``; with the
+                with a first stage                                          limit doubled on the schematic at tt, thd-5.2 moves
+                                                                            ``thd_db`` from -69.26 to -69.29 dB and swing-3.9 moves
+                                                                            ``swing_vpp`` from 1.1066 to 1.1069 Vpp
 R16   high      the release check runs at tt, slow_hot, fast_cold and ss    ``mast size bias`` gives a least ratio of 1.71 with the
                 at -40 C and 1.14 V, in ``mast size lv`` with the tool's    replica (``make size``, 2026-12-25); release-2.x on
                 VBN and in ``mast size bias`` with the replica's            garbled runs
-R17   high      a series RC of 10 kohm and 4 pF from node B to vss; the     ``tests/drive.test`` (a ringing netlist reads 117 mV
-                ``drive`` bench kicks followers held at 0.2 to 1.0 V        at 0.2 V, the damped one under 1e-7 mV); stretch
-                with 0.62 pC at most 0.2 ns a step                          rows ``drive_ring`` and ``drive_held_gm`` at three
-                                                                            corners
+R17   high      a series RC of 10 kohm and 4 pF from node B to vss; the     ``tests/drive.test`` (a ringing netlist reads 117 mV at
+                ``drive`` bench kicks followers held at 0.2 to 1.0 V with   0.2 V, the damped one under 1e-7 mV); stretch rows
+                0.62 pC at most 0.2 ns a step; the ``swing`` bench reads    ``drive_ring`` and ``drive_held_gm`` at three corners;
+                the ripple above 1 MHz in 10 us windows at 1 ns around      ``hf_ripple_mv`` reads 0.113, 0.068 and 0.918 mV at tt,
+                both output peaks at the swing found                        slow_hot and fast_cold in the run of R14, under the 1 mV
+                                                                            of stretch row ``hf_ripple``; swing-2.1 reads a 1 mV
+                                                                            ripple at 59 MHz on a peak as 1.001 mV
 R18   high      MND's VDS at fast_cold at least 50 mV, the VBN share of     release-1.4 (49.9 and 50.1 mV), release-4.4 (dI_Q/dVBN
                 sigma from dI_Q/dVBN at each corner, and VBN from a         against a follower), bias-4.17 (the floor with the
                 copy of MN4 over a resistor, so that it follows MN4 over    replica's VBN); 40 samples at tt and fast_cold
@@ -274,8 +331,8 @@ R22   With ``out`` held at 0.9 to 1.05 V, MPO sources 0.7 to      high      A se
                                                                             c13d236 with one sample (``-samples 1 -netlist
                                                                             tests/cases/drive/c13d236.spice``, four-follower
                                                                             bench) reads 6.53 mV at 0.95 V with ``res_wcs``.
-R23   The replica gives VBN 26 mV under its target at             high      MN4's W/L is 0.07 times MND's, on a length of 1 um (0.42 um
-      fast_cold, so MND sits at 64 mV and I_Q moves 0.21 uA per             by 1 um, ``-cascode 0.07 -lcascode 1u``), and its copy
+R23   The replica gives VBN 26 mV under its target at             high      MN4's W/L is 0.07 times MND's, on a length of 1 um (0.42
+      fast_cold, so MND sits at 64 mV and I_Q moves 0.21 uA per             um by 1 um, ``-cascode 0.07 -lcascode 1u``), and its copy
       mV of VBN, against the tool's 0.091 at its own VBN. Over              MRN follows, so the sigma of VBN falls from 20.3 to 8.5
       100 mismatch samples at fast_cold I_Q has a mean of 118.5             mV. ``-lift`` is 0.11 V, which keeps the least release
       uA and a sigma of 10.6 uA (mean + 3 sigma 150.4 uA), and              ratio at 1.50 (tool) and 1.78 (generator) and MND at
@@ -294,31 +351,31 @@ R23   The replica gives VBN 26 mV under its target at             high      MN4'
 Open findings
 -------------
 
-Every test that the review asks for R9, R12 and R13 exists, and the ``startup`` bench settles case 1 of the second review, so these findings are closed. R2 stays open under ``brief:crossings`` only. The spec entries of R4, of the exchange of IB1 and IB2 and of the removed start-up branch can't be shown, and their misses are listed under ``miss:*``. Every other finding stays open on the rows below. No row of ``signoff/pending`` holds R10.
+Every test that the review asks for R9, R12 and R13 exists, and the ``startup`` bench settles case 1 of the second review, so these findings are closed. The ``thd`` bench with its FFT tests closes R6, and row ``pm`` on the extracted line driver closes R11. R2 stays open under ``brief:crossings`` only. The spec entries of R4, of the exchange of IB1 and IB2 and of the removed start-up branch can't be shown, and their misses are listed under ``miss:*``. The entries of R3 through ``iq_out`` and ``swing`` reach the built line driver and are not caught, as R3 expects, so they stay listed under ``line_driver:faults:*``. Every other finding stays open on the rows below. No row of ``signoff/pending`` holds R10.
 
-=====================  ==================================================  ========================================
+=====================  ==================================================  ============================================
 finding                open part                                           row of signoff/pending
-=====================  ==================================================  ========================================
+=====================  ==================================================  ============================================
 R1                     rows ``qc_agreement`` and ``iq_out_mismatch`` on    ``line_driver:spec:qc_agreement``,
                        ``line_driver``                                     ``line_driver:spec:iq_out_mismatch``
 R2                     crossings study, where ff at 125 C with             ``brief:crossings``
                        ``res_bcs`` exceeds 160 uA and 220 uA
-R3                     spec entries of ``mno_w_halved``                    ``brief:fault-mno-w-halved``
+R3                     entry against ``qc_agreement``, which waits for     ``brief:fault-mno-w-halved``,
+                       the ``qf`` bench, and the entries through           ``line_driver:faults:mno_w_halved_iq``,
+                       ``iq_out`` and ``swing``, which the built line      ``line_driver:faults:mno_w_halved_swing``
+                       driver with MNO halved still meets
 R4                     spec entry of ``vbn_off``, which no built design    ``miss:vbn-off-spec``
                        can show
 ``ib_swapped``         spec entry ``qc`` of ``ib_swapped``, which no       ``miss:ib-swapped-spec``
                        built design can show
 ``startup_removed``    spec entry ``startup`` of ``startup_removed``, met  ``miss:startup-removed-spec``
                        without the start-up branch
-R5                     ``gmout`` and ``loop`` benches on ``line_driver``,  ``line_driver:spec:pm``,
-                       rows ``pm`` and ``qb_agreement``                    ``line_driver:spec:qb_agreement``
-R6                     ``thd`` bench and its FFT test                      ``line_driver:spec:thd``
+R5                     ``gmout`` bench and row ``qb_agreement``            ``line_driver:spec:qb_agreement``
 R7                     ``trim`` bench                                      ``line_driver:spec:trim_step``
 R8                     ``qf`` bench                                        ``line_driver:spec:qd_agreement``
 R10                    a CI run timed on 2 cores                           none
-R11                    row ``pm`` on ``line_driver``                       ``line_driver:spec:pm``
 case 2                 crossings study                                     ``brief:crossings``
 case 3                 ``qf`` bench                                        ``line_driver:spec:qb_agreement``,
                                                                            ``line_driver:spec:qc_agreement``,
                                                                            ``line_driver:spec:qd_agreement``
-=====================  ==================================================  ========================================
+=====================  ==================================================  ============================================

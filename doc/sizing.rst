@@ -254,7 +254,16 @@ a released swing limit below ``-swing``                   exit 3, both free leve
 
 ``tests/size.test`` (size-5.x) and ``tests/arguments.test`` hold a case for each refusal, with the borderline values of alpha (0.001 and 0.999), a table cut short and the two refusals of the closure. At alpha 0.001 an earlier rule took one unit for both IB1 and IB2, which would have set I_Q to zero, and the mirror units now have to keep alpha itself.
 
-The first swing check, before the closure, is a first-order estimate from the tables' VT and beta with each driver node a saturation voltage from its rail. The second takes the levels that the released nodes reach. The swing row of the specification is judged by the line driver's own bench, which is not built yet.
+The first swing check, before the closure, is a first-order estimate from the tables' VT and beta with each driver node a saturation voltage from its rail. The second takes the levels that the released nodes reach. The swing row of the specification is judged by the line driver's own ``swing`` bench (``doc/benches.rst``). The table compares the second estimate of the line driver's sizing (``line_driver.param``, keys ``swing_limit_tt`` and ``swing_limit``) with ``swing_vpp`` of the extracted line driver from ``signoff sim signoff/line_driver.toml swing`` on 2026-12-25 (layout of commit 34227b0).
+
+=========  ==============  ===============  ===========
+corner     estimate (Vpp)  bench (Vpp)      difference
+=========  ==============  ===============  ===========
+tt         1.058           1.069            +1.0 %
+slow_hot   0.990           1.020            +3.1 %
+=========  ==============  ===============  ===========
+
+The estimate is the largest swing whose peak load current both output devices can still deliver by the square law, with the gate drive that the released nodes reach and half the remaining supply across each. The bench reads the amplitude at which THD reaches -40 dB, which lies slightly past the onset of clipping. ``tests/swing.test`` holds the schematic's figure at tt (1.107 Vpp) within 10 % of the estimate.
 
 Sizing study
 ------------
