@@ -3,7 +3,7 @@ Design review findings
 
 The line driver was reviewed before any design work and again on its first landed stage. The design review of the line-driver plan found ten faults in the plan (R1 to R10) and three in the first landed ``ab_stage`` (R11 to R13). Every fix is written into the line driver's architecture, and none changed a limit of the specification. A second review, made by reading the plan and the specification without simulation, found three cases in the benches and the crossings study. A review of the landed drive fix ran the netlists of commit c13d236 at the worst corners and found two more faults (R22, R23), and a race between KLayout runs (R21) was found in CI.
 
-The fixes that belong to ``mast`` itself are built and tested. These are the closed operating point, the stability rule with the chosen sizing, the stage's own loop bench, the order of the SDI headroom and rating checks, the sizing of the bias generator, the resistor check of the layout, and the fault entries against the tool's own tests. The bias generator, the ``line_driver`` cell and its ``quiescent``, ``startup``, ``drive``, ``loop``, ``thd`` and ``swing`` benches are built. The rows of ``quiescent`` and ``startup`` are met on the extracted line driver (Bias generator, section Extracted line driver), and so are ``pm``, ``thd`` and ``swing`` (Benches of the line driver). The ``gmout``, ``qf``, ``mc`` and ``trim`` benches are not built yet, and the findings that need them stay open on ``signoff/pending``.
+The fixes that belong to ``mast`` itself are built and tested. These are the closed operating point, the stability rule with the chosen sizing, the stage's own loop bench, the order of the SDI headroom and rating checks, the sizing of the bias generator, the resistor check of the layout, and the fault entries against the tool's own tests. The bias generator, the ``line_driver`` cell and its ``quiescent``, ``startup``, ``drive``, ``loop``, ``thd``, ``swing``, ``gmout`` and ``qf`` benches are built. The rows of ``quiescent`` and ``startup`` are met on the extracted line driver (Bias generator, section Extracted line driver), and so are ``pm``, ``thd`` and ``swing`` (Benches of the line driver) and ``qb_agreement`` and ``qc_agreement`` (Quality Factors of the line driver, section Results). Row ``qd_agreement`` is not met. The ``mc`` and ``trim`` benches are not built yet, and the findings that need them stay open on ``signoff/pending``.
 
 Equation, section and table numbers refer to "Design guidelines of CMOS class-AB output stages: a tutorial". A test id names a test in ``tests/*.test``. A fault names an entry of ``signoff/line_driver.toml``, whose command runs the named tests or ``make size``, or whose build makes the line driver, on a copy of the tree with the patch applied.
 
@@ -22,8 +22,13 @@ R1    Sized by equations (22) to (27) at L = 0.5 um,  high      ``mast size lv``
                                                                 which halves the sensitivity, and M2, M3 and    103.5 uA and 0.313 to 0.328 on ``ab_stage`` with
                                                                 the IB mirrors are given the area for a         ideal bias after extraction. Rows ``iq_out`` and
                                                                 sigma(I_Q)/I_Q estimate of 0.054.               ``idd_total`` are met on the extracted
-                                                                                                                ``line_driver`` (R2). Rows ``qc_agreement`` and
-                                                                                                                ``iq_out_mismatch`` stay open.
+                                                                                                                ``line_driver`` (R2). Row ``qc_agreement`` is met
+                                                                                                                at tt with Q_C 0.3110 against 0.3214 predicted, an
+                                                                                                                error of 3.2 %
+                                                                                                                (``signoff sim signoff/line_driver.toml gmout qf``
+                                                                                                                on the extracted netlist, 2026-12-25, layout of
+                                                                                                                commit 34227b0). Row ``iq_out_mismatch`` stays
+                                                                                                                open, because the ``mc`` bench is not built.
 R2    A K = 4 beta multiplier on ``rhigh`` (about     high      The bias generator is built on ``rppd`` (about  Rows ``iq_out``, ``idd_total`` and ``qc`` are met
       -2300 ppm/K) gave an I_B of 9.65 uA at 27 C               +170 ppm/K), which the review expected to       at the three corners on the extracted line driver
       and 19.1 uA at 125 C. Trimmed at 27 C, the ss             bring I_Q to 0.90 to 1.12 of tt over the        (I_Q 99.1 to 120.1 uA, total 150.8 to 170.2 uA).
@@ -37,14 +42,16 @@ R2    A K = 4 beta multiplier on ``rhigh`` (about     high      The bias generat
 R3    Halving the width of MNO moves I_Q by only a    high      The expected misses of ``spec:iq_out`` and      Fault ``mno_w_halved`` runs ``tests/size.test``
       third. Half of n_N gives 67 uA from 100 uA                ``spec:swing`` are kept and listed with the     size-3.1 on the patched copy, and
       (runs gave 62 to 96 uA over the corners), all             figures reached. An entry against               ``mno_w_halved_sizing`` shows ``make size``
-      inside 60 to 160 uA, and the halved MNO still             ``spec:qc_agreement`` (Q_C near 0.45, a 40 %    refusing MNO halved in the netlist of
-      meets the swing.                                          miss) is to come with the ``qf`` bench. The     ``mast size lv``. Faults ``mno_w_halved_iq`` and
-                                                                tool is tested for W_MNO/W_MND = n in the       ``mno_w_halved_swing`` build the line driver with
-                                                                emitted netlist, and a patch that halves MNO    MNO halved, which still meets rows ``iq_out`` and
-                                                                after every check of ``mast size bias``         ``swing``, so neither entry is caught (section
-                                                                carries the fault into the built line driver.   Planted faults). The entry against
-                                                                The design is not weakened to catch the fault.  ``qc_agreement`` stays open. The hand figure is
-                                                                                                                given below the table.
+      inside 60 to 160 uA, and the halved MNO still             ``spec:qc_agreement`` is added, for which the   refusing MNO halved in the netlist of
+      meets the swing.                                          review expected Q_C near 0.45, a 40 % miss.     ``mast size lv``. Faults ``mno_w_halved_iq``,
+                                                                The tool is tested for W_MNO/W_MND = n in the   ``mno_w_halved_swing`` and ``mno_w_halved_qc``
+                                                                emitted netlist, and a patch that halves MNO    build the line driver with MNO halved, which still
+                                                                after every check of ``mast size bias``         meets rows ``iq_out``, ``swing`` and
+                                                                carries the fault into the built line driver.   ``qc_agreement``, so no entry is caught. Q_C
+                                                                The design is not weakened to catch the fault.  misses its prediction by 18.7 %, not by the 40 %
+                                                                                                                of the review (``signoff sim`` of ``qf`` on the
+                                                                                                                patched copy, section Planted faults). The hand
+                                                                                                                figure of I_Q is given below the table.
 R4    A patch to the VBN rule of ``mast size lv``     high      ``mast size lv`` writes the VBN and VBP         Fault ``vbn_off`` runs ``tests/equations.test``
       changed only the printed value, because VBN is            targets to ``line_driver.param``, and           equations-22a.1 on the patched copy.
       made by the replica in ``bias_gen``. Through              ``mast size bias`` sizes the replicas MRN and   ``tests/bias.test`` bias-2.1 shows that a VBN
@@ -57,14 +64,29 @@ R4    A patch to the VBN rule of ``mast size lv``     high      ``mast size lv``
                                                                                                                 size`` on the patched copy and must print "below
                                                                                                                 the floor of 50 mV", and the miss is listed as
                                                                                                                 ``miss:vbn-off-spec``.
-R5    With ``out`` held at 0.6 V, G_Mout fell by 3    high      Measured Q_B is to follow equation (1) with     ``tests/size.test`` size-9.1 (predicted poles and
-      dB at 8.7 MHz (55 Mrad/s), because gm_MPD                 the DC G_Mout of a ``gmout`` bench, and         G_Mout at tt within 20 % of an ac run of the
-      drives the gate of the 143 um MPO, while                  ``qb_loop`` is to be printed beside ``qb``.     stage), and the stage's own loop bench with rows
+R5    With ``out`` held at 0.6 V, G_Mout fell by 3    high      Measured Q_B follows equation (1) with the DC   ``tests/size.test`` size-9.1 (predicted poles and
+      dB at 8.7 MHz (55 Mrad/s), because gm_MPD                 G_Mout of the ``gmout`` bench, and the ``qf``   G_Mout at tt within 20 % of an ac run of the
+      drives the gate of the 143 um MPO, while                  bench prints ``qb_loop`` beside ``qb``.         stage), and the stage's own loop bench with rows
       G_Mout/C_L is 916 Mrad/s. Q_B taken from the              ``mast size lv`` predicts the driver-node and   ``stage_pm``, ``stage_ring`` and
       loop's second pole is about 0.5 against the               mirror poles and G_Mout at every corner, and    ``stage_pm_local``. The ``loop`` bench on
-      4.35 predicted.                                           the Miller network of 6 pF and 500 ohm leaves   ``line_driver`` meets row ``pm`` (R11). The
-                                                                a unity-gain frequency of 2.8 to 2.9 MHz,       ``gmout`` bench is not built, so row
-                                                                below them.                                     ``qb_agreement`` stays open.
+      4.35 predicted.                                           the Miller network of 6 pF and 500 ohm leaves   ``line_driver`` meets row ``pm`` (R11). Row
+                                                                a unity-gain frequency of 2.8 to 2.9 MHz,       ``qb_agreement`` is met at tt with Q_B 2.053
+                                                                below them.                                     against 2.131 predicted (3.7 %), from a G_Mout of
+                                                                                                                10.27 mS. ``qb_loop`` reads 0.550, about a quarter
+                                                                                                                of ``qb``, because the loop's second pole lies at
+                                                                                                                the driver's internal node (55.0 Mrad/s) and not
+                                                                                                                at G_Mout/C_L (205 Mrad/s). The stretch row ``qb``
+                                                                                                                reads 2.053, 1.596 and 2.823 at tt, slow_hot and
+                                                                                                                fast_cold, and misses its least of 2 at slow_hot,
+                                                                                                                where G_Mout falls to 8.04 mS and the betas stay
+                                                                                                                those of tt. These figures come from
+                                                                                                                ``signoff sim signoff/line_driver.toml gmout qf``
+                                                                                                                on the extracted netlist (2026-12-25, layout of
+                                                                                                                commit 34227b0). On the schematic at tt,
+                                                                                                                ``tests/qf.test`` qf-6.1 compares the G_Mout of
+                                                                                                                the ``gmout`` bench, 10.234 mS, with the stage's
+                                                                                                                path gains at the same op, and the two agree
+                                                                                                                within 0.01 %. Closed.
 R6    ``linearize`` over a 4-period window returns    high      Exactly 2^N samples are taken, with the vector  ``tests/thd.test`` thd-1.1 to thd-1.4 run the
       4097 points and ``fft`` pads them to 8192. A              cut if needed. The bench prints no figure       bench's own control lines on sine sources with HD2
       test sine with HD2 at -60 dB and HD3 at -70 dB            unless bin 4 lies at the test frequency within  at -60 dB and HD3 at -70 dB, which read -60.000
@@ -86,12 +108,21 @@ R7    XSPICE ``d_dff`` cells change state only on     high      ``trim`` is a tr
       code sees the register's initial state, so                and averages I(vddo) over a window. It is not   positive, and row ``trim_step``. Neither is built,
       ``min_step_ua`` is 0 and ``trim_step`` fails              built yet.                                      so the finding stays open.
       for a reason outside the circuit.
-R8    At 400 mVpp into 500 ohm, i_L(max) is 0.4 mA,   medium    ``qf`` measures the open-loop THD at output     The ``qf`` bench and row ``qd_agreement``. Neither
-      about 4 I_Q. Equation (34) before its                     peaks of 4, 6 and 8 times I_Q x 500 ohm, and    is built, so the finding stays open.
-      approximation gives 0.021 there, half of the              the row takes the value at 6 times, as section
-      0.042 that equation (35c) assumes, so                     5.2 of the tutorial does. Row ``thd`` stays at
-      ``qd_agreement`` would fail for a reason of               400 mVpp. The bench is not built yet.
-      method.
+R8    At 400 mVpp into 500 ohm, i_L(max) is 0.4 mA,   medium    ``qf`` measures the open-loop THD at output     The ``qf`` bench reads an open-loop THD of -8.06,
+      about 4 I_Q. Equation (34) before its                     peaks of 4, 6 and 8 times I_Q x 500 ohm, and    -8.25 and -11.62 dB at 4, 6 and 8 I_Q at tt, and
+      approximation gives 0.021 there, half of the              the row takes the value at 6 times, as section  Q_D at 6 I_Q is 0.0844 against 0.01376 predicted,
+      0.042 that equation (35c) assumes, so                     5.2 of the tutorial does. Row ``thd`` stays at  an error of 513.5 % (``signoff sim
+      ``qd_agreement`` would fail for a reason of               400 mVpp.                                       signoff/line_driver.toml gmout qf``, 2026-12-25).
+      method.                                                                                                   Row ``qd_agreement`` fails, but not for a reason
+                                                                                                                of method. Node B lets go 15 mV of input above the
+                                                                                                                stored voltage and node A only 45 mV below it, so
+                                                                                                                HD2 rules, while equation (35c) rests on a
+                                                                                                                symmetric stage in which HD3 rules. The tutorial's
+                                                                                                                estimate from the closed-loop THD (-69.18 dB) and
+                                                                                                                the loop gain at 20 kHz (40.58 dB) would give
+                                                                                                                0.0081, 41 % under the prediction (Quality Factors
+                                                                                                                of the line driver, section Results). The finding
+                                                                                                                stays open.
 R9    The worst-corner SDI minimum supply lies above  medium    ``mast size sdi`` checks headroom before the    ``tests/sdi.test`` sdi-1.1 to sdi-3.3, among them
       the rating of the LV devices, so a supply just            1.65 V rating, and refuses 1.2 V with exit 3    sdi-2.4 (headroom before rating), sdi-2.2 and
       past the headroom limit would be refused for              and the minimum supply. The accept side is      sdi-2.3 (1 mV either side of 2.4641 V) and sdi-3.1
@@ -168,19 +199,18 @@ Planted faults
 
 The faults below stand for R3, R4 and R12, for the exchange of IB1 and IB2 that the line driver's architecture lists among its planted faults, and for the removal of the start-up branch. Each patch under ``tests/faults/`` touches ``mast`` only. A fault command runs the tool's own tests or ``make size``, and an entry without a command builds the line driver from the patched tool and must fail its spec row.
 
-Several spec entries that the review asked for could not be shown. With ``ib_swapped`` or ``vbn_off`` applied, ``mast size lv`` refuses to size, so no design is built for a spec row to fail. Without its start-up branch, the extracted line driver still starts in 4.3 to 9.3 us against 100 us, because the K = 4 core leaves its zero-current state through its own subthreshold gain, so row ``startup`` can't fail either. Each of these faults is therefore caught by a command entry, and each miss is listed on ``signoff/pending``. The entries of R3 through ``iq_out`` and ``swing`` do reach the built line driver, but it meets both rows, as R3 expects. They are kept and listed on ``signoff/pending`` as ``line_driver:faults:mno_w_halved_iq`` and ``line_driver:faults:mno_w_halved_swing``, and the fault itself is caught by size-3.1 and by MND's floor in ``make size``. The entry against ``qc_agreement`` waits for the ``qf`` bench (``brief:fault-mno-w-halved``).
+Several spec entries that the review asked for could not be shown. With ``ib_swapped`` or ``vbn_off`` applied, ``mast size lv`` refuses to size, so no design is built for a spec row to fail. Without its start-up branch, the extracted line driver still starts in 4.3 to 9.3 us against 100 us, because the K = 4 core leaves its zero-current state through its own subthreshold gain, so row ``startup`` can't fail either. Each of these faults is therefore caught by a command entry, and each miss is listed on ``signoff/pending``. The entries of R3 through ``iq_out``, ``swing`` and ``qc_agreement`` do reach the built line driver, but it meets all three rows. R3 expected the first two to be met, and expected Q_C near 0.45 and a 40 % miss of the third. The three entries are kept and listed on ``signoff/pending`` as ``line_driver:faults:mno_w_halved_iq``, ``line_driver:faults:mno_w_halved_swing`` and ``line_driver:faults:mno_w_halved_qc``, and the fault itself is caught by size-3.1 and by MND's floor in ``make size``.
 
-``tests/faults/mno_w_halved_built.patch`` makes ``mast size bias`` write MNO at half width into ``ab_stage.spice`` and ``line_driver.spice`` after every check, so the line driver built by ``make size && make layout`` carries it. On that copy, ``signoff sim`` of ``quiescent`` gives an I_Q of 75.7, 77.3 and 85.5 uA at tt, slow_hot and fast_cold, which is 0.75, 0.76 and 0.73 of the 101.5, 101.4 and 117.2 uA of the unpatched copy. ``signoff sim`` of ``swing`` gives 1.036, 0.946 and 1.067 Vpp, against 1.069, 1.020 and 1.116 Vpp unpatched (R14). ``tests/faults/mno_w_halved_netlist.patch`` halves MNO where ``mast size lv`` writes ``ab_stage.spice``, and ``make size`` on that copy stops in ``mast size bias`` at MND's VDS of 43.2 mV at fast_cold.
+``tests/faults/mno_w_halved_built.patch`` makes ``mast size bias`` write MNO at half width into ``ab_stage.spice`` and ``line_driver.spice`` after every check, so the line driver built by ``make size && make layout`` carries it. On that copy, ``signoff sim`` of ``quiescent`` gives an I_Q of 75.7, 77.3 and 85.5 uA at tt, slow_hot and fast_cold, which is 0.75, 0.76 and 0.73 of the 101.5, 101.4 and 117.2 uA of the unpatched copy. ``signoff sim`` of ``swing`` gives 1.036, 0.946 and 1.067 Vpp, against 1.069, 1.020 and 1.116 Vpp unpatched (R14). ``signoff sim`` of ``qf`` gives Q_C 0.3815 at tt, against 0.3110 unpatched and the predicted 0.3214, an error of 18.7 % that stays under the row's 30 %. ``tests/faults/mno_w_halved_netlist.patch`` halves MNO where ``mast size lv`` writes ``ab_stage.spice``, and ``make size`` on that copy stops in ``mast size bias`` at MND's VDS of 43.2 mV at fast_cold.
 
 The ``signoff run signoff/line_driver.toml`` of 2026-12-25 that gave the figures of Bias generator, section Extracted line driver, caught all nine fault entries that the file then held. Its report names size-3.1, equations-22a, equations-23 and bias-5.1 for the four tool faults, ``loop.test`` for ``pm_without_step``, the two refusals of ``make size`` for ``ib_swapped_sizing`` and ``vbn_off_sizing``, and LVS and DRC of ``ab_stage`` for the layout faults ``out_short`` and ``cut_spacing``, which the table below leaves out.
 
 =======================  =======  ================================  ==================================  ========================================
 fault                    finding  patch                             fault command runs                  spec entry through the built design
 =======================  =======  ================================  ==================================  ========================================
-``mno_w_halved``         R3       MNO drawn with half the width     ``tests/size.test`` size-3.1        through ``mno_w_halved_iq`` and
-                                  that n times MND asks for                                             ``mno_w_halved_swing``, and
-                                                                                                        ``qc_agreement`` waits for the ``qf``
-                                                                                                        bench
+``mno_w_halved``         R3       MNO drawn with half the width     ``tests/size.test`` size-3.1        through ``mno_w_halved_iq``,
+                                  that n times MND asks for                                             ``mno_w_halved_swing`` and
+                                                                                                        ``mno_w_halved_qc``
 ``mno_w_halved_sizing``  R3       MNO drawn at half width in the    ``make size``, which must print     none, no design is built
                                   ``ab_stage.spice`` that           "below the floor of 50 mV" (MND's
                                   ``mast size lv`` writes           VDS at fast_cold in
@@ -190,6 +220,8 @@ fault                    finding  patch                             fault comman
                                   check
 ``mno_w_halved_swing``   R3       as ``mno_w_halved_iq``            none, as ``mno_w_halved_iq``        ``swing``, still met, so the entry is
                                                                                                         not caught
+``mno_w_halved_qc``      R3       as ``mno_w_halved_iq``            none, as ``mno_w_halved_iq``        ``qc_agreement``, met with an error of
+                                                                                                        18.7 %, so the entry is not caught
 ``vbn_off``              R4       VBN = VTn + VDSsat in             ``tests/equations.test``            none, no design is built
                                   ``mast size lv``                  equations-22a.1                     (``miss:vbn-off-spec``)
 ``vbn_off_sizing``       R4       as ``vbn_off``                    ``make size``, which must print     none, as ``vbn_off``
@@ -233,10 +265,14 @@ case  failing case                                  status    rule and where it 
       0.8 Vpp at slow_hot and 1.2 V loses about     yet       ``thd`` and ``loop`` as well as ``quiescent``.
       60 mV of gate drive at 1.14 V and clips                 Kept on the row ``brief:crossings``.
       below 0.7 mA.
-3     ``qb_error_pct``, ``qc_error_pct`` and        not       each error is the magnitude
-      ``qd_error_pct`` with a sign pass the         built     abs(100 (simulated - predicted)/predicted),
-      ``max = 30`` rows however far the simulated   yet       tested with errors of both signs just past
-      value falls below the prediction.                       30 %. Kept on the three agreement rows.
+3     ``qb_error_pct``, ``qc_error_pct`` and        closed    each error is the magnitude abs(100
+      ``qd_error_pct`` with a sign pass the                   (simulated - predicted)/predicted), printed by
+      ``max = 30`` rows however far the simulated             the ``qf`` bench. ``tests/qf.test`` qf-1.1 and
+      value falls below the prediction.                       qf-1.2 hold the magnitude with the simulated
+                                                              value above and below the prediction and at
+                                                              errors of 29.9 and 30.1 %. Rows
+                                                              ``qb_agreement`` and ``qc_agreement`` are met
+                                                              (R5, R1), and ``qd_agreement`` is not (R8).
 ====  ============================================  ========  ==============================================
 
 Case 2 was checked in part with the sizing alone. ``mast size lv`` estimates the swing that the output pair can carry with the gate drive of its driver nodes at slow_hot. At the default arguments it gives 0.97 Vpp at 1.2 V and 0.90 Vpp when the stage is sized at 1.14 V. Both lie above 0.8 Vpp, but the estimate is first-order and ignores the bias generator, so the crossings must run the swing bench itself.
@@ -351,31 +387,28 @@ R23   The replica gives VBN 26 mV under its target at             high      MN4'
 Open findings
 -------------
 
-Every test that the review asks for R9, R12 and R13 exists, and the ``startup`` bench settles case 1 of the second review, so these findings are closed. The ``thd`` bench with its FFT tests closes R6, and row ``pm`` on the extracted line driver closes R11. R2 stays open under ``brief:crossings`` only. The spec entries of R4, of the exchange of IB1 and IB2 and of the removed start-up branch can't be shown, and their misses are listed under ``miss:*``. The entries of R3 through ``iq_out`` and ``swing`` reach the built line driver and are not caught, as R3 expects, so they stay listed under ``line_driver:faults:*``. Every other finding stays open on the rows below. No row of ``signoff/pending`` holds R10.
+Every test that the review asks for R9, R12 and R13 exists, and the ``startup`` bench settles case 1 of the second review, so these findings are closed. The ``thd`` bench with its FFT tests closes R6, row ``pm`` on the extracted line driver closes R11, and row ``qb_agreement`` with the ``gmout`` bench closes R5. The error magnitude of the ``qf`` bench, held by qf-1.1 and qf-1.2, closes case 3. R2 stays open under ``brief:crossings`` only. The spec entries of R4, of the exchange of IB1 and IB2 and of the removed start-up branch can't be shown, and their misses are listed under ``miss:*``. The entries of R3 through ``iq_out``, ``swing`` and ``qc_agreement`` reach the built line driver and are not caught, so they stay listed under ``line_driver:faults:*``. The ``qf`` bench that R8 asks for is built, and row ``qd_agreement`` stays open because the stage is asymmetric, not because of the point at which Q_D is measured. Every other finding stays open on the rows below. No row of ``signoff/pending`` holds R10.
 
 =====================  ==================================================  ============================================
 finding                open part                                           row of signoff/pending
 =====================  ==================================================  ============================================
-R1                     rows ``qc_agreement`` and ``iq_out_mismatch`` on    ``line_driver:spec:qc_agreement``,
-                       ``line_driver``                                     ``line_driver:spec:iq_out_mismatch``
+R1                     row ``iq_out_mismatch`` on ``line_driver``, which   ``line_driver:spec:iq_out_mismatch``
+                       needs the ``mc`` bench
 R2                     crossings study, where ff at 125 C with             ``brief:crossings``
                        ``res_bcs`` exceeds 160 uA and 220 uA
-R3                     entry against ``qc_agreement``, which waits for     ``brief:fault-mno-w-halved``,
-                       the ``qf`` bench, and the entries through           ``line_driver:faults:mno_w_halved_iq``,
-                       ``iq_out`` and ``swing``, which the built line      ``line_driver:faults:mno_w_halved_swing``
-                       driver with MNO halved still meets
+R3                     entries through ``iq_out``, ``swing`` and           ``line_driver:faults:mno_w_halved_iq``,
+                       ``qc_agreement``, which the built line driver with  ``line_driver:faults:mno_w_halved_swing``,
+                       MNO halved still meets                              ``line_driver:faults:mno_w_halved_qc``
 R4                     spec entry of ``vbn_off``, which no built design    ``miss:vbn-off-spec``
                        can show
 ``ib_swapped``         spec entry ``qc`` of ``ib_swapped``, which no       ``miss:ib-swapped-spec``
                        built design can show
 ``startup_removed``    spec entry ``startup`` of ``startup_removed``, met  ``miss:startup-removed-spec``
                        without the start-up branch
-R5                     ``gmout`` bench and row ``qb_agreement``            ``line_driver:spec:qb_agreement``
 R7                     ``trim`` bench                                      ``line_driver:spec:trim_step``
-R8                     ``qf`` bench                                        ``line_driver:spec:qd_agreement``
+R8                     row ``qd_agreement``, missed at tt by 513.5 %       ``line_driver:spec:qd_agreement``
+                       because the stage is asymmetric and HD2 rules its
+                       open-loop THD
 R10                    a CI run timed on 2 cores                           none
 case 2                 crossings study                                     ``brief:crossings``
-case 3                 ``qf`` bench                                        ``line_driver:spec:qb_agreement``,
-                                                                           ``line_driver:spec:qc_agreement``,
-                                                                           ``line_driver:spec:qd_agreement``
 =====================  ==================================================  ============================================

@@ -716,6 +716,12 @@ proc mast::size_rating {settings} {
     }
 }
 
+# gain factor of an output device in A/V^2 at tt, 27 C, for equation (1)
+proc mast::output_beta {devices name} {
+    set device [dict get $devices $name]
+    return [expr {[char_beta [dict get $device dev] [dict get $device l] tt 27] * [dict get $device w] / [dict get $device l]}]
+}
+
 proc mast::size_lv {words} {
     variable size_corners
     set settings [size_parse $words]
@@ -842,6 +848,7 @@ proc mast::size_lv {words} {
         iq_op [dict get $op iq] idr_op [dict get $op idd] vin_op [dict get $op vin] \
         n_n $n_n n_p $n_p n_eff $n_eff \
         qb [dict get $predicted qb] qc [dict get $predicted qc] qd [dict get $predicted qd] \
+        beta_no [output_beta $devices MNO] beta_po [output_beta $devices MPO] \
         qb_nominal [dict get $nominal qb] qc_nominal [dict get $nominal qc] qd_nominal [dict get $nominal qd] \
         sigma_iq_estimate $sigma_estimate sigma_mirrors [dict get $cut sigma_estimate] sigma_vbn $sigma_vbn \
         replica_resistance $replica_r \

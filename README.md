@@ -2,7 +2,7 @@
 
 mast sizes CMOS class-AB output stages on the IHP SG13G2 1.2 V devices and lays them out with the kit's SG13_dev PCells. The method follows "Design guidelines of CMOS class-AB output stages: a tutorial" (Aloisi, Di Cataldo, Giustolisi, Palumbo) and is proved on one line driver, the low-voltage adaptive-load stage of its section 4.2 (Fig. 8) with a beta-multiplier bias generator beside it.
 
-The line driver `line_driver` holds two cells side by side. `ab_stage` is built from device tables with the line driver's own arguments (alpha 0.5, n 15, gamma 3, output pair and drivers at 0.35 um), which the sizing study in `doc/sizing.rst` chose so that the follower settles at 50 pF without a load resistor. MN4's W/L is 0.07 times MND's, on a 1 um length, and VBN is raised by 0.11 V, so that node B lets go at full drive while its offset against the VBN replica stays small. Series RCs of 10 kohm and 4 pF from node B to vss and from node A to vdd keep the released states from ringing. `bias_gen` is a K = 4 beta multiplier on `rppd` with a start-up branch, a 4-bit trim DAC and the replicas that make VBN and VBP (`doc/bias.rst`). The quiescent and start-up rows are met on the extracted line driver. The `loop`, `thd` and `swing` benches give the phase margin at 50 pF, THD at 400 mVpp and the swing at -40 dB of THD on the extracted line driver (`doc/benches.rst`). The `drive` bench shows the output swing into 500 ohm and the ring of the released state, and `stage_drive` does the same for `ab_stage` with ideal bias. The trim register and the line driver's Monte Carlo and Quality Factor benches are not built yet, and `signoff/pending` lists every open item.
+The line driver `line_driver` holds two cells side by side. `ab_stage` is built from device tables with the line driver's own arguments (alpha 0.5, n 15, gamma 3, output pair and drivers at 0.35 um), which the sizing study in `doc/sizing.rst` chose so that the follower settles at 50 pF without a load resistor. MN4's W/L is 0.07 times MND's, on a 1 um length, and VBN is raised by 0.11 V, so that node B lets go at full drive while its offset against the VBN replica stays small. Series RCs of 10 kohm and 4 pF from node B to vss and from node A to vdd keep the released states from ringing. `bias_gen` is a K = 4 beta multiplier on `rppd` with a start-up branch, a 4-bit trim DAC and the replicas that make VBN and VBP (`doc/bias.rst`). The quiescent and start-up rows are met on the extracted line driver. The `loop`, `thd` and `swing` benches give the phase margin at 50 pF, THD at 400 mVpp and the swing at -40 dB of THD on the extracted line driver (`doc/benches.rst`). The `drive` bench shows the output swing into 500 ohm and the ring of the released state, and `stage_drive` does the same for `ab_stage` with ideal bias. The `gmout` and `qf` benches measure the Quality Factors against the sizing's predictions (`doc/quality.rst`). The trim register and the line driver's Monte Carlo bench are not built yet, and `signoff/pending` lists every open item.
 
 ## Use on a fresh machine
 
@@ -35,6 +35,7 @@ and `signoff run` compares it with the locked files.
 | `mast size lv -vdd 1.2 -rl 500 -cl 50p -iq 100u -alpha 0.2 -n 50 -gamma 5` (with `-cascode` and `-lcascode` for MN4's W/L ratio and length, `-lift` for the VBN lift, `-rz`, `-cz`, `-ra` and `-ca` for the damping RCs of nodes B and A) | W/L table, mirror poles and stability verdict, release check of node B at four points, MND's VDS, I_Q at the VBN of an MN4 copy and 3 sigma under it, and the sigma estimate on stdout, `build/size/ab_stage.spice`, `build/size/line_driver.param`, `build/size/ab_stage_bias.spice`, `build/size/miller.spice` |
 | `mast size sdi -vdd 3 -iq 90u -m 5 -n 12 -gamma 5 -tech tests/fixtures/tutorial_035um.tech` | the SDI stage's devices and Quality Factors on stdout, or a refusal with the minimum supply (exit 3); no file |
 | `mast size bias` | `build/size/bias_gen.spice` and `build/size/line_driver.spice` from `build/size/line_driver.param`, with the devices, the resistor, I_B at three corners, the release check with the replica's VBN and I_Q with VBN 3 sigma under the replica's on stdout; the NMOS mirror and DAC step from 4 um to 8 um, and say so, where the DAC unit would be under the minimum width (as for the `mast size lv` example above), which needs `make build/char/sg13_lv_nmos_8u.tsv` |
+| `mast qf line-driver -corner tt` (or `slow_hot`, `fast_cold`) | the `gmout` and `qf` decks on the schematic netlist in `build/qf/CORNER/`, and I_Q, I_DR, G_Mout, the second pole, the open-loop THD at 4, 6 and 8 times I_Q and each Quality Factor against its prediction as a table on stdout |
 | `mast layout -cell ab_stage` (or `bias_gen`, `line_driver`) | `build/gds/CELL.gds`; every drawn `rppd` body (those of `bias_gen`, and RZ and RA of `ab_stage` where the netlist has them) is checked against the netlist |
 
 `mast help` lists every command with its options. Errors exit with 2 for a bad argument or input and with 3 where a design check refuses.
@@ -46,6 +47,7 @@ and `signoff run` compares it with the locked files.
 | `doc/char.rst` | device characterisation |
 | `doc/sizing.rst` | sizing of the low-voltage stage, its stability and the sizing study |
 | `doc/benches.rst` | the line driver's loop, THD and swing benches and their figures |
+| `doc/quality.rst` | the Quality Factors measured against their predictions |
 | `doc/sdi.rst` | sizing and headroom of the symmetric differential-input stage, compared with the tutorial |
 | `doc/equations.rst` | the tutorial's equations as procedures, and the case files that check them |
 | `doc/bias.rst` | bias generator, its sizing and the temperature study |
