@@ -7,7 +7,7 @@ DEVICES := sg13_lv_nmos sg13_lv_pmos
 comma := ,
 TABLES := $(foreach dev,$(DEVICES),$(foreach length,$(LENGTHS),build/char/$(dev)_$(length).tsv))
 
-.PHONY: all tables size layout test tcltest study step-plot clean FORCE
+.PHONY: all tables size layout test tcltest rtl-test study step-plot clean FORCE
 
 all: layout
 
@@ -62,7 +62,18 @@ build/gds/line_driver.gds: build/size/line_driver.spice build/gds/ab_stage.gds b
 tcltest:
 	tclsh tests/all.tcl
 
-test: tcltest all
+# vvp exits with 0 whatever the checks found, so only the log's last line can pass the target.
+# A testbench that never reaches $finish is stopped by timeout.
+rtl-test:
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo 'rtl-test: iverilog and vvp are needed (apt-get install iverilog)' >&2; exit 1; }
+	@mkdir -p build/rtl
+	iverilog -g2005 -Wall -o build/rtl/trim_register_tb.vvp rtl/trim_register.v rtl/tb/trim_register_tb.v
+	timeout 60 vvp -n build/rtl/trim_register_tb.vvp +sequence=rtl/tb/sequence.txt +codes=build/rtl/codes.txt >build/rtl/trim_register_tb.log 2>&1; \
+		status=$$?; cat build/rtl/trim_register_tb.log; exit $$status
+	@tail -n 1 build/rtl/trim_register_tb.log | grep -Eqx 'PASS [1-9][0-9]* checks' || \
+		{ echo 'rtl-test: build/rtl/trim_register_tb.log does not end in a PASS line' >&2; exit 1; }
+
+test: tcltest rtl-test all
 
 study: tables
 	tclsh study/sizing.tcl -jobs $(JOBS)

@@ -90,3 +90,54 @@ fast_cold  1.116        -40.05         1.1192           1.1204          0.918
 The figures come from ``signoff sim signoff/line_driver.toml swing`` on the extracted netlist on 2026-12-25 (layout of commit 34227b0), six search runs at each corner and 3 min 14 s for the three corners on three cores. At tt the search ended with 2.6 % between the ends of its bracket, so ``swing_vpp`` there lies up to that much under the crossing. At fast_cold the full transient shows the output flat at 1.14 V for about 10 us of each period, while the negative peak at 0.04 V stays round. The negative window at fast_cold carries no ringing, only the bend near 8 us where the output leaves its lowest level.
 
 On the schematic at tt (``tests/swing.test``) the search ends at 1.1102 Vpp of input with -40.20 dB and ``swing_vpp`` of 1.1066 Vpp. With the first stage's limit doubled the same search gives 1.1069 Vpp, 0.02 % more (design review R15), while ``hf_ripple_mv`` moves from 1.23 to 1.34 mV, because the edge it reads follows the first stage's recovery from its clamp.
+
+Trim bench
+----------
+
+``benches/trim.sp`` holds the follower of the quiescent bench with the trim pins of ``line_driver`` driven by the trim register. The register is modelled by the deck's own subcircuit ``trim_register``, which contains eight XSPICE ``d_dff`` cells, an ``adc_bridge`` on its four inputs and a ``dac_bridge`` that drives its outputs to 0 V or ``vdd``. A ``d_dff`` changes state only on events of a transient, so the bench can't be an op (design review R7).
+
+========================  =========  ===============================================================
+port                      direction  function
+========================  =========  ===============================================================
+``clk``                   in         on a rising edge the shift register takes ``sdi`` into bit 0
+                                     and moves its other bits up by one
+``sdi``                   in         serial data, msb first
+``load``                  in         on a rising edge the output register takes the shift register
+``rst_n``                 in         asynchronous reset, active low: shift register 0000, output
+                                     register 1000 (code 8)
+``trim3`` to ``trim0``    out        output register, to ``trim[3]`` to ``trim[0]``
+``sdo``                   out        bit 3 of the shift register, for a chain of registers
+========================  =========  ===============================================================
+
+Both thresholds of the ``adc_bridge`` lie at ``vdd``/2. With equal thresholds the bridge has no unknown state, which a ``d_dff`` would not take as a clock edge. ``rst_n`` reaches the set and reset inputs through a ``d_inverter``.
+
+The reset is released at 50 ns. From 100 ns the transient runs one cycle of 3.4 us for each code from 0 to 15. A cycle sets the four bits at the falling edges of a 100 ns clock, raises ``load`` half a clock period after the fourth rising edge, waits 1.5 us and averages I(vddo) over 1 us with ``meas tran ... avg``. The deck writes the sixteen averages in uA to ``trim.txt``, one line ``CODE IQ_UA`` a code. The maximum step is 50 ns, half a clock period, and the transient stops at 54.5 us.
+
+The settling time was taken from the schematic with the code switched by ideal sources. I_Q came within 0.1 uA of its final value 0.19 to 0.25 us after a step of one code, and 0.44 to 0.90 us after a jump from code 8 to code 0 or 15. In the bench the first cycle, which leaves the reset's code 8 for code 0, settles in 0.60 to 0.76 us at the three corners, and every later cycle in 0.20 to 0.33 us, so 1.5 us is about twice the slowest. Each window ends where the next code's shift begins. ngspice's ``avg`` takes in the first time point past the end of the window, and that point still sees the same code, because only the strobe changes the DAC.
+
+The post step ``benches/post.tcl trim`` reads ``trim.txt``. A file that is missing, holds other than sixteen lines, or holds a code out of order or an average that is not a positive number fails with exit 1. ``min_step_ua`` is printed only when every step from code k to k + 1 is positive. Equal currents, as a register that never loads gives, print the other figures and name the steps that do not rise.
+
+=================  ====================================================================
+figure             meaning
+=================  ====================================================================
+``iq_code0_ua``    I_Q at code 0, and likewise at codes 8 and 15
+``ratio_15_0``     I_Q at code 15 over I_Q at code 0
+``min_step_ua``    least step of I_Q between adjacent codes
+``min_step_code``  the lower code of that step
+=================  ====================================================================
+
+``tests/trim.test`` runs the post step on short cases, among them a step of -0.01 uA, which prints no ``min_step_ua``, and one of +0.01 uA, which is the least step. It runs the register on its own in a deck of ``mast::trim::register_deck``, which takes steps of four bits and a strobe flag, read from a file with ``mast::trim::read_sequence`` (one step a line, for example ``0011 1``), and reads the code after every step. It then runs the bench on the schematic at tt and compares I_Q at codes 0, 8 and 15 with the op of the quiescent bench at the same code, which agrees within 2 nA. The same bench with ``load`` held low reads code 8 at every code and prints no ``min_step_ua``.
+
+=========  ===========  ===========  ============  ==========  =========================
+corner     code 0 uA    code 8 uA    code 15 uA    15 over 0   least step uA (code)
+=========  ===========  ===========  ============  ==========  =========================
+tt         69.349       101.325      134.762       1.943       3.847 (0)
+slow_hot   69.179       101.251      134.386       1.943       3.837 (0)
+fast_cold  78.064       116.936      164.084       2.102       4.489 (0)
+=========  ===========  ===========  ============  ==========  =========================
+
+The figures come from the schematic of commit 34227b0 (``tests/cases/line_driver``) through ``mast::bench::run``. I_Q rises faster than the DAC's current, whose ratio of code 15 to code 0 is 1.28/0.68 = 1.882, so the steps grow with the code (3.85 to 5.24 uA at tt, 4.49 to 7.95 uA at fast_cold) and the least step lies at code 0 at every corner. Each run took about 2.7 s for 3346 time points on the schematic.
+
+On the extracted line driver (``signoff sim signoff/line_driver.toml trim``, 2026-12-25, layout of commit 34227b0, 18 s for the three corners) the row ``trim_step`` is met with 3.848, 3.841 and 4.488 uA at tt, slow_hot and fast_cold, and the ratio of code 15 to code 0 is 1.949, 1.948 and 2.111. The ratio lies within 5 % of the DAC's at tt and slow_hot but 12.1 % above it at fast_cold, where ``tests/trim.test`` trim-4.7 fails on the schematic (2.102) and is listed as a miss. ``doc/bias.rst`` gives I_Q at every code.
+
+``tests/trim.test`` trim-5.1 runs the steps of ``rtl/tb/sequence.txt`` through the Icarus testbench and through the bench's ``trim_register`` on its own, and both hold codes 3, 12, 5, 10, 15 and 0 after the six strobes.

@@ -51,6 +51,68 @@ Bulks are ``vddb`` for PMOS and ``vss`` for NMOS. The ports are ``vbn vbp vbm vd
 
 The core resistor is a chain of 10 ``rppd`` segments of 0.5 um by 18.1 um (362.0 drawn squares), 93.31 kohm in all at the typical corner. The tool counts 260 ohm a square of the modelled width, which the kit's ``rppd`` model makes 12 nm wider than the drawn body, and a contact term of 35 ohm um at each end of a segment. No segment is longer than 20 um.
 
+Trim register
+-------------
+
+The trim code reaches the DAC through ``trim_register`` (``rtl/trim_register.v``), a 4-bit serial shift register with a separate output register. Its outputs drive ``trim[3]`` to ``trim[0]`` of ``line_driver``.
+
+=========  =========  =========================================================
+port       direction  function
+=========  =========  =========================================================
+``clk``    in         shift clock
+``sdi``    in         serial data, MSB first
+``load``   in         strobe that copies the shift register to ``trim``
+``rst_n``  in         asynchronous reset, active low
+``trim``   out        4-bit code of the DAC, ``trim[3]`` the MSB
+``sdo``    out        MSB of the shift register, for a chain of registers
+=========  =========  =========================================================
+
+Every rising edge of ``clk`` shifts ``sdi`` into the shift register, so after four edges it holds the code that was sent MSB first. A rising edge of ``load`` copies the shift register to ``trim``, and shifting without a strobe leaves ``trim`` as it is. While ``rst_n`` is low, the shift register is cleared and ``trim`` is set to code 8, the nominal I_B, without a clock edge. ``load`` and ``clk`` must not rise together, and the testbench raises the strobe half a clock period after the fourth edge.
+
+``make rtl-test`` compiles the register and its testbench ``rtl/tb/trim_register_tb.v`` with ``iverilog -g2005 -Wall`` into ``build/rtl`` and runs them with ``vvp``. The testbench checks code 8 after reset, loads every code from 0 to 15 and checks ``trim`` before and after each strobe, shifts a code without a strobe and reads it back on ``sdo``, and resets in the middle of a shift. It prints one line per check and ends with ``PASS N checks`` or ``FAIL M of N checks``. The target fails unless that last line reads ``PASS``, because ``vvp`` exits with 0 either way. ``make test`` runs the target, and ``tests/rtl.test`` checks that it fails on a register that ignores the strobe or does not compile, on a log that does not end in a ``PASS`` line and without ``iverilog`` or ``vvp`` on the path.
+
+The testbench also runs the steps of ``rtl/tb/sequence.txt`` from reset. Each line holds four bits, MSB first, and a 1 if a strobe follows or a 0 if none does. After each strobe the testbench writes ``trim`` in binary to the file given by ``+codes=PATH`` (``build/rtl/codes.txt`` under ``make rtl-test``), one line per strobe, so a model of the register can be run on the same file and compared with it. With Icarus Verilog 13.0 and with Debian's 12.0 the committed register passes all 53 checks. The table gives ``trim`` after every step, and the codes file holds the six rows with a strobe.
+
+====  ====  ======  ===============
+step  bits  strobe  ``trim`` after
+====  ====  ======  ===============
+1     0011  yes     0011
+2     1100  yes     1100
+3     0101  yes     0101
+4     1010  yes     1010
+5     1001  no      1010
+6     1111  yes     1111
+7     0000  yes     0000
+====  ====  ======  ===============
+
+I_Q over the trim codes
+-----------------------
+
+The table gives I_Q in uA of the extracted line driver at every code, from ``signoff sim signoff/line_driver.toml trim`` on 2026-12-25 (layout of commit 34227b0, the ``trim`` bench of ``doc/benches.rst``). The marked code brings each corner nearest 100 uA: code 8 at tt and slow_hot, code 5 at fast_cold.
+
+=====  ========  ==========  ==========
+code   tt        slow_hot    fast_cold
+=====  ========  ==========  ==========
+0      69.32     69.14       78.05
+1      73.17     72.98       82.54
+2      77.03     76.84       87.08
+3      80.96     80.77       91.74
+4      84.92     84.74       96.51
+5      88.96     88.79       101.43 *
+6      93.05     92.91       106.50
+7      97.25     97.12       111.78
+8      101.46 *  101.35 *    117.17
+9      105.86    105.76      122.93
+10     110.37    110.27      128.97
+11     115.02    114.90      135.34
+12     119.81    119.65      142.06
+13     124.75    124.53      149.19
+14     129.84    129.53      156.72
+15     135.11    134.67      164.75
+=====  ========  ==========  ==========
+
+The ratio of code 15 to code 0 is 1.949, 1.948 and 2.111 at tt, slow_hot and fast_cold, against 1.882 for the DAC's current. The least step, 3.85, 3.84 and 4.49 uA, lies between codes 0 and 1 at every corner.
+
 Sizing
 ------
 

@@ -3,7 +3,7 @@ Design review findings
 
 The line driver was reviewed before any design work and again on its first landed stage. The design review of the line-driver plan found ten faults in the plan (R1 to R10) and three in the first landed ``ab_stage`` (R11 to R13). Every fix is written into the line driver's architecture, and none changed a limit of the specification. A second review, made by reading the plan and the specification without simulation, found three cases in the benches and the crossings study. A review of the landed drive fix ran the netlists of commit c13d236 at the worst corners and found two more faults (R22, R23), and a race between KLayout runs (R21) was found in CI.
 
-The fixes that belong to ``mast`` itself are built and tested. These are the closed operating point, the stability rule with the chosen sizing, the stage's own loop bench, the order of the SDI headroom and rating checks, the sizing of the bias generator, the resistor check of the layout, and the fault entries against the tool's own tests. The bias generator, the ``line_driver`` cell and its ``quiescent``, ``startup``, ``drive``, ``loop``, ``thd``, ``swing``, ``gmout`` and ``qf`` benches are built. The rows of ``quiescent`` and ``startup`` are met on the extracted line driver (Bias generator, section Extracted line driver), and so are ``pm``, ``thd`` and ``swing`` (Benches of the line driver) and ``qb_agreement`` and ``qc_agreement`` (Quality Factors of the line driver, section Results). Row ``qd_agreement`` is not met. The ``mc`` and ``trim`` benches are not built yet, and the findings that need them stay open on ``signoff/pending``.
+The fixes that belong to ``mast`` itself are built and tested. These are the closed operating point, the stability rule with the chosen sizing, the stage's own loop bench, the order of the SDI headroom and rating checks, the sizing of the bias generator, the resistor check of the layout, and the fault entries against the tool's own tests. The bias generator, the ``line_driver`` cell and its ``quiescent``, ``startup``, ``drive``, ``loop``, ``thd``, ``swing``, ``gmout``, ``qf`` and ``trim`` benches are built. The rows of ``quiescent`` and ``startup`` are met on the extracted line driver (Bias generator, section Extracted line driver), and so are ``pm``, ``thd`` and ``swing`` (Benches of the line driver) and ``qb_agreement`` and ``qc_agreement`` (Quality Factors of the line driver, section Results). Row ``trim_step`` is met too (Benches of the line driver, section Trim bench), and row ``qd_agreement`` is not. The ``mc`` bench is not built yet, and the findings that need them stay open on ``signoff/pending``.
 
 Equation, section and table numbers refer to "Design guidelines of CMOS class-AB output stages: a tutorial". A test id names a test in ``tests/*.test``. A fault names an entry of ``signoff/line_driver.toml``, whose command runs the named tests or ``make size``, or whose build makes the line driver, on a copy of the tree with the patch applied.
 
@@ -103,11 +103,15 @@ R6    ``linearize`` over a 4-period window returns    high      Exactly 2^N samp
                                                                                                                 slow_hot and fast_cold
                                                                                                                 (``signoff sim signoff/line_driver.toml thd`` on
                                                                                                                 the extracted netlist, 2026-12-25). Closed.
-R7    XSPICE ``d_dff`` cells change state only on     high      ``trim`` is a transient that shifts each code   The ``trim`` bench, which must give a ratio of
-      clock edges in a transient. In an op every                in with four clock edges, waits for settling    code 15 to code 0 near 1.86 with every step
-      code sees the register's initial state, so                and averages I(vddo) over a window. It is not   positive, and row ``trim_step``. Neither is built,
-      ``min_step_ua`` is 0 and ``trim_step`` fails              built yet.                                      so the finding stays open.
-      for a reason outside the circuit.
+R7    XSPICE ``d_dff`` cells change state only on     high      ``trim`` is a transient that shifts each code   Row ``trim_step`` is met with 3.848, 3.841 and
+      clock edges in a transient. In an op every                in with four clock edges, waits for settling    4.488 uA at tt, slow_hot and fast_cold (``signoff
+      code sees the register's initial state, so                and averages I(vddo) over a window              sim signoff/line_driver.toml trim``, 2026-12-25).
+      ``min_step_ua`` is 0 and ``trim_step`` fails              (``benches/trim.sp``, a register of XSPICE      trim-4.5 holds that a bench whose strobe never
+      for a reason outside the circuit.                         ``d_dff`` cells).                               rises reads code 8 at every code and prints no
+                                                                                                                ``min_step_ua``. The ratio of code 15 to code 0 is
+                                                                                                                1.949 at tt, within 5 % of the DAC's 1.882, but
+                                                                                                                2.111 at fast_cold
+                                                                                                                (``miss:trim-ratio-fast-cold``). Closed.
 R8    At 400 mVpp into 500 ohm, i_L(max) is 0.4 mA,   medium    ``qf`` measures the open-loop THD at output     The ``qf`` bench reads an open-loop THD of -8.06,
       about 4 I_Q. Equation (34) before its                     peaks of 4, 6 and 8 times I_Q x 500 ohm, and    -8.25 and -11.62 dB at 4, 6 and 8 I_Q at tt, and
       approximation gives 0.021 there, half of the              the row takes the value at 6 times, as section  Q_D at 6 I_Q is 0.0844 against 0.01376 predicted,
@@ -130,12 +134,16 @@ R9    The worst-corner SDI minimum supply lies above  medium    ``mast size sdi`
       With the 0.5 um tables, ``-vov`` 0.12 and                 tutorial's Table 1 as a technology table        ``tests/arguments.test`` arguments-sdi-4.1 to
       gamma 5 the minimum is 1.6422 V at ss and                 (``tests/fixtures/tutorial_035um.tech``),       arguments-sdi-4.19. ``tests/size.test`` size-5.22
       -40 C.                                                    whose minimum is 2.4641 V.                      (``-vdd 1.26`` accepted by ``mast size lv``).
-R10   A PSP transient of about 140 devices cost       medium    A budget for each part of CI (the line          ``.ci/run`` prints the time of each stage. No CI
-      1.35 ms a point, so a THD run of the extracted            driver's architecture, section CI time), a      run has been timed on 2 cores. The last run, on
-      netlist takes about 50 s and a swing bisection            swing search of at most 6 short transients a    8 cores, took 98 s in all and held none of the
-      at three corners with its fault run about                 corner with one full FFT, faults planted        ``line_driver`` benches, so the budget is
-      50 CPU minutes, against 60 minutes of CI on               against the cheapest row that catches them,     untested.
-      2 cores.                                                  and the 400-sample Monte Carlo outside CI.
+R10   A PSP transient of about 140 devices cost       medium    A budget for each part of CI (the line          ``.ci/run`` prints the time of each stage. On a
+      1.35 ms a point, so a THD run of the extracted            driver's architecture, section CI time), a      clean clone of commit 8357ac9 pinned to two cores
+      netlist takes about 50 s and a swing bisection            swing search of at most 6 short transients a    (``taskset -c 0,1``) it took 38 min 6 s: 3 s to
+      at three corners with its fault run about                 corner with one full FFT, faults planted        install, 827 s for ``make test`` (the tcltest
+      50 CPU minutes, against 60 minutes of CI on               against the cheapest row that catches them,     suite and ``make``, against 5 min), and 1456 s for
+      2 cores.                                                  and the 400-sample Monte Carlo outside CI.      ``signoff run``, of which DRC, LVS and extraction
+                                                                                                                took under a minute, the spec rows 659 s (against
+                                                                                                                25 min) and the planted faults 796 s (against 12
+                                                                                                                min). The transients use KLU, which cut the drive
+                                                                                                                bench at fast_cold from 369 s to 158 s.
 ====  ==============================================  ========  ==============================================  ==================================================
 
 The hand figure of R3 follows from the closed loop, in which I_NO = I_PO and I_ND + I_PD = 2 alpha I_B, so I_Q = 2 alpha I_B/(1/n_P + 1/n_N). With n_P = n_N = n this is n alpha I_B. With n_N = n/2 it becomes 2 alpha I_B/(3/n), two thirds of that, so 100 uA falls to 67 uA. The built line driver with MNO halved keeps 0.73 to 0.76 of its I_Q over the corners (section Planted faults), more than the two thirds of the hand figure.
@@ -387,7 +395,7 @@ R23   The replica gives VBN 26 mV under its target at             high      MN4'
 Open findings
 -------------
 
-Every test that the review asks for R9, R12 and R13 exists, and the ``startup`` bench settles case 1 of the second review, so these findings are closed. The ``thd`` bench with its FFT tests closes R6, row ``pm`` on the extracted line driver closes R11, and row ``qb_agreement`` with the ``gmout`` bench closes R5. The error magnitude of the ``qf`` bench, held by qf-1.1 and qf-1.2, closes case 3. R2 stays open under ``brief:crossings`` only. The spec entries of R4, of the exchange of IB1 and IB2 and of the removed start-up branch can't be shown, and their misses are listed under ``miss:*``. The entries of R3 through ``iq_out``, ``swing`` and ``qc_agreement`` reach the built line driver and are not caught, so they stay listed under ``line_driver:faults:*``. The ``qf`` bench that R8 asks for is built, and row ``qd_agreement`` stays open because the stage is asymmetric, not because of the point at which Q_D is measured. Every other finding stays open on the rows below. No row of ``signoff/pending`` holds R10.
+Every test that the review asks for R9, R12 and R13 exists, and the ``startup`` bench settles case 1 of the second review, so these findings are closed. The ``thd`` bench with its FFT tests closes R6, row ``pm`` on the extracted line driver closes R11, and row ``qb_agreement`` with the ``gmout`` bench closes R5. The error magnitude of the ``qf`` bench, held by qf-1.1 and qf-1.2, closes case 3. R2 stays open under ``brief:crossings`` only. The spec entries of R4, of the exchange of IB1 and IB2 and of the removed start-up branch can't be shown, and their misses are listed under ``miss:*``. The entries of R3 through ``iq_out``, ``swing`` and ``qc_agreement`` reach the built line driver and are not caught, so they stay listed under ``line_driver:faults:*``. The ``qf`` bench that R8 asks for is built, and row ``qd_agreement`` stays open because the stage is asymmetric, not because of the point at which Q_D is measured. The ``trim`` bench closes R7, and the CI run timed on two cores closes R10. Every other finding stays open on the rows below.
 
 =====================  ==================================================  ============================================
 finding                open part                                           row of signoff/pending
@@ -405,10 +413,8 @@ R4                     spec entry of ``vbn_off``, which no built design    ``mis
                        built design can show
 ``startup_removed``    spec entry ``startup`` of ``startup_removed``, met  ``miss:startup-removed-spec``
                        without the start-up branch
-R7                     ``trim`` bench                                      ``line_driver:spec:trim_step``
 R8                     row ``qd_agreement``, missed at tt by 513.5 %       ``line_driver:spec:qd_agreement``
                        because the stage is asymmetric and HD2 rules its
                        open-loop THD
-R10                    a CI run timed on 2 cores                           none
 case 2                 crossings study                                     ``brief:crossings``
 =====================  ==================================================  ============================================

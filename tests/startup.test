@@ -113,7 +113,7 @@ test startup-4.1 {benches/post.tcl startup prints the figures of a run folder} -
 
 test startup-4.2 {benches/post.tcl refuses a step it does not know} -body {
     set code [catch {exec [info nameofexecutable] [file join $repo benches post.tcl] nokit [scratch post-unknown] 2>@1} output]
-    list $code [regexp {name a step \(loop, drive, startup, thd\)} $output]
+    list $code [regexp {name a step \(loop, drive, startup, thd, trim\)} $output]
 } -result {1 1}
 
 cleanupTests

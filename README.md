@@ -2,16 +2,17 @@
 
 mast sizes CMOS class-AB output stages on the IHP SG13G2 1.2 V devices and lays them out with the kit's SG13_dev PCells. The method follows "Design guidelines of CMOS class-AB output stages: a tutorial" (Aloisi, Di Cataldo, Giustolisi, Palumbo) and is proved on one line driver, the low-voltage adaptive-load stage of its section 4.2 (Fig. 8) with a beta-multiplier bias generator beside it.
 
-The line driver `line_driver` holds two cells side by side. `ab_stage` is built from device tables with the line driver's own arguments (alpha 0.5, n 15, gamma 3, output pair and drivers at 0.35 um), which the sizing study in `doc/sizing.rst` chose so that the follower settles at 50 pF without a load resistor. MN4's W/L is 0.07 times MND's, on a 1 um length, and VBN is raised by 0.11 V, so that node B lets go at full drive while its offset against the VBN replica stays small. Series RCs of 10 kohm and 4 pF from node B to vss and from node A to vdd keep the released states from ringing. `bias_gen` is a K = 4 beta multiplier on `rppd` with a start-up branch, a 4-bit trim DAC and the replicas that make VBN and VBP (`doc/bias.rst`). The quiescent and start-up rows are met on the extracted line driver. The `loop`, `thd` and `swing` benches give the phase margin at 50 pF, THD at 400 mVpp and the swing at -40 dB of THD on the extracted line driver (`doc/benches.rst`). The `drive` bench shows the output swing into 500 ohm and the ring of the released state, and `stage_drive` does the same for `ab_stage` with ideal bias. The `gmout` and `qf` benches measure the Quality Factors against the sizing's predictions (`doc/quality.rst`). The trim register and the line driver's Monte Carlo bench are not built yet, and `signoff/pending` lists every open item.
+The line driver `line_driver` holds two cells side by side. `ab_stage` is built from device tables with the line driver's own arguments (alpha 0.5, n 15, gamma 3, output pair and drivers at 0.35 um), which the sizing study in `doc/sizing.rst` chose so that the follower settles at 50 pF without a load resistor. MN4's W/L is 0.07 times MND's, on a 1 um length, and VBN is raised by 0.11 V, so that node B lets go at full drive while its offset against the VBN replica stays small. Series RCs of 10 kohm and 4 pF from node B to vss and from node A to vdd keep the released states from ringing. `bias_gen` is a K = 4 beta multiplier on `rppd` with a start-up branch, a 4-bit trim DAC and the replicas that make VBN and VBP (`doc/bias.rst`). The quiescent and start-up rows are met on the extracted line driver. The `loop`, `thd` and `swing` benches give the phase margin at 50 pF, THD at 400 mVpp and the swing at -40 dB of THD on the extracted line driver (`doc/benches.rst`). The `drive` bench shows the output swing into 500 ohm and the ring of the released state, and `stage_drive` does the same for `ab_stage` with ideal bias. The `gmout` and `qf` benches measure the Quality Factors against the sizing's predictions (`doc/quality.rst`). The trim register `trim_register` is written in Verilog and checked by its Icarus testbench (`doc/bias.rst`), and the `trim` bench loads every code through an XSPICE model of it and measures the steps of I_Q. The line driver's Monte Carlo bench is not built yet, and `signoff/pending` lists every open item.
 
 ## Use on a fresh machine
 
-The machine needs the chip tools of the project's machine image (ngspice, KLayout, Magic, Netgen and `signoff`) and `PDK_ROOT` naming the folder that holds `ihp-sg13g2`. Tcl, tcllib, make and patch come from Debian (`apt-get install tcl tcllib make patch`).
+The machine needs the chip tools of the project's machine image (ngspice, KLayout, Magic, Netgen and `signoff`) and `PDK_ROOT` naming the folder that holds `ihp-sg13g2`. Tcl, tcllib, make and patch come from Debian (`apt-get install tcl tcllib make patch`), and so does Icarus Verilog where the image has none (`apt-get install iverilog`).
 
 | command | does |
 |---|---|
 | `make` | device tables, sizing and layout of `ab_stage`, `bias_gen` and `line_driver`; the sizing and the layouts are made again whenever `build/size` was sized with other arguments than the Makefile's `SIZE_ARGS` and `BIAS_ARGS`, by hand or by `make SIZE_ARGS='...'` |
 | `make test` | every test, then `make` |
+| `make rtl-test` | the trim register's testbench under Icarus Verilog, which `make test` runs too |
 | `make study` | the sizing study of `doc/sizing.rst` (outside CI, needs gnuplot: `apt-get install gnuplot-nox`) |
 | `make bias-study` | the bias study of `doc/bias.rst` (outside CI, needs gnuplot) |
 
