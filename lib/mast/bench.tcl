@@ -27,10 +27,21 @@ proc mast::bench::corner_header {corner netlist {vdd 1.2}} {
 }
 
 # runs a bench at a corner in its own folder and returns the figures that the deck prints
-proc mast::bench::run {path build corner folder netlist} {
+proc mast::bench::run {path build corner folder netlist {required {}}} {
     mast::prepare_run $folder [deck $path [corner_header $corner $netlist] $build]
     mast::run_pool [list $folder] 1
-    return [mast::figures [file join $folder run.log]]
+    return [figures [file join $folder run.log] $required]
+}
+
+# the figures of a run's log; each required one must be there and be a number
+proc mast::bench::figures {log {required {}}} {
+    set result [mast::figures $log]
+    foreach name $required {
+        if {![dict exists $result $name]} {mast::fail 2 "$log prints no $name"}
+        set value [dict get $result $name]
+        if {![string is double -strict $value]} {mast::fail 2 "$log prints $name = $value, not a number"}
+    }
+    return $result
 }
 
 # runs a loop bench and returns the figures of its post step
@@ -38,4 +49,36 @@ proc mast::bench::loop {path build corner folder {netlist ""}} {
     if {$netlist eq ""} {set netlist [file join $build size ab_stage.spice]}
     run $path $build $corner $folder $netlist
     return [mast::loop::figures $folder]
+}
+
+# a deck that a command bench writes: line_driver's supplies at trim code 8 under the corner's
+# header, the netlist and the Miller network; body holds the rest of the circuit
+proc mast::bench::generated {setup title options body analysis} {
+    set template {%TITLE%
+.include "%HEADER%"
+.include "%NETLIST%"
+.include "%MILLER%"
+%OPTIONS%
+vdd vdd 0 {vdd}
+vddo vddo 0 {vdd}
+vddb vddb 0 {vdd}
+
+* trim code 8
+vcode3 code3 0 {vdd}
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+
+.model clamp d is=1e-15
+vmid mid 0 {vdd/2}
+%BODY%
+
+.control
+set num_threads=1
+%ANALYSIS%
+.endc
+.end
+}
+    return [string map [list %TITLE% $title %HEADER% [dict get $setup header] %NETLIST% [dict get $setup netlist] \
+        %MILLER% [dict get $setup miller] %OPTIONS% $options %BODY% $body %ANALYSIS% $analysis] $template]
 }

@@ -180,14 +180,5 @@ proc mast::loop::figures {folder} {
 
 # the bench's post step: prints name = value, exits 1 on any fault of the run's output
 proc mast::loop::post {folder} {
-    try {
-        set result [figures $folder]
-    } trap {MAST} {message} {
-        puts stderr "loop margin: $message"
-        return 1
-    }
-    dict for {name value} $result {
-        puts [format "%s = %.6g" $name $value]
-    }
-    return 0
+    return [mast::post_figures "loop margin" [list mast::loop::figures $folder]]
 }

@@ -285,46 +285,21 @@ proc mast::swing::hf_ripple {paths} {
 # a deck of the follower driven by vref, generated into a run folder
 proc mast::swing::deck {title setup source analysis} {
     variable first_stage_limit
-    set template {%TITLE%
-.include "%HEADER%"
-.include "%NETLIST%"
-.include "%MILLER%"
-.option reltol=1e-5 klu
-xdut in out vddo vdd vddb 0 code3 code2 code1 code0 line_driver
-vdd vdd 0 {vdd}
-vddo vddo 0 {vdd}
-vddb vddb 0 {vdd}
-
-* trim code 8
-vcode3 code3 0 {vdd}
-vcode2 code2 0 0
-vcode1 code1 0 0
-vcode0 code0 0 0
-
-* first stage of the quiescent bench, fed with out - ref
-.model clamp d is=1e-15
-vmid mid 0 {vdd/2}
-vref ref 0 %SOURCE%
-.param ilimit=%LIMIT%
-bota 0 in i = {ilimit} * tanh(100u * (v(out) - v(ref)) / {ilimit})
-rota in mid 1meg
-dtop in vdd clamp
-dbottom 0 in clamp
-ccomp in miller {cc}
-rcomp miller out {rc}
-rload out mid 500
-cload out mid 50p
-
-.control
-set num_threads=1
-save out
-%ANALYSIS%
-.endc
-.end
-}
-    return [string map [list %TITLE% $title %HEADER% [dict get $setup header] %NETLIST% [dict get $setup netlist] \
-        %MILLER% [dict get $setup miller] %SOURCE% $source %ANALYSIS% $analysis \
-        %LIMIT% [format %g $first_stage_limit]] $template]
+    set body [join [list \
+        "xdut in out vddo vdd vddb 0 code3 code2 code1 code0 line_driver" \
+        "" \
+        "* first stage of the quiescent bench, fed with out - ref" \
+        "vref ref 0 $source" \
+        [format ".param ilimit=%g" $first_stage_limit] \
+        "bota 0 in i = {ilimit} * tanh(100u * (v(out) - v(ref)) / {ilimit})" \
+        "rota in mid 1meg" \
+        "dtop in vdd clamp" \
+        "dbottom 0 in clamp" \
+        "ccomp in miller {cc}" \
+        "rcomp miller out {rc}" \
+        "rload out mid 500" \
+        "cload out mid 50p"] \n]
+    return [mast::bench::generated $setup $title ".option reltol=1e-5 klu" $body "save out\n$analysis"]
 }
 
 # sine about mid-supply with its phase in degrees at t = 0

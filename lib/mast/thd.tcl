@@ -153,14 +153,5 @@ proc mast::thd::figures {folder} {
 
 # the bench's post step: prints name = value, exits 1 on any fault of the run's output
 proc mast::thd::post {folder} {
-    try {
-        set result [figures $folder]
-    } trap {MAST} {message} {
-        puts stderr "thd: $message"
-        return 1
-    }
-    dict for {name value} $result {
-        puts [format "%s = %.6g" $name $value]
-    }
-    return 0
+    return [mast::post_figures "thd" [list mast::thd::figures $folder]]
 }

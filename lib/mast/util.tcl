@@ -188,4 +188,18 @@ proc mast::figures {log} {
     return $result
 }
 
+# a post step's figures as name = value, or its fault on stderr and 1
+proc mast::post_figures {label command} {
+    try {
+        set result [{*}$command]
+    } trap {MAST} {message} {
+        puts stderr "$label: $message"
+        return 1
+    }
+    dict for {name value} $result {
+        puts [format "%s = %.6g" $name $value]
+    }
+    return 0
+}
+
 namespace eval mast {namespace export fail value options}
