@@ -141,3 +141,20 @@ The figures come from the schematic of commit 34227b0 (``tests/cases/line_driver
 On the extracted line driver (``signoff sim signoff/line_driver.toml trim``, 2026-12-25, layout of commit 34227b0, 18 s for the three corners) the row ``trim_step`` is met with 3.848, 3.841 and 4.488 uA at tt, slow_hot and fast_cold, and the ratio of code 15 to code 0 is 1.949, 1.948 and 2.111. The ratio lies within 5 % of the DAC's at tt and slow_hot but 12.1 % above it at fast_cold, where ``tests/trim.test`` trim-4.7 fails on the schematic (2.102) and is listed as a miss. ``doc/bias.rst`` gives I_Q at every code.
 
 ``tests/trim.test`` trim-5.1 runs the steps of ``rtl/tb/sequence.txt`` through the Icarus testbench and through the bench's ``trim_register`` on its own, and both hold codes 3, 12, 5, 10, 15 and 0 after the six strobes.
+
+PSRR bench
+----------
+
+``benches/psrr.sp`` holds the follower of the quiescent bench closed at mid-supply, with the same ripple on ``vdd``, ``vddo`` and ``vddb``. The high trim bit is taken from ``vdd`` and rides the ripple as a supply pin does. The mid-supply source stays clean, because it stands for the signal ground of the system. An ac run with 1 V of ripple prints ``psrr_db`` at 10 kHz as 20 log10 of ripple over output, and ``psrr_1k_db`` and ``psrr_100k_db`` beside it. A transient with 10 mV of ripple at 10 kHz then gives ``psrr_tran_db`` from the 10 kHz lines of ``fourier`` over its third period, as a second reading.
+
+=========  ==========  ===========  ===========  ============
+corner     1 kHz dB    10 kHz dB    100 kHz dB   transient dB
+=========  ==========  ===========  ===========  ============
+tt         40.06       39.48        28.23        39.48
+slow_hot   40.09       39.52        28.26        39.52
+fast_cold  40.03       39.46        28.21        39.46
+=========  ==========  ===========  ===========  ============
+
+The figures come from ``signoff sim signoff/line_driver.toml psrr`` on the extracted netlist on 2026-12-25 (layout of commit 34227b0, 16 s for the three corners). The rejection is flat at 40 dB up to about 2 kHz and falls at 20 dB a decade above it. It is set by the first stage of the bench rather than by the line driver. MI's source sits on ``vdd``, so ``in`` must follow the ripple nearly one to one, and the error that this leaves at ``out`` is the ripple over the first stage's gain of 100 (100 uS into 1 Mohm). Copies of the deck run once on the schematic at tt, outside the tests, showed this. With 10 Mohm in place of 1 Mohm the figure rose to 59.5 dB at 1 kHz and 48.2 dB at 10 kHz, and ripple on one supply at a time gave 46.5 dB on ``vdd``, 54.9 dB on ``vddo`` and 47.7 dB on ``vddb``.
+
+``tests/psrr.test`` runs the bench on a stand-in ``line_driver`` (``tests/cases/psrr/standin.spice``) whose output follows its supplies by known fractions, where both readings equal the hand values of 47.500, 39.747 and 37.117 dB at 1, 10 and 100 kHz within 0.05 dB. On the schematic at tt the ac run and the transient agree within 0.001 dB, and a log without ``psrr_db`` or with a garbled value is refused.
