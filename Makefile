@@ -82,6 +82,20 @@ study: tables
 bias-study: size
 	tclsh study/bias.tcl -jobs $(JOBS)
 
+# 400 mismatch samples of the mc bench on the extracted line driver at its three corners, outside
+# CI, and the report doc/mc.rst. signoff sim exits with 1 when a sample misses its row, and the
+# report is still written; the script then fails with that status.
+SEED ?= 1
+MC_SAMPLES ?= 400
+MC_CONFIG ?= signoff/line_driver.toml
+MC_OUT = build/mc/seed$(SEED)
+MC_SIM = signoff sim $(MC_CONFIG) mc --samples $(MC_SAMPLES) --seed $(SEED) -j $(JOBS) --out $(MC_OUT)
+
+.PHONY: mc
+mc: layout
+	$(MC_SIM); status=$$?; \
+	tclsh study/mc.tcl -run $(MC_OUT) -samples $(MC_SAMPLES) -seed $(SEED) -status $$status -command '$(MC_SIM)'
+
 # after signoff run signoff/line_driver.toml, whose stage_loop runs it plots
 step-plot:
 	gnuplot study/step_extracted.gp

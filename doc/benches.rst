@@ -158,3 +158,8 @@ fast_cold  40.03       39.46        28.21        39.46
 The figures come from ``signoff sim signoff/line_driver.toml psrr`` on the extracted netlist on 2026-12-25 (layout of commit 34227b0, 16 s for the three corners). The rejection is flat at 40 dB up to about 2 kHz and falls at 20 dB a decade above it. It is set by the first stage of the bench rather than by the line driver. MI's source sits on ``vdd``, so ``in`` must follow the ripple nearly one to one, and the error that this leaves at ``out`` is the ripple over the first stage's gain of 100 (100 uS into 1 Mohm). Copies of the deck run once on the schematic at tt, outside the tests, showed this. With 10 Mohm in place of 1 Mohm the figure rose to 59.5 dB at 1 kHz and 48.2 dB at 10 kHz, and ripple on one supply at a time gave 46.5 dB on ``vdd``, 54.9 dB on ``vddo`` and 47.7 dB on ``vddb``.
 
 ``tests/psrr.test`` runs the bench on a stand-in ``line_driver`` (``tests/cases/psrr/standin.spice``) whose output follows its supplies by known fractions, where both readings equal the hand values of 47.500, 39.747 and 37.117 dB at 1, 10 and 100 kHz within 0.05 dB. On the schematic at tt the ac run and the transient agree within 0.001 dB, and a log without ``psrr_db`` or with a garbled value is refused.
+
+Monte Carlo bench
+-----------------
+
+``benches/mc.sp`` is the op of the quiescent bench's follower at trim code 8. It prints ``iq_out_ua`` from I(vddo) and ``offset_mv``, the voltage of ``in`` that holds ``out`` at the reference, as 1000 (v(in) - v(mid)). The stage holds ``in`` about 215 mV above mid-supply by design, so the figure's mean carries that level and its spread is the stage's random input-referred offset. signoff draws 40 samples at each corner for the rows ``iq_out_mismatch`` (every sample within 60 to 160 uA), ``iq_sigma`` (sigma/mean, stretch) and ``offset`` (3 sigma about the mean, stretch). ``make mc`` draws 400 samples a corner outside CI and writes ``doc/mc.rst`` with the statistics, the histograms and the comparison of the tool's sigma estimate and a hand sigma of the offset against the samples.

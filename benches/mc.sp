@@ -1,0 +1,35 @@
+line_driver follower at mid-supply under mismatch, I_Q and input-referred offset
+.include $ROOT/build/size/miller.spice
+xdut in out vddo vdd vddb 0 code3 code2 code1 code0 line_driver
+vdd vdd 0 {vdd}
+vddo vddo 0 {vdd}
+vddb vddb 0 {vdd}
+
+* trim code 8
+vcode3 code3 0 {vdd}
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+
+* first stage and load of the quiescent bench
+.model clamp d is=1e-15
+vmid mid 0 {vdd/2}
+bota 0 in i = 5u * tanh(100u * (v(out) - v(mid)) / 5u)
+rota in mid 1meg
+dtop in vdd clamp
+dbottom 0 in clamp
+ccomp in miller {cc}
+rcomp miller out {rc}
+rload out mid 500
+cload out mid 50p
+
+.control
+set num_threads=1
+op
+let iq_out_ua = -i(vddo) * 1e6
+* in sits about 215 mV above mid-supply by design, so the mean of offset_mv holds that level and its spread is the random offset
+let offset_mv = (v(in) - v(mid)) * 1e3
+echo "iq_out_ua = $&iq_out_ua"
+echo "offset_mv = $&offset_mv"
+.endc
+.end
