@@ -3,7 +3,7 @@ Design review findings
 
 The line driver was reviewed before any design work and again on its first landed stage. The design review of the line-driver plan found ten faults in the plan (R1 to R10) and three in the first landed ``ab_stage`` (R11 to R13). Every fix is written into the line driver's architecture, and none changed a limit of the specification. A second review, made by reading the plan and the specification without simulation, found three cases in the benches and the crossings study. A review of the landed drive fix ran the netlists of commit c13d236 at the worst corners and found two more faults (R22, R23), and a race between KLayout runs (R21) was found in CI.
 
-The fixes that belong to ``mast`` itself are built and tested. These are the closed operating point, the stability rule with the chosen sizing, the stage's own loop bench, the order of the SDI headroom and rating checks, the sizing of the bias generator, the resistor check of the layout, and the fault entries against the tool's own tests. The bias generator, the ``line_driver`` cell and its ``quiescent``, ``startup``, ``drive``, ``loop``, ``thd``, ``swing``, ``gmout``, ``qf`` and ``trim`` benches are built. The rows of ``quiescent`` and ``startup`` are met on the extracted line driver (Bias generator, section Extracted line driver), and so are ``pm``, ``thd`` and ``swing`` (Benches of the line driver) and ``qb_agreement`` and ``qc_agreement`` (Quality Factors of the line driver, section Results). Row ``trim_step`` is met too (Benches of the line driver, section Trim bench), and row ``qd_agreement`` is not. The ``mc`` bench is not built yet, and the findings that need them stay open on ``signoff/pending``.
+The fixes that belong to ``mast`` itself are built and tested. These are the closed operating point, the stability rule with the chosen sizing, the stage's own loop bench, the order of the SDI headroom and rating checks, the sizing of the bias generator, the resistor check of the layout, and the fault entries against the tool's own tests. The bias generator, the ``line_driver`` cell and its ``quiescent``, ``startup``, ``drive``, ``loop``, ``thd``, ``swing``, ``gmout``, ``qf``, ``trim``, ``mc`` and ``psrr`` benches are built. The rows of ``quiescent`` and ``startup`` are met on the extracted line driver (Bias generator, section Extracted line driver), and so are ``pm``, ``thd`` and ``swing`` (Benches of the line driver) and ``qb_agreement`` and ``qc_agreement`` (Quality Factors of the line driver, section Results). Rows ``trim_step`` (Benches of the line driver, section Trim bench) and ``iq_out_mismatch`` (Monte Carlo of the line driver) are met too, and row ``qd_agreement`` is not. The findings that need more stay open on ``signoff/pending``.
 
 Equation, section and table numbers refer to "Design guidelines of CMOS class-AB output stages: a tutorial". A test id names a test in ``tests/*.test``. A fault names an entry of ``signoff/line_driver.toml``, whose command runs the named tests or ``make size``, or whose build makes the line driver, on a copy of the tree with the patch applied.
 
@@ -27,8 +27,10 @@ R1    Sized by equations (22) to (27) at L = 0.5 um,  high      ``mast size lv``
                                                                                                                 error of 3.2 %
                                                                                                                 (``signoff sim signoff/line_driver.toml gmout qf``
                                                                                                                 on the extracted netlist, 2026-12-25, layout of
-                                                                                                                commit 34227b0). Row ``iq_out_mismatch`` stays
-                                                                                                                open, because the ``mc`` bench is not built.
+                                                                                                                commit 34227b0). Row ``iq_out_mismatch`` is met
+                                                                                                                with 40 samples a corner by the ``mc`` bench, and
+                                                                                                                ``make mc`` (seed 1) keeps all 1200 samples
+                                                                                                                within 60 to 160 uA. Closed.
 R2    A K = 4 beta multiplier on ``rhigh`` (about     high      The bias generator is built on ``rppd`` (about  Rows ``iq_out``, ``idd_total`` and ``qc`` are met
       -2300 ppm/K) gave an I_B of 9.65 uA at 27 C               +170 ppm/K), which the review expected to       at the three corners on the extracted line driver
       and 19.1 uA at 125 C. Trimmed at 27 C, the ss             bring I_Q to 0.90 to 1.12 of tt over the        (I_Q 99.1 to 120.1 uA, total 150.8 to 170.2 uA).
@@ -323,9 +325,14 @@ R17   high      a series RC of 10 kohm and 4 pF from node B to vss; the     ``te
                                                                             ripple at 59 MHz on a peak as 1.001 mV
 R18   high      MND's VDS at fast_cold at least 50 mV, the VBN share of     release-1.4 (49.9 and 50.1 mV), release-4.4 (dI_Q/dVBN
                 sigma from dI_Q/dVBN at each corner, and VBN from a         against a follower), bias-4.17 (the floor with the
-                copy of MN4 over a resistor, so that it follows MN4 over    replica's VBN); 40 samples at tt and fast_cold
-                the corners; ``mast size bias`` checks the floor again      outside CI (``doc/sizing.rst``, section Mismatch)
-                with the replica
+                copy of MN4 over a resistor, so that it follows MN4 over    replica's VBN). The ``mc`` bench holds row
+                the corners; ``mast size bias`` checks the floor again      ``iq_out_mismatch`` with 40 samples at each corner in CI,
+                with the replica                                            and ``make mc`` (seed 1, commit 1b0e98b) puts all 1200 of
+                                                                            its samples within 60 to 160 uA, with a sigma/mean of
+                                                                            0.0595, 0.0473 and 0.0747 at tt, slow_hot and fast_cold
+                                                                            and a greatest I_Q of 145.6 uA (Monte Carlo of the line
+                                                                            driver). The estimate of 0.0564 misses the fast_cold
+                                                                            figure by 32.4 % (``miss:mc-sigma-estimate-fast-cold``).
 R19   medium    none beyond R2's                                            ``brief:crossings``, ``miss:crossing-ff-125``
 R20   medium    MP4 stays as wide as MPD, and no rule covers node A         ``drive`` bench ``out_high_v``
 ====  ========  ==========================================================  ==========================================================
@@ -395,13 +402,11 @@ R23   The replica gives VBN 26 mV under its target at             high      MN4'
 Open findings
 -------------
 
-Every test that the review asks for R9, R12 and R13 exists, and the ``startup`` bench settles case 1 of the second review, so these findings are closed. The ``thd`` bench with its FFT tests closes R6, row ``pm`` on the extracted line driver closes R11, and row ``qb_agreement`` with the ``gmout`` bench closes R5. The error magnitude of the ``qf`` bench, held by qf-1.1 and qf-1.2, closes case 3. R2 stays open under ``brief:crossings`` only. The spec entries of R4, of the exchange of IB1 and IB2 and of the removed start-up branch can't be shown, and their misses are listed under ``miss:*``. The entries of R3 through ``iq_out``, ``swing`` and ``qc_agreement`` reach the built line driver and are not caught, so they stay listed under ``line_driver:faults:*``. The ``qf`` bench that R8 asks for is built, and row ``qd_agreement`` stays open because the stage is asymmetric, not because of the point at which Q_D is measured. The ``trim`` bench closes R7, and the CI run timed on two cores closes R10. Every other finding stays open on the rows below.
+Every test that the review asks for R9, R12 and R13 exists, and the ``startup`` bench settles case 1 of the second review, so these findings are closed. The ``thd`` bench with its FFT tests closes R6, row ``pm`` on the extracted line driver closes R11, and row ``qb_agreement`` with the ``gmout`` bench closes R5. The error magnitude of the ``qf`` bench, held by qf-1.1 and qf-1.2, closes case 3. R2 stays open under ``brief:crossings`` only. The spec entries of R4, of the exchange of IB1 and IB2 and of the removed start-up branch can't be shown, and their misses are listed under ``miss:*``. The entries of R3 through ``iq_out``, ``swing`` and ``qc_agreement`` reach the built line driver and are not caught, so they stay listed under ``line_driver:faults:*``. The ``qf`` bench that R8 asks for is built, and row ``qd_agreement`` stays open because the stage is asymmetric, not because of the point at which Q_D is measured. The ``trim`` bench closes R7, the ``mc`` bench closes R1, and the CI run timed on two cores closes R10. Every other finding stays open on the rows below.
 
 =====================  ==================================================  ============================================
 finding                open part                                           row of signoff/pending
 =====================  ==================================================  ============================================
-R1                     row ``iq_out_mismatch`` on ``line_driver``, which   ``line_driver:spec:iq_out_mismatch``
-                       needs the ``mc`` bench
 R2                     crossings study, where ff at 125 C with             ``brief:crossings``
                        ``res_bcs`` exceeds 160 uA and 220 uA
 R3                     entries through ``iq_out``, ``swing`` and           ``line_driver:faults:mno_w_halved_iq``,
