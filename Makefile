@@ -96,6 +96,13 @@ mc: layout
 	$(MC_SIM); status=$$?; \
 	tclsh study/mc.tcl -run $(MC_OUT) -samples $(MC_SAMPLES) -seed $(SEED) -status $$status -command '$(MC_SIM)'
 
+# the crossings of the operating range on the extracted line driver, outside CI, with mismatch
+# samples at the worst of them, and the report doc/crossings.rst. The report is written even where
+# a crossing misses a row, and the script then fails.
+.PHONY: crossings
+crossings: layout
+	tclsh study/crossings.tcl -jobs $(JOBS)
+
 # after signoff run signoff/line_driver.toml, whose stage_loop runs it plots
 step-plot:
 	gnuplot study/step_extracted.gp

@@ -362,7 +362,7 @@ The start-up branch can't be shown through this row. In the fault check of an ea
 Points outside the locked corners
 ---------------------------------
 
-Three results of the temperature sweep fall outside a limit. None is a locked corner, and ``mast size bias`` checks tt, slow_hot and fast_cold only, but each lies inside the operating range, so the crossings study (``brief:crossings`` on ``signoff/pending``) must cover it. The first two are listed on ``signoff/pending`` as ``miss:crossing-ff-125`` and ``miss:gmid-ss-cold``.
+Three results of the temperature sweep fall outside a limit. None is a locked corner, and ``mast size bias`` checks tt, slow_hot and fast_cold only, but each lies inside the operating range, so the crossings study must cover it. The first two are listed on ``signoff/pending`` as ``miss:crossing-ff-125`` and ``miss:gmid-ss-cold``, the first now with the figures of the crossings study (Crossings of the operating range).
 
 * At ff, 125 C and ``res_bcs``, ``rppd`` gives 166.4 uA of I_Q and 243.0 uA in all, beyond both limits. Only ``series_0.4`` (147.7 uA, 213.9 uA) and ``rsil`` (126.6 uA, 181.3 uA) stay within them there.
 * At ss, -40 C and ``res_wcs``, MN1, MN2 and MP2A of ``rppd`` reach a gm/ID of 12.45 to 12.61, above the bound of 12. I_Q is 68.7 uA there, still inside the window.
@@ -371,4 +371,4 @@ Three results of the temperature sweep fall outside a limit. None is a locked co
 What was not run
 ----------------
 
-The study ran the schematic netlist only, at 1.2 V and trim code 8, without mismatch. It did not run 1.14 V or 1.26 V, the corners sf and fs, the pairings of ``res_bcs`` with ss and ``res_wcs`` with ff, other trim codes, the ``trim`` testbench, or ``rhigh``, which review finding R2 rules out. The extracted netlist and the ``startup`` testbench were run by signoff at the three locked corners only, so start-up at ss and -40 C, where the core carries least, has not been simulated.
+The study ran the schematic netlist only, at 1.2 V and trim code 8, without mismatch. It did not run 1.14 V or 1.26 V, the corners sf and fs, the pairings of ``res_bcs`` with ss and ``res_wcs`` with ff, other trim codes, the ``trim`` testbench, or ``rhigh``, which review finding R2 rules out. The extracted netlist and the ``startup`` testbench were run by signoff at the three locked corners only, so start-up at ss and -40 C, where the core carries least, was not simulated by this study. The crossings study runs the extracted line driver at the supply ends and at the pairings of the passives against the process, and its figures are kept in Crossings of the operating range.

@@ -36,11 +36,14 @@ R2    A K = 4 beta multiplier on ``rhigh`` (about     high      The bias generat
       and 19.1 uA at 125 C. Trimmed at 27 C, the ss             bring I_Q to 0.90 to 1.12 of tt over the        (I_Q 99.1 to 120.1 uA, total 150.8 to 170.2 uA).
       and wcs part then reaches an I_Q of 184 uA and            locked corners, and the bias branch is          The bias study (``doc/bias.rst``) gives I_Q over
       a total of 280 uA at 125 C.                               budgeted at its slow_hot current.               the locked corners of 0.97 to 1.18 of tt. The
-                                                                                                                crossings study is not run, and at ff and 125 C
-                                                                                                                with ``res_bcs`` the study already gives 166.4 uA
-                                                                                                                of I_Q and 243.0 uA in all, beyond 160 uA and
-                                                                                                                220 uA. The finding stays open under
-                                                                                                                ``brief:crossings`` only.
+                                                                                                                crossings study (``make crossings``, extracted
+                                                                                                                line driver) gives 170.96 and 184.19 uA of I_Q and
+                                                                                                                246.27 and 263.71 uA in all at ff and 125 C with
+                                                                                                                ``res_bcs`` at 1.14 and 1.26 V, and 222.99 uA in
+                                                                                                                all at tt and 125 C with ``res_bcs``, beyond 160
+                                                                                                                uA and 220 uA. The finding stays open under
+                                                                                                                ``miss:crossing-ff-125`` and
+                                                                                                                ``miss:crossing-tt-125``.
 R3    Halving the width of MNO moves I_Q by only a    high      The expected misses of ``spec:iq_out`` and      Fault ``mno_w_halved`` runs ``tests/size.test``
       third. Half of n_N gives 67 uA from 100 uA                ``spec:swing`` are kept and listed with the     size-3.1 on the patched copy, and
       (runs gave 62 to 96 uA over the corners), all             figures reached. An entry against               ``mno_w_halved_sizing`` shows ``make size``
@@ -270,11 +273,13 @@ case  failing case                                  status    rule and where it 
                                                               ``startup`` is met on the extracted line
                                                               driver (2.52, 2.64 and 2.96 us). Start-up at
                                                               ss and -40 C is left to the crossings study.
-2     The crossings study runs only ``quiescent``   not       crossings at ss and 1.14 V (-40 C and 125 C)
-      and ``startup``. A driver that just meets     built     and at ff and 1.26 V, each running ``swing``,
-      0.8 Vpp at slow_hot and 1.2 V loses about     yet       ``thd`` and ``loop`` as well as ``quiescent``.
-      60 mV of gate drive at 1.14 V and clips                 Kept on the row ``brief:crossings``.
-      below 0.7 mA.
+2     The crossings study runs only ``quiescent``   closed    crossings at ss and 1.14 V (-40 C and 125 C)
+      and ``startup``. A driver that just meets               and at ff and 1.26 V, each running ``swing``,
+      0.8 Vpp at slow_hot and 1.2 V loses about               ``thd`` and ``loop`` as well as ``quiescent``.
+      60 mV of gate drive at 1.14 V and clips                 ``make crossings`` runs them on the extracted
+      below 0.7 mA.                                           line driver, and the swing is 1.033 Vpp at ss,
+                                                              -40 C, 1.14 V and 0.952 Vpp at ss, 125 C,
+                                                              1.14 V (Crossings of the operating range).
 3     ``qb_error_pct``, ``qc_error_pct`` and        closed    each error is the magnitude abs(100
       ``qd_error_pct`` with a sign pass the                   (simulated - predicted)/predicted), printed by
       ``max = 30`` rows however far the simulated             the ``qf`` bench. ``tests/qf.test`` qf-1.1 and
@@ -333,7 +338,7 @@ R18   high      MND's VDS at fast_cold at least 50 mV, the VBN share of     rele
                                                                             and a greatest I_Q of 145.6 uA (Monte Carlo of the line
                                                                             driver). The estimate of 0.0564 misses the fast_cold
                                                                             figure by 32.4 % (``miss:mc-sigma-estimate-fast-cold``).
-R19   medium    none beyond R2's                                            ``brief:crossings``, ``miss:crossing-ff-125``
+R19   medium    none beyond R2's                                            ``miss:crossing-ff-125``, ``miss:crossing-tt-125``
 R20   medium    MP4 stays as wide as MPD, and no rule covers node A         ``drive`` bench ``out_high_v``
 ====  ========  ==========================================================  ==========================================================
 
@@ -402,13 +407,13 @@ R23   The replica gives VBN 26 mV under its target at             high      MN4'
 Open findings
 -------------
 
-Every test that the review asks for R9, R12 and R13 exists, and the ``startup`` bench settles case 1 of the second review, so these findings are closed. The ``thd`` bench with its FFT tests closes R6, row ``pm`` on the extracted line driver closes R11, and row ``qb_agreement`` with the ``gmout`` bench closes R5. The error magnitude of the ``qf`` bench, held by qf-1.1 and qf-1.2, closes case 3. R2 stays open under ``brief:crossings`` only. The spec entries of R4, of the exchange of IB1 and IB2 and of the removed start-up branch can't be shown, and their misses are listed under ``miss:*``. The entries of R3 through ``iq_out``, ``swing`` and ``qc_agreement`` reach the built line driver and are not caught, so they stay listed under ``line_driver:faults:*``. The ``qf`` bench that R8 asks for is built, and row ``qd_agreement`` stays open because the stage is asymmetric, not because of the point at which Q_D is measured. The ``trim`` bench closes R7, the ``mc`` bench closes R1, and the CI run timed on two cores closes R10. Every other finding stays open on the rows below.
+Every test that the review asks for R9, R12 and R13 exists, and the ``startup`` bench settles case 1 of the second review, so these findings are closed. The ``thd`` bench with its FFT tests closes R6, row ``pm`` on the extracted line driver closes R11, and row ``qb_agreement`` with the ``gmout`` bench closes R5. The error magnitude of the ``qf`` bench, held by qf-1.1 and qf-1.2, closes case 3. The crossings study closes case 2, and R2 stays open under ``miss:crossing-ff-125`` and ``miss:crossing-tt-125``. The spec entries of R4, of the exchange of IB1 and IB2 and of the removed start-up branch can't be shown, and their misses are listed under ``miss:*``. The entries of R3 through ``iq_out``, ``swing`` and ``qc_agreement`` reach the built line driver and are not caught, so they stay listed under ``line_driver:faults:*``. The ``qf`` bench that R8 asks for is built, and row ``qd_agreement`` stays open because the stage is asymmetric, not because of the point at which Q_D is measured. The ``trim`` bench closes R7, the ``mc`` bench closes R1, and the CI run timed on two cores closes R10. Every other finding stays open on the rows below.
 
 =====================  ==================================================  ============================================
 finding                open part                                           row of signoff/pending
 =====================  ==================================================  ============================================
-R2                     crossings study, where ff at 125 C with             ``brief:crossings``
-                       ``res_bcs`` exceeds 160 uA and 220 uA
+R2                     a generator whose I_Q and total hold at ff and      ``miss:crossing-ff-125``,
+                       125 C with ``res_bcs`` and at tt and 125 C          ``miss:crossing-tt-125``
 R3                     entries through ``iq_out``, ``swing`` and           ``line_driver:faults:mno_w_halved_iq``,
                        ``qc_agreement``, which the built line driver with  ``line_driver:faults:mno_w_halved_swing``,
                        MNO halved still meets                              ``line_driver:faults:mno_w_halved_qc``
@@ -421,5 +426,4 @@ R4                     spec entry of ``vbn_off``, which no built design    ``mis
 R8                     row ``qd_agreement``, missed at tt by 513.5 %       ``line_driver:spec:qd_agreement``
                        because the stage is asymmetric and HD2 rules its
                        open-loop THD
-case 2                 crossings study                                     ``brief:crossings``
 =====================  ==================================================  ============================================

@@ -121,7 +121,7 @@ Every sample lies inside 60 to 160 uA, and sigma/mean is under the 0.10 of the s
 Drive at two crossings
 ----------------------
 
-``tclsh study/drive_crossings.tcl -jobs 3 -fresh`` runs the ``quiescent`` and ``drive`` benches on the schematic line driver at two points of the operating range outside the locked corners. The run of 2026-12-25 on the sizing of commit b4c4af6 with the four-follower drive bench (33 s) gave:
+A study script of commit b4c4af6 (``tclsh study/drive_crossings.tcl -jobs 3 -fresh``) ran the ``quiescent`` and ``drive`` benches on the schematic line driver at two points of the operating range outside the locked corners. The crossings study has since taken its place and runs these benches with four more at ten crossings on the extracted line driver (Crossings of the operating range). The run of 2026-12-25 on the sizing of commit b4c4af6 with the four-follower drive bench (33 s) gave:
 
 ==================================  ======  =========  ========  ===========  ============  =========  =============
 crossing                            I_Q uA  total uA   bias uA   out_low_v V  out_high_v V  ring_mv    held_gm_db dB

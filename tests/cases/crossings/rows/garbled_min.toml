@@ -1,0 +1,4 @@
+[[spec]]
+name = "pm"
+figure = "loop.pm_deg"
+min = 5S

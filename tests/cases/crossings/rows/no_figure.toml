@@ -1,0 +1,3 @@
+[[spec]]
+name = "pm"
+min = 55

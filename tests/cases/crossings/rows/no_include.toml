@@ -1,0 +1,1 @@
+include = "tests/cases/crossings/rows/nokit.toml"

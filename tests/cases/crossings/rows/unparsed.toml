@@ -1,0 +1,6 @@
+[[spec]]
+name = "pm"
+figure = "loop.pm_deg"
+corners = [
+    "tt",
+]
