@@ -254,6 +254,8 @@ foreach {id words edit code pattern} {
     4.15 {-budget 15u} {} 3 {above its budget of 1.5e-05 A}
     4.16 {-lmirror 4u} {regsub -line {^ib = .*$} $text {ib = 6.1e-06}} 3 {needs 1.4\de-07 m .* below the 0.15 um minimum; -lmirror 8u widens it}
     4.17 {} {regsub -line {^vbn = .*$} $text {vbn = 0.55}} 3 {MND sits at a VDS of .* at fast_cold, below the floor of 50 mV}
+    4.23 {-reference 3} {} 2 {-reference 3 is more than the 2 mirror units that carry I_B}
+    4.24 {-reference 1.5} {} 2 {-reference must be a whole number of units, got 1.5}
 } {
     test bias-$id "mast size bias refuses [expr {$words eq {} ? {a garbled operating point} : $words}]" -body {
         set build [bias_build bad-$id $edit]

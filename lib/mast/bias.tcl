@@ -1,6 +1,6 @@
 namespace eval mast {
     variable bias_defaults {
-        -param {} -core 6 -lcore 8u -lmirror 4u -gmid 12 -resistor rppd -mix 0.25 -rw 0.5u
+        -param {} -core 6 -reference 0 -lcore 8u -lmirror 4u -gmid 12 -resistor rppd -mix 0.25 -rw 0.5u
         -segment 20u -trim-low 0.7 -trim-high 1.3 -budget 20u -jobs 3
     }
     variable bias_keys {vdd ib lout mirror_units mirror_unit_w mirror_l vbn vbp swing rl}
@@ -128,6 +128,10 @@ proc mast::bias_parse {words} {
             param - resistor {dict set settings $name $text}
             core - jobs {
                 if {![string is integer -strict $text] || $text < 1} {fail 2 "-$name must be a positive integer, got $text"}
+                dict set settings $name $text
+            }
+            reference {
+                if {![string is integer -strict $text] || $text < 0} {fail 2 "-reference must be a whole number of units, got $text"}
                 dict set settings $name $text
             }
             default {dict set settings [string map {- _} $name] [value $text -$name]}
@@ -375,9 +379,16 @@ proc mast::size_bias {words} {
     char_load sg13_lv_nmos $lmirror
     char_load sg13_lv_pmos $lcore
 
-    # DAC units: I_B at code 8 on the reference of the stage's own mirror units
+    # MR holds -reference units of the stage's mirror (0: as many as IB1 and IB2 count against
+    # I_B), so it carries I_B times its share and the DAC delivers that current at code 8
+    set units_ib [dict get $op mirror_units]
+    if {$reference == 0} {set reference [expr {int($units_ib)}]}
+    if {$reference > $units_ib} {
+        fail 2 [format "-reference %d is more than the %g mirror units that carry I_B" $reference $units_ib]
+    }
+    set iref_target [expr {$ib * $reference / $units_ib}]
     set trim [trim_units $trim_low $trim_high]
-    set unit_current [expr {$ib / [dict get $trim units]}]
+    set unit_current [expr {$iref_target / [dict get $trim units]}]
 
     lassign [bias_dac_unit $unit_current $lmirror $gmid $lmirror_step] lmirror unit_n where_n
     set icore [expr {$core * $unit_current}]
@@ -413,7 +424,7 @@ proc mast::size_bias {words} {
     set sink_w [expr {$unit_n * $current_p / $unit_current}]
 
     set plan [dict create nmos [dict create unit $unit_n l $lmirror] pmos [dict create unit $unit_p l $lcore] \
-        core $core trim $trim reference_units [expr {int([dict get $op mirror_units])}] \
+        core $core trim $trim reference_units $reference \
         reference_w [dict get $op mirror_unit_w] reference_l [dict get $op mirror_l] lout $lout \
         replica_w $replica_w replica_n $replica_n replica_feed_w $feed_w replica_sink_w $sink_w \
         resistors [bias_resistors $settings $resistance] shift [resistor_segments rppd $shift $rw $segment]]
@@ -422,13 +433,13 @@ proc mast::size_bias {words} {
     set previous {}
     for {set step 1} {$step <= 8} {incr step} {
         set result [bias_op $plan tt [file join $folder tt_$step]]
-        set error_i [expr {[dict get $result iref] / $ib - 1}]
+        set error_i [expr {[dict get $result iref] / $iref_target - 1}]
         set error_n [expr {[dict get $result vbn] - $vbn}]
         set error_p [expr {[dict get $result vbp] - [dict get $op vbp]}]
         if {abs($error_i) <= 0.01 && abs($error_n) <= 0.002 && abs($error_p) <= 0.002} break
         if {$step == 8} {
             fail 3 [format "bias_gen did not close after 8 operating points: I_B %.4g A for %.4g A, VBN %.4f V for %.4f V, VBP %.4f V for %.4f V" \
-                [dict get $result iref] $ib [dict get $result vbn] $vbn [dict get $result vbp] [dict get $op vbp]]
+                [dict get $result iref] $iref_target [dict get $result vbn] $vbn [dict get $result vbp] [dict get $op vbp]]
         }
         set resistance [expr {$resistance * sqrt(1 + $error_i)}]
         dict set plan resistors [bias_resistors $settings $resistance]
@@ -562,4 +573,4 @@ proc mast::bias_report {plan op trim corners resistance beta icore unit_current 
     puts [format "start-up switch MS2 at tt: %.4g A with the core at %.4g A" [dict get $corners tt ms2_ids] [dict get $corners tt icore]]
 }
 
-mast::register "size bias" {[-param PATH] [-core N] [-lcore L] [-lmirror L] [-gmid G] [-resistor rppd|rsil|series] [-mix F] [-rw W] [-segment L] [-trim-low F] [-trim-high F] [-budget I]} mast::size_bias
+mast::register "size bias" {[-param PATH] [-core N] [-reference N] [-lcore L] [-lmirror L] [-gmid G] [-resistor rppd|rsil|series] [-mix F] [-rw W] [-segment L] [-trim-low F] [-trim-high F] [-budget I]} mast::size_bias
