@@ -1,5 +1,6 @@
 line_driver follower at mid-supply, quiescent currents
 .include $ROOT/build/size/miller.spice
+.option klu
 xdut in out vddo vdd vddb 0 code3 code2 code1 code0 line_driver
 vdd vdd 0 {vdd}
 vddo vddo 0 {vdd}

@@ -5,19 +5,46 @@ set command [join [concat tclsh study/bias.tcl $argv]]
 
 set study build/bias_study
 set bench benches/quiescent.sp
+
+# the attempts in order; the first is the generator of the crossings study, and the first two
+# break the budget and the gm/ID bound at the range's ends, so they are checked at the locked
+# corners only to get their figures
 set choices {
-    rppd {-resistor rppd}
-    series_0.1 {-resistor series -mix 0.1}
-    series_0.25 {-resistor series -mix 0.25}
-    series_0.4 {-resistor series -mix 0.4}
-    rsil {-resistor rsil}
+    rppd {-resistor rppd -core 6 -reference 2 -centre 1 -cascodes 0 -range 0}
+    rppd_half_mr {-resistor rppd -core 12 -reference 1 -centre 1 -cascodes 0 -range 0}
+    series_0.4 {-resistor series -mix 0.4 -core 12 -reference 1 -centre 1 -cascodes 0}
+    series_0.5 {-resistor series -mix 0.5 -core 12 -reference 1 -centre 1 -cascodes 0}
+    series_0.5_centre {-resistor series -mix 0.5 -core 12 -reference 1 -centre 0.95 -cascodes 0}
+    cascode {-resistor series -mix 0.5 -core 12 -reference 1 -centre 0.94 -cascodes 1}
+    chosen {}
 }
+
+# the temperature sweep at 1.2 V pairs the resistor corner with the process, so ss at 125 C is
+# slow_hot and ff at -40 C is fast_cold; the crossings add the supply ends and the passives
+# against the transistors
 set processes {tt ss ff}
 set temps {-40 27 125}
 set resistor_corner {tt res_typ ss res_wcs ff res_bcs}
-
-# these three points are the locked corners, the other six are temperature sweeps of the same pairing
-set locked {tt {tt 27} slow_hot {ss 125} fast_cold {ff -40}}
+set points {}
+foreach process $processes {
+    foreach temp $temps {
+        dict set points ${process}_$temp [list $process $temp 1.2 [dict get $resistor_corner $process]]
+    }
+}
+foreach {name process temp vdd res} {
+    ss_cold_low ss -40 1.14 res_wcs
+    ss_hot_low ss 125 1.14 res_wcs
+    ff_hot_low ff 125 1.14 res_bcs
+    ff_cold_high_bcs ff -40 1.26 res_bcs
+    ff_hot_high ff 125 1.26 res_bcs
+    ss_bcs ss 27 1.2 res_bcs
+    ff_wcs ff 27 1.2 res_wcs
+    ff_cold_high_wcs ff -40 1.26 res_wcs
+    tt_hot tt 125 1.2 res_bcs
+} {
+    dict set points $name [list $process $temp $vdd $res]
+}
+set locked {tt tt_27 slow_hot ss_125 fast_cold ff_-40}
 
 set iq_low 60.0
 set iq_high 160.0
@@ -73,7 +100,7 @@ dict for {choice arguments} $choices {
     set folder [file join $study $choice]
     if {![size_reusable $folder $arguments]} {lappend to_size [list $folder $arguments]}
 }
-puts "sizing [llength $to_size] of [dict size $choices] resistor choices, $jobs at a time"
+puts "sizing [llength $to_size] of [dict size $choices] choices, $jobs at a time"
 size_pool $to_size $jobs size_start
 puts "sizing done after [elapsed]"
 
@@ -94,6 +121,10 @@ proc size_result {folder} {
         } elseif {[regexp {^R (\S+) ohm$} $line -> value]} {
             dict set result resistance $value
         }
+    }
+    if {![llength $chains] || ![dict exists $result resistance]} {
+        puts stderr "bias study: [file join $folder size.log] names no resistor"
+        exit 2
     }
     dict set result chains $chains
     return $result
@@ -117,18 +148,17 @@ foreach {device model} $devices {
 set keys {iq_out_ua idr_ua ibias_ua idd_ua qc offset_mv ib_ua core_ua startup_ua}
 foreach {device model} $devices {lappend keys ${device}_gmid}
 
-proc quiescent_deck {folder process temp} {
-    set netlist [file normalize [file join $folder size line_driver.spice]]
-    set header [list ".lib cornerMOSlv.lib mos_$process" ".lib cornerRES.lib [dict get $::resistor_corner $process]" \
-        ".temp $temp" ".param vdd=1.2" ".include $netlist"]
-    set deck [mast::bench::deck $::bench $header $folder]
+proc quiescent_deck {folder point} {
+    lassign [dict get $::points $point] process temp vdd res
+    set netlist [file join $folder size line_driver.spice]
+    set deck [mast::bench::deck $::bench [bench_header $process $res $temp $vdd $netlist] $folder]
     set at [string last "\n.endc" $deck]
     if {$at < 0} {mast::fail 2 "$::bench has no .endc line"}
     return "[string range $deck 0 $at][join $::probes \n][string range $deck $at end]"
 }
 
-proc bench_folder {choice process temp} {
-    return [file join $::study $choice ${process}_$temp]
+proc bench_folder {choice point} {
+    return [file join $::study $choice $point]
 }
 
 proc bench_complete {folder} {
@@ -146,20 +176,18 @@ set bench_pending {}
 dict for {choice result} $sized {
     if {[dict get $result code] ne "0"} continue
     set netlist [file join $study $choice size line_driver.spice]
-    foreach process $processes {
-        foreach temp $temps {
-            set folder [bench_folder $choice $process $temp]
-            set deck [quiescent_deck [file join $study $choice] $process $temp]
-            lappend bench_folders $folder
-            set previous [file join $folder run.sp]
-            set log [file join $folder run.log]
-            if {[file exists $previous] && [mast::read_file $previous] eq $deck && [file exists $log]
-                    && [file mtime $log] >= [file mtime $netlist] && [bench_complete $folder]} {
-                continue
-            }
-            mast::prepare_run $folder $deck
-            lappend bench_pending $folder
+    foreach point [dict keys $points] {
+        set folder [bench_folder $choice $point]
+        set deck [quiescent_deck [file join $study $choice] $point]
+        lappend bench_folders $folder
+        set previous [file join $folder run.sp]
+        set log [file join $folder run.log]
+        if {[file exists $previous] && [mast::read_file $previous] eq $deck && [file exists $log]
+                && [file mtime $log] >= [file mtime $netlist] && [bench_complete $folder]} {
+            continue
         }
+        mast::prepare_run $folder $deck
+        lappend bench_pending $folder
     }
 }
 
@@ -178,8 +206,8 @@ foreach folder $bench_folders {
 
 # records
 
-proc figure {choice process temp key {format %.6g}} {
-    set folder [bench_folder $choice $process $temp]
+proc figure {choice point key {format %.6g}} {
+    set folder [bench_folder $choice $point]
     if {![dict exists $::benches $folder]} {return -}
     set record [dict get $::benches $folder]
     if {[dict get $record status] ne "ok"} {return failed}
@@ -190,38 +218,37 @@ proc sized_ok {choice} {
     return [expr {[dict get $::sized $choice code] eq "0"}]
 }
 
+proc point_label {point} {
+    lassign [dict get $::points $point] process temp vdd res
+    return "$process, $temp C, $vdd V, [string range $res 4 end]"
+}
+
 set rows {}
 dict for {choice arguments} $choices {
     if {![sized_ok $choice]} continue
-    foreach process $processes {
-        foreach temp $temps {
-            set row [list $choice $process [dict get $resistor_corner $process] $temp [bench_folder $choice $process $temp]]
-            foreach key $keys {lappend row [figure $choice $process $temp $key]}
-            lappend rows $row
-        }
+    dict for {point setting} $points {
+        set row [list $choice $point {*}$setting [bench_folder $choice $point]]
+        foreach key $keys {lappend row [figure $choice $point $key]}
+        lappend rows $row
     }
 }
-write_tsv [file join $study runs.tsv] [concat {choice process resistor_corner temp folder} $keys] $rows
+write_tsv [file join $study runs.tsv] [concat {choice point process temp vdd resistor_corner folder} $keys] $rows
 
 # tables
 
-proc corner_label {process} {
-    return "$process, [dict get $::resistor_corner $process]"
-}
-
 set sections {}
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-lappend sections "Made by ``$command`` on $date. Every point is the ``quiescent`` testbench at trim code 8 and 1.2 V.\
-The resistor corner follows the process corner (tt with res_typ, ss with res_wcs, ff with res_bcs),\
-so ss at 125 C is slow_hot and ff at -40 C is fast_cold."
+lappend sections "Made by ``$command`` on $date. Every point is the ``quiescent`` testbench at trim code 8 on the\
+schematic line driver of its choice. I_MR is the current of MR, which the DAC delivers."
 
 # resistor chains
 set rows {}
 set refusals {}
 dict for {choice arguments} $choices {
     set result [dict get $sized $choice]
+    set shown [expr {$arguments eq "" ? "(defaults)" : "``$arguments``"}]
     if {![sized_ok $choice]} {
-        lappend rows [list $choice $arguments "refused (exit [dict get $result code])" - - -]
+        lappend rows [list $choice $shown "refused (exit [dict get $result code])" - - -]
         lappend refusals "$choice: [dict get $result refusal]"
         continue
     }
@@ -232,7 +259,7 @@ dict for {choice arguments} $choices {
         lappend parts [format "%s %d x %.2f um" $kind [dict get $chain count] [expr {[dict get $chain l] * 1e6}]]
         dict set lengths $kind [expr {[dict get $lengths $kind] + [dict get $chain count] * [dict get $chain l] * 1e6}]
     }
-    lappend rows [list $choice $arguments [number [expr {[dict get $result resistance] / 1e3}] %.2f] [join $parts ", "] \
+    lappend rows [list $choice $shown [number [expr {[dict get $result resistance] / 1e3}] %.2f] [join $parts ", "] \
         [number [dict get $lengths rppd] %.0f] [number [dict get $lengths rsil] %.0f]]
 }
 lappend sections [rst_table "Resistor of each choice, 0.5 um wide" \
@@ -241,157 +268,88 @@ if {[llength $refusals]} {
     lappend sections "Refused choices:\n\n[join [lmap line $refusals {string cat "* " $line}] \n]"
 }
 
-# I_B and I_Q against temperature
-set header {corner}
-foreach temp $temps {lappend header "I_B $temp C"}
-foreach temp $temps {lappend header "I_Q $temp C"}
+# every point of each choice
 dict for {choice arguments} $choices {
     if {![sized_ok $choice]} continue
     set rows {}
-    foreach process $processes {
-        set row [list [corner_label $process]]
-        foreach temp $temps {lappend row [figure $choice $process $temp ib_ua %.2f]}
-        foreach temp $temps {lappend row [figure $choice $process $temp iq_out_ua %.1f]}
-        lappend rows $row
-    }
-    lappend sections [rst_table "I_B and I_Q (uA) of $choice" $header $rows]
-}
-
-# I_B drift against 27 C
-set rows {}
-dict for {choice arguments} $choices {
-    if {![sized_ok $choice]} continue
-    foreach process $processes {
-        set middle [figure $choice $process 27 ib_ua]
-        set row [list $choice [corner_label $process]]
-        foreach temp {-40 125} {
-            set value [figure $choice $process $temp ib_ua]
-            if {[string is double -strict $value] && [string is double -strict $middle]} {
-                lappend row [format %+.1f [expr {100 * ($value / $middle - 1)}]]
-            } else {
-                lappend row -
-            }
-        }
-        lappend rows $row
-    }
-}
-lappend sections [rst_table "Change of I_B against 27 C at the same corner (%)" {choice corner "-40 C" "125 C"} $rows]
-
-# every point
-dict for {choice arguments} $choices {
-    if {![sized_ok $choice]} continue
-    set rows {}
-    foreach process $processes {
-        foreach temp $temps {
-            lappend rows [list [corner_label $process] $temp \
-                [figure $choice $process $temp ib_ua %.2f] [figure $choice $process $temp iq_out_ua %.1f] \
-                [figure $choice $process $temp idr_ua %.1f] [figure $choice $process $temp ibias_ua %.2f] \
-                [figure $choice $process $temp idd_ua %.1f] [figure $choice $process $temp qc %.3f] \
-                [figure $choice $process $temp offset_mv %.2f] [figure $choice $process $temp startup_ua %.4f]]
-        }
+    foreach point [dict keys $points] {
+        set gmid {}
+        foreach {device model} $devices {lappend gmid [figure $choice $point ${device}_gmid]}
+        set largest [expr {[lsearch -not -regexp $gmid {^[-+0-9.eE]+$}] >= 0 ? "-" : [format %.2f [tcl::mathfunc::max {*}$gmid]]}]
+        lappend rows [list $point [point_label $point] [figure $choice $point ib_ua %.3f] \
+            [figure $choice $point iq_out_ua %.1f] [figure $choice $point idr_ua %.1f] \
+            [figure $choice $point ibias_ua %.2f] [figure $choice $point idd_ua %.1f] $largest]
     }
     lappend sections [rst_table "Quiescent currents (uA) of $choice" \
-        {corner "temp (C)" I_B I_Q I_DR bias total Q_C "offset (mV)" "start-up switch"} $rows]
+        {point "process, temp, supply, passives" I_MR I_Q I_DR bias total "gm/ID"} $rows]
 }
 
-# gm/ID of the multiplier
-set over {}
-dict for {choice arguments} $choices {
-    if {![sized_ok $choice]} continue
-    set rows {}
-    foreach process $processes {
-        foreach temp $temps {
-            set row [list [corner_label $process] $temp]
-            foreach {device model} $devices {
-                set value [figure $choice $process $temp ${device}_gmid %.2f]
-                lappend row $value
-                if {[string is double -strict $value] && $value > $gmid_limit} {
-                    lappend over "$choice [dict get $names $device] $value at $process $temp C"
-                }
-            }
-            lappend rows $row
+# extremes and margins over every point
+proc extreme {choice key pick} {
+    set best {}
+    foreach point [dict keys $::points] {
+        set value [figure $choice $point $key]
+        if {![string is double -strict $value]} {return [list failed $point]}
+        if {$best eq "" || ($pick eq "max" ? $value > [lindex $best 0] : $value < [lindex $best 0])} {
+            set best [list $value $point]
         }
     }
-    lappend sections [rst_table "gm/ID (1/V) of the multiplier of $choice" {corner "temp (C)" MP1 MP2A MN1 MN2} $rows]
-}
-if {[llength $over]} {
-    lappend sections "gm/ID above [format %g $gmid_limit]:\n\n[join [lmap line $over {string cat "* " $line}] \n]"
-} else {
-    lappend sections "No device of the multiplier works above a gm/ID of [format %g $gmid_limit] at any point."
+    return $best
 }
 
-# margins at the locked corners
-proc margins {choice process temp} {
-    set iq [figure $choice $process $temp iq_out_ua]
-    set total [figure $choice $process $temp idd_ua]
-    if {![string is double -strict $iq] || ![string is double -strict $total]} {return {}}
-    return [dict create iq $iq total $total low [expr {$iq - $::iq_low}] high [expr {$::iq_high - $iq}] \
-        room [expr {$::total_limit - $total}]]
+proc largest_gmid {choice} {
+    set best {}
+    foreach point [dict keys $::points] {
+        foreach {device model} $::devices {
+            set value [figure $choice $point ${device}_gmid]
+            if {![string is double -strict $value]} {return [list failed $point]}
+            if {$best eq "" || $value > [lindex $best 0]} {set best [list $value "[dict get $::names $device] at $point"]}
+        }
+    }
+    return $best
 }
 
 set rows {}
-set verdicts {}
+set margins {}
 dict for {choice arguments} $choices {
     if {![sized_ok $choice]} continue
-    set least {}
-    dict for {corner point} $locked {
-        lassign $point process temp
-        set values [margins $choice $process $temp]
-        if {![llength $values]} {
-            lappend rows [list $choice $corner failed - - - - - -]
-            set least failed
-            continue
-        }
-        set margin [expr {min([dict get $values low], [dict get $values high], [dict get $values room])}]
-        if {$least ne "failed" && ($least eq "" || $margin < $least)} {set least $margin}
-        lappend rows [list $choice $corner [number [dict get $values iq] %.1f] [number [dict get $values total] %.1f] \
-            [figure $choice $process $temp ibias_ua %.2f] [number [dict get $values low] %.1f] \
-            [number [dict get $values high] %.1f] [number [dict get $values room] %.1f] [number $margin %.1f]]
-    }
-    dict set verdicts $choice $least
-}
-lappend sections [rst_table "Margins (uA) at the locked corners, code 8" \
-    {choice corner I_Q total bias "I_Q - 60" "160 - I_Q" "220 - total" least} $rows]
-
-# extremes over all nine points
-set rows {}
-dict for {choice arguments} $choices {
-    if {![sized_ok $choice]} continue
-    set iq {}
-    set total {}
-    set gmid {}
-    foreach process $processes {
-        foreach temp $temps {
-            lappend iq [figure $choice $process $temp iq_out_ua]
-            lappend total [figure $choice $process $temp idd_ua]
-            foreach {device model} $devices {lappend gmid [figure $choice $process $temp ${device}_gmid]}
-        }
-    }
-    if {[lsearch -not -regexp $iq {^[-+0-9.eE]+$}] >= 0} {
+    set least [extreme $choice iq_out_ua min]
+    set most [extreme $choice iq_out_ua max]
+    set total [extreme $choice idd_ua max]
+    set bias [extreme $choice ibias_ua max]
+    set gmid [largest_gmid $choice]
+    if {"failed" in [list [lindex $least 0] [lindex $most 0] [lindex $total 0] [lindex $bias 0] [lindex $gmid 0]]} {
         lappend rows [list $choice failed - - - - - -]
         continue
     }
-    set least [dict get $verdicts $choice]
-    set bias [figure $choice ss 125 ibias_ua]
-    lappend rows [list $choice [number [tcl::mathfunc::min {*}$iq] %.1f] [number [tcl::mathfunc::max {*}$iq] %.1f] \
-        [number [tcl::mathfunc::max {*}$total] %.1f] [number $bias %.2f] [number [expr {$bias_limit - $bias}] %.2f] \
-        [number [tcl::mathfunc::max {*}$gmid] %.2f] [number $least %.1f]]
+    set high [figure $choice ff_cold_high_bcs iq_out_ua]
+    set low [figure $choice ss_cold_low iq_out_ua]
+    lappend rows [list $choice "[format %.1f [lindex $least 0]] ([lindex $least 1])" \
+        "[format %.1f [lindex $most 0]] ([lindex $most 1])" "[format %.1f [lindex $total 0]] ([lindex $total 1])" \
+        "[format %.2f [lindex $bias 0]] ([lindex $bias 1])" "[format %.2f [lindex $gmid 0]] ([lindex $gmid 1])" \
+        [format %.3f [expr {$high / $low}]] [figure $choice tt_27 iq_out_ua %.1f]]
+    set margin [expr {min([lindex $least 0] - $iq_low, $iq_high - [lindex $most 0], $total_limit - [lindex $total 0])}]
+    lappend margins [list $choice [format %.1f [expr {[lindex $least 0] - $iq_low}]] \
+        [format %.1f [expr {$iq_high - [lindex $most 0]}]] [format %.1f [expr {$total_limit - [lindex $total 0]}]] \
+        [format %.2f [expr {$bias_limit - [lindex $bias 0]}]] [format %.1f $margin]]
 }
-lappend sections [rst_table "Extremes over the nine points and least margin at the locked corners" \
-    {choice "least I_Q" "largest I_Q" "largest total" "bias at slow_hot" "20 - bias" "largest gm/ID" "least margin"} $rows]
+lappend sections [rst_table "Extremes over the [dict size $points] points" \
+    {choice "least I_Q" "largest I_Q" "largest total" "largest bias" "largest gm/ID" "ff_cold_high_bcs / ss_cold_low" "I_Q at tt"} $rows]
+lappend sections [rst_table "Margins (uA) over the [dict size $points] points" \
+    {choice "I_Q - 60" "160 - I_Q" "220 - total" "20 - bias" "least of the first three"} $margins]
 lappend sections "The study took [elapsed] with -jobs $jobs."
 mast::write_file [file join $study tables.rst] [join $sections \n\n]\n
 
-# figures
+# figures of the temperature sweep: the first attempt, the last without cascodes and the choice
 
-set shown [lmap choice [dict keys $choices] {expr {[sized_ok $choice] ? $choice : [continue]}}]
+set shown [lmap choice {rppd series_0.5_centre chosen} {expr {[sized_ok $choice] ? $choice : [continue]}}]
 set lines {}
 foreach choice $shown {
     foreach process $processes {
-        lappend lines "# $choice [corner_label $process]"
+        lappend lines "# $choice $process, [dict get $resistor_corner $process]"
         foreach temp $temps {
-            lappend lines [join [list $temp [number [figure $choice $process $temp iq_out_ua]] \
-                [number [figure $choice $process $temp ib_ua]]]]
+            lappend lines [join [list $temp [number [figure $choice ${process}_$temp iq_out_ua]] \
+                [number [figure $choice ${process}_$temp ib_ua]]]]
         }
         lappend lines "" ""
     }
@@ -401,7 +359,7 @@ mast::write_file $data [join $lines \n]\n
 file mkdir doc/figures
 foreach {name column label} {
     bias_iq_temperature 2 "I_Q (uA)"
-    bias_ib_temperature 3 "I_B (uA)"
+    bias_ib_temperature 3 "I_MR (uA)"
 } {
     set variables [list "data='$data'" "output='doc/figures/$name.png'" "column=$column" "label='$label'" \
         "choices='[join $shown]'" "window=[expr {$column == 2}]"]

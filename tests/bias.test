@@ -45,18 +45,19 @@ set netlist [mast::read_file [file join $build size bias_gen.spice]]
 # quiescent table and the table of VBN shifts
 test bias-1.1 {mast size bias sizes the generator, checks the release and the floor and writes both netlists} -body {
     list $stage_code $bias_code [written $build] [regexp -all -line {^(tt|slow_hot|fast_cold) } $bias_output] \
-        [regexp -all -line {^ss_cold_low } $bias_output] [regexp -line {^release: least ratio} $bias_output] \
-        [regexp -line {^quiescent stage with the generator} $bias_output]
-} -result {0 0 {bias_gen.spice line_driver.spice} 12 1 1 1}
+        [regexp -all -line {^ss_cold_low } $bias_output] [regexp -all -line {^(ff_hot_high|ff_cold_high_wcs) } $bias_output] \
+        [regexp -line {^release: least ratio} $bias_output] [regexp -line {^quiescent stage with the generator} $bias_output]
+} -result {0 0 {bias_gen.spice line_driver.spice} 12 2 2 1 1}
 
 proc corner_row {output corner} {
     regexp -line "^$corner +(.*)$" $output -> rest
     return [regexp -all -inline {\S+} $rest]
 }
 
-test bias-1.2 {I_B at tt lies within 1 % of the stage's I_B at code 8} -body {
-    set ib [lindex [corner_row $bias_output tt] 0]
-    expr {abs($ib * 1e-6 / [dict get $param ib] - 1) <= 0.01}
+# MR holds one of the two units that count against I_B, and -centre is 0.94
+test bias-1.2 {MR carries 0.47 of the stage's I_B at tt within 1 % at code 8} -body {
+    set iref [lindex [corner_row $bias_output tt] 0]
+    expr {abs($iref * 1e-6 / (0.47 * [dict get $param ib]) - 1) <= 0.01}
 } -result 1
 
 # 2/(beta R^2) (1 - 1/sqrt(4))^2 with beta of MP1 from the 8 um table; the body effect of the 4x
@@ -88,9 +89,15 @@ test bias-1.5 {the replicas give VBN and VBP of the stage within 2 mV at tt} -bo
     list [expr {abs($vbn - [dict get $param vbn]) <= 0.002}] [expr {abs($vbp - [dict get $param vbp]) <= 0.002}]
 } -result {1 1}
 
-test bias-1.6 {the generator stays within 20 uA at slow_hot} -body {
-    expr {[lindex [corner_row $bias_output slow_hot] 2] <= 20}
-} -result 1
+test bias-1.6 {the generator draws most at ff_hot_high and stays within 20 uA there} -body {
+    set draws {}
+    foreach point {tt slow_hot fast_cold ff_hot_high ss_cold_low ff_cold_high_wcs} {
+        lappend draws [lindex [corner_row $bias_output $point] 2] $point
+    }
+    set worst [lindex [lsort -real -decreasing -stride 2 $draws] 1]
+    list $worst [expr {[lindex [corner_row $bias_output ff_hot_high] 2] <= 20}] \
+        [regexp -line {largest draw [0-9.]+ uA at ff_hot_high, budget 20 uA$} $bias_output]
+} -result {ff_hot_high 1 1}
 
 test bias-1.7 {the line driver's netlist holds both cells and its own ports} -body {
     set text [mast::read_file [file join $build size line_driver.spice]]
@@ -213,11 +220,13 @@ test bias-3.5 {gm/ID 0.01 under the bound passes, 0.01 over it is refused, the w
         $swapped [regexp {^MP2A works at gm/ID 12.01 at tt} $other]
 } -result {{mp2a tt} 1 1 1 1}
 
-test bias-3.6 {20 uA at slow_hot is within the budget, 20.01 uA is refused} -body {
-    set within [mast::bias_budget_check {slow_hot {ibias 20e-6}} 20e-6]
-    set code [catch {mast::bias_budget_check {slow_hot {ibias 20.01e-6}} 20e-6} message]
-    list [expr {$within == 20e-6}] $code [regexp {above its budget} $message]
-} -result {1 1 1}
+test bias-3.6 {20 uA at the largest point is within the budget, 20.01 uA is refused, the worst named in either order} -body {
+    set within [mast::bias_budget_check {tt {ibias 14e-6} ff_hot_high {ibias 20e-6}} 20e-6]
+    set code [catch {mast::bias_budget_check {tt {ibias 14e-6} ff_hot_high {ibias 20.01e-6}} 20e-6} message]
+    set swapped [catch {mast::bias_budget_check {ff_hot_high {ibias 14e-6} tt {ibias 20.01e-6}} 20e-6} other]
+    list [expr {[lindex $within 0] == 20e-6}] [lindex $within 1] $code [regexp {draws 2.001e-05 A at ff_hot_high, above its budget} $message] \
+        $swapped [regexp {at tt, above its budget} $other]
+} -result {1 ff_hot_high 1 1 1 1}
 
 test bias-3.7 {a start-up switch at 0.99 % of the core current passes, at 1.01 % it is refused} -body {
     set below [catch {mast::bias_startup_check {ms2_ids 0.99e-8 icore 1e-6}}]
@@ -252,10 +261,14 @@ foreach {id words edit code pattern} {
     4.13 {-lcore 3u} {} 2 {sg13_lv_pmos_3u\.tsv is missing}
     4.14 {-speed 2} {} 2 {unknown option '-speed'}
     4.15 {-budget 15u} {} 3 {above its budget of 1.5e-05 A}
-    4.16 {-lmirror 4u} {regsub -line {^ib = .*$} $text {ib = 6.1e-06}} 3 {needs 1.4\de-07 m .* below the 0.15 um minimum; -lmirror 8u widens it}
-    4.17 {} {regsub -line {^vbn = .*$} $text {vbn = 0.55}} 3 {MND sits at a VDS of .* at fast_cold, below the floor of 50 mV}
+    4.16 {-lmirror 4u} {} 3 {needs \S+ m to keep gm/ID at 11.4 .* below the 0.15 um minimum; -lmirror 8u widens it}
+    4.17 {} {regsub -line {^vbn = .*$} $text {vbn = 0.535}} 3 {MND sits at a VDS of .* at fast_cold, below the floor of 50 mV}
     4.23 {-reference 3} {} 2 {-reference 3 is more than the 2 mirror units that carry I_B}
     4.24 {-reference 1.5} {} 2 {-reference must be a whole number of units, got 1.5}
+    4.25 {-centre 0.49} {} 2 {-centre must lie within 0.5 to 1.5, got 0.49}
+    4.26 {-centre 1.51} {} 2 {-centre must lie within 0.5 to 1.5, got 1.51}
+    4.27 {-cascodes yes} {} 2 {-cascodes must be 1 or 0, got yes}
+    4.28 {-range 2} {} 2 {-range must be 1 or 0, got 2}
 } {
     test bias-$id "mast size bias refuses [expr {$words eq {} ? {a garbled operating point} : $words}]" -body {
         set build [bias_build bad-$id $edit]
@@ -321,8 +334,8 @@ test bias-4.19 {mast size bias refuses a stage whose node B does not let go with
     list $exit [regexp {node B does not let go at \S+: .*ratio 0\.\d+} $output] [written $build]
 } -result {3 1 {}}
 
-# the DAC unit of the line driver's own I_B fits at 4 um; that of the README's mast size lv example
-# (I_B 6.1 uA, 0.244 uA a unit) needs 0.147 um there, and the mirror and DAC step to 8 um
+# with MR at one unit the line driver's DAC unit of 0.156 uA needs 8 um; the README's mast size lv
+# example (I_B 6.1 uA) fits at 8 um only with MR at two units
 proc nmos_lengths {netlist} {
     set lengths {}
     foreach {- length} [regexp -all -inline -line {^XM(?:N[1-3]|D[0-4]) .* sg13_lv_nmos \S+ l=(\S+) } $netlist] {
@@ -331,16 +344,23 @@ proc nmos_lengths {netlist} {
     return [list [llength $lengths] [lsort -unique $lengths]]
 }
 
-test bias-6.1 {the line driver's generator keeps its nmos mirror and DAC at 4 um} -body {
-    list [regexp {step to L = } $bias_output] [nmos_lengths $netlist]
-} -result {0 {8 4u}}
+test bias-6.1 {the line driver's generator steps its nmos mirror and DAC to 8 um, because MR carries half of I_B} -body {
+    list [regexp {step to L = 8u} $bias_output] [nmos_lengths $netlist]
+} -result {1 {8 8u}}
 
-test bias-6.2 {a DAC unit below 0.15 um at 4 um steps the nmos mirror and DAC to 8 um} -body {
+# the line driver's stage does not let go with 6.1 uA at code 8, so -centre 1.1 lifts IB2
+test bias-6.2 {with MR at two units, a DAC unit below 0.15 um at 4 um steps the nmos mirror and DAC to 8 um} -body {
     set build [bias_build step {regsub -line {^ib = .*$} $text {ib = 6.1e-06}}]
-    lassign [run_mast {size bias} $build] code output
+    lassign [run_mast {size bias -reference 2 -centre 1.1 -budget 30u} $build] code output
     set text [mast::read_file [file join $build size bias_gen.spice]]
-    list $code [regexp -line {needs 1.4\de-07 m .* below the 0.15 um minimum; the nmos mirror and DAC step to L = 8u$} $output] \
+    list $code [regexp -line {needs 1\.\d\de-07 m .* below the 0.15 um minimum; the nmos mirror and DAC step to L = 8u$} $output] \
         [nmos_lengths $text] [regexp -line {^XMR .* l=2u } $text]
 } -result {0 1 {8 8u} 1}
+
+test bias-6.3 {with MR at one unit, the same I_B leaves the DAC unit under 0.15 um at 8 um, which is refused} -body {
+    set build [bias_build step-one {regsub -line {^ib = .*$} $text {ib = 6.1e-06}}]
+    lassign [run_mast {size bias} $build] code output
+    list $code [regexp {at L = 8u needs \S+ m .* below the 0.15 um minimum; a longer -lmirror widens it} $output] [written $build]
+} -result {3 1 {}}
 
 cleanupTests

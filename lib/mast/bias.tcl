@@ -1,6 +1,6 @@
 namespace eval mast {
     variable bias_defaults {
-        -param {} -core 6 -reference 0 -lcore 8u -lmirror 4u -gmid 12 -resistor rppd -mix 0.25 -rw 0.5u
+        -param {} -core 16 -reference 1 -centre 0.94 -cascodes 1 -range 1 -lcore 8u -lmirror 4u -gmid 12 -resistor series -mix 0.5 -rw 0.5u
         -segment 20u -trim-low 0.7 -trim-high 1.3 -budget 20u -jobs 3
     }
     variable bias_keys {vdd ib lout mirror_units mirror_unit_w mirror_l vbn vbp swing rl}
@@ -22,6 +22,18 @@ namespace eval mast {
 
     # trim bits in DAC order, weights 1, 2, 4 and 8 units
     variable trim_bits {trim[0] trim[1] trim[2] trim[3]}
+
+    # operating points of the generator alone: the locked corners at 1.2 V, and the ends of the
+    # operating range where it draws most (its budget) and where its core works nearest weak
+    # inversion
+    variable bias_points {
+        tt          {process tt temp 27 vdd 1.2 res res_typ}
+        slow_hot    {process ss temp 125 vdd 1.2 res res_wcs}
+        fast_cold   {process ff temp -40 vdd 1.2 res res_bcs}
+        ff_hot_high {process ff temp 125 vdd 1.26 res res_bcs}
+        ss_cold_low {process ss temp -40 vdd 1.14 res res_wcs}
+        ff_cold_high_wcs {process ff temp -40 vdd 1.26 res res_wcs}
+    }
 }
 
 proc mast::bias_param {path} {
@@ -134,6 +146,10 @@ proc mast::bias_parse {words} {
                 if {![string is integer -strict $text] || $text < 0} {fail 2 "-reference must be a whole number of units, got $text"}
                 dict set settings $name $text
             }
+            cascodes - range {
+                if {$text ni {0 1}} {fail 2 "-$name must be 1 or 0, got $text"}
+                dict set settings $name $text
+            }
             default {dict set settings [string map {- _} $name] [value $text -$name]}
         }
     }
@@ -142,6 +158,9 @@ proc mast::bias_parse {words} {
     dict set settings lmirror_step [expr {![dict exists $words -lmirror]}]
     foreach name {lcore lmirror gmid rw segment budget} {
         if {!([dict get $settings $name] > 0)} {fail 2 "-$name must be positive, got [dict get $settings $name]"}
+    }
+    if {!([dict get $settings centre] >= 0.5 && [dict get $settings centre] <= 1.5)} {
+        fail 2 "-centre must lie within 0.5 to 1.5, got [dict get $settings centre]"
     }
     if {[dict get $settings resistor] ni {rppd rsil series}} {
         fail 2 "-resistor must be rppd, rsil or series, got [dict get $settings resistor]"
@@ -211,8 +230,19 @@ proc mast::bias_devices {plan} {
     dict set devices MP1 [list p1 p1 vddb vddb sg13_lv_pmos $unit_p $lengthp 1]
     dict set devices MP2A [list n1 p1 rp vddb sg13_lv_pmos [expr {2 * $unit_p}] $lengthp 2]
     dict set devices MP2B [list n1 p1 rp vddb sg13_lv_pmos [expr {2 * $unit_p}] $lengthp 2]
-    dict set devices MN1 [list n1 n1 vss vss sg13_lv_nmos [expr {$core * $unit_n}] $lengthn $core]
-    dict set devices MN2 [list p1 n1 vss vss sg13_lv_nmos [expr {$core * $unit_n}] $lengthn $core]
+    if {![llength $cascode]} {
+        dict set devices MN1 [list n1 n1 vss vss sg13_lv_nmos [expr {$core * $unit_n}] $lengthn $core]
+        dict set devices MN2 [list p1 n1 vss vss sg13_lv_nmos [expr {$core * $unit_n}] $lengthn $core]
+    } else {
+        dict set devices MN1 [list x1 n1 vss vss sg13_lv_nmos [expr {$core * $unit_n}] $lengthn $core]
+        dict set devices MN2 [list x2 n1 vss vss sg13_lv_nmos [expr {$core * $unit_n}] $lengthn $core]
+
+        # cascodes on VBN hold MN1 and MN2 at one drain voltage, which MN2 would otherwise take
+        # from vddb through p1
+        lassign $cascode width length fingers
+        dict set devices MN1C [list n1 vbn x1 vss sg13_lv_nmos $width $length $fingers]
+        dict set devices MN2C [list p1 vbn x2 vss sg13_lv_nmos $width $length $fingers]
+    }
     dict for {name spec} $startup_devices {dict set devices $name $spec}
 
     # current DAC into the reference of the IB1 and IB2 mirror
@@ -275,18 +305,17 @@ proc mast::bias_netlist {plan header} {
 }
 
 proc mast::bias_op_deck {netlist corner} {
-    variable size_corners
+    variable bias_points
     variable trim_bits
-    set process [dict get $size_corners $corner process]
-    set temp [dict get $size_corners $corner temp]
-    set res [dict get {tt res_typ slow_hot res_wcs fast_cold res_bcs} $corner]
+    dict with bias_points $corner {}
     set code8 [lreverse [list 1 0 0 0]]
     set lines [list "bias_gen operating point, $corner" ".lib cornerMOSlv.lib mos_$process" ".lib cornerRES.lib $res" \
-        ".temp $temp" $netlist "x1 vbn vbp vbm vddb 0 [join [lreverse $trim_bits]] bias_gen" "vddb vddb 0 1.2"]
+        ".temp $temp" $netlist "x1 vbn vbp vbm vddb 0 [join [lreverse $trim_bits]] bias_gen" "vddb vddb 0 $vdd"]
     foreach bit $trim_bits level $code8 {
-        lappend lines "v[string map {[ {} ] {}} $bit] $bit 0 [expr {$level ? 1.2 : 0}]"
+        lappend lines "v[string map {[ {} ] {}} $bit] $bit 0 [expr {$level ? $vdd : 0}]"
     }
-    lappend lines ".control" "set num_threads=1" "op"
+    # klu pivots through the long resistor chain, where the default solver can lose its pivot
+    lappend lines ".option klu" ".control" "set num_threads=1" "op"
     lappend lines "let ibias = -i(vddb)" "echo \"ibias = \$&ibias\""
     foreach {name model} {mp1 pmos mp2a pmos mn1 nmos mn2 nmos mr pmos ms2 nmos mp3 pmos mn3 nmos} {
         foreach parameter {ids gm} {
@@ -358,12 +387,18 @@ proc mast::bias_startup_check {result} {
     }
 }
 
+# the generator's largest draw over the points run, against its budget
 proc mast::bias_budget_check {corners budget} {
-    set slow [dict get $corners slow_hot ibias]
-    if {$slow > $budget} {
-        fail 3 [format "bias_gen draws %.4g A at slow_hot, above its budget of %.4g A" $slow $budget]
+    set worst ""
+    dict for {corner result} $corners {
+        set value [dict get $result ibias]
+        if {$worst eq "" || $value > [lindex $worst 0]} {set worst [list $value $corner]}
     }
-    return $slow
+    lassign $worst value corner
+    if {$value > $budget} {
+        fail 3 [format "bias_gen draws %.4g A at %s, above its budget of %.4g A" $value $corner $budget]
+    }
+    return $worst
 }
 
 proc mast::size_bias {words} {
@@ -380,17 +415,20 @@ proc mast::size_bias {words} {
     char_load sg13_lv_pmos $lcore
 
     # MR holds -reference units of the stage's mirror (0: as many as IB1 and IB2 count against
-    # I_B), so it carries I_B times its share and the DAC delivers that current at code 8
+    # I_B), so it carries I_B times its share and the DAC delivers that current at code 8; -centre
+    # scales I_B at code 8 to centre the range's spread of I_Q in its window
     set units_ib [dict get $op mirror_units]
     if {$reference == 0} {set reference [expr {int($units_ib)}]}
     if {$reference > $units_ib} {
         fail 2 [format "-reference %d is more than the %g mirror units that carry I_B" $reference $units_ib]
     }
-    set iref_target [expr {$ib * $reference / $units_ib}]
+    set iref_target [expr {$ib * $centre * $reference / $units_ib}]
     set trim [trim_units $trim_low $trim_high]
     set unit_current [expr {$iref_target / [dict get $trim units]}]
 
-    lassign [bias_dac_unit $unit_current $lmirror $gmid $lmirror_step] lmirror unit_n where_n
+    # the core carries a fifth less than its nominal current at ff, -40 C, 1.26 V with res_wcs,
+    # which lifts gm/ID over the table's value, so the nmos unit is sized 5 % under the bound
+    lassign [bias_dac_unit $unit_current $lmirror [expr {0.95 * $gmid}] $lmirror_step] lmirror unit_n where_n
     set icore [expr {$core * $unit_current}]
 
     # the 4x device at the density of strong inversion, the 1x device one quarter of it; the 4x
@@ -415,7 +453,7 @@ proc mast::size_bias {words} {
     set replica_w 0.18e-6
     set vbn [dict get $op vbn]
     set vsg [expr {$vdd - [dict get $op vbp]}]
-    set current_n [expr {[dict get $op alpha] * $ib}]
+    set current_n [expr {[dict get $op alpha] * $ib * $centre}]
     set folder [build_dir size bias_runs]
     set shift [replica_resistance $replica_n $current_n $vbn [file join $folder replica]]
     bias_replica_reach $vbn $vdd [char_vdsat sg13_lv_pmos $lcore tt 27 [expr {$icore / $unit_p}]]
@@ -423,7 +461,12 @@ proc mast::size_bias {words} {
     set feed_w [expr {$unit_p * $current_n / $icore}]
     set sink_w [expr {$unit_n * $current_p / $unit_current}]
 
-    set plan [dict create nmos [dict create unit $unit_n l $lmirror] pmos [dict create unit $unit_p l $lcore] \
+    # the cascodes take MN4's length at a twentieth of the replica's current density, so their
+    # sources sit 0.2 to 0.35 V above vss over the range
+    set cascode_w [expr {max(1e-6, round(20.0 * [dict get $replica_n w] * $icore / $current_n * 1e6) * 1e-6)}]
+    set cascode [expr {$cascodes ? [list $cascode_w [dict get $replica_n l] [expr {int(round($cascode_w / 1e-6))}]] : {}}]
+
+    set plan [dict create nmos [dict create unit $unit_n l $lmirror] pmos [dict create unit $unit_p l $lcore] cascode $cascode \
         core $core trim $trim reference_units $reference \
         reference_w [dict get $op mirror_unit_w] reference_l [dict get $op mirror_l] lout $lout \
         replica_w $replica_w replica_n $replica_n replica_feed_w $feed_w replica_sink_w $sink_w \
@@ -467,13 +510,13 @@ proc mast::size_bias {words} {
     }
     bias_startup_check $result
 
-    # every corner with its resistor corner
+    # every corner with its resistor corner, and the ends of the operating range
     set corners [dict create tt $result]
-    foreach corner {slow_hot fast_cold} {
+    foreach corner [expr {$range ? {slow_hot fast_cold ff_hot_high ss_cold_low ff_cold_high_wcs} : {slow_hot fast_cold}}] {
         dict set corners $corner [bias_op $plan $corner [file join $folder $corner]]
     }
-    bias_strong_check $corners $gmid
-    bias_budget_check $corners $budget
+    set strongest [bias_strong_check $corners $gmid]
+    set hungriest [bias_budget_check $corners $budget]
 
     # node B must let go with the replica's VBN and the generator's IB2, code 8
     if {![regsub -line {^\.subckt ab_stage (.*)$} $stage {.subckt ab_stage \1 b} stage_b]} {
@@ -519,7 +562,10 @@ proc mast::size_bias {words} {
         "Xbias vbn vbp vbm vddb vss trim\[3\] trim\[2\] trim\[1\] trim\[0\] bias_gen" \
         ".ends line_driver"] \n]\n
 
-    bias_report $plan $op $trim $corners $resistance $beta $icore $unit_current [list $where_n $where_p]
+    bias_report $plan $op $trim $corners $resistance $beta $icore $unit_current [list $where_n $where_p] $centre
+    puts [format "largest gm/ID %.2f (%s at %s), bound %g; largest draw %.3f uA at %s, budget %.3g uA" \
+        [lindex $strongest 0] [string toupper [lindex $strongest 1]] [lindex $strongest 2] $gmid \
+        [expr {[lindex $hungriest 0] * 1e6}] [lindex $hungriest 1] [expr {$budget * 1e6}]]
     puts ""
     puts "release check with the replica's VBN and the generator's IB2 at code 8:"
     puts [release_table $released]
@@ -537,7 +583,7 @@ proc mast::size_bias {words} {
     return 0
 }
 
-proc mast::bias_report {plan op trim corners resistance beta icore unit_current where} {
+proc mast::bias_report {plan op trim corners resistance beta icore unit_current where centre} {
     variable bias_k
     puts [format "%-5s %-13s %10s %8s %4s" device model W L ng]
     dict for {name spec} [bias_devices $plan] {
@@ -561,16 +607,18 @@ proc mast::bias_report {plan op trim corners resistance beta icore unit_current 
         [dict get $trim units] $unit_current [dict get $trim low] [dict get $trim high]]
     puts [format "strong inversion: devices sized at the tables' worst corner, %s (nmos) and %s (pmos); gm/ID in the operating points below" {*}$where]
     puts ""
-    puts [format "%-10s %9s %9s %9s %8s %8s %7s %7s %7s %7s" corner "I_B uA" "core uA" "bias uA" VBN VBP \
+    puts [format "%-16s %9s %9s %9s %8s %8s %7s %7s %7s %7s" point "I_MR uA" "core uA" "bias uA" VBN VBP \
         MP1 MP2 MN1 MN2]
     dict for {corner result} $corners {
-        puts [format "%-10s %9.3f %9.3f %9.3f %8.4f %8.4f %7.2f %7.2f %7.2f %7.2f" $corner \
+        puts [format "%-16s %9.3f %9.3f %9.3f %8.4f %8.4f %7.2f %7.2f %7.2f %7.2f" $corner \
             [expr {[dict get $result iref] * 1e6}] [expr {[dict get $result icore] * 1e6}] \
             [expr {[dict get $result ibias] * 1e6}] [dict get $result vbn] [dict get $result vbp] \
             [dict get $result mp1_gmid] [dict get $result mp2a_gmid] [dict get $result mn1_gmid] [dict get $result mn2_gmid]]
     }
-    puts [format "targets at tt: I_B %.4g A, VBN %.4f V, VBP %.4f V" [dict get $op ib] [dict get $op vbn] [dict get $op vbp]]
+    puts [format "targets at tt: I_MR %.4g A (I_B %.4g A times -centre %g, %d of %g units), VBN %.4f V, VBP %.4f V" \
+        [expr {[dict get $op ib] * $centre * [dict get $plan reference_units] / [dict get $op mirror_units]}] [dict get $op ib] \
+        $centre [dict get $plan reference_units] [dict get $op mirror_units] [dict get $op vbn] [dict get $op vbp]]
     puts [format "start-up switch MS2 at tt: %.4g A with the core at %.4g A" [dict get $corners tt ms2_ids] [dict get $corners tt icore]]
 }
 
-mast::register "size bias" {[-param PATH] [-core N] [-reference N] [-lcore L] [-lmirror L] [-gmid G] [-resistor rppd|rsil|series] [-mix F] [-rw W] [-segment L] [-trim-low F] [-trim-high F] [-budget I]} mast::size_bias
+mast::register "size bias" {[-param PATH] [-core N] [-reference N] [-centre F] [-cascodes 1|0] [-range 1|0] [-lcore L] [-lmirror L] [-gmid G] [-resistor rppd|rsil|series] [-mix F] [-rw W] [-segment L] [-trim-low F] [-trim-high F] [-budget I]} mast::size_bias

@@ -47,6 +47,7 @@ vdd vdd 0 $supply
 vddo vddo 0 $supply
 vddb vddb 0 $supply
 $bias
+.option klu
 .control
 set num_threads=1
 dc vgcopy 0 $supply 1m
@@ -190,6 +191,7 @@ vddb vddb 0 $supply
 $bias
 vhold out 0 $half
 bservo in 0 v = max(0, min($supply, $start + 1e7 * i(vhold)))
+.option klu
 .control
 set num_threads=1
 op
