@@ -1,7 +1,7 @@
 Bias generator
 ==============
 
-The cell ``bias_gen`` sits beside ``ab_stage`` in ``line_driver`` and feeds it from its own supply pin ``vddb``. It delivers the gate voltage ``vbm`` of the IB1 and IB2 mirror and the gate voltages ``vbn`` and ``vbp`` of MN4 and MP4. Its current I_B is set by a beta multiplier and scaled by a 4-bit trim DAC. ``mast size bias`` sizes the cell from ``build/size/line_driver.param``, which ``mast size lv`` writes, and emits ``build/size/bias_gen.spice`` and the whole ``build/size/line_driver.spice``.
+The cell ``bias_gen`` sits beside ``ab_stage`` in ``line_driver`` and feeds it from its own supply pin ``vddb``. It delivers the gate voltage ``vbm`` of the IB1 and IB2 mirror and the gate voltages ``vbn`` and ``vbp`` of MN4 and MP4. Its current is set by a beta multiplier whose resistor holds ``rppd`` and ``rsil`` in series, so that I_Q holds within 60 to 160 uA over the whole operating range, -40 C to 125 C and 1.14 V to 1.26 V, and it is scaled by a 4-bit trim DAC. ``mast size bias`` sizes the cell from ``build/size/line_driver.param``, which ``mast size lv`` writes, and emits ``build/size/bias_gen.spice`` and the whole ``build/size/line_driver.spice``.
 
 Circuit
 -------
@@ -10,46 +10,51 @@ The core is a beta multiplier with K = 4. MP1 is the diode-connected 1x device, 
 
    I = 2 / (beta R^2) (1 - 1/sqrt(K))^2
 
-with beta that of the 1x device. The temperature law of the real core departs from this, so R is set by simulation (below) and its drift is studied at every corner.
+with beta that of the 1x device. The temperature law of the real core departs from this, so R is set by simulation (below) and its drift is studied at every corner and crossing.
 
-The start-up branch holds MS1, MS2 and MS3. MS1 is a long, weak PMOS that pulls node ``s1`` up. While the core carries no current, ``s1`` stays high and MS2 pulls the PMOS gates ``p1`` down, which starts the loop. Once the core conducts, MS3 (gate on ``n1``) pulls ``s1`` low and MS2 turns off.
+MN1 and MN2 sit under the cascodes MN1C and MN2C, whose gates are on ``vbn``. Without them MN2's drain follows ``vddb`` through ``p1`` while MN1's stays at its own gate voltage. The halo-implanted NMOS at L = 8 um has a gds/ID of about 0.15/V there, and a mirror error reaches the core current twice over, so the core moved by 3.9 % from 1.14 V to 1.26 V at ff, 125 C and by a process-dependent offset besides. With the cascodes both drains sit near 0.2 to 0.35 V at every point. The cascodes run at a twentieth of the replica MRN's current density at MN4's length, which leaves MN1C close to the edge of saturation at ff, 125 C, where the gate voltage of MN1 falls to about 0.33 V.
 
-The NMOS mirror unit is copied into the trim DAC. MD0 holds 17 units, and MD1 to MD4 hold 1, 2, 4 and 8 units behind the switches MW1 to MW4, which are driven by ``trim[0]`` to ``trim[3]``. The DAC current flows out of the diode-connected reference MR, whose gate is ``vbm``. At code 8 the DAC holds 25 units and MR carries I_B. Code 0 gives 0.68 I_B and code 15 gives 1.28 I_B, in steps of 0.04 I_B. MR is made of the stage's own mirror unit (2 units of 3.58 um at L = 2 um), so MB1 (1 unit) delivers IB1 = 0.5 I_B and MB2 (3 units) delivers IB2 = 1.5 I_B at alpha 0.5.
+The start-up branch holds MS1, MS2 and MS3. MS1 is a long, weak PMOS that pulls node ``s1`` up. While the core carries no current, ``s1`` stays high and MS2 pulls the PMOS gates ``p1`` down, which starts the loop. Once the core conducts, MS3 (gate on ``n1``) pulls ``s1`` low and MS2 turns off. The same pull-down starts MP3, whose current raises ``vbn`` and with it the cascodes.
 
-VBN comes from MRN, a diode-connected copy of the stage's MN4 (0.42 um by 1 um), over the ``rppd`` resistor RN from its source to vss. MP3, which mirrors MP1, feeds MRN with MN4's quiescent current alpha I_B, so MRN's gate-source voltage follows MN4's over the corners, and RN stands for the drain voltage of MND under MN4. VBP comes from MRP, a diode-connected replica of MPD at the output pair's length, sunk by MN3, which mirrors MN1. The tool closes RN and the width of MN3 until VBN and VBP reach the targets in ``line_driver.param``.
+The NMOS mirror unit is copied into the trim DAC. MD0 holds 17 units, and MD1 to MD4 hold 1, 2, 4 and 8 units behind the switches MW1 to MW4, which are driven by ``trim[0]`` to ``trim[3]``. The DAC current flows out of the diode-connected reference MR, whose gate is ``vbm``. Code 0 gives 0.68 and code 15 gives 1.28 of the current at code 8, in steps of 0.04. MR is one unit of the stage's own mirror (3.58 um at L = 2 um), against the two units that IB1 and IB2 count against I_B, so it carries half of what it did as two units, and the generator draws about 4 uA less. At code 8 MR carries 0.94 times I_B/2, so MB1 (1 unit) delivers 0.94 IB1 and MB2 (3 units) 0.94 IB2. The factor 0.94 (``-centre``) places the spread of I_Q over the operating range in the middle of its window (section Study over the operating range), so I_Q at tt is 95.4 uA in place of 101.3 uA.
 
-An earlier VBN replica, a diode of 0.18 um by 1 um fed to reach the target at tt, gave VBN 88 mV above the tool's target at slow_hot and 45 mV below it at fast_cold, where MND then sat at a VDS of 41.6 mV, below its floor of 50 mV (``doc/sizing.rst``, section Release of node B). The copy of MN4 gives 58 mV above the target at slow_hot and 23 mV below it at fast_cold, and MND keeps 66.3 mV there. MN4 and MRN are drawn at 1 um, four times the length of the output pair, so that their VT offset, which shifts VBN against MN4 and reaches I_Q through MND's drain voltage, has a sigma of 8.5 mV where the earlier 0.21 um by 0.35 um pair had 20.3 mV (design review R23).
+VBN comes from MRN, a diode-connected copy of the stage's MN4 (0.42 um by 1 um), over the ``rppd`` resistor RN from its source to vss. MP3, which mirrors MP1, feeds MRN with MN4's quiescent current, 0.94 alpha I_B, so MRN's gate-source voltage follows MN4's over the corners, and RN stands for the drain voltage of MND under MN4. VBP comes from MRP, a diode-connected replica of MPD at the output pair's length, sunk by MN3, which mirrors MN1. The tool closes RN and the width of MN3 until VBN and VBP reach the targets in ``line_driver.param``.
+
+An earlier VBN replica, a diode of 0.18 um by 1 um fed to reach the target at tt, gave VBN 88 mV above the tool's target at slow_hot and 45 mV below it at fast_cold, where MND then sat at a VDS of 41.6 mV, below its floor of 50 mV (``doc/sizing.rst``, section Release of node B). The copy of MN4 gives VBN 2.4 mV under the tool's target at slow_hot and 11.6 mV above it at fast_cold, and MND keeps 81.1 mV there. MN4 and MRN are drawn at 1 um, four times the length of the output pair, so that their VT offset, which shifts VBN against MN4 and reaches I_Q through MND's drain voltage, has a sigma of 8.5 mV where the earlier 0.21 um by 0.35 um pair had 20.3 mV (design review R23).
 
 The table gives the default sizing, from ``make size`` (``mast size bias`` with no options) on 2026-12-25 with the Makefile's ``SIZE_ARGS``.
 
 ===========  ====================  =============  =====  ======  ==  ================================
 device       drain gate source     model          W      L       ng  role
 ===========  ====================  =============  =====  ======  ==  ================================
-MP1          p1 p1 vddb            sg13_lv_pmos   2.21u  8u      1   1x device, diode
-MP2A         n1 p1 rp              sg13_lv_pmos   4.42u  8u      2   half of the 4x device
-MP2B         n1 p1 rp              sg13_lv_pmos   4.42u  8u      2   half of the 4x device
-MN1          n1 n1 vss             sg13_lv_nmos   1.2u   4u      6   NMOS mirror, diode
-MN2          p1 n1 vss             sg13_lv_nmos   1.2u   4u      6   NMOS mirror
+MP1          p1 p1 vddb            sg13_lv_pmos   2.77u  8u      1   1x device, diode
+MP2A         n1 p1 rp              sg13_lv_pmos   5.54u  8u      2   half of the 4x device
+MP2B         n1 p1 rp              sg13_lv_pmos   5.54u  8u      2   half of the 4x device
+MN1          x1 n1 vss             sg13_lv_nmos   2.56u  8u      16  NMOS mirror, diode through MN1C
+MN2          x2 n1 vss             sg13_lv_nmos   2.56u  8u      16  NMOS mirror
+MN1C         n1 vbn x1             sg13_lv_nmos   5u     1u      5   cascode of MN1
+MN2C         p1 vbn x2             sg13_lv_nmos   5u     1u      5   cascode of MN2
 MS1          s1 vss vddb           sg13_lv_pmos   0.3u   16u     1   start-up pull-up
 MS2          p1 s1 vss             sg13_lv_nmos   0.5u   1u      1   start-up switch
 MS3          s1 n1 vss             sg13_lv_nmos   1u     1u      1   start-up sense
-MD0          vbm n1 vss            sg13_lv_nmos   3.4u   4u      17  DAC base, 17 units
-MD1          t0 n1 vss             sg13_lv_nmos   0.2u   4u      1   DAC bit 0, behind MW1
-MD2          t1 n1 vss             sg13_lv_nmos   0.4u   4u      2   DAC bit 1, behind MW2
-MD3          t2 n1 vss             sg13_lv_nmos   0.8u   4u      4   DAC bit 2, behind MW3
-MD4          t3 n1 vss             sg13_lv_nmos   1.6u   4u      8   DAC bit 3, behind MW4
+MD0          vbm n1 vss            sg13_lv_nmos   2.72u  8u      17  DAC base, 17 units
+MD1          t0 n1 vss             sg13_lv_nmos   0.16u  8u      1   DAC bit 0, behind MW1
+MD2          t1 n1 vss             sg13_lv_nmos   0.32u  8u      2   DAC bit 1, behind MW2
+MD3          t2 n1 vss             sg13_lv_nmos   0.64u  8u      4   DAC bit 2, behind MW3
+MD4          t3 n1 vss             sg13_lv_nmos   1.28u  8u      8   DAC bit 3, behind MW4
 MW1 to MW4   vbm trim[k] tk        sg13_lv_nmos   0.5u   0.13u   1   DAC switches
-MR           vbm vbm vddb          sg13_lv_pmos   7.16u  2u      2   reference of the IB1, IB2 mirror
-MP3          vbn p1 vddb           sg13_lv_pmos   4.6u   8u      1   feed of MRN
+MR           vbm vbm vddb          sg13_lv_pmos   3.58u  2u      1   reference of the IB1, IB2 mirror
+MP3          vbn p1 vddb           sg13_lv_pmos   4.33u  8u      1   feed of MRN
 MRN          vbn vbn rn            sg13_lv_nmos   0.42u  1u      1   copy of MN4
-RN1 to RN3   rn to vss             rppd           0.5u   13.68u      21.3 kohm under MRN
-MN3          vbp n1 vss            sg13_lv_nmos   0.6u   4u      1   sink of MRP
+RN1 to RN3   rn to vss             rppd           0.5u   15.26u      23.7 kohm under MRN
+MN3          vbp n1 vss            sg13_lv_nmos   1.05u  8u      1   sink of MRP
 MRP          vbp vbp vddb          sg13_lv_pmos   0.18u  0.35u   1   replica of MPD
 ===========  ====================  =============  =====  ======  ==  ================================
 
 Bulks are ``vddb`` for PMOS and ``vss`` for NMOS. The ports are ``vbn vbp vbm vddb vss trim[3] trim[2] trim[1] trim[0]``.
 
-The core resistor is a chain of 10 ``rppd`` segments of 0.5 um by 18.1 um (362.0 drawn squares), 93.31 kohm in all at the typical corner. The tool counts 260 ohm a square of the modelled width, which the kit's ``rppd`` model makes 12 nm wider than the drawn body, and a contact term of 35 ohm um at each end of a segment. No segment is longer than 20 um.
+The core resistor is a chain of 4 ``rppd`` segments of 0.5 um by 18.08 um (144.6 squares, 37.28 kohm) followed by 139 ``rsil`` segments of 0.5 um by 18.59 um (5168.0 squares, 37.29 kohm), 74.57 kohm in all at the typical corner. The tool counts 260 ohm a square for ``rppd`` and 7 ohm a square for ``rsil``, each of the modelled width, which the kit's models make 12 nm and 20 nm wider than the drawn body, and a contact term of 35 ohm um (``rppd``) or 4.5 ohm um (``rsil``) at each end of a segment. No segment is longer than 20 um. ``tests/bias.test`` bias-1.9 runs one segment of each kind in ngspice at 1 V and 27 C, which gave 9321.3 ohm against the tool's 9320.0 ohm for ``rppd`` and 268.25 ohm against 268.27 ohm for ``rsil``.
+
 
 Trim register
 -------------
@@ -88,7 +93,7 @@ step  bits  strobe  ``trim`` after
 I_Q over the trim codes
 -----------------------
 
-The table gives I_Q in uA of the extracted line driver at every code, from ``signoff sim signoff/line_driver.toml trim`` on 2026-12-25 (layout of commit 34227b0, the ``trim`` bench of ``doc/benches.rst``). The marked code brings each corner nearest 100 uA: code 8 at tt and slow_hot, code 5 at fast_cold.
+The table gives I_Q in uA of the extracted line driver at every code, from ``signoff sim signoff/line_driver.toml trim`` on 2026-12-25 (layout of commit 34227b0, the ``trim`` bench of ``doc/benches.rst``). That generator held ``rppd`` alone and MR at two units, and gave I_B at code 8, so its currents lie about 6 % above those of the present one. The marked code brings each corner nearest 100 uA: code 8 at tt and slow_hot, code 5 at fast_cold.
 
 =====  ========  ==========  ==========
 code   tt        slow_hot    fast_cold
@@ -118,257 +123,171 @@ Sizing
 
 ``mast size bias`` reads ``vdd``, ``ib``, ``lout``, the mirror unit, VBN and VBP from ``line_driver.param`` and sizes in this order:
 
-1. The DAC unit count is the one whose codes 0 and 15 come nearest ``-trim-low`` and ``-trim-high``. Each unit carries I_B/25 (0.332 uA).
-2. The NMOS unit (L = ``-lmirror``) runs at the lowest current density whose gm/ID stays at or below ``-gmid`` at every corner and temperature of the tables. MN1 and MN2 hold ``-core`` units, so each core branch carries 6/25 of I_B (2.0 uA). If the unit comes out under the 0.15 um minimum width and ``-lmirror`` was not given, MN1, MN2, the DAC and MN3 step to L = 8 um, where the density is about half, and the step is printed. The README's ``mast size lv`` example (I_B 6.1 uA) needs this: its unit of 0.244 uA would be 0.147 um wide at 4 um and is 0.28 um at 8 um. A step needs ``build/char/sg13_lv_nmos_8u.tsv`` (``make build/char/sg13_lv_nmos_8u.tsv``), which the line driver's own sizing, at 4 um, does not.
+1. MR takes ``-reference`` units of the stage's mirror and carries ``-centre`` times I_B times its share of the units that count against I_B. The DAC unit count is the one whose codes 0 and 15 come nearest ``-trim-low`` and ``-trim-high``, and each unit carries MR's current over that count (0.156 uA).
+2. The NMOS unit (L = ``-lmirror``) runs at the lowest current density whose gm/ID stays at or below 0.95 times ``-gmid`` at every corner and temperature of the tables. The margin is needed because the core carries a fifth less than its nominal current at ff, -40 C, 1.26 V with ``res_wcs``. MN1 and MN2 hold ``-core`` units, so each core branch carries 16/25 of MR's current (2.4 uA). If the unit comes out under the 0.15 um minimum width and ``-lmirror`` was not given, MN1, MN2, the DAC and MN3 step to L = 8 um, where the density is about half, and the step is printed. The line driver's own unit needs this (0.16 um at 8 um), and so ``build/char/sg13_lv_nmos_8u.tsv`` is made with the sizing.
 3. The PMOS unit (L = ``-lcore``) is sized the same way at 0.85 times ``-gmid``, because the 4x device sits on the resistor's drop and its body effect raises gm/ID above the table's value.
-4. R starts from the equation above, and RN from an op at tt in which MRN's gate is forced to the target VBN and its source carries alpha I_B, so that RN is the source voltage over that current. No table is needed at MN4's length. The ops at tt then scale R by the square root of the current error until I_B lies within 1 % of ``ib``, move RN by the error of VBN over the replica's current, and a secant on the width of MN3 brings VBP to its target, until VBN and VBP lie within 2 mV. At most 8 ops are run.
-5. The same sizing runs at slow_hot and fast_cold, each with its own resistor corner.
-6. The release check of ``doc/sizing.rst`` runs with the generator at code 8 in place of the ideal bias, and a quiescent op of the stage with the generator, its output held at mid-supply, checks MND's floor of 50 mV at fast_cold.
-7. The same quiescent op runs at tt, slow_hot and fast_cold with a source in series between the generator's VBN and the stage's, at 0 V, -5 mV and -3 sigma of MN4 against MRN. The tool prints VBN, MND's VDS, dI_Q/dVBN and I_Q at the replica's VBN and 3 sigma under it, and the last line gives I_Q at fast_cold with VBN 3 sigma low.
+4. The cascodes MN1C and MN2C (``-cascodes 1``) take MN4's length and 20 times the replica's width scaled by the core current over the replica's, rounded to whole microns.
+5. R starts from the equation above, split by ``-mix`` between ``rsil`` and ``rppd`` for ``-resistor series``, and RN from an op at tt in which MRN's gate is forced to the target VBN and its source carries MN4's current, so that RN is the source voltage over that current. The ops at tt then scale R by the square root of the current error until MR's current lies within 1 % of its target, move RN by the error of VBN over the replica's current, and a secant on the width of MN3 brings VBP to its target, until VBN and VBP lie within 2 mV. At most 8 ops are run.
+6. The generator alone then runs at slow_hot and fast_cold at 1.2 V, each with its own resistor corner, and, with ``-range 1``, at three ends of the operating range: ff, 125 C, 1.26 V with ``res_bcs`` (``ff_hot_high``, where it draws most), ss, -40 C, 1.14 V with ``res_wcs`` (``ss_cold_low``) and ff, -40 C, 1.26 V with ``res_wcs`` (``ff_cold_high_wcs``), where its devices work nearest weak inversion. gm/ID of MP1, MP2A, MN1 and MN2 and the generator's current are checked at every point run.
+7. The release check of ``doc/sizing.rst`` runs with the generator at code 8 in place of the ideal bias, and a quiescent op of the stage with the generator, its output held at mid-supply, checks MND's floor of 50 mV at fast_cold.
+8. The same quiescent op runs at tt, slow_hot and fast_cold with a source in series between the generator's VBN and the stage's, at 0 V, -5 mV and -3 sigma of MN4 against MRN. The tool prints VBN, MND's VDS, dI_Q/dVBN and I_Q at the replica's VBN and 3 sigma under it, and the last line gives I_Q at fast_cold with VBN 3 sigma low.
 
-The equation gives 2.793 uA a branch for the final R, against 1.925 uA in the op, which is why R is closed in simulation.
+The equation gives 3.489 uA a branch for the final R, against 2.393 uA in the op, which is why R is closed in simulation.
 
-=============================  ===================================  =============================================
+=============================  ===================================  ===============================================
 option                         default                              meaning
-=============================  ===================================  =============================================
+=============================  ===================================  ===============================================
 ``-param``                     ``build/size/line_driver.param``     operating point file of ``mast size lv``
-``-core``                      6                                    units of MN1 and MN2
+``-core``                      16                                   units of MN1 and MN2
+``-reference``                 1                                    units of MR, at most those that count against
+                                                                    I_B (0 takes all of them)
+``-centre``                    0.94                                 MR's current at code 8 over its share of I_B,
+                                                                    0.5 to 1.5
+``-cascodes``                  1                                    MN1C and MN2C on ``vbn`` (1) or none (0)
+``-range``                     1                                    the ends of the operating range are run and
+                                                                    checked (1) or only the locked corners (0)
 ``-lcore``                     8u                                   length of MP1, MP2A, MP2B and MP3
 ``-lmirror``                   4u, 8u if the DAC unit needs it      length of MN1, MN2, the DAC and MN3
 ``-gmid``                      12                                   bound on gm/ID of the multiplier
-``-resistor``                  rppd                                 ``rppd``, ``rsil`` or ``series``
-``-mix``                       0.25                                 share of ``rsil`` in the ``series`` resistor
+``-resistor``                  series                               ``rppd``, ``rsil`` or ``series``
+``-mix``                       0.5                                  share of ``rsil`` in the ``series`` resistor
 ``-rw``                        0.5u                                 resistor width
 ``-segment``                   20u                                  longest resistor segment
 ``-trim-low``, ``-trim-high``  0.7, 1.3                             wanted scale of I_B at codes 0 and 15
-``-budget``                    20u                                  bias current allowed at slow_hot
-=============================  ===================================  =============================================
+``-budget``                    20u                                  largest current allowed at any point run
+=============================  ===================================  ===============================================
 
-``mast size bias`` exits with 3 when the DAC unit falls under 0.15 um at the ``-lmirror`` given (the message names ``-lmirror 8u`` below 8 um) or at 8 um, or the PMOS unit under 0.3 um, when the ops do not close within 8 runs, when the start-up switch carries more than 1 % of the core current at tt, when MP1, MP2A, MN1 or MN2 works above ``-gmid`` at tt, slow_hot or fast_cold, when the cell draws more than ``-budget`` at slow_hot, when the VBN target leaves the MN4 replica less than 10 mV of source voltage or lies above what MP3 reaches in saturation, when the release ratio with the generator falls below 1.3 at any of the four points, and when MND sits below 50 mV at fast_cold with the replica's VBN. A stage netlist without its MN4 or MNO line is refused with exit 2. ``tests/bias.test`` has a case for each, the replica's room and reach 1 mV either side of their limits.
+``mast size bias`` exits with 3 when the DAC unit falls under 0.15 um at the ``-lmirror`` given (the message names ``-lmirror 8u`` below 8 um) or at 8 um, or the PMOS unit under 0.3 um, when the ops do not close within 8 runs, when the start-up switch carries more than 1 % of the core current at tt, when MP1, MP2A, MN1 or MN2 works above ``-gmid`` at any point run, when the cell draws more than ``-budget`` at any point run, when the VBN target leaves the MN4 replica less than 10 mV of source voltage or lies above what MP3 reaches in saturation, when the release ratio with the generator falls below 1.3 at any of the four points, and when MND sits below 50 mV at fast_cold with the replica's VBN. A stage netlist without its MN4 or MNO line is refused with exit 2, as are a ``-reference`` above the units that count against I_B, a ``-centre`` outside 0.5 to 1.5 and a ``-cascodes`` or ``-range`` other than 1 or 0. ``tests/bias.test`` has a case for each, the replica's room and reach 1 mV either side of their limits, and the budget and the gm/ID bound 0.01 either side of theirs with the worst point in either order.
 
-The default sizing gives these operating points at code 8. slow_hot is ss at 125 C with ``res_wcs``, and fast_cold is ff at -40 C with ``res_bcs``. The last four columns are gm/ID (1/V).
+The default sizing gives these operating points at code 8 (``make size``, 2026-12-25). The last four columns are gm/ID (1/V).
 
-==========  ========  =========  =========  =======  =======  ====  =====  =====  =====
-corner      I_B (uA)  core (uA)  bias (uA)  VBN (V)  VBP (V)  MP1   MP2A   MN1    MN2
-==========  ========  =========  =========  =======  =======  ====  =====  =====  =====
-tt          8.278     1.925      17.565     0.5823   0.6378   4.75  9.08   9.24   9.22
-slow_hot    8.752     2.067      18.472     0.6624   0.5910   3.88  7.31   6.77   6.77
-fast_cold   8.525     1.945      18.089     0.5257   0.7081   5.28  10.46  11.26  11.18
-==========  ========  =========  =========  =======  =======  ====  =====  =====  =====
+================  =========  =========  =========  =======  =======  =====  =====  =====  =====
+point             I_MR (uA)  core (uA)  bias (uA)  VBN (V)  VBP (V)  MP1    MP2A   MN1    MN2
+================  =========  =========  =========  =======  =======  =====  =====  =====  =====
+tt                3.894      2.393      13.861     0.5797   0.6398   4.75   9.06   8.59   8.60
+slow_hot          3.269      2.025      11.757     0.6018   0.6152   4.34   8.06   6.95   6.95
+fast_cold         4.837      2.952      16.947     0.5604   0.6999   4.79   9.51   9.64   9.64
+ff_hot_high       5.098      3.121      17.824     0.5785   0.8143   3.47   6.85   5.84   5.95
+ss_cold_low       3.097      1.898      11.419     0.6124   0.4896   6.12   11.55  11.09  11.09
+ff_cold_high_wcs  3.191      1.905      11.402     0.4948   0.7999   6.07   11.62  11.53  11.54
+================  =========  =========  =========  =======  =======  =====  =====  =====  =====
 
-The targets at tt are I_B = 8.288 uA, VBN = 0.5807 V and VBP = 0.6379 V. The bias current is the sum of I_B in MR, the two core branches, the two replica branches and the start-up pull-up. The release check with the generator gives a least ratio of 1.78 (ss_cold_low), and the quiescent stage with the generator gives I_Q of 99.6, 99.5 and 114.9 uA and MND's VDS of 80.4, 93.0 and 66.3 mV at tt, slow_hot and fast_cold.
+The targets at tt are 3.895 uA in MR (I_B = 8.288 uA times 0.94, one of two units), VBN = 0.5807 V and VBP = 0.6379 V. The bias current is the sum of MR's current, the two core branches, the two replica branches and the start-up pull-up. It is largest at ``ff_hot_high`` (17.82 uA), 2.18 uA under the budget, and gm/ID is largest in MP2A at ``ff_cold_high_wcs`` (11.62). The release check with the generator gives a least ratio of 1.630 (ss_cold_low), and the quiescent stage with the generator gives I_Q of 93.6, 77.2 and 124.6 uA and MND's VDS of 83.8, 84.9 and 81.1 mV at tt, slow_hot and fast_cold. These ops hold the output with a servo, not the benches' first stage, so their I_Q lies 1.8 to 2.2 uA under that of the ``quiescent`` testbench in the study below.
 
 With VBN moved by the source in series, the same run gives the figures below. The shift of 25.5 mV is 3 sigma of MN4 against MRN, each 0.42 um by 1 um at 3.9 mV um.
 
 ==========  =======  ==========  ===============  ======  =================  ==========
 corner      VBN (V)  MND VDS mV  dI_Q/dVBN uA/mV  I_Q uA  I_Q at -3 sigma    MND VDS mV
 ==========  =======  ==========  ===============  ======  =================  ==========
-tt          0.5823   80.4        -0.122           99.63   103.27             64.3
-slow_hot    0.6624   93.0        -0.096           99.49   102.22             79.2
-fast_cold   0.5257   66.3        -0.214           114.87  121.64             50.0
+tt          0.5797   83.8        -0.105           93.60   96.75              67.2
+slow_hot    0.6018   84.9        -0.085           77.21   79.63              70.8
+fast_cold   0.5604   81.1        -0.162           124.57  129.69             63.4
 ==========  =======  ==========  ===============  ======  =================  ==========
 
-``tests/bias.test`` bias-7.1 compares the slope at fast_cold with a follower on the built line driver that has a source of 0 and -5 mV in series with VBN (the test's own deck, with the first stage of the benches in place of the tool's servo). The run of 2026-12-25 gave -0.214 uA/mV against -0.2014 uA/mV, and the test holds them within 20 %. ``mast size lv`` models the generator's VBN by a copy of MN4 over an ideal alpha I_B and reads -0.168 uA/mV at fast_cold, because its ideal I_B and VBN leave I_Q 7 % lower and MND 0.8 mV higher there.
+``tests/bias.test`` bias-7.1 compares the slope at fast_cold with a follower on the built line driver that has a source of 0 and -5 mV in series with VBN (the test's own deck, with the first stage of the benches in place of the tool's servo), within 20 %.
 
 Resistor
 --------
 
-A series chain can mix ``rppd`` (about +170 ppm/K) with ``rsil`` (about +3100 ppm/K, 7 ohm a square), which flattens the core's drift with temperature. The study below compares the mixes at the generator's own current and chooses ``rppd`` alone.
+The core's current rises with temperature when its resistor is ``rppd`` alone (about +170 ppm/K), because the mobility falls. ``rsil`` (about +3100 ppm/K, 7 ohm a square) raises R with temperature, and a series of the two flattens the drift. An ``rsil`` resistor is long at this current, because its sheet resistance is 37 times lower than that of ``rppd``, so the study weighs the share of ``rsil`` against its length. ``rsil`` alone would need 6.2 mm at 2 uA a branch.
 
-Note that ``rsil`` cannot be used on its own at this current. At 2 uA a branch the core needs about 90 kohm, and ``mast size bias -resistor rsil`` computes 333 segments of 0.5 um by 18.66 um, which is 6.2 mm of resistor (12 428 squares), 36 times the length of the ``rppd`` chain. That resistor is far too long to draw. The layout generator draws ``rppd`` segments only, so every mix with ``rsil`` would also need a new layout device.
+Study over the operating range
+------------------------------
 
-Bias study
-----------
+``make bias-study`` runs ``study/bias.tcl`` after ``make size``. Every choice is sized by ``mast size bias`` in its own folder ``build/bias_study/CHOICE``, which holds a link ``char`` to ``build/char`` and copies of ``ab_stage.spice``, ``line_driver.param`` and ``miller.spice``, with ``MAST_BUILD`` pointing at it. The ``quiescent`` testbench then runs on the folder's ``line_driver.spice`` at 18 points: mos_tt, mos_ss and mos_ff at -40 C, 27 C and 125 C and 1.2 V with the resistor corner that follows the process (tt with ``res_typ``, ss with ``res_wcs``, ff with ``res_bcs``), and the nine crossings of the mast-drive architecture's section Crossings study, which add 1.14 V and 1.26 V and the passives against the transistors. ss at 125 C and ff at -40 C at 1.2 V are the locked corners slow_hot and fast_cold.
 
-``make bias-study`` runs ``study/bias.tcl`` after ``make size``. Every resistor choice is sized by ``mast size bias`` in its own folder ``build/bias_study/CHOICE``, which holds a link ``char`` to ``build/char`` and copies of ``ab_stage.spice``, ``line_driver.param`` and ``miller.spice``, with ``MAST_BUILD`` pointing at it. The ``quiescent`` testbench then runs on the folder's ``line_driver.spice`` at mos_tt, mos_ss and mos_ff, each at -40 C, 27 C and 125 C, in the folder ``PROCESS_TEMP``. The resistor corner follows the process, so tt runs with ``res_typ``, ss with ``res_wcs`` and ff with ``res_bcs``. These pairings make ss at 125 C the locked corner slow_hot and ff at -40 C the locked corner fast_cold. The other six points sweep temperature with the same pairing and are not locked corners.
+Every run is an op at trim code 8, with one ngspice thread, and ``-jobs N`` (default 4) sets the size of the worker pool. The study's own copy of the deck adds the current of MR (``@n.xdut.xbias.xmr.nsg13_lv_pmos[ids]``), the core current of MN1, the current of the start-up switch MS2, and gm/ID of MP1, MP2A, MN1 and MN2 from the PSP instances. These probes need the schematic's instance names and can't be used on an extracted netlist. A sizing is reused while the tool, the tables and the copied files are unchanged, and a bench while its deck and netlist are unchanged. ``-fresh`` clears ``build/bias_study`` first. The records are ``build/bias_study/runs.tsv`` and ``build/bias_study/tables.rst``.
 
-Every run is an op at 1.2 V and trim code 8, with one ngspice thread, and ``-jobs N`` (default 4) sets the size of the worker pool. The study's own copy of the deck adds the current of MR (``@n.xdut.xbias.xmr.nsg13_lv_pmos[ids]``), the core current of MN1, the current of the start-up switch MS2, and gm/ID of MP1, MP2A, MN1 and MN2 from the PSP instances. These probes need the schematic's instance names and can't be used on an extracted netlist. A sizing is reused while the tool, the tables and the copied files are unchanged, and a bench while its deck and netlist are unchanged. ``-fresh`` clears ``build/bias_study`` first. The records are ``build/bias_study/runs.tsv`` and ``build/bias_study/tables.rst``.
+Every table and figure of this section comes from one run of ``tclsh study/bias.tcl -jobs 4 -fresh`` on 2026-12-25 at commit d33d61b, with ``build/size`` up to date. It sized 7 of 7 choices and ran 126 of 126 ops in 115 s.
 
-Every table and figure of this section comes from one run of ``make bias-study JOBS=8`` (``tclsh study/bias.tcl -jobs 8``) on 2026-12-25, with ``build/size`` up to date. It took 15 s on 8 workers. Its log reports 5 of 5 choices sized (done after 13 s) and 45 of 45 ops run (done after 15 s), so nothing was reused. The records are ``build/bias_study/runs.tsv`` and ``build/bias_study/tables.rst`` of that run. The device table and the operating points above come from ``tclsh bin/mast size bias`` with the default options, run on the same day after the study, which wrote ``build/size/bias_gen.spice`` and ``build/size/line_driver.spice`` unchanged.
+Attempts
+~~~~~~~~
 
-===========  ================================  ========  ======================================
-choice       arguments                         R (kohm)  segments of 0.5 um
-===========  ================================  ========  ======================================
-rppd         ``-resistor rppd``                89.65     rppd 9 x 19.34 um
-series_0.1   ``-resistor series -mix 0.1``     89.63     rppd 8 x 19.58 um, rsil 34 x 18.25 um
-series_0.25  ``-resistor series -mix 0.25``    89.65     rppd 7 x 18.64 um, rsil 84 x 18.48 um
-series_0.4   ``-resistor series -mix 0.4``     89.65     rppd 6 x 17.38 um, rsil 134 x 18.54 um
-rsil         ``-resistor rsil``                89.64     rsil 333 x 18.66 um
-===========  ================================  ========  ======================================
+The choices are the attempts in the order they were made. Each one after the first keeps what the one before it gained.
 
-``mast size bias`` accepted every choice. The ``rsil`` part is 0.62 mm long at a mix of 0.1, 1.55 mm at 0.25 and 2.48 mm at 0.4.
+=================  =======================================================================  ========  =================================
+choice             arguments                                                                R (kohm)  segments of 0.5 um
+=================  =======================================================================  ========  =================================
+rppd               ``-resistor rppd -core 6 -reference 2 -centre 1 -cascodes 0 -range 0``   92.76     rppd 10 x 17.99 um
+rppd_half_mr       ``-resistor rppd -core 12 -reference 1 -centre 1 -cascodes 0 -range 0``  92.55     rppd 10 x 17.95 um
+series_0.4         ``-resistor series -mix 0.4 -core 12 -reference 1 -centre 1``            92.57     rppd 6 x 17.95, rsil 138 x 18.60
+                   ``-cascodes 0``
+series_0.5         ``-mix 0.5``, otherwise as series_0.4                                    92.55     rppd 5 x 17.95, rsil 172 x 18.65
+series_0.5_centre  ``-centre 0.95``, otherwise as series_0.5                                97.26     rppd 5 x 18.88, rsil 181 x 18.62
+cascode            ``-centre 0.94 -cascodes 1``, otherwise as series_0.5                    98.51     rppd 5 x 19.12, rsil 183 x 18.66
+chosen             the defaults (``-core 16``, otherwise as cascode)                        74.57     rppd 4 x 18.08, rsil 139 x 18.59
+=================  =======================================================================  ========  =================================
 
-Current against temperature
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``rppd`` is the circuit of the crossings study of commit 702997a, sized by the present tool, whose NMOS unit is 5 % denser. It draws up to 27.6 uA and breaks the budget and the gm/ID bound at the range's ends, and ``rppd_half_mr`` breaks them too, so both are run with ``-range 0``, which checks the locked corners only. The other choices pass every check of the tool.
 
-I_B is the current of MR at code 8, and I_Q is the current of ``vddo``.
+.. table:: Extremes over the 18 points, uA except gm/ID and the ratio
 
-.. table:: I_B (uA)
+   =================  ===========  ===========  ===========  ===========  =================  ==================  ======
+   choice             least I_Q    largest I_Q  largest      largest      largest gm/ID      I_Q at              I_Q at
+                      (at          (at          total (at    bias (at                        ff_cold_high_bcs    tt
+                      ss_cold_low) ff_hot_high) ff_hot_high) ff_hot_high)                    over ss_cold_low
+   =================  ===========  ===========  ===========  ===========  =================  ==================  ======
+   rppd               65.4         184.3        264.0        27.62        12.53 (MP2A at     1.873               101.3
+                                                                          ss_cold_low)
+   rppd_half_mr       65.7         185.6        258.4        20.95        12.48 (MP2A at     1.876               101.3
+                                                                          ss_cold_low)
+   series_0.4         72.6         164.6        227.0        18.03        11.82 (MP2A at     1.890               101.3
+                                                                          ss_cold_low)
+   series_0.5         74.5         160.2        220.5        17.42        11.65 (MP2A at     1.897               101.3
+                                                                          ss_cold_low)
+   series_0.5_centre  70.7         150.9        208.3        16.62        11.67 (MP2A at     1.893               96.1
+                                                                          ss_cold_low)
+   cascode            72.5         148.7        204.9        16.24        11.73 (MP2A at     1.807               95.4
+                                                                          ff_cold_high_wcs)
+   chosen             72.5         148.3        205.9        17.82        11.62 (MP2A at     1.809               95.4
+                                                                          ff_cold_high_wcs)
+   =================  ===========  ===========  ===========  ===========  =================  ==================  ======
 
-   ===========  ===========  =====  =====  =====
-   choice       corner       -40 C  27 C   125 C
-   ===========  ===========  =====  =====  =====
-   rppd         tt, res_typ  7.08   8.61   10.95
-   rppd         ss, res_wcs  5.72   7.08   9.10
-   rppd         ff, res_bcs  8.87   10.66  13.50
-   series_0.1   tt, res_typ  7.32   8.62   10.47
-   series_0.1   ss, res_wcs  5.89   7.05   8.65
-   series_0.1   ff, res_bcs  9.23   10.73  13.00
-   series_0.25  tt, res_typ  7.71   8.61   9.80
-   series_0.25  ss, res_wcs  6.16   6.99   8.04
-   series_0.25  ff, res_bcs  9.80   10.82  12.29
-   series_0.4   tt, res_typ  8.13   8.61   9.20
-   series_0.4   ss, res_wcs  6.46   6.94   7.50
-   series_0.4   ff, res_bcs  10.45  10.92  11.64
-   rsil         tt, res_typ  10.33  8.61   7.33
-   rsil         ss, res_wcs  7.90   6.75   5.85
-   rsil         ff, res_bcs  13.92  11.34  9.56
-   ===========  ===========  =====  =====  =====
+The attempts went as follows.
 
-.. table:: I_Q (uA)
+* ``rppd``: I_Q spans 65.4 to 184.3 uA, 2.82 to 1. The total reaches 264.0 uA and the generator 27.62 uA at ``ff_hot_high``.
+* ``rppd_half_mr``: MR at one unit takes 4.1 uA off the generator at tt (13.5 against 17.6 uA) and leaves I_Q as it was. The generator still draws 20.95 uA at ``ff_hot_high``, because its current rises by 55 % from tt to there.
+* ``series_0.4`` and ``series_0.5``: ``rsil`` flattens the drift, and the largest I_Q falls to 164.6 and 160.2 uA. Both still miss the total at ``ff_hot_high`` (227.0 and 220.5 uA), while I_Q at ``ss_cold_low`` has 12.6 and 14.5 uA to spare, so the spread sits too high in the window.
+* ``series_0.5_centre``: code 8 at 0.95 of I_B centres the spread, 70.7 to 150.9 uA. The mismatch samples of the crossings study (seed 1) fell 14.1 % under their mean at ``ss_cold_low`` and rose 17.7 % over it at ``ff_cold_high_bcs``, so those two points need a nominal I_Q within 69.9 to 135.9 uA, a ratio of 1.944. The two points are both cold, and the resistor's drift does not move their ratio of 1.893, which leaves 2.7 %.
+* ``cascode``: the cascodes under MN1 and MN2 take the ratio to 1.807 and leave 7.6 %. At 1.2 V the ratio of ``ff_-40`` to ``ss_-40`` falls from 1.731 to 1.676 as well, so they remove a process-dependent error of the mirror besides the supply's.
+* ``chosen``: 16 core units in place of 12 cut R from 98.5 to 74.6 kohm and the ``rsil`` part from 183 to 139 segments, for 1.6 uA more in the generator at ``ff_hot_high``. I_Q is unchanged within 0.4 uA.
 
-   ===========  ===========  =====  =====  =====
-   choice       corner       -40 C  27 C   125 C
-   ===========  ===========  =====  =====  =====
-   rppd         tt, res_typ  88.3   101.8  124.4
-   rppd         ss, res_wcs  68.7   80.7   99.1
-   rppd         ff, res_bcs  120.0  134.4  166.4
-   series_0.1   tt, res_typ  90.8   101.8  119.8
-   series_0.1   ss, res_wcs  70.4   80.4   95.0
-   series_0.1   ff, res_bcs  123.5  135.1  161.3
-   series_0.25  tt, res_typ  94.7   101.8  113.4
-   series_0.25  ss, res_wcs  73.1   80.0   89.4
-   series_0.25  ff, res_bcs  129.1  135.9  154.2
-   series_0.4   tt, res_typ  98.9   101.8  107.7
-   series_0.4   ss, res_wcs  76.0   79.5   84.4
-   series_0.4   ff, res_bcs  135.3  136.8  147.7
-   rsil         tt, res_typ  120.2  101.8  89.6
-   rsil         ss, res_wcs  90.0   77.7   68.8
-   rsil         ff, res_bcs  168.2  140.7  126.6
-   ===========  ===========  =====  =====  =====
-
-Against 27 C at the same process corner, I_B with ``rppd`` alone rises by 27 to 29 % at 125 C and falls by 17 to 19 % at -40 C. The quick K = 4 core of the plan, at 20 uA a branch, moved by +1 % and -22 %, so the drift must be taken at the generator's own current of 2 uA a branch. ``rsil`` alone reverses the drift (-13 to -16 % at 125 C, +17 to +23 % at -40 C), and a mix of 0.4 brings it within -7 % and +8 %.
+A share of 0.4 with the cascodes and ``-centre 0.94``, run by hand before the NMOS unit took its 5 % margin and not part of the study, gave 70.7 uA at ``ss_cold_low``, 126.6 uA at ``ff_cold_high_bcs`` and 152.2 uA and 210.7 uA in all at ``ff_hot_high``. Centring the two cold points in their window would raise every current by 3 % and leave the total 1.4 % under its limit, so 0.5 is kept. Other widths of ``rsil`` make it longer, because 0.5 um is the narrowest the rules allow (Rsil.a).
 
 .. figure:: figures/bias_iq_temperature.png
 
-   I_Q against temperature at code 8, one line for each choice and process corner, with the window of 60 to 160 uA. Made by ``make bias-study JOBS=8`` (``tclsh study/bias.tcl -jobs 8``) on 2026-12-25.
+   I_Q against temperature at code 8 and 1.2 V for ``rppd``, ``series_0.5_centre`` and ``chosen``, one line for each process corner with its resistor corner, with the window of 60 to 160 uA. Made by ``tclsh study/bias.tcl -jobs 4 -fresh`` on 2026-12-25.
 
 .. figure:: figures/bias_ib_temperature.png
 
-   I_B against temperature at code 8 from the same run.
+   MR's current against temperature at code 8 from the same run. ``rppd`` holds two units of MR and carries twice the current of the others.
 
-Margins at the locked corners
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The chosen generator
+~~~~~~~~~~~~~~~~~~~~
 
-The locked corners pair the hot end with ss and ``res_wcs`` and the cold end with ff and ``res_bcs``. A core whose current rises with temperature therefore partly offsets the process and resistor corners, and ``rppd`` gives the narrowest spread of I_Q over tt, slow_hot and fast_cold (0.97 to 1.18 of tt). With ``rsil`` alone, I_B falls with temperature, so at fast_cold the cold end adds to the fast process and the low resistor, and I_Q leaves the window there. Every share of ``rsil`` moves the locked corners apart in the same way.
+All currents are in uA at code 8, from the same run.
 
-All currents are in uA at code 8. The limits are 60 to 160 uA for I_Q and 220 uA for the total.
+================  ===============================  =====  =====  ====  =====  =====  =====
+point             process, temp, supply, passives  I_MR   I_Q    I_DR  bias   total  gm/ID
+================  ===============================  =====  =====  ====  =====  =====  =====
+tt_-40            tt, -40 C, 1.2 V, typ            3.841  95.1   29.0  13.80  137.9  10.54
+tt_27             tt, 27 C, 1.2 V, typ             3.894  95.4   29.6  13.86  138.9  9.06
+tt_125            tt, 125 C, 1.2 V, typ            3.965  100.5  30.8  14.03  145.4  7.52
+ss_-40            ss, -40 C, 1.2 V, wcs            3.123  75.6   23.7  11.58  110.9  11.55
+ss_27             ss, 27 C, 1.2 V, wcs             3.205  76.6   24.6  11.68  112.8  9.80
+ss_125            ss, 125 C, 1.2 V, wcs            3.269  79.0   25.4  11.76  116.2  8.06
+ff_-40            ff, -40 C, 1.2 V, bcs            4.837  126.8  35.8  16.95  179.5  9.64
+ff_27             ff, 27 C, 1.2 V, bcs             4.868  126.7  36.4  16.99  180.1  8.26
+ff_125            ff, 125 C, 1.2 V, bcs            5.055  144.3  39.4  17.63  201.3  6.86
+ss_cold_low       ss, -40 C, 1.14 V, wcs           3.097  72.5   23.4  11.42  107.3  11.55
+ss_hot_low        ss, 125 C, 1.14 V, wcs           3.240  76.5   25.0  11.61  113.2  8.08
+ff_hot_low        ff, 125 C, 1.14 V, bcs           4.989  139.9  38.7  17.33  195.9  6.89
+ff_cold_high_bcs  ff, -40 C, 1.26 V, bcs           4.870  131.2  36.2  17.12  184.5  9.64
+ff_hot_high       ff, 125 C, 1.26 V, bcs           5.098  148.3  39.8  17.82  205.9  6.85
+ss_bcs            ss, 27 C, 1.2 V, bcs             4.843  107.5  36.5  17.44  161.4  8.13
+ff_wcs            ff, 27 C, 1.2 V, wcs             3.194  95.8   24.1  11.27  131.1  10.03
+ff_cold_high_wcs  ff, -40 C, 1.26 V, wcs           3.191  99.4   23.9  11.40  134.7  11.62
+tt_hot            tt, 125 C, 1.2 V, bcs            4.934  120.6  38.1  17.36  176.1  6.81
+================  ===============================  =====  =====  ====  =====  =====  =====
 
-===========  =========  =====  =====  =====  ========  =========  ===========  =====
-choice       corner     I_Q    total  bias   I_Q - 60  160 - I_Q  220 - total  least
-===========  =========  =====  =====  =====  ========  =========  ===========  =====
-rppd         tt         101.8  150.8  16.66  41.8      58.2       69.2         41.8
-rppd         slow_hot   99.1   150.8  17.50  39.1      60.9       69.2         39.1
-rppd         fast_cold  120.0  170.1  17.18  60.0      40.0       49.9         40.0
-series_0.1   tt         101.8  150.8  16.66  41.8      58.2       69.2         41.8
-series_0.1   slow_hot   95.0   144.2  16.66  35.0      65.0       75.8         35.0
-series_0.1   fast_cold  123.5  175.6  17.84  63.5      36.5       44.4         36.5
-series_0.25  tt         101.8  150.8  16.66  41.8      58.2       69.2         41.8
-series_0.25  slow_hot   89.4   135.2  15.52  29.4      70.6       84.8         29.4
-series_0.25  fast_cold  129.1  184.3  18.91  69.1      30.9       35.7         30.9
-series_0.4   tt         101.8  150.8  16.66  41.8      58.2       69.2         41.8
-series_0.4   slow_hot   84.4   127.3  14.51  24.4      75.6       92.7         24.4
-series_0.4   fast_cold  135.3  194.1  20.10  75.3      24.7       25.9         24.7
-rsil         tt         101.8  150.8  16.66  41.8      58.2       69.2         41.8
-rsil         slow_hot   68.8   102.6  11.42  8.8       91.2       117.4        8.8
-rsil         fast_cold  168.2  245.9  26.54  108.2     -8.2       -25.9        -25.9
-===========  =========  =====  =====  =====  ========  =========  ===========  =====
-
-Budget of the generator
-~~~~~~~~~~~~~~~~~~~~~~~
-
-The generator may draw at most 20 uA at slow_hot. With ``rppd`` it draws 17.50 uA there, 2.50 uA (12.5 %) under the budget, and 16.66 uA at tt and 17.18 uA at fast_cold. The quiescent figures of the chosen resistor at every point follow.
-
-===========  ========  =====  =====  ====  =====  =====  =====  ===========
-corner       temp (C)  I_B    I_Q    I_DR  bias   total  Q_C    offset (mV)
-===========  ========  =====  =====  ====  =====  =====  =====  ===========
-tt, res_typ  -40       7.08   88.3   26.6  13.96  128.8  0.301  1.89
-tt, res_typ  27        8.61   101.8  32.4  16.66  150.8  0.318  2.24
-tt, res_typ  125       10.95  124.4  41.3  20.86  186.6  0.332  2.97
-ss, res_wcs  -40       5.72   68.7   21.5  11.54  101.7  0.313  1.47
-ss, res_wcs  27        7.08   80.7   26.6  13.89  121.2  0.329  1.80
-ss, res_wcs  125       9.10   99.1   34.2  17.50  150.8  0.345  2.50
-ff, res_bcs  -40       8.87   120.0  33.0  17.18  170.1  0.275  2.36
-ff, res_bcs  27        10.66  134.4  39.7  20.34  194.5  0.296  2.71
-ff, res_bcs  125       13.50  166.4  51.2  25.50  243.0  0.307  3.46
-===========  ========  =====  =====  ====  =====  =====  =====  ===========
-
-With ``rppd`` the start-up switch MS2 carries at most 0.020 uA (ff, 125 C), 0.64 % of the core current there. The tool checks this at tt only, and with ``rsil`` alone it rises to 1.1 % at ff and 125 C.
-
-Strong inversion
-~~~~~~~~~~~~~~~~
-
-gm/ID (1/V) of the multiplier with ``rppd``:
-
-===========  ========  ====  =====  =====  =====
-corner       temp (C)  MP1   MP2A   MN1    MN2
-===========  ========  ====  =====  =====  =====
-tt, res_typ  -40       5.95  11.44  11.86  11.80
-tt, res_typ  27        4.74  9.07   9.09   9.07
-tt, res_typ  125       3.53  6.83   6.25   6.25
-ss, res_wcs  -40       6.65  12.45  12.61  12.59
-ss, res_wcs  27        5.24  9.77   9.65   9.65
-ss, res_wcs  125       3.88  7.30   6.65   6.66
-ff, res_bcs  -40       5.27  10.44  11.07  11.00
-ff, res_bcs  27        4.24  8.35   8.48   8.46
-ff, res_bcs  125       3.16  6.30   5.79   5.79
-===========  ========  ====  =====  =====  =====
-
-At the locked corners the largest value is 11.07 (MN1 at fast_cold), under the bound of 12. At ss and -40 C, which is not a locked corner, MN1 reaches 12.61. The tool sizes the units for the nominal unit current, and at that point the core carries a third less (1.34 uA against 2.00 uA at tt), so the devices sit deeper in moderate inversion than the tables' worst corner suggests. MP1 works at about half the gm/ID of MP2A because it carries the same current in a quarter of the width. The largest values of the other choices are 12.46 (series_0.1), 12.23 (series_0.25) and 12.00 (series_0.4, 11.996 before rounding), every one at ss and -40 C, and 11.04 for ``rsil``. The tables of ``build/bias_study/tables.rst`` hold gm/ID of every choice at every point.
-
-Choice
-------
-
-The line driver uses ``rppd`` alone, the default of ``mast size bias``. It keeps I_Q inside 60 to 160 uA and the total under 220 uA at tt, slow_hot and fast_cold at code 8 with the largest margin of the five choices, and it is the only resistor that the layout draws. The margins are:
-
-* at slow_hot, I_Q is 99.1 uA, 39.1 uA above the floor, so it may fall by 39 % before it leaves the window,
-* at fast_cold, I_Q is 120.0 uA, 40.0 uA under the ceiling, so it may rise by 33 %,
-* at fast_cold, the total is 170.1 uA, 49.9 uA under its limit, so it may rise by 29 %,
-* at slow_hot, the generator draws 17.50 uA, 2.50 uA under its budget.
-
-The least margin is 39.1 uA of I_Q at slow_hot. Every mix with ``rsil`` trades margin at the locked corners for a flatter drift, and ``rsil`` alone fails at fast_cold with 168.2 uA of I_Q and 245.9 uA in all.
-
-Extracted line driver
----------------------
-
-``signoff run signoff/line_driver.toml`` on 2026-12-25 extracted ``line_driver`` with Magic (parasitics ``rc``) and ran the ``quiescent`` and ``startup`` testbenches on the extracted netlist at the three locked corners, at code 8 and 1.2 V. The run's record of its inputs shows the same ``build/size/bias_gen.spice`` as the device table above. The figures are taken from ``build/signoff/line_driver/spec/values.csv`` and from ``run.log`` and ``post.log`` of each corner under ``build/signoff/line_driver/spec/quiescent`` and ``build/signoff/line_driver/spec/startup``.
-
-=========  ========  =========  =========  ==========  =====  ===========  =============
-corner     I_Q (uA)  I_DR (uA)  bias (uA)  total (uA)  Q_C    offset (mV)  start-up (us)
-=========  ========  =========  =========  ==========  =====  ===========  =============
-tt         101.831   32.432     16.561     150.824     0.318  2.24         2.52
-slow_hot   99.113    34.234     17.407     150.753     0.345  2.50         2.64
-fast_cold  120.071   33.066     17.070     170.206     0.275  2.35         2.96
-=========  ========  =========  =========  ==========  =====  ===========  =============
-
-The rows ``iq_out``, ``idd_total``, ``qc`` and ``startup`` are met at the three corners. I_Q, the bias current and the total lie within 0.12 uA of the study's schematic figures at the same points.
-
-The ``startup`` testbench ramps every supply, the trim bit of code 8 and the mid-supply reference from 0 V over 1 us in one follower and over 1 ms in another. The start-up figure is the time after the end of a ramp from which I(vddo) stays within 10 % of its final value, and the row takes the larger of the two ramps. The 1 ms ramp is settled at its end (0 us) at every corner, so the figure is that of the 1 us ramp. In the waveforms, I_Q overshoots to about 290 to 355 uA at the end of the 1 us ramp and settles within about 3 us.
-
-That run used the benches' earlier first stage, whose current was limited to 0.6 uA, and its slew into the Miller capacitor set most of those 3 us. With the present first stage (5 uA, clamped to the rails) the ``startup`` deck on the schematic netlist ``build/size/line_driver.spice``, run by hand at code 8, gives 0.04, 0.33 and 0.03 us at tt, slow_hot and fast_cold, against 2.30, 2.89 and 3.16 us with the earlier one, and an I_Q 0.1 uA lower. The extracted netlist has not been run with the present first stage.
-
-The start-up branch can't be shown through this row. In the fault check of an earlier signoff run on the same day, the line driver sized and drawn with ``tests/faults/startup_removed.patch`` (no MS1, MS2 or MS3) still started in 4.3 to 9.3 us after extraction, because the K = 4 core leaves its zero-current state through its own subthreshold gain. The fault entry ``startup_removed`` is therefore a command entry, which runs ``tests/bias.test`` bias-5.1 (the start-up branch on its nets and MS2 under 1 % of the core current at tt), and the miss is listed on ``signoff/pending`` as ``miss:startup-removed-spec``.
-
-Points outside the locked corners
----------------------------------
-
-Three results of the temperature sweep fall outside a limit. None is a locked corner, and ``mast size bias`` checks tt, slow_hot and fast_cold only, but each lies inside the operating range, so the crossings study must cover it. The first two are listed on ``signoff/pending`` as ``miss:crossing-ff-125`` and ``miss:gmid-ss-cold``, the first now with the figures of the crossings study (Crossings of the operating range).
-
-* At ff, 125 C and ``res_bcs``, ``rppd`` gives 166.4 uA of I_Q and 243.0 uA in all, beyond both limits. Only ``series_0.4`` (147.7 uA, 213.9 uA) and ``rsil`` (126.6 uA, 181.3 uA) stay within them there.
-* At ss, -40 C and ``res_wcs``, MN1, MN2 and MP2A of ``rppd`` reach a gm/ID of 12.45 to 12.61, above the bound of 12. I_Q is 68.7 uA there, still inside the window.
-* The generator draws more than 20 uA at tt and 125 C (20.86 uA), ff and 27 C (20.34 uA) and ff and 125 C (25.50 uA). With ``rppd`` its current rises with temperature, and slow_hot is its worst locked corner but not its worst point.
-
-What was not run
-----------------
-
-The study ran the schematic netlist only, at 1.2 V and trim code 8, without mismatch. It did not run 1.14 V or 1.26 V, the corners sf and fs, the pairings of ``res_bcs`` with ss and ``res_wcs`` with ff, other trim codes, the ``trim`` testbench, or ``rhigh``, which review finding R2 rules out. The extracted netlist and the ``startup`` testbench were run by signoff at the three locked corners only, so start-up at ss and -40 C, where the core carries least, was not simulated by this study. The crossings study runs the extracted line driver at the supply ends and at the pairings of the passives against the process, and its figures are kept in Crossings of the operating range.
+The gm/ID column is the largest of MP1, MP2A, MN1 and MN2. I_Q keeps 12.5 uA over 60 uA at ``ss_cold_low`` and 11.7 uA under 160 uA at ``ff_hot_high``, the total 14.1 uA under 220 uA there, and the generator 2.18 uA under its budget. MR's current moves by 3 % between -40 C and 125 C at tt, against 55 % with ``rppd``. The rest of the spread comes from the resistor corner (I_Q 107.5 uA at ``ss_bcs`` against 76.6 uA at ss, 27 C with ``res_wcs``) and from the stage, whose I_Q over MR's current runs from 22.2 at ``ss_bcs`` to 31.2 at ``ff_cold_high_wcs``. The start-up switch MS2 carries at most 0.77 % of the core current (``ff_hot_high``) at the points of the study (``build/bias_study/runs.tsv``), and 0.006 % at tt.

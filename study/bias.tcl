@@ -275,7 +275,8 @@ dict for {choice arguments} $choices {
     foreach point [dict keys $points] {
         set gmid {}
         foreach {device model} $devices {lappend gmid [figure $choice $point ${device}_gmid]}
-        set largest [expr {[lsearch -not -regexp $gmid {^[-+0-9.eE]+$}] >= 0 ? "-" : [format %.2f [tcl::mathfunc::max {*}$gmid]]}]
+        set largest -
+        if {[lsearch -not -regexp $gmid {^[-+0-9.eE]+$}] < 0} {set largest [format %.2f [tcl::mathfunc::max {*}$gmid]]}
         lappend rows [list $point [point_label $point] [figure $choice $point ib_ua %.3f] \
             [figure $choice $point iq_out_ua %.1f] [figure $choice $point idr_ua %.1f] \
             [figure $choice $point ibias_ua %.2f] [figure $choice $point idd_ua %.1f] $largest]

@@ -84,6 +84,23 @@ test bias-1.4 {the resistor's value is 260 ohm a square of its modelled width pl
         [regexp -all -line {^XR\d+ \S+ \S+ vss rppd } $netlist] $count
 } -match glob -result {1 1 * *}
 
+# a second simulation of one segment of each kind, 1 V across it at the typical corner and 27 C
+test bias-1.9 {an ngspice op of one segment of each kind gives the tool's value a segment within 0.5 %} -body {
+    set result {}
+    foreach kind {rppd rsil} {
+        regexp -line "^$kind: (\\d+) segments of (\\S+) x (\\S+), \\S+ squares, (\\S+) ohm" $bias_output -> count width length value
+        set folder [file join $build segment_$kind]
+        mast::prepare_run $folder [join [list "one $kind segment" ".lib cornerRES.lib res_typ" ".temp 27" \
+            "xr a 0 0 $kind w=$width l=$length" "va a 0 1" ".control" "set num_threads=1" "op" \
+            "let r = -1 / i(va)" {echo "r = $&r"} ".endc" ".end"] \n]
+        mast::run_pool [list $folder] 1
+        set simulated [dict get [mast::figures [file join $folder run.log]] r]
+        puts [format "bias-1.9 %s: tool %.2f ohm a segment, ngspice %.2f ohm" $kind [expr {$value / $count}] $simulated]
+        lappend result [expr {abs($simulated / ($value / $count) - 1) <= 0.005}]
+    }
+    set result
+} -result {1 1}
+
 test bias-1.5 {the replicas give VBN and VBP of the stage within 2 mV at tt} -body {
     lassign [corner_row $bias_output tt] - - - vbn vbp
     list [expr {abs($vbn - [dict get $param vbn]) <= 0.002}] [expr {abs($vbp - [dict get $param vbp]) <= 0.002}]

@@ -92,12 +92,12 @@ test crossings-1.10 {limits in words} -body {
 
 # configuration files
 
-test crossings-2.1 {rows of an included file count, and a row with samples does not judge the nominal figure} -body {
+test crossings-2.1 {rows of an included file count, and a row with samples or at does not judge the nominal figure} -body {
     set hand [mast::crossings::read_rows [file join $cases rows main.toml] $repo]
     lassign [mast::crossings::limits [dict get $hand pm]] min max
     list [lsort [dict keys $hand]] [mast::crossings::row_of $hand quiescent.iq_out_ua] [expr {$min == 55.5}] $max \
         [dict get $hand drive_ring stretch]
-} -result {{drive_ring iq_out iq_out_mismatch pm} iq_out 1 {} true}
+} -result {{drive_ring iq_out iq_out_mismatch iq_out_range pm} iq_out 1 {} true}
 
 test crossings-2.2 {a limit that is no number, a row without its figure, a value over two lines and a missing include fail} -body {
     lmap name {garbled_min no_figure unparsed no_include} {

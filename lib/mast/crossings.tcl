@@ -68,14 +68,15 @@ proc mast::crossings::add_row {rows row path} {
     return $rows
 }
 
-# the one row without samples that judges a figure such as quiescent.iq_out_ua
+# the one row without samples or points of its own that judges a figure such as
+# quiescent.iq_out_ua; a row with at runs its own points at every corner, the crossings included
 proc mast::crossings::row_of {rows figure} {
     set found {}
     dict for {name row} $rows {
-        if {[dict get $row figure] eq $figure && ![dict exists $row samples]} {lappend found $name}
+        if {[dict get $row figure] eq $figure && ![dict exists $row samples] && ![dict exists $row at]} {lappend found $name}
     }
     if {[llength $found] != 1} {
-        mast::fail 2 "[llength $found] rows without samples judge $figure ([join $found {, }])"
+        mast::fail 2 "[llength $found] rows without samples or at judge $figure ([join $found {, }])"
     }
     return [lindex $found 0]
 }

@@ -15,3 +15,10 @@ cell = "line_driver"
 max = 1
 unit = "mV"
 stretch = true
+
+[[spec]]
+name = "iq_out_range"
+figure = "quiescent.iq_out_ua"
+min = 60
+max = 160
+at = {temp = [-40, 125], vdd = [1.14, 1.26]}
