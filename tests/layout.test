@@ -287,14 +287,14 @@ test layout-3.11 {different bias sizes give a different cell with five segments}
 # resistor check
 
 set kit [mast::kit_root]
-set model [mast::layout::rppd_model $kit]
+set models [mast::layout::resistor_models $kit]
 set schematic [mast::layout::resistors [dict get [mast::layout::parse $bias_example bias_gen] devices] bias_gen]
 set drawn_example {{bias_gen_R1 500 20000} {bias_gen_R2 500 20000} {bias_gen_R3 500 20000}}
 
 proc checked {drawn {against {}}} {
-    global schematic model
+    global schematic models
     if {$against eq ""} {set against $schematic}
-    if {[catch {mast::layout::check_resistors $drawn $against $model} result options]} {
+    if {[catch {mast::layout::check_resistors $drawn $against $models} result options]} {
         return [list [lindex [dict get $options -errorcode] 1] $result]
     }
     return [list 0 [llength $result]]
@@ -310,7 +310,7 @@ proc with_body {name width length {drawn {}}} {
 
 # 260 ohm/sq over 20 um / (0.5 + 0.006 + 0.006) um = 10156.25 ohm, two ends of 35e-6 / 0.5e-6 = 70 ohm
 test layout-4.1 {one 0.5 by 20 um segment has the model's 10296.25 ohm} -body {
-    format %.2f [mast::layout::rppd_ohms $model 500 20000]
+    format %.2f [mast::layout::resistor_ohms [dict get $models rppd] 500 20000]
 } -result 10296.25
 
 test layout-4.2 {the bodies drawn in the example's GDS are read back} -body {
@@ -357,7 +357,7 @@ test layout-4.11 {garbled bodies and a garbled schematic are refused} -body {
     set schematic_garbled [dict create bias_gen_R1 {w 500 l twenty}]
     list [lindex [checked [with_body bias_gen_R2 500 -20000]] 0] \
         [lindex [checked [lreplace $drawn_example 0 0 {bias_gen_R1 500}]] 0] \
-        [catch {mast::layout::check_resistors $drawn_example $schematic_garbled $model} message options] \
+        [catch {mast::layout::check_resistors $drawn_example $schematic_garbled $models} message options] \
         [lindex [dict get $options -errorcode] 1]
 } -result {2 2 1 2}
 

@@ -3,7 +3,7 @@ package require json
 namespace eval mast::layout {
     # per cell: ports, device blocks, devices a netlist may leave out, resistors that come
     # with their capacitors, devices that exclude each other, row arrangements, tiers with
-    # ring nets, wide nets, style
+    # ring nets, chains of resistor segments with their substrate net, wide nets, style
     variable cells {
         ab_stage {
             ports {in out vdd vddo vss vbn vbp vbm}
@@ -31,6 +31,7 @@ namespace eval mast::layout {
                 {output_n vss driver_n vss mirror vss}
                 {output_p vddo driver_p vdd bias vdd input vdd capacitor_a vdd}
             }
+            chains {}
             wide {out vss vddo vdd}
             style {}
         }
@@ -41,7 +42,7 @@ namespace eval mast::layout {
                 MD0 nmos dac  MD1 nmos dac  MD2 nmos dac  MD3 nmos dac  MD4 nmos dac
                 MW1 nmos dac  MW2 nmos dac  MW3 nmos dac  MW4 nmos dac
                 MS2 nmos support_n  MS3 nmos support_n  MRN nmos support_n  MN3 nmos support_n
-                R* rppd resistor
+                R[0-9]* {rppd rsil} chain  RN* rppd replica
                 MP1 pmos pmos  MP2A pmos pmos  MP2B pmos pmos
                 MR pmos pmos  MP3 pmos pmos  MRP pmos pmos  MS1 pmos pmos
             }
@@ -49,16 +50,15 @@ namespace eval mast::layout {
                 dac {{stack MD4 MD3 MD2 MD1 MD0 MW1 MW2 MW3 MW4}}
                 core_n {{cross MN1 MN2}}
                 support_n {{stack 10000 MN3 MRN MS3 MS2}}
-                resistor {{stack 63000 R*}}
                 pmos {{centroid MP2A MP1 MP2B} {stack 66000 MR MP3 MRP MS1}}
             }
             tiers {
                 {dac vss}
                 {core_n vss support_n vss}
-                {resistor vss}
                 {pmos vddb}
             }
-            optional {}
+            chains {chain vss replica vss}
+            optional {RN*}
             pairs {}
             exclusive {}
             wide {}
@@ -74,6 +74,7 @@ namespace eval mast::layout {
     variable exclusive {}
     variable blocks {}
     variable tiers {}
+    variable chains {}
     variable wide_nets {}
 
     # drawing choices in nm; a strip_height of 0 puts a tie strip between every two rows
@@ -83,7 +84,7 @@ namespace eval mast::layout {
         instance_gap 500 pad 290 gate_stub 200 poly_overlap 30
         ring 500 ring_clearance 800 block_gap 3000 tier_gap 3000
         well_margin 400 select_margin 100 fold_length 80000 strip_height 0
-        spine_inside 0 cell_gap 3000
+        spine_inside 0 cell_gap 3000 chain_gap 1000
     }
     variable style $base_style
 
@@ -99,12 +100,14 @@ namespace eval mast::layout {
 
     # resistor body tolerance, that of signoff's device sizes
     variable resistor_tolerance 0.01
+
+    variable resistor_kinds {rppd rsil}
 }
 
 proc mast::layout::use_cell {cell} {
     variable cells
     variable base_style
-    foreach name {ports devices optional pairs exclusive blocks tiers} {
+    foreach name {ports devices optional pairs exclusive blocks tiers chains} {
         variable $name [dict get $cells $cell $name]
     }
     variable wide_nets [dict get $cells $cell wide]
@@ -163,9 +166,9 @@ proc mast::layout::parse {path cell} {
         if {[regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_nmos|sg13_lv_pmos)\s+w=(\S+)\s+l=(\S+)\s+ng=([0-9]+)$} \
                 $line -> name drain gate source bulk model width length fingers]} {
             set kind [expr {[string match -nocase *nmos $model] ? "nmos" : "pmos"}]
-        } elseif {[regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+w=(\S+)\s+l=(\S+)$} \
-                $line -> name source drain bulk width length]} {
-            set kind rppd
+        } elseif {[regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(rppd|rsil)\s+w=(\S+)\s+l=(\S+)$} \
+                $line -> name source drain bulk model width length]} {
+            set kind [string tolower $model]
             set gate {}
             set fingers 1
         } else {
@@ -188,7 +191,7 @@ proc mast::layout::parse {path cell} {
         set matched [lsearch -all -inline -glob [dict keys $found] $pattern]
         if {![llength $matched] && $pattern ni $optional} {mast::fail 2 "$file: device $pattern is missing"}
         foreach name $matched {
-            if {[dict get $found $name kind] ne $kind} {mast::fail 2 "$file: $name must be an $kind"}
+            if {[dict get $found $name kind] ni $kind} {mast::fail 2 "$file: $name must be an [join $kind { or }]"}
             lappend known $name
         }
     }
@@ -239,7 +242,8 @@ proc mast::layout::rules {kit} {
     set result {}
     foreach key {grid Act_a Act_b Gat_a Gat_c Gat_d Cnt_a Cnt_b Cnt_c Cnt_d Cnt_e Cnt_f M1_b M1_c1
                  V1_a V1_b V1_b1 V1_c1 Mn_a Mn_b Mn_e Vn_a Vn_b Vn_b1 Vn_c1 NW_b1 NW_e pSD_c pSD_c1 pSD_i
-                 Sal_b Sal_c Sal_e Rppd_b} {
+                 Sal_b Sal_c Sal_e Rppd_b Gat_b CntB_b CntB_d EXTB_b EXTB_c pSD_b pSD_m Rsil_b Rsil_e
+                 rppd_met_over_cont rsil_met_over_cont} {
         if {![dict exists $params $key]} {mast::fail 2 "$path has no rule $key"}
         dict set result $key [expr {round([dict get $params $key] * 1000)}]
     }
@@ -283,11 +287,21 @@ proc mast::layout::check_style {} {
         {$cell_gap - 2 * $well_margin >= $NW_b1}                 "wells of neighbouring cells"
         {$well_margin >= $NW_e && $select_margin >= $pSD_c1}    "well and pSD around the ties"
         {$ring_clearance >= $pSD_i + $well_margin}               "pSD of the pmos to the n+ ties"
+        {$chain_gap >= $well_margin + max($EXTB_c, $pSD_b)}       "resistor chains to the rings and wells"
+        {$Gat_b + 2 * ($CntB_d - $M1_c1) >= $M1_b && $Gat_b + 2 * $CntB_d >= $CntB_b} "heads of neighbouring segments"
     }
     dict with rule {}
     dict with style {}
     foreach {test what} $needs {
         if {![expr $test]} {mast::fail 3 "the layout style breaks a kit rule: $what"}
+    }
+
+    # segments of one kind stand Gat.b apart, where their implants must overlap
+    variable resistor_kinds
+    foreach kind $resistor_kinds {
+        if {$Gat_b >= 2 * [dict get [resistor_head $kind] side]} {
+            mast::fail 3 "the layout style breaks a kit rule: implants of neighbouring $kind segments"
+        }
     }
 }
 
@@ -337,20 +351,51 @@ proc mast::layout::via2 {x0 y0 x1 y1 {layer Via2.drawing}} {
     cuts $layer $x0 $y0 $x1 $y1 [dict get $rule Vn_a] [dict get $rule Vn_b] [dict get $rule Vn_b1] $margin $margin
 }
 
-# extent, pitch and gate bar of one item, from the lower left of its Activ or resistor pSD
+# a resistor PCell's head beyond each end of its body: poly, contact centre, Metal1 (inner and
+# outer edge, inset from the body's sides) and implants; and its implants beyond the body's sides
+# with the space they keep to other implants
+proc mast::layout::resistor_head {kind} {
+    variable rule
+    dict with rule {}
+    switch -- $kind {
+        rppd {
+            set gap $Sal_e
+            set cover [expr {max($rppd_met_over_cont, $M1_c1)}]
+            set implant $Rppd_b
+            set side [expr {max($Rppd_b, $Sal_c)}]
+            set space $Sal_b
+        }
+        rsil {
+            set gap $Rsil_b
+            set cover [expr {max($rsil_met_over_cont, $M1_c1)}]
+            set implant $Rsil_e
+            set side $Rsil_e
+            set space [expr {max($EXTB_b, $EXTB_c)}]
+        }
+        default {mast::fail 2 "no resistor kind '$kind'"}
+    }
+    set poly [expr {$gap + $Cnt_a + $Cnt_d}]
+    return [dict create poly $poly contact [expr {$gap + $Cnt_a / 2}] metal_in [expr {$gap - $cover}] \
+        metal_out [expr {$gap + $Cnt_a + $cover}] metal_side [expr {$CntB_d - $M1_c1}] \
+        end [expr {$poly + $implant}] side $side space $space]
+}
+
+# extent, pitch and gate bar of one item, from the lower left of its Activ or resistor implant
 proc mast::layout::geometry {item} {
     variable rule
+    variable resistor_kinds
     dict with rule {}
     set finger [dict get $item wf]
     set length [dict get $item l]
-    if {[dict get $item kind] eq "rppd"} {
-        set head [expr {$Sal_e + $Cnt_a + $Cnt_d}]
-        set body [expr {$Rppd_b + $head}]
+    if {[dict get $item kind] in $resistor_kinds} {
+        set head [resistor_head [dict get $item kind]]
+        set body [dict get $head end]
 
-        # the SalBlock over the body keeps half of Sal.b to each side, for rows that face
-        # each other across an empty channel
+        # the implants beside the body keep half of their space to each side, for rows that
+        # face each other across an empty channel
         return [dict create width [expr {$length + 2 * $body}] height $finger \
-            reach [expr {$finger + $Sal_c + $Sal_b / 2}] body $body head $head contact [expr {$Sal_e + $Cnt_a / 2}]]
+            reach [expr {$finger + [dict get $head side] + [dict get $head space] / 2}] body $body \
+            head [dict get $head poly] contact [dict get $head contact]]
     }
 
     # fingers narrower than a contacted one get square source and drain pads, and the
@@ -388,9 +433,10 @@ proc mast::layout::instance {device kind finger length fingers gate source drain
 
 proc mast::layout::finger_width {name device} {
     variable rule
+    variable resistor_kinds
     set fingers [dict get $device ng]
     set finger [snap [expr {double([dict get $device w]) / $fingers}]]
-    if {[dict get $device kind] eq "rppd"} {
+    if {[dict get $device kind] in $resistor_kinds} {
         if {$finger != [dict get $device w]} {mast::fail 3 "$name: w misses the [dict get $rule grid] nm grid"}
         return $finger
     }
@@ -411,8 +457,9 @@ proc mast::layout::finger_width {name device} {
 
 proc mast::layout::gate_length {name device} {
     variable rule
+    variable resistor_kinds
     set length [snap [dict get $device l]]
-    if {[dict get $device kind] ne "rppd" && $length < [dict get $rule Gat_a]} {
+    if {[dict get $device kind] ni $resistor_kinds && $length < [dict get $rule Gat_a]} {
         mast::fail 3 "$name has l under [dict get $rule Gat_a] nm"
     }
     return $length
@@ -632,10 +679,11 @@ proc mast::layout::span {y height flip low high} {
 proc mast::layout::terminals {item} {
     variable rule
     variable style
+    variable resistor_kinds
     set x [dict get $item x]
     set geometry [geometry $item]
     set contact [dict get $rule Cnt_a]
-    if {[dict get $item kind] eq "rppd"} {
+    if {[dict get $item kind] in $resistor_kinds} {
         set body [expr {$x + [dict get $geometry body]}]
         set end [dict get $geometry contact]
         return [list [list sources [dict get $item s] [expr {$body + [dict get $item l] + $end}] $contact] \
@@ -661,7 +709,7 @@ proc mast::layout::place_resistor {item y row} {
     set geometry [geometry $item]
     set body [expr {$x + [dict get $geometry body]}]
     set head [dict get $geometry head]
-    lappend placements [list [dict get $item device] rppd [dict create w [microns $width] l [microns $length]] \
+    lappend placements [list [dict get $item device] [dict get $item kind] [dict create w [microns $width] l [microns $length]] \
         [expr {$body + $length}] $y 1 \
         [list PolyRes.drawing [list 0 0 $width $length] GatPoly.drawing [list 0 -$head $width [expr {$length + $head}]]]]
     foreach terminal [terminals $item] {
@@ -675,7 +723,8 @@ proc mast::layout::place_instance {item y row} {
     variable rule
     variable style
     variable placements
-    if {[dict get $item kind] eq "rppd"} {
+    variable resistor_kinds
+    if {[dict get $item kind] in $resistor_kinds} {
         place_resistor $item $y $row
         return
     }
@@ -857,6 +906,7 @@ proc mast::layout::tier {index blocks y} {
     variable style
     variable rule
     variable tracks
+    variable resistor_kinds
     set ring [dict get $style ring]
     set clearance [dict get $style ring_clearance]
     set space [dict get $style track_space]
@@ -874,7 +924,7 @@ proc mast::layout::tier {index blocks y} {
                 set geometry [geometry $item]
                 dict lappend row items $item
                 dict set row sd [merge [dict get $row sd] [list [dict get $item s] [dict get $item d]]]
-                if {[dict get $item kind] ne "rppd"} {dict set row gate [merge [dict get $row gate] [list [dict get $item g]]]}
+                if {[dict get $item kind] ni $resistor_kinds} {dict set row gate [merge [dict get $row gate] [list [dict get $item g]]]}
                 dict set row height [expr {max([dict get $row height], [dict get $geometry height])}]
                 dict set row reach [expr {max([dict get $row reach], [dict get $geometry reach])}]
                 dict set row depth [expr {max([dict get $row depth], [dict get $geometry reach] - [dict get $geometry height])}]
@@ -979,49 +1029,353 @@ proc mast::layout::tier {index blocks y} {
     return $top
 }
 
-# floorplan and routing
-proc mast::layout::plan {netlist} {
-    variable tiers
-    variable style
-    variable ports
-    variable devices
-    variable tracks {}
-    variable pads {}
-    variable shapes {}
-    variable placements {}
-    variable texts {}
-    set found [dict get $netlist devices]
+# resistor chains
 
-    foreach tier $tiers {
-        foreach {block well} $tier {
-            foreach {pattern kind home} $devices {
-                if {$home ne $block} continue
-                foreach name [names $found $pattern] {
-                    if {[dict get $found $name b] ne $well} {
-                        mast::fail 2 "$name has its bulk on [dict get $found $name b], but its ring and well are $well"
-                    }
+# segments of a chain block in series order, with the nets at its two ends; the nets inside the
+# chain are joined on Metal1 beside the segments, so no other device may use them
+proc mast::layout::chain_order {names devices} {
+    set users {}
+    foreach name $names {
+        set device [dict get $devices $name]
+        if {[dict get $device s] eq [dict get $device d]} {mast::fail 2 "$name has both ends on [dict get $device s]"}
+        foreach key {s d} {dict lappend users [dict get $device $key] $name}
+    }
+    set outside {}
+    dict for {name device} $devices {
+        if {$name ni $names} {lappend outside {*}[lmap key {d g s b} {dict get $device $key}]}
+    }
+    set ends {}
+    dict for {net members} $users {
+        if {[llength $members] == 1} {
+            lappend ends $net
+        } elseif {[llength $members] > 2} {
+            mast::fail 2 "[join $members {, }] meet at $net, so they are no series chain"
+        } elseif {$net in $outside} {
+            mast::fail 2 "[join $members { and }] meet at $net, which other devices use"
+        }
+    }
+    if {[llength $ends] != 2} {mast::fail 2 "[join $names {, }] are no series chain with two ends"}
+
+    # from the end on the first segment
+    set first [dict get $devices [lindex $names 0]]
+    set net [expr {[dict get $first s] in $ends ? [dict get $first s] : [dict get $first d]}]
+    if {$net ni $ends} {set net [lindex $ends 0]}
+    set start $net
+    set order {}
+    set nets [list $net]
+    set previous {}
+    while {[llength [set next [lsearch -all -inline -not -exact [dict get $users $net] $previous]]]} {
+        set previous [lindex $next 0]
+        lappend order $previous
+        set device [dict get $devices $previous]
+        set net [expr {[dict get $device s] eq $net ? [dict get $device d] : [dict get $device s]}]
+        lappend nets $net
+    }
+    if {[llength $order] != [llength $names]} {mast::fail 2 "[join $names {, }] are no single series chain"}
+    return [dict create order $order nets $nets start $start stop $net]
+}
+
+# space between the implants of two resistors end to end, or across the gap of a meander
+proc mast::layout::implant_space {} {
+    variable rule
+    return [expr {max([dict get $rule EXTB_b], [dict get $rule EXTB_c], [dict get $rule pSD_b])}]
+}
+
+# gap between the bodies of two neighbouring segments: Gat.b for one kind, whose implants then
+# merge; across kinds the implants of each keep EXTB.b and EXTB.c from the other's
+proc mast::layout::segment_gap {kind other} {
+    variable rule
+    if {$kind eq $other} {return [dict get $rule Gat_b]}
+    return [expr {[dict get [resistor_head $kind] side] + [dict get [resistor_head $other] side] + [implant_space]}]
+}
+
+# Metal1 of a segment's head at its bottom or top end
+proc mast::layout::head_metal {item end} {
+    set head [dict get $item head]
+    set x0 [expr {[dict get $item x] + [dict get $head metal_side]}]
+    set x1 [expr {[dict get $item x] + [dict get $item w] - [dict get $head metal_side]}]
+    if {$end eq "bottom"} {
+        set y [dict get $item y]
+        return [list $x0 [expr {$y - [dict get $head metal_out]}] $x1 [expr {$y - [dict get $head metal_in]}]]
+    }
+    set y [expr {[dict get $item y] + [dict get $item l]}]
+    return [list $x0 [expr {$y + [dict get $head metal_in]}] $x1 [expr {$y + [dict get $head metal_out]}]]
+}
+
+proc mast::layout::union {box other} {
+    lassign $box x0 y0 x1 y1
+    lassign $other a0 b0 a1 b1
+    return [list [expr {min($x0, $a0)}] [expr {min($y0, $b0)}] [expr {max($x1, $a1)}] [expr {max($y1, $b1)}]]
+}
+
+# via stack pad beyond a head, as wide as its Metal1 and tall enough for a via and Mn.d
+proc mast::layout::stack_pad {metal end} {
+    variable rule
+    variable style
+    lassign $metal x0 y0 x1 y1
+    set least [expr {max([dict get $rule V1_a] + 2 * [dict get $rule V1_c1] + 10, \
+        [dict get $rule Vn_a] + 2 * [dict get $rule Vn_c1] + 10, [dict get $style track])}]
+    set grid [dict get $rule grid]
+    set height [expr {max($least, $grid * int(ceil(double([dict get $rule Mn_d]) / ($x1 - $x0) / $grid)))}]
+    if {$end eq "bottom"} {return [list $x0 [expr {$y0 - $height}] $x1 $y0]}
+    return [list $x0 $y1 $x1 [expr {$y1 + $height}]]
+}
+
+# a chain as a meander of upright segments from the lower left: bands of segments side by side,
+# each band joined to its neighbours by Metal1 straps at alternating ends; bands stack upwards,
+# and every second band runs from right to left, so that a band of an odd count ends at its top
+# above the start of the next
+proc mast::layout::meander {segments per_band} {
+    variable rule
+    set space [implant_space]
+    set items {}
+    set x 0
+    set y 0
+    set count [llength $segments]
+    for {set first 0} {$first < $count} {incr first $per_band} {
+        set band [lrange $segments $first [expr {$first + $per_band - 1}]]
+        set leftwards [expr {($first / $per_band) % 2}]
+        set height 0
+        set previous {}
+        foreach segment $band {
+            set end [dict get $segment head end]
+            set height [expr {max($height, [dict get $segment l] + 2 * $end)}]
+            if {$previous ne ""} {
+                set gap [segment_gap [dict get $previous kind] [dict get $segment kind]]
+                if {$leftwards} {
+                    set x [expr {$x - [dict get $segment w] - $gap}]
+                } else {
+                    set x [expr {$x + [dict get $previous w] + $gap}]
                 }
+            }
+            lappend items [dict replace $segment x $x y [expr {$y + $end}]]
+            set previous $segment
+        }
+        set y [expr {$y + $height + $space}]
+    }
+
+    # straps, and the free ends of the first and last segment
+    set straps {}
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set item [lindex $items $k]
+        set next [lindex $items $k+1]
+        if {$k % $per_band == $per_band - 1} {
+            lappend straps [union [head_metal $item top] [head_metal $next bottom]]
+        } else {
+            set end [expr {$k % $per_band % 2 ? "bottom" : "top"}]
+            lappend straps [union [head_metal $item $end] [head_metal $next $end]]
+        }
+    }
+    set last [expr {($count - 1) % $per_band % 2 ? "bottom" : "top"}]
+    set ends [list [list [lindex $items 0] bottom] [list [lindex $items end] $last]]
+    set pads {}
+    foreach entry $ends {
+        lassign $entry item end
+        set metal [head_metal $item $end]
+        lappend pads [list $metal [stack_pad $metal $end] $end]
+    }
+
+    # a second pad level with the first would meet the first's Metal4 line: it moves out by a pad
+    lassign $pads start stop
+    lassign [lindex $start 1] - s0 - s1
+    lassign [lindex $stop 1] - t0 - t1
+    set clearance [dict get $rule Mn_b]
+    if {$t0 < $s1 + $clearance && $s0 < $t1 + $clearance} {
+        lassign $stop metal pad end
+        set shift [expr {($t1 - $t0 + $clearance) * ($end eq "bottom" ? -1 : 1)}]
+        lassign $pad x0 y0 x1 y1
+        set pad [list $x0 [expr {$y0 + $shift}] $x1 [expr {$y1 + $shift}]]
+        lset pads 1 [list [union $metal $pad] $pad $end]
+    }
+
+    set box [segment_extent [lindex $items 0]]
+    foreach item $items {set box [union $box [segment_extent $item]]}
+    foreach pad $pads {set box [union $box [lindex $pad 1]]}
+    return [dict create items $items straps $straps pads $pads box $box]
+}
+
+# the band count that gives the smallest cell beside blocks of the given right edge and height
+proc mast::layout::fit_meander {segments left height} {
+    set count [llength $segments]
+    set best {}
+    set candidates [list $count]
+    for {set per_band 1} {$per_band < $count} {incr per_band 2} {lappend candidates $per_band}
+    foreach per_band $candidates {
+        set drawn [meander $segments $per_band]
+        lassign [dict get $drawn box] x0 y0 x1 y1
+        set area [expr {double($left + $x1 - $x0) * max($height, $y1 - $y0)}]
+        if {$best eq "" || $area < [lindex $best 0]} {set best [list $area $drawn]}
+    }
+    return [lindex $best 1]
+}
+
+# a meander with its lower left at x, y: PCells, straps and a via stack up to Metal4 at each end
+proc mast::layout::place_meander {drawn x y} {
+    lassign [dict get $drawn box] x0 y0
+    set dx [expr {$x - $x0}]
+    set dy [expr {$y - $y0}]
+    foreach item [dict get $drawn items] {
+        place_segment [dict replace $item x [expr {[dict get $item x] + $dx}] y [expr {[dict get $item y] + $dy}]]
+    }
+    foreach strap [dict get $drawn straps] {shape Metal1.drawing {*}[moved $strap $dx $dy]}
+    set result {}
+    foreach entry [dict get $drawn pads] {
+        lassign $entry metal pad
+        set pad [moved $pad $dx $dy]
+        end_stack [moved $metal $dx $dy] $pad
+        lappend result $pad
+    }
+    return [list $result [moved [dict get $drawn box] $dx $dy]]
+}
+
+# an upright segment's PCell, its body's lower left at x, y
+proc mast::layout::place_segment {item} {
+    variable placements
+    set head [dict get $item head]
+    set width [dict get $item w]
+    set length [dict get $item l]
+    set poly [dict get $head poly]
+    set side [dict get $head metal_side]
+    set out [dict get $head metal_out]
+    lappend placements [list [dict get $item name] [dict get $item kind] [dict create w [microns $width] l [microns $length]] \
+        [dict get $item x] [dict get $item y] 0 \
+        [list PolyRes.drawing [list 0 0 $width $length] GatPoly.drawing [list 0 -$poly $width [expr {$length + $poly}]] \
+            Metal1.drawing [list $side -$out [expr {$width - $side}] [expr {$length + $out}]]]]
+}
+
+# a head's Metal1 run out to its pad, and vias up to Metal3 there
+proc mast::layout::end_stack {metal pad} {
+    shape Metal1.drawing {*}[union $metal $pad]
+    via1 {*}$pad
+    shape Metal2.drawing {*}$pad
+    via2 {*}$pad
+    shape Metal3.drawing {*}$pad
+}
+
+# rows of segments in the free slots right of the tiers, each slot {x0 x1 y0 y1 floor}: a chain
+# fills a slot from the left and goes on in the next slot up, and another chain follows in the
+# same row; every row is a chain of its own whose two ends reach the spine
+proc mast::layout::fill_slots {meanders slots} {
+    set rows {}
+    set slot 0
+    set previous {}
+    foreach meander $meanders {
+        set rest [dict get $meander segments]
+        while {[llength $rest]} {
+            if {$slot >= [llength $slots]} {return {}}
+            lassign [lindex $slots $slot] x0 x1 y0 y1 floor
+            set items {}
+            set last $previous
+            foreach segment $rest {
+                set head [dict get $segment head]
+                if {[dict get $segment l] + 2 * [dict get $head end] > $y1 - $y0} break
+                if {$last eq ""} {
+                    set x [expr {$x0 + [dict get $head side]}]
+                } else {
+                    set x [expr {[dict get $last x] + [dict get $last w] + [segment_gap [dict get $last kind] [dict get $segment kind]]}]
+                }
+                if {$x + [dict get $segment w] + [dict get $head side] > $x1} break
+                set last [dict replace $segment x $x]
+                lappend items $last
+            }
+
+            # a row that the chain leaves ends at its top where it can, so that its two ends
+            # take one pad below it and one above
+            if {[llength $items] < [llength $rest] && [llength $items] > 1 && [llength $items] % 2 == 0} {
+                set items [lrange $items 0 end-1]
+            }
+            if {![llength $items]} {
+                incr slot
+                set previous {}
+                continue
+            }
+            set height 0
+            foreach item $items {
+                set height [expr {max($height, [dict get $item l] + 2 * [dict get $item head end])}]
+            }
+            set base [expr {$y0 + [snap [expr {($y1 - $y0 - $height) / 2.0}]]}]
+            set items [lmap item $items {dict replace $item y [expr {$base + [dict get $item head end]}]}]
+            lappend rows [dict create floor $floor items $items]
+            set rest [lrange $rest [llength $items] end]
+            set previous [lindex $items end]
+            if {[llength $rest]} {
+                incr slot
+                set previous {}
             }
         }
     }
+    return $rows
+}
 
-    set y 0
-    set right 0
-    set index 0
-    foreach tier $tiers {
-        set blocks [tier_blocks $tier $found]
-        if {![llength $blocks]} continue
-        set y [expr {[tier $index $blocks $y] + [dict get $style tier_gap]}]
-        set right [expr {max($right, [dict get [lindex $blocks end] x1])}]
-        incr index
+# straps of a row from the left, with its two ends as {net end metal window}; a row enters its
+# first segment from below
+proc mast::layout::row_links {row} {
+    set items [dict get $row items]
+    set floor [dict get $row floor]
+    set straps {}
+    for {set k 0} {$k < [llength $items] - 1} {incr k} {
+        set end [expr {$k % 2 ? "bottom" : "top"}]
+        lappend straps [union [head_metal [lindex $items $k] $end] [head_metal [lindex $items $k+1] $end]]
+    }
+    set first [lindex $items 0]
+    set last [lindex $items end]
+    set exit [expr {([llength $items] - 1) % 2 ? "bottom" : "top"}]
+    set ends [list [list [dict get $first from] bottom [head_metal $first bottom] $floor] \
+        [list [dict get $last to] $exit [head_metal $last $exit] [expr {$exit eq "top" ? $floor + 1 : $floor}]]]
+    return [list $straps $ends]
+}
+
+# pads of the row ends in the windows between the tiers, window w lying below tier w: the ends
+# of the row above take levels down from its top and those of the row below levels up from its
+# bottom; the windows below the first tier and above the last have no bound outwards
+proc mast::layout::end_pads {ends floors} {
+    variable rule
+    set pitch_space [dict get $rule Mn_b]
+    set margin [dict get $rule M1_b]
+    set last [llength $floors]
+    set above {}
+    set below {}
+    set result {}
+    foreach entry $ends {
+        lassign $entry net end metal window
+        lassign [stack_pad $metal $end] x0 y0 x1 y1
+        set height [expr {$y1 - $y0}]
+        if {$end eq "bottom"} {
+            set top [expr {$window == 0 ? [lindex $floors 0 0] : [lindex $floors $window 0] - $margin}]
+            set level [expr {[dict exists $above $window] ? [dict get $above $window] : $top}]
+            set pad [list $x0 [expr {$level - $height}] $x1 $level]
+            dict set above $window [expr {$level - $height - $pitch_space}]
+        } else {
+            set bottom [expr {$window == $last ? [lindex $floors end 1] : [lindex $floors $window-1 1] + $margin}]
+            set level [expr {[dict exists $below $window] ? [dict get $below $window] : $bottom}]
+            set pad [list $x0 $level $x1 [expr {$level + $height}]]
+            dict set below $window [expr {$level + $height + $pitch_space}]
+        }
+        lappend result [list $net $metal $pad]
     }
 
-    # spine: a Metal3 column for each net with more than one track
-    set count {}
-    dict for {key track} $tracks {dict incr count [dict get $track net]}
-    foreach port $ports {
-        if {![dict exists $count $port]} {mast::fail 3 "port $port reaches no device"}
+    # the pads of an inner window must fit between its tiers and keep Mn.b from each other
+    for {set window 1} {$window < $last} {incr window} {
+        set low [expr {[lindex $floors $window-1 1] + $margin}]
+        set high [expr {[lindex $floors $window 0] - $margin}]
+        if {[dict exists $above $window]} {set high [expr {[dict get $above $window] + $pitch_space}]}
+        if {[dict exists $below $window]} {set low [expr {[dict get $below $window] - $pitch_space}]}
+        if {$high - $low < ([dict exists $above $window] && [dict exists $below $window] ? $pitch_space : 0)} {return {}}
+        if {$high < [lindex $floors $window-1 1] + $margin || $low > [lindex $floors $window 0] - $margin} {return {}}
     }
+    return $result
+}
+
+# track counts with one more for each chain end
+proc mast::layout::counted {count ends} {
+    foreach net $ends {dict incr count $net}
+    return $count
+}
+
+# Metal3 columns for the nets with more than one track or end, and the x after them; they may
+# stand over the blocks, since every track has a height of its own
+proc mast::layout::spine {count right} {
+    variable style
     set widths {}
     set total 0
     dict for {net number} $count {
@@ -1030,8 +1384,6 @@ proc mast::layout::plan {netlist} {
         dict set widths $net $width
         set total [expr {$total + $width + [dict get $style column_space]}]
     }
-
-    # the columns may stand over the blocks, since every track has a height of its own
     set x [expr {$right + [dict get $style spine_gap]}]
     if {[dict get $style spine_inside] && $total <= $right} {set x [expr {$right - $total}]}
     set columns {}
@@ -1039,10 +1391,213 @@ proc mast::layout::plan {netlist} {
         dict set columns $net [list $x [expr {$x + $width}]]
         set x [expr {$x + $width + [dict get $style column_space]}]
     }
+    return [list $columns $x]
+}
+
+proc mast::layout::spine_left {columns right} {
+    set left $right
+    dict for {net span} $columns {set left [expr {min($left, [lindex $span 0])}]}
+    return $left
+}
+
+proc mast::layout::segment_extent {item} {
+    set side [dict get $item head side]
+    set end [dict get $item head end]
+    return [list [expr {[dict get $item x] - $side}] [expr {[dict get $item y] - $end}] \
+        [expr {[dict get $item x] + [dict get $item w] + $side}] [expr {[dict get $item y] + [dict get $item l] + $end}]]
+}
+
+# floorplan and routing
+proc mast::layout::plan {netlist} {
+    variable tiers
+    variable chains
+    variable rule
+    variable style
+    variable ports
+    variable devices
+    variable tracks {}
+    variable pads {}
+    variable shapes {}
+    variable placements {}
+    variable texts {}
+    variable frames {}
+    set found [dict get $netlist devices]
+
+    foreach {block well} [concat {*}$tiers $chains] {
+        foreach {pattern kind home} $devices {
+            if {$home ne $block} continue
+            foreach name [names $found $pattern] {
+                if {[dict get $found $name b] ne $well} {
+                    mast::fail 2 "$name has its bulk on [dict get $found $name b], but its ring and well are $well"
+                }
+            }
+        }
+    }
+
+    set y 0
+    set right 0
+    set index 0
+    set floors {}
+    foreach tier $tiers {
+        set blocks [tier_blocks $tier $found]
+        if {![llength $blocks]} continue
+        set top [tier $index $blocks $y]
+        lappend floors [list $y $top [dict get [lindex $blocks end] x1]]
+        set y [expr {$top + [dict get $style tier_gap]}]
+        set right [expr {max($right, [dict get [lindex $blocks end] x1])}]
+        incr index
+    }
+    set height [expr {$y - [dict get $style tier_gap]}]
+
+    # resistor chains in series order
+    set meanders {}
+    set heads {}
+    foreach {block bulk} $chains {
+        set present {}
+        foreach {pattern kind home} $devices {
+            if {$home eq $block} {lappend present {*}[names $found $pattern]}
+        }
+        if {![llength $present]} continue
+        set chain [chain_order $present $found]
+        set segments {}
+        foreach name [dict get $chain order] from [lrange [dict get $chain nets] 0 end-1] to [lrange [dict get $chain nets] 1 end] {
+            set device [dict get $found $name]
+            set kind [dict get $device kind]
+            if {![dict exists $heads $kind]} {dict set heads $kind [resistor_head $kind]}
+            lappend segments [dict create name $name kind $kind w [finger_width $name $device] l [gate_length $name $device] \
+                from $from to $to head [dict get $heads $kind]]
+        }
+        lappend meanders [dict replace $chain segments $segments]
+    }
+
+    # spine: a Metal3 column for each net with more than one track or chain end
+    set count {}
+    dict for {key track} $tracks {dict incr count [dict get $track net]}
+    foreach port $ports {
+        if {![dict exists $count $port] && $port ni [concat {*}[lmap meander $meanders {dict get $meander nets}]]} {
+            mast::fail 3 "port $port reaches no device"
+        }
+    }
+
+    # the chains fill the free slots right of the narrower tiers, left of the spine, in rows whose
+    # ends count towards the spine; the spine then changes, so the rows are fitted again until
+    # their ends stay the same
+    set gap [dict get $style chain_gap]
+    set ends [concat {*}[lmap meander $meanders {list [dict get $meander start] [dict get $meander stop]}]]
+    set rows {}
+    set landings {}
+    if {[llength $meanders]} {
+        set assumed $ends
+        for {set attempt 0} {$attempt < 4} {incr attempt} {
+            lassign [spine [counted $count $assumed] $right] columns x
+            set limit [expr {min($right, [spine_left $columns $right]) - $gap}]
+            set slots {}
+            set number 0
+            foreach floor $floors {
+                lassign $floor y0 y1 edge
+                lappend slots [list [expr {$edge + $gap}] $limit $y0 $y1 $number]
+                incr number
+            }
+            set rows [fill_slots $meanders $slots]
+            if {![llength $rows]} break
+            set row_ends {}
+            foreach row $rows {lappend row_ends {*}[lmap end [lindex [row_links $row] 1] {lindex $end 0}]}
+            if {[lsort $row_ends] eq [lsort $assumed]} {
+                set all {}
+                foreach row $rows {lappend all {*}[lindex [row_links $row] 1]}
+                set landings [end_pads $all $floors]
+                break
+            }
+            set assumed $row_ends
+            set rows {}
+        }
+    }
+    if {[llength $landings]} {
+        set ends $assumed
+    } else {
+        set rows {}
+    }
+    lassign [spine [counted $count $ends] $right] columns x
+
+    # ends on Metal4 to their columns
+    set bridges {}
+    set links {}
+    foreach row $rows {
+        lassign [row_links $row] straps
+        foreach item [dict get $row items] {
+            place_segment $item
+            lappend frames [segment_extent $item]
+        }
+        foreach strap $straps {shape Metal1.drawing {*}$strap}
+    }
+    foreach entry $landings {
+        lassign $entry net metal pad
+        end_stack $metal $pad
+        lappend frames $pad
+        lappend links $net $pad
+    }
+
+    # with no room in the slots, each chain is a meander beside the blocks and the spine; the
+    # Metal4 of a later one passes over the pads of the earlier ones, so it moves up until its
+    # pads are clear of theirs
+    if {![llength $rows]} {
+        set left [expr {max($right, $x) + $gap}]
+        set clearance [dict get $rule Mn_b]
+        set taken {}
+        foreach meander $meanders {
+            set drawn [fit_meander [dict get $meander segments] $left $height]
+            set bottom [lindex [dict get $drawn box] 1]
+            set lift 0
+            set moved 1
+            while {$moved} {
+                set moved 0
+                foreach entry [dict get $drawn pads] {
+                    lassign [lindex $entry 1] - y0 - y1
+                    set y0 [expr {$y0 - $bottom + $lift}]
+                    set y1 [expr {$y1 - $bottom + $lift}]
+                    foreach span $taken {
+                        lassign $span low high
+                        if {$y0 < $high + $clearance && $low < $y1 + $clearance} {
+                            set lift [expr {$lift + $high + $clearance - $y0}]
+                            set moved 1
+                        }
+                    }
+                }
+            }
+            lassign [place_meander $drawn $left $lift] stacks box
+            lappend frames $box
+            foreach net [list [dict get $meander start] [dict get $meander stop]] pad $stacks {
+                lappend links $net $pad
+                lappend taken [list [lindex $pad 1] [lindex $pad 3]]
+            }
+            set left [expr {[lindex $box 2] + $gap}]
+        }
+    }
+    set half [expr {[dict get $style track] / 2}]
+    foreach {net pad} $links {
+        if {![dict exists $columns $net]} {mast::fail 3 "$net at an end of a resistor chain reaches no track"}
+        lassign [dict get $columns $net] c0 c1
+        lassign $pad x0 y0 x1 y1
+        set middle [snap [expr {($y0 + $y1) / 2.0}]]
+        set low [expr {$middle - $half}]
+        set high [expr {$middle + $half}]
+        shape Metal4.drawing [expr {min($c0, $x0)}] $low [expr {max($c1, $x1)}] $high
+        via2 $c0 $low $c1 $high Via3.drawing
+        via2 $x0 $low $x1 $high Via3.drawing
+        dict lappend bridges $net [list $low $high]
+    }
+
     dict for {net span} $columns {
         lassign $span x0 x1
         set low {}
         set high {}
+        if {[dict exists $bridges $net]} {
+            foreach bridge [dict get $bridges $net] {
+                lassign $bridge y0 y1
+                set low [expr {$low eq "" ? $y0 : min($low, $y0)}]
+                set high [expr {$high eq "" ? $y1 : max($high, $y1)}]
+            }
+        }
         dict for {key track} $tracks {
             if {[dict get $track net] ne $net} continue
             set y0 [dict get $track y0]
@@ -1074,8 +1629,9 @@ proc mast::layout::plan {netlist} {
 
 proc mast::layout::extent {} {
     variable shapes
+    variable frames
     lassign [lindex $shapes 0] - left bottom right top
-    foreach item $shapes {
+    foreach item [concat $shapes [lmap frame $frames {linsert $frame 0 frame}]] {
         lassign $item - x0 y0 x1 y1
         set left [expr {min($left, $x0)}]
         set bottom [expr {min($bottom, $y0)}]
@@ -1231,42 +1787,49 @@ proc mast::layout::section {text start stop} {
     return [join $result \n]
 }
 
-# rppd model at the typical corner
-proc mast::layout::rppd_model {kit} {
+# models of the resistor kinds at the typical corner
+proc mast::layout::resistor_models {kit} {
+    variable resistor_kinds
     set folder [file join $kit libs.tech ngspice models]
     set corners [mast::read_file [file join $folder cornerRES.lib] "kit resistor corners"]
     set models [mast::read_file [file join $folder resistors_mod.lib] "kit resistor models"]
     set typical [section $corners {^\.lib\s+res_typ\s*$} {^\.endl}]
-    if {![regexp -nocase -line {^\s*\.param\s+rsh_rppd\s*=\s*([0-9.eE+-]+)\s*$} $typical -> sheet]} {
-        mast::fail 2 "cornerRES.lib gives no rsh_rppd for res_typ"
-    }
-    set body [section $models {^\.subckt\s+rppd\s} {^\.ends}]
-    foreach {key pattern} {
-        offset {weff\s*=\s*w\s*\+\s*([0-9.eE+-]+)}
-        end {rzspec\s*=\s*([0-9.eE+-]+)}
-        model_offset {\mxw\s*=\s*([0-9.eE+-]+)}
-    } {
-        if {![regexp -nocase $pattern $body -> value]} {mast::fail 2 "resistors_mod.lib: rppd has no $key term"}
-        set $key $value
-    }
+    set result {}
+    foreach kind $resistor_kinds {
+        if {![regexp -nocase -line "^\\s*\\.param\\s+rsh_$kind\\s*=\\s*(\[0-9.eE+-\]+)\\s*\$" $typical -> sheet]} {
+            mast::fail 2 "cornerRES.lib gives no rsh_$kind for res_typ"
+        }
+        set body [section $models "^\\.subckt\\s+$kind\\s" {^\.ends}]
+        foreach {key pattern} {
+            offset {weff\s*=\s*w\s*\+\s*([0-9.eE+-]+)}
+            end {rzspec\s*=\s*([0-9.eE+-]+)}
+            model_offset {\mxw\s*=\s*([0-9.eE+-]+)}
+        } {
+            if {![regexp -nocase $pattern $body -> value]} {mast::fail 2 "resistors_mod.lib: $kind has no $key term"}
+            set $key $value
+        }
 
-    # the model's xw is in um, the subcircuit's offset in m (an op of one segment agrees)
-    return [dict create sheet $sheet width_offset [expr {round(($offset + $model_offset * 1e-6) * 1e9)}] end $end]
+        # the model's xw is in um, the subcircuit's offset in m (an op of one segment agrees)
+        dict set result $kind [dict create sheet $sheet width_offset [expr {round(($offset + $model_offset * 1e-6) * 1e9)}] \
+            end $end]
+    }
+    return $result
 }
 
 # resistance of one body, w and l in nm
-proc mast::layout::rppd_ohms {model width length} {
+proc mast::layout::resistor_ohms {model width length} {
     return [expr {[dict get $model sheet] * double($length) / ($width + [dict get $model width_offset]) \
         + 2 * [dict get $model end] / ($width * 1e-9)}]
 }
 
 # schematic resistors, named like their holder cells
 proc mast::layout::resistors {devices cell} {
+    variable resistor_kinds
     set result {}
     foreach name [lsort -dictionary [dict keys $devices]] {
         set device [dict get $devices $name]
-        if {[dict get $device kind] ne "rppd"} continue
-        dict set result ${cell}_$name [dict create w [dict get $device w] l [dict get $device l]]
+        if {[dict get $device kind] ni $resistor_kinds} continue
+        dict set result ${cell}_$name [dict create kind [dict get $device kind] w [dict get $device w] l [dict get $device l]]
     }
     return $result
 }
@@ -1304,7 +1867,7 @@ proc mast::layout::drawn_resistors {kit gds layers} {
 }
 
 # drawn bodies against the schematic
-proc mast::layout::check_resistors {drawn schematic model} {
+proc mast::layout::check_resistors {drawn schematic models} {
     variable resistor_tolerance
     set faults {}
     set bodies {}
@@ -1330,6 +1893,10 @@ proc mast::layout::check_resistors {drawn schematic model} {
                 mast::fail 2 "resistor check: garbled schematic entry $name '$sizes'"
             }
         }
+        if {![dict exists $sizes kind] || ![dict exists $models [dict get $sizes kind]]} {
+            mast::fail 2 "resistor check: garbled schematic entry $name '$sizes'"
+        }
+        set model [dict get $models [dict get $sizes kind]]
         if {![dict exists $bodies $name]} {
             lappend faults "$name has no drawn body"
             continue
@@ -1346,8 +1913,8 @@ proc mast::layout::check_resistors {drawn schematic model} {
                     $name $what $value $wanted [expr {100 * $error}]]
             }
         }
-        lappend rows [list $name $width $length $squares [rppd_ohms $model $width $length] \
-            $wanted_width $wanted_length $wanted_squares [rppd_ohms $model $wanted_width $wanted_length]]
+        lappend rows [list $name [dict get $sizes kind] $width $length $squares [resistor_ohms $model $width $length] \
+            $wanted_width $wanted_length $wanted_squares [resistor_ohms $model $wanted_width $wanted_length]]
     }
     if {[llength $faults]} {
         mast::fail 3 "resistor check, tolerance [expr {100 * $resistor_tolerance}] %: [join $faults {; }]"
@@ -1356,10 +1923,10 @@ proc mast::layout::check_resistors {drawn schematic model} {
 }
 
 proc mast::layout::report_resistors {rows} {
-    puts [format "%-16s %8s %8s %8s %9s   %s" resistor "w um" "l um" squares ohms "schematic w, l, squares, ohms"]
+    puts [format "%-16s %-5s %8s %8s %8s %9s   %s" resistor kind "w um" "l um" squares ohms "schematic w, l, squares, ohms"]
     foreach row $rows {
-        lassign $row name width length squares ohms wanted_width wanted_length wanted_squares wanted_ohms
-        puts [format "%-16s %8.3f %8.3f %8.2f %9.1f   %.3f %.3f %.2f %.1f" $name [expr {$width / 1000.0}] \
+        lassign $row name kind width length squares ohms wanted_width wanted_length wanted_squares wanted_ohms
+        puts [format "%-16s %-5s %8.3f %8.3f %8.2f %9.1f   %.3f %.3f %.2f %.1f" $name $kind [expr {$width / 1000.0}] \
             [expr {$length / 1000.0}] $squares $ohms [expr {$wanted_width / 1000.0}] [expr {$wanted_length / 1000.0}] \
             $wanted_squares $wanted_ohms]
     }
@@ -1578,7 +2145,7 @@ proc mast::layout::top_command {netlist_path gds} {
 # resistor check, then the GDS into place
 proc mast::layout::finish {kit gds layers schematic box} {
     if {[llength $schematic]} {
-        if {[catch {check_resistors [drawn_resistors $kit $gds.part $layers] $schematic [rppd_model $kit]} rows options]} {
+        if {[catch {check_resistors [drawn_resistors $kit $gds.part $layers] $schematic [resistor_models $kit]} rows options]} {
             file delete $gds.part
             return -options $options $rows
         }
