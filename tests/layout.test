@@ -8,6 +8,7 @@ set stage_damped [file join $cases ab_stage_damped.spice]
 set bias_replica [file join $cases bias_gen_replica.spice]
 set bias_example [file join $cases bias_gen_example.spice]
 set bias_alternative [file join $cases bias_gen_alt.spice]
+set bias_series [file join $cases bias_gen_series.spice]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
 # facts of a GDS through KLayout's Python module
@@ -63,6 +64,10 @@ for instance in top.each_inst():
     print('gates_%s %d %.3f %.3f' % (name, gates.count(), gates.bbox().height() * layout.dbu, gates.bbox().width() * layout.dbu))
     well = region(top, 31, 0)
     print('well_%s %s' % (name, 'none' if (active & well).is_empty() else 'all' if (active - well).is_empty() else 'part'))
+    bodies = region(cell, 128, 0).transformed(instance.cplx_trans)
+    if not bodies.is_empty():
+        box = bodies.bbox()
+        print('body_%s %.3f %.3f %.3f %.3f' % (name, box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu))
 print('children ' + ' '.join(sorted('%s@%.3f' % (instance.cell.name, instance.dcplx_trans.disp.x) for instance in top.each_inst())))
 }
 
@@ -705,5 +710,90 @@ test layout-9.2 {drops of two nets 0.469 um apart cross where the upper net's tr
     list [mast::layout::crossing {*}[rows_apart 469 r] {r p q}] [mast::layout::crossing {*}[rows_apart 470 r] {r p q}] \
         [mast::layout::crossing {*}[rows_apart 469 r] {p q r}] [mast::layout::crossing {*}[rows_apart 0 p] {p q}]
 } -result {1 0 0 0}
+
+# series core resistor of rppd and rsil segments beside the wide core of -core 12
+
+test layout-10.1 {the parser reads rsil segments after the rppd ones} -body {
+    set devices [dict get [mast::layout::parse $bias_series bias_gen] devices]
+    set segment [dict get $devices R3]
+    list [llength [lsearch -all -inline [dict keys $devices] R*]] [dict get $devices R2 kind] \
+        [dict get $segment s] [dict get $segment d] [dict get $segment b] [dict get $segment kind] \
+        [dict get $segment w] [dict get $segment l]
+} -result {43 rppd r2 r3 vss rsil 500 18610}
+
+test layout-10.2 {garbled rsil lines and an rsil in the replica are refused and nothing is written} -body {
+    list [refused_for rsil_length [edited rsil_length {^XR7 .*$} {XR7 r6 r7 vss rsil w=0.5u l=eighteen} $bias_series] \
+            {R7 l: 'eighteen' is not a number} bias_gen] \
+        [refused_for rsil_fingers [edited rsil_fingers {^XR7 .*$} {XR7 r6 r7 vss rsil w=0.5u l=18.61u ng=1} $bias_series] \
+            {cannot read 'XR7} bias_gen] \
+        [refused_for rsil_bulk [edited rsil_bulk {^XR7 .*$} {XR7 r6 r7 rsil w=0.5u l=18.61u} $bias_series] \
+            {cannot read 'XR7} bias_gen] \
+        [refused_for rsil_replica [edited rsil_replica {^XRN2 (.*) rppd } {XRN2 \1 rsil } $bias_series] \
+            {RN2 must be an rppd} bias_gen]
+} -result {{2 {} 1} {2 {} 1} {2 {} 1} {2 {} 1}}
+
+# 7 ohm/sq over 18.61 um / (0.5 + 0.01 + 0.01) um = 250.52 ohm, two ends of 4.5e-6 / 0.5e-6 = 9 ohm
+test layout-10.3 {one 0.5 by 18.61 um rsil segment has the model's 268.52 ohm} -body {
+    format %.2f [mast::layout::resistor_ohms [dict get $models rsil] 500 18610]
+} -result 268.52
+
+test layout-10.4 {a segment inside the chain joined to another device is refused and nothing is written} -body {
+    refused_for chain_tapped [edited chain_tapped {^XMS3 s1 n1 } {XMS3 s1 r2 } $bias_series] \
+        {R2 and R3 meet at r2, which other devices use} bias_gen
+} -result {2 {} 1}
+
+set series_gds [laid_out bias_series $bias_series bias_gen]
+set series [probe $series_gds]
+set series_schematic [mast::layout::resistors [dict get [mast::layout::parse $bias_series bias_gen] devices] bias_gen]
+set series_drawn [mast::layout::drawn_resistors $kit $series_gds [mast::layout::layers $kit]]
+
+test layout-10.5 {the chains stand right of the DAC and within the reach of the transistors} -body {
+    set dac 0
+    set transistors 0
+    set left {}
+    set right 0
+    set segments 0
+    dict for {key value} $series {
+        if {![regexp {^holder_(.*)$} $key -> name] || $name eq "dummy"} continue
+        lassign $value x0 - x1
+        if {[regexp {^R} $name]} {
+            incr segments
+            set left [expr {$left eq "" ? $x0 : min($left, $x0)}]
+            set right [expr {max($right, $x1)}]
+        } elseif {[regexp {^M[DW]} $name]} {
+            set dac [expr {max($dac, $x1)}]
+        } else {
+            set transistors [expr {max($transistors, $x1)}]
+        }
+    }
+    list $segments [expr {$left > $dac}] [expr {$right < $transistors}] [dict get $series pins]
+} -result {43 1 1 {trim[0] trim[1] trim[2] trim[3] vbm vbn vbp vddb vss}}
+
+test layout-10.6 {neighbours stand Gat.b apart, rppd and rsil 0.69 um, and every labelled net is on its own} -body {
+    set gaps {}
+    foreach {left right} {R1 R2 R2 R3 R3 R4} {
+        lappend gaps [format %.3f [expr {[lindex [dict get $series body_$right] 0] - [lindex [dict get $series body_$left] 2]}]]
+    }
+    lassign [label_nets $series_gds bias_gen] labels nets unnamed
+    list $gaps [expr {$labels == $nets}] $unnamed
+} -result {{0.180 0.690 0.180} 1 0}
+
+test layout-10.7 {the drawn rsil and rppd bodies agree with the netlist} -body {
+    list [llength $series_drawn] [lsearch -inline -index 0 $series_drawn bias_gen_R3] \
+        [lsearch -inline -index 0 $series_drawn bias_gen_R1] [checked $series_drawn $series_schematic]
+} -result {43 {bias_gen_R3 500 18610} {bias_gen_R1 500 18020} {0 43}}
+
+test layout-10.8 {an rsil body 0.95 % off passes and one 1.05 % off fails, long or short} -body {
+    list [lindex [checked [with_body bias_gen_R20 500 18787 $series_drawn] $series_schematic] 0] \
+        [lindex [checked [with_body bias_gen_R20 500 18433 $series_drawn] $series_schematic] 0] \
+        [checked [with_body bias_gen_R20 500 18806 $series_drawn] $series_schematic] \
+        [lindex [checked [with_body bias_gen_R20 500 18414 $series_drawn] $series_schematic] 0]
+} -result {0 0 {3 {resistor check, tolerance 1.0 %: bias_gen_R20: l is 1.881e+04 drawn against 1.861e+04 in the schematic (1.05 %); bias_gen_R20: squares is 37.61 drawn against 37.22 in the schematic (1.05 %)}} 3}
+
+test layout-10.9 {a chain drawn with half of R20's squares fails against the netlist} -body {
+    set short [laid_out short_r20 [edited short_r20 {^XR20 (.*) l=18.61u$} {XR20 \1 l=9.3u} $bias_series] bias_gen]
+    lassign [checked [mast::layout::drawn_resistors $kit $short [mast::layout::layers $kit]] $series_schematic] code message
+    list $code [regexp {bias_gen_R20: l is 9300} $message]
+} -result {3 1}
 
 cleanupTests
