@@ -6,8 +6,8 @@ The line driver is laid out as three cells, each drawn by ``mast layout`` from a
 ``mast size bias``. ``line_driver`` places the GDS of the two side by side and joins the nets
 they share. Every position follows from the widths, lengths and finger counts in the netlists,
 so a new sizing gives a new layout. Transistors are the kit's ``nmos`` and ``pmos`` PCells and
-resistors its ``rppd`` PCell (library SG13_dev). The wiring, gate contacts and tie rings are
-drawn by the generator.
+resistors its ``rppd`` and ``rsil`` PCells (library SG13_dev). The wiring, gate contacts and tie
+rings are drawn by the generator.
 
 Floorplan
 ---------
@@ -78,8 +78,8 @@ MC or its family stands in the driver row after MN4, where the ring of the block
 drains and bulks to vss. The MCA devices have a block of their own at the right end of the pmos
 tier, whose n-well and ring on vdd take their sources, drains and bulks. Both are packed like the
 packed blocks of ``bias_gen``, into rows of at most 80 um. RZ and RA lie lengthwise
-in rows of their own above the mirror, RA over RZ, drawn like the resistor segments of
-``bias_gen``, and their substrate terminals must be vss. A resistor up to about 24 um long (with
+in rows of their own above the mirror, RA over RZ, the PCell turned by 90 degrees, and their
+substrate terminals must be vss. A resistor up to about 24 um long (with
 the Makefile sizing) is no longer than the mirror row and does not widen its block.
 
 A netlist may leave out either RC or both, as the default sizing of ``mast size lv`` does, and
@@ -118,18 +118,15 @@ bias_gen
      - packed into rows of at most 10 um
      - p+ ring on vss
    * - 3
-     - resistor
-     - XR1 to XRn
-     - packed in order into rows of at most 63 um
-     - p+ ring on vss
-   * - 4
      - pmos
      - MP2A, MP1, MP2B, then MR, MP3, MRP, MS1
      - common-centroid row with dummies, then a row of at most 66 um
      - n+ ring and n-well on vddb
 
-Every PMOS has its bulk on ``vddb`` and every NMOS and resistor substrate terminal on ``vss``.
-A netlist whose bulks disagree with the ring of a device's block is refused.
+The core resistor XR1 to XRn and the replica resistor XRN1 to XRN3 are drawn as chains (see
+Resistor chains below) and stand in no tier. Every PMOS has its bulk on ``vddb`` and every NMOS
+and resistor substrate terminal on ``vss``. A netlist whose bulks disagree with the ring of a
+device's block is refused.
 
 The K = 4 pair stands in one row as dummy, MP2A, MP1, MP2B, dummy. MP2A and MP2B are the two
 halves of the 4x device, so the centroid of MP2 falls on the centre of MP1. The dummies take
@@ -143,8 +140,55 @@ below MN1 and MN2. A packed block fills its rows in order and splits a device be
 where one fills up. The fewest rows under the block's length are used, and they are made as even
 as that count allows. MD0, whose 17 fingers of 4 um would make a row of 76 um, is split this way.
 
-The resistor segments lie lengthwise along their rows, the PCell turned by 90 degrees. With nine
-segments of 19.34 um the block holds three rows of three.
+Resistor chains
+~~~~~~~~~~~~~~~
+
+A chain is a set of resistor segments in series, such as ``XR1 vddb r1 vss rppd`` to
+``XR178 r177 rp vss rsil``. Its segments may be ``rppd`` or ``rsil`` in any mix, and the core
+resistor of ``mast size bias -resistor series`` has both. The generator orders the segments from
+the net of their two ends and draws them upright side by side, each neighbour joined to the next
+by a Metal1 strap across their heads, at the top and bottom in turn. Only the two end nets reach
+the router. The nets inside the chain must belong to no other device, and a set of segments that
+is no single series chain is refused with exit code 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Neighbours
+     - Gap between bodies
+     - Rules
+   * - rppd and rppd, rsil and rsil
+     - 0.18 um (0.68 um pitch at w = 0.5 um)
+     - Gat.b, their pSD, SalBlock and EXTBlock overlap and merge
+   * - rppd and rsil
+     - 0.69 um
+     - EXTB.b and EXTB.c between the EXTBlock of the one and the pSD or EXTBlock of the other,
+       which also keeps pSD.m
+
+Where the tiers leave free room to the right of a narrower tier, left of the spine, the chains
+fill that room in rows, from the lowest tier up. A row is as high as its tier allows (the
+segments and their implants must fit inside the tier's height). A chain that fills a row goes on
+in the next one, and a row it leaves holds an odd count where it can, so that it ends at its top.
+The next chain follows in the same row. Each row then forms a chain of its own, and its two end
+nets, also the ones inside the chain where a row ends, reach the spine.
+
+Each end is taken from its head's Metal1 to a pad in the gap between two tiers, or below the
+lowest tier or above the highest, with Via1, Via2 and Via3 there. A Metal4 line runs from the pad
+to the net's Metal3 column, which is extended to meet it. No Metal2 track lies in these gaps. The
+pads of a gap take levels of their own 0.21 um (Mn.b) apart, those of the row above counted down
+and those of the row below counted up, so that no Metal4 line passes over another pad.
+
+Where the free room cannot hold the chains, each chain is drawn beside the blocks and the spine
+as a meander: bands of segments stacked upwards, every second band from right to left, joined by
+a vertical strap at the band ends. The count of bands gives the smallest cell, and the bands of
+more than one row hold an odd count each. Later chains stand to the right and are moved up until
+their pads are clear of the Metal4 lines of the earlier ones.
+
+With the Makefile's series sizing (``BIAS_ARGS="-reference 1 -core 12 -resistor series -mix
+0.5"``), MN1 and MN2 have twelve fingers of 8 um, so the core tier is far wider than the DAC and
+pmos tiers. The five rppd and 173 rsil segments fill the room beside the DAC (105 segments) and
+beside the pmos block (73 segments), and the replica chain follows in the second row. With the
+rppd sizing of the Makefile no tier leaves room, and the two chains stand beside the cell.
 
 Narrow fingers
 ~~~~~~~~~~~~~~
@@ -242,8 +286,8 @@ Resistor check
 --------------
 
 signoff's LVS merges series resistors and does not compare resistor bodies, so a segment drawn
-with half its squares would pass. ``mast layout`` therefore checks every drawn ``rppd`` body
-against the schematic before it puts the GDS in place. The bodies are read from the written GDS
+with half its squares would pass. ``mast layout`` therefore checks every drawn ``rppd`` and
+``rsil`` body against the schematic before it puts the GDS in place. The bodies are read from the written GDS
 on PolyRes, each named by the holder cell that places its PCell (``bias_gen_R1`` for ``XR1``,
 ``ab_stage_RZ`` for ``XRZ`` and ``ab_stage_RA`` for ``XRA``, also inside ``line_driver``).
 ``line_driver`` compares the bodies of both cells with the two subcircuits of its own netlist.
@@ -251,13 +295,29 @@ Width, length and squares must each agree with the netlist within 1 %, the toler
 device sizes. A missing body, an extra one, one drawn twice and a garbled entry fail the check,
 which exits with code 3 (2 for a garbled entry) and leaves no GDS.
 
-The check prints each segment's resistance by the kit's model at the typical corner (rsh_rppd
-from ``cornerRES.lib`` section res_typ, the rest from the ``rppd`` subcircuit of
-``resistors_mod.lib``)::
+The check prints each segment's kind and resistance by the kit's model at the typical corner
+(rsh_rppd and rsh_rsil from ``cornerRES.lib`` section res_typ, the rest from the ``rppd`` and
+``rsil`` subcircuits of ``resistors_mod.lib``)::
 
-   R = rsh l / (w + 6 nm + 6 nm) + 2 rzspec / w,   rsh = 260 ohm/sq,  rzspec = 35e-6 ohm m
+   R = rsh l / (w + dw) + 2 rzspec / w
 
-The two 6 nm are the subcircuit's width offset and the model's ``xw``. For one 0.5 by 20 um
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - rsh
+     - dw
+     - rzspec
+   * - rppd
+     - 260 ohm/sq
+     - 6 nm + 6 nm
+     - 35e-6 ohm m
+   * - rsil
+     - 7 ohm/sq
+     - 10 nm + 10 nm
+     - 4.5e-6 ohm m
+
+The two parts of dw are the subcircuit's width offset and the model's ``xw``. For one 0.5 by 20 um
 segment this gives 260 x 20 / 0.512 + 2 x 70 = 10296.25 ohm, and an ngspice op of that segment at
 res_typ gave 10296 ohm. An earlier sizing drew segments of 0.5 by 19.33 um, which come to
 9956.0 ohm by the formula and 9956 ohm in an ngspice op. Since ``mast size bias`` counts the same
@@ -266,7 +326,10 @@ res_typ gave 10296 ohm. An earlier sizing drew segments of 0.5 by 19.33 um, whic
 ``tests/layout.test`` holds the check's cases: bodies read back from the example's GDS, a body
 0.95 % long (passes), one 1.05 % long and one of twice the width (fail), half the squares both
 in a list and in a GDS drawn from a netlist with XR2 at 10 um (fail), a missing segment, an extra
-one, one drawn twice, and garbled bodies and schematic entries. For RZ it holds the body read back
+one, one drawn twice, and garbled bodies and schematic entries. For rsil it holds the bodies read back
+from ``tests/cases/layout/bias_gen_series.spice`` (two rppd and 38 rsil segments beside the core
+of ``-core 12``), an rsil body 0.95 % longer and shorter (pass) and 1.05 % longer and shorter
+(fail), and a chain drawn with R20 at half its length. For RZ it holds the body read back
 from a stage with the series RC, bodies 0.95 % longer and shorter (pass) and 1.05 % longer and
 shorter (fail), a stage drawn with half of RZ's squares, and a ``line_driver`` over that stage,
 which exits with 3 and writes no GDS. RA has the same cases, from a stage with both RCs
@@ -287,6 +350,9 @@ or PolyRes and GatPoly (resistors) differ from the geometry that the routing ass
   more than NW.b1 between wells of different nets. The tiers of ``bias_gen`` are 1.5 um apart,
   because only its top tier has a well.
 * No ptap1 or ntap1 is used, so the ties extract as wires, and only vss ties the substrate.
+* Resistor chains keep 1 um from the tie rings and wells of the blocks, which holds the
+  0.31 um of EXTB.c and pSD.b outside the 0.4 um of n-well around a ring. A chain has no tie
+  ring of its own, and its substrate terminals reach vss through the substrate.
 * Every Activ lies within 20 um of a tie of its well (LU.a and LU.b).
 * The Metal3 pads of the top cell's via stacks are widened to Mn.d.
 
