@@ -340,8 +340,9 @@ Rules followed
 
 Rule values are read from the kit's ``sg13g2_tech.json`` and layer numbers from
 ``sg13g2.lyp``. The generator refuses to run (exit 3) when its spacings would break one of
-these rules, and the KLayout script stops when a placed PCell's Activ and GatPoly (transistors)
-or PolyRes and GatPoly (resistors) differ from the geometry that the routing assumes.
+these rules, and the KLayout script stops when a placed PCell's Activ and GatPoly (transistors),
+PolyRes and GatPoly (resistors in rows) or PolyRes, GatPoly and Metal1 (segments of a chain)
+differ from the geometry that the routing assumes.
 
 * Fingers must be at least Act.a wide, and w/ng must fall on the 5 nm grid within 0.5 %.
 * Neighbouring pmos instances in a row share one pSD box, because their own pSD would leave
@@ -384,6 +385,38 @@ The kit's PCell library writes each preprocessed module to the temporary folder 
 
 Results
 -------
+
+With the resistor chains, ``make layout`` gave the cells below from the Makefile's sizing and from
+the series sizing (``BIAS_ARGS="-reference 1 -core 12 -resistor series -mix 0.5"``, five rppd
+segments of 0.5 by 18.02 um and 173 rsil segments of 0.5 by 18.61 um). Both passed ``signoff run
+signoff/line_driver.toml --only drc,lvs`` on all three cells, with the device counts below matched
+by LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Makefile sizing
+     - Series sizing
+   * - ab_stage
+     - 118.46 x 62.75 um (7433 um2), 22 devices
+     - 118.46 x 62.75 um (7433 um2), 22 devices
+   * - bias_gen
+     - 71.68 x 55.01 um (3943 um2), 35 devices
+     - 138.24 x 68.83 um (9514 um2), 203 devices
+   * - line_driver
+     - 195.82 x 62.75 um (12288 um2), 57 devices
+     - 262.38 x 68.83 um (18058 um2), 225 devices
+
+``signoff sim signoff/line_driver.toml quiescent --corner tt`` gave an output-branch I_Q of
+101.42 uA on the extracted line driver of the Makefile sizing. For the series sizing it gave
+98.36 uA, against 101.33 uA on the schematic. Magic's extraction puts about 30 ohm of contact and
+head into every segment, where the kit's model, run with postsim=1 on the extracted netlist,
+leaves out 18 ohm of an rsil segment. Over 173 rsil segments the chain therefore extracts at
+95.4 kohm between vddb and rp, against the schematic's 92.9 kohm.
+
+The results below are those of the generator before the resistor chains, when the segments of
+``bias_gen`` stood in rows of a resistor tier.
 
 The cells below were drawn by ``mast layout`` in a copy of the repository from the netlists that
 ``mast size lv`` and ``mast size bias`` wrote to ``build/size`` with the Makefile's arguments

@@ -101,6 +101,7 @@ namespace eval mast::layout {
     # resistor body tolerance, that of signoff's device sizes
     variable resistor_tolerance 0.01
 
+    # resistor PCells
     variable resistor_kinds {rppd rsil}
 }
 
