@@ -141,7 +141,7 @@ test bias-5.1 {the start-up branch sits on its nets and its switch is off once t
     }
     regexp -line {^start-up switch MS2 at tt: (\S+) A with the core at (\S+) A} $bias_output -> switch core
     list $nets [expr {$switch < 0.01 * $core}]
-} -result {{{s1 vss vddb vddb} {p1 s1 vss vss} {s1 n1 vss vss}} 1}
+} -result {{{s1 vss vddb vddb} {p1 s1 vss vss} {s1 vbn vss vss}} 1}
 
 # I_Q against VBN at fast_cold: the generator's slope that mast size bias prints, against a follower
 # on the built line driver with a source in series with VBN (the second simulation of R23)
@@ -247,9 +247,23 @@ test bias-3.6 {20 uA at the largest point is within the budget, 20.01 uA is refu
 
 test bias-3.7 {a start-up switch at 0.99 % of the core current passes, at 1.01 % it is refused} -body {
     set below [catch {mast::bias_startup_check {ms2_ids 0.99e-8 icore 1e-6}}]
-    set above [catch {mast::bias_startup_check {ms2_ids 1.01e-8 icore 1e-6}} message]
-    list $below $above [regexp {start-up switch still carries} $message]
+    set above [catch {mast::bias_startup_check {ms2_ids 1.01e-8 icore 1e-6} ff_hot_high} message]
+    list $below $above [regexp {start-up switch still carries .* at ff_hot_high} $message]
 } -result {0 1 1}
+
+# MP1 feeds MN2 and MS2, and MP2A with its twin feeds MN1
+proc branches {mp1 mn2 ms2 mp2a mn1} {
+    return [dict create mp1_ids $mp1 mn2_ids $mn2 ms2_ids $ms2 mp2a_ids $mp2a mn1_ids $mn1]
+}
+
+test bias-3.9 {each branch of the core is held to 1 %, the larger error counts in either branch} -body {
+    set balanced [mast::bias_balance [branches 2.0e-6 1.98e-6 0.01e-6 1.0e-6 2.0e-6]]
+    set first [mast::bias_balance [branches 2.0e-6 1.97e-6 0.009e-6 1.0e-6 2.0e-6]]
+    set second [mast::bias_balance [branches 2.0e-6 1.99e-6 0.01e-6 1.0101e-6 2.0e-6]]
+    set false [mast::bias_balance [branches 9.11e-6 0.34e-6 0 1.0e-6 2.0e-6]]
+    list [expr {$balanced < 0.001}] [expr {$first > 0.01 && $first < 0.0106}] [expr {$second > 0.01 && $second < 0.0102}] \
+        [expr {$false > 0.9}]
+} -result {1 1 1 1}
 
 # a replica's gate voltage must lie at least 50 mV above the tables' VT at tt, 27 C
 test bias-3.8 {VDD - VBP 49 mV over |VTp| is refused, 51 mV over it reached} -body {

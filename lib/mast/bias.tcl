@@ -13,11 +13,12 @@ namespace eval mast {
         rsil {sheet 7.0 contact 4.5e-6 widen 20e-9}
     }
 
-    # start-up branch: a weak pull-up, its sense device on n1 and the switch that pulls p1 down
+    # start-up branch: a weak pull-up, its sense device and the switch that pulls p1 down; the
+    # sense sits on VBN, because n1 can rise while cascodes on VBN keep the core off
     variable startup_devices {
         MS1 {s1 vss vddb vddb sg13_lv_pmos 0.3e-6 16e-6 1}
         MS2 {p1 s1 vss vss sg13_lv_nmos 0.5e-6 1e-6 1}
-        MS3 {s1 n1 vss vss sg13_lv_nmos 1e-6 1e-6 1}
+        MS3 {s1 vbn vss vss sg13_lv_nmos 1e-6 1e-6 1}
     }
 
     # trim bits in DAC order, weights 1, 2, 4 and 8 units
@@ -304,7 +305,7 @@ proc mast::bias_netlist {plan header} {
     return [join $lines \n]\n
 }
 
-proc mast::bias_op_deck {netlist corner} {
+proc mast::bias_op_deck {netlist corner {solver klu}} {
     variable bias_points
     variable trim_bits
     dict with bias_points $corner {}
@@ -315,7 +316,8 @@ proc mast::bias_op_deck {netlist corner} {
         lappend lines "v[string map {[ {} ] {}} $bit] $bit 0 [expr {$level ? $vdd : 0}]"
     }
     # klu pivots through the long resistor chain, where the default solver can lose its pivot
-    lappend lines ".option klu" ".control" "set num_threads=1" "op"
+    if {$solver eq "klu"} {lappend lines ".option klu"}
+    lappend lines ".control" "set num_threads=1" "op"
     lappend lines "let ibias = -i(vddb)" "echo \"ibias = \$&ibias\""
     foreach {name model} {mp1 pmos mp2a pmos mn1 nmos mn2 nmos mr pmos ms2 nmos mp3 pmos mn3 nmos} {
         foreach parameter {ids gm} {
@@ -330,15 +332,27 @@ proc mast::bias_op_deck {netlist corner} {
     return [join $lines \n]\n
 }
 
+# KLU once reached a point at ss_cold_low where p1 took 9 uA from MP1 and gave 0.3 uA to MN2, so
+# an op whose branches do not balance is run again with the default solver, and refused if
+# they still do not
 proc mast::bias_op {plan corner folder} {
-    prepare_run $folder [bias_op_deck [bias_netlist $plan {}] $corner]
-    run_pool [list $folder] 1
-    set result [figures [file join $folder run.log]]
-    foreach name {ibias mp1_ids mp2a_ids mn1_ids mr_ids ms2_ids vbn vbp vbm} {
-        if {![dict exists $result $name]} {fail 2 "bias_gen operating point in $folder printed no $name"}
+    foreach solver {klu sparse} {
+        set run [file join $folder $solver]
+        prepare_run $run [bias_op_deck [bias_netlist $plan {}] $corner $solver]
+        run_pool [list $run] 1
+        set result [figures [file join $run run.log]]
+        foreach name {ibias mp1_ids mp2a_ids mn1_ids mn2_ids mr_ids ms2_ids vbn vbp vbm} {
+            if {![dict exists $result $name]} {fail 2 "bias_gen operating point in $run printed no $name"}
+        }
+        foreach name {mp1 mp2a mn1 mn2 mr ms2 mp3 mn3} {
+            dict set result ${name}_ids [expr {abs([dict get $result ${name}_ids])}]
+        }
+        set balance [bias_balance $result]
+        if {$balance <= 0.01} break
     }
-    foreach name {mp1 mp2a mn1 mn2 mr ms2 mp3 mn3} {
-        dict set result ${name}_ids [expr {abs([dict get $result ${name}_ids])}]
+    if {$balance > 0.01} {
+        fail 3 [format "bias_gen has no balanced operating point at %s: its branches differ by %.1f %% (see %s)" \
+            $corner [expr {100 * $balance}] $folder]
     }
     dict set result iref [dict get $result mr_ids]
     dict set result icore [dict get $result mn1_ids]
@@ -346,6 +360,15 @@ proc mast::bias_op {plan corner folder} {
         dict set result ${name}_gmid [expr {[dict get $result ${name}_gm] / [dict get $result ${name}_ids]}]
     }
     return $result
+}
+
+# the larger relative error of the two core branches: MP1 feeds MN2 and the start-up switch, and
+# the two halves of the 4x device feed MN1
+proc mast::bias_balance {result} {
+    dict with result {}
+    set first [expr {abs($mp1_ids - $mn2_ids - $ms2_ids) / max($mp1_ids, 1e-12)}]
+    set second [expr {abs(2 * $mp2a_ids - $mn1_ids) / max($mn1_ids, 1e-12)}]
+    return [expr {max($first, $second)}]
 }
 
 # the multiplier's devices in the operating points, against the bound of strong inversion
@@ -381,9 +404,9 @@ proc mast::bias_replica_reach {vbn vdd feed_vdsat} {
 }
 
 # the start-up switch must let go of p1 once the core runs
-proc mast::bias_startup_check {result} {
+proc mast::bias_startup_check {result {corner tt}} {
     if {[dict get $result ms2_ids] > 0.01 * [dict get $result icore]} {
-        fail 3 [format "the start-up switch still carries %.3g A with the core at %.3g A" [dict get $result ms2_ids] [dict get $result icore]]
+        fail 3 [format "the start-up switch still carries %.3g A with the core at %.3g A at %s" [dict get $result ms2_ids] [dict get $result icore] $corner]
     }
 }
 
@@ -508,13 +531,13 @@ proc mast::size_bias {words} {
             dict set plan $key [expr {exp($now + $move)}]
         }
     }
-    bias_startup_check $result
 
     # every corner with its resistor corner, and the ends of the operating range
     set corners [dict create tt $result]
     foreach corner [expr {$range ? {slow_hot fast_cold ff_hot_high ss_cold_low ff_cold_high_wcs} : {slow_hot fast_cold}}] {
         dict set corners $corner [bias_op $plan $corner [file join $folder $corner]]
     }
+    dict for {corner point} $corners {bias_startup_check $point $corner}
     set strongest [bias_strong_check $corners $gmid]
     set hungriest [bias_budget_check $corners $budget]
 

@@ -42,6 +42,7 @@ namespace eval mast::layout {
                 MD0 nmos dac  MD1 nmos dac  MD2 nmos dac  MD3 nmos dac  MD4 nmos dac
                 MW1 nmos dac  MW2 nmos dac  MW3 nmos dac  MW4 nmos dac
                 MS2 nmos support_n  MS3 nmos support_n  MRN nmos support_n  MN3 nmos support_n
+                MN1C nmos support_n  MN2C nmos support_n
                 R[0-9]* {rppd rsil} chain  RN* rppd replica
                 MP1 pmos pmos  MP2A pmos pmos  MP2B pmos pmos
                 MR pmos pmos  MP3 pmos pmos  MRP pmos pmos  MS1 pmos pmos
@@ -49,7 +50,7 @@ namespace eval mast::layout {
             blocks {
                 dac {{stack MD4 MD3 MD2 MD1 MD0 MW1 MW2 MW3 MW4}}
                 core_n {{cross MN1 MN2}}
-                support_n {{stack 10000 MN3 MRN MS3 MS2}}
+                support_n {{stack 10000 MN1C MN2C MN3 MRN MS3 MS2}}
                 pmos {{centroid MP2A MP1 MP2B} {stack 66000 MR MP3 MRP MS1}}
             }
             tiers {
@@ -58,11 +59,11 @@ namespace eval mast::layout {
                 {pmos vddb}
             }
             chains {chain vss replica vss}
-            optional {RN*}
+            optional {RN* MN1C MN2C}
             pairs {}
             exclusive {}
             wide {}
-            style {fold_length 55000 strip_height 30000 column_space 300 spine_inside 1 tier_gap 1500}
+            style {fold_length 100000 strip_height 30000 column_space 300 spine_inside 1 tier_gap 1500}
         }
     }
 
@@ -517,19 +518,31 @@ proc mast::layout::interleave {count names devices well} {
 }
 
 # first halves below, second halves reversed above, dummies at the row ends
+# a matched pair split into an even number of rows, each row holding one part of every device
+# and the next row the same parts in reverse order; rows are added in pairs until a row fits
+# the fold length
 proc mast::layout::cross {names devices well} {
-    set lower {}
-    set upper {}
-    foreach name $names {
-        set item [whole $name [dict get $devices $name]]
-        set fingers [dict get $item ng]
-        set half [expr {($fingers + 1) / 2}]
-        lappend lower [dict replace $item ng $half]
-        if {$fingers > $half} {set upper [linsert $upper 0 [dict replace $item ng [expr {$fingers - $half}]]]}
+    variable style
+    set items [lmap name $names {whole $name [dict get $devices $name]}]
+    set most [tcl::mathfunc::max {*}[lmap item $items {dict get $item ng}]]
+    for {set count 2} {$count < $most} {incr count 2} {
+        set width 0
+        foreach item $items {
+            set part [expr {([dict get $item ng] + $count - 1) / $count}]
+            incr width [dict get [geometry [dict replace $item ng $part]] width]
+        }
+        if {$width <= [dict get $style fold_length]} break
     }
     set rows {}
-    foreach row [list $lower $upper] {
+    for {set r 0} {$r < $count} {incr r} {
+        set row {}
+        foreach item $items {
+            set fingers [dict get $item ng]
+            set part [expr {$fingers / $count + ($r < $fingers % $count)}]
+            if {$part > 0} {lappend row [dict replace $item ng $part]}
+        }
         if {![llength $row]} continue
+        if {$r % 2} {set row [lreverse $row]}
         set row [linsert $row 0 [dummy [lindex $row 0] $well]]
         lappend row [dummy [lindex $row end] $well]
         lappend rows $row
