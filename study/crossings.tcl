@@ -41,7 +41,8 @@ set crossings {
     tt_hot           {process tt temp 125 vdd 1.2  passives bcs}
 }
 set benches {quiescent startup drive loop thd swing}
-set iq_points {ss_cold_low ff_cold_high_bcs ff_cold_high_wcs}
+# with the generator's drift flattened, I_Q is highest at ff_hot_high, so its samples run too
+set iq_points {ss_cold_low ff_cold_high_bcs ff_cold_high_wcs ff_hot_high}
 set drive_points {ff_cold_high_bcs ff_cold_high_wcs}
 
 # the generator's own budget, held at its worst point of the range
@@ -313,7 +314,8 @@ dict for {group figures} $groups {
 set heading "Mismatch at the worst crossings"
 lappend sections "$heading\n[string repeat - [string length $heading]]"
 lappend sections "signoff draws $samples samples with the kit's mismatch sections (seed $seed) at the worst\
-crossings of the section Crossings study of the mast-drive architecture: the ``quiescent`` testbench on the\
+crossings of the section Crossings study of the mast-drive architecture, and at ``ff_hot_high``, where the\
+present generator puts the high end of I_Q: the ``quiescent`` testbench on the\
 extracted line driver at [join [lmap point $iq_points {string cat ``$point``}] {, }], and the ``drive``\
 testbench with its kicked holds on the schematic at [join [lmap point $drive_points {string cat ``$point``}] { and }].\
 The I_Q window of the row ``iq_out`` applies to every sample. Sigma is taken with n - 1."

@@ -252,17 +252,17 @@ test layout-3.8 {MP2A, MP1 and MP2B share one row with MP1 at their common centr
         [expr {[centre $left] < [centre $middle] && [centre $middle] < [centre $right]}]
 } -result {1 1 1}
 
-test layout-3.9 {MD0 is folded into rows and no device is longer than the fold length} -body {
+test layout-3.9 {MD0 is folded into rows and no device is longer than the fold length of 100 um} -body {
     set longest 0
     dict for {key value} $bias {
         if {![string match holder_* $key] || $key eq "holder_dummy"} continue
         lassign $value x0 - x1
         set longest [expr {max($longest, $x1 - $x0)}]
     }
-    list [expr {[lindex [dict get $bias holder_MD0] 4] > 1}] [expr {$longest <= 55.0}]
+    list [expr {[lindex [dict get $bias holder_MD0] 4] > 1}] [expr {$longest <= 100.0}]
 } -result {1 1}
 
-test layout-3.10 {the DAC legs lie together, and no device is nearer to them than MN1 and MN2} -body {
+test layout-3.10 {the DAC legs lie together, and no transistor is nearer to them than MN1 and MN2} -body {
     set legs {MD0 MD1 MD2 MD3 MD4 MW1 MW2 MW3 MW4}
     lassign [dict get $bias holder_MD0] left bottom right top
     foreach name $legs {
@@ -278,6 +278,7 @@ test layout-3.10 {the DAC legs lie together, and no device is nearer to them tha
         if {![regexp {^holder_(.*)$} $key -> name] || $name in $legs || $name eq "dummy"} continue
         lassign $value x0 y0 x1 y1
         if {$x0 < $right && $x1 > $left && $y0 < $top && $y1 > $bottom} {lappend intruders $name}
+        if {[string match R* $name]} continue
         dict set distances $name [expr {max(0, $x0 - $right, $left - $x1) + max(0, $y0 - $top, $bottom - $y1)}]
     }
     set nearest [tcl::mathfunc::min {*}[dict values $distances]]
@@ -747,7 +748,9 @@ set series [probe $series_gds]
 set series_schematic [mast::layout::resistors [dict get [mast::layout::parse $bias_series bias_gen] devices] bias_gen]
 set series_drawn [mast::layout::drawn_resistors $kit $series_gds [mast::layout::layers $kit]]
 
-test layout-10.5 {the chains stand right of the DAC and within the reach of the transistors} -body {
+# at the fold length of 100 um the transistors leave too little room beside the DAC, so the chains
+# stand beside the whole cell
+test layout-10.5 {the chains stand right of the DAC and of every transistor} -body {
     set dac 0
     set transistors 0
     set left {}
@@ -766,7 +769,7 @@ test layout-10.5 {the chains stand right of the DAC and within the reach of the 
             set transistors [expr {max($transistors, $x1)}]
         }
     }
-    list $segments [expr {$left > $dac}] [expr {$right < $transistors}] [dict get $series pins]
+    list $segments [expr {$left > $dac}] [expr {$left > $transistors}] [dict get $series pins]
 } -result {43 1 1 {trim[0] trim[1] trim[2] trim[3] vbm vbn vbp vddb vss}}
 
 test layout-10.6 {neighbours stand Gat.b apart, rppd and rsil 0.69 um, and every labelled net is on its own} -body {

@@ -332,14 +332,19 @@ proc mast::bias_op_deck {netlist corner {solver klu}} {
     return [join $lines \n]\n
 }
 
-# KLU once reached a point at ss_cold_low where p1 took 9 uA from MP1 and gave 0.3 uA to MN2, so
-# an op whose branches do not balance is run again with the default solver, and refused if
-# they still do not
+# KLU once reached a point at ss_cold_low where p1 took 9 uA from MP1 and gave 0.3 uA to MN2, and
+# once lost its pivot at ff_cold_high_wcs where the default solver did not, so an op that fails
+# or whose branches do not balance is run again with the default solver, and refused if it
+# still does
 proc mast::bias_op {plan corner folder} {
+    set balance 1
     foreach solver {klu sparse} {
         set run [file join $folder $solver]
         prepare_run $run [bias_op_deck [bias_netlist $plan {}] $corner $solver]
-        run_pool [list $run] 1
+        if {[catch {run_pool [list $run] 1} message]} {
+            if {$solver eq "klu"} continue
+            fail 3 "bias_gen has no operating point at $corner with either solver: $message"
+        }
         set result [figures [file join $run run.log]]
         foreach name {ibias mp1_ids mp2a_ids mn1_ids mn2_ids mr_ids ms2_ids vbn vbp vbm} {
             if {![dict exists $result $name]} {fail 2 "bias_gen operating point in $run printed no $name"}
