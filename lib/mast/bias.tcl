@@ -1,7 +1,7 @@
 namespace eval mast {
     variable bias_defaults {
         -param {} -core 16 -reference 1 -centre 0.94 -cascodes 1 -range 1 -lcore 8u -lmirror 4u -gmid 12 -resistor series -mix 0.5 -rw 0.5u
-        -segment 20u -trim-low 0.7 -trim-high 1.3 -budget 20u -jobs 3
+        -segment 60u -trim-low 0.7 -trim-high 1.3 -budget 20u -jobs 3
     }
     variable bias_keys {vdd ib lout mirror_units mirror_unit_w mirror_l vbn vbp swing rl}
     variable bias_k 4
