@@ -12,7 +12,7 @@ The core is a beta multiplier with K = 4. MP1 is the diode-connected 1x device, 
 
 with beta that of the 1x device. The temperature law of the real core departs from this, so R is set by simulation (below) and its drift is studied at every corner and crossing.
 
-MN1 and MN2 sit under the cascodes MN1C and MN2C, whose gates are on ``vbn``. Without them MN2's drain follows ``vddb`` through ``p1`` while MN1's stays at its own gate voltage. The halo-implanted NMOS at L = 8 um has a gds/ID of about 0.15/V there, and a mirror error reaches the core current twice over, so the core moved by 3.9 % from 1.14 V to 1.26 V at ff, 125 C and by a process-dependent offset besides. With the cascodes both drains sit near 0.2 to 0.35 V at every point. The cascodes run at a twentieth of the replica MRN's current density at MN4's length, which leaves MN1C close to the edge of saturation at ff, 125 C, where the gate voltage of MN1 falls to about 0.33 V.
+MN1 and MN2 sit under the cascodes MN1C and MN2C, whose gates are on ``vbn``. Without them MN2's drain follows ``vddb`` through ``p1`` while MN1's stays at its own gate voltage. The halo-implanted NMOS has a gds/ID of about 0.15/V there at L = 4 um, and a mirror error reaches the core current twice over. In hand runs on the generator of commit 702997a the core moved by 3.9 % from 1.14 V to 1.26 V at ff, 125 C, and by 3.6 % with the NMOS mirror at 8 um, so a longer mirror is no cure. With the cascodes both drains sit near 0.2 to 0.35 V at every point. The cascodes run at a twentieth of the replica MRN's current density at MN4's length. At 125 C the gate voltage of MN1 falls to about 0.34 V, under the saturation voltages of MN1 and MN1C together, so MN1C (and at some points MN2C) works below saturation there. The review of commit d33d61b read MN1C at a VDS of 36 mV against a saturation voltage of 182 mV at ff, 125 C, 1.26 V, and MR's current still moved by only 2.2 % from 1.14 V to 1.26 V there, against 3.3 % without cascodes (design review R28).
 
 The start-up branch holds MS1, MS2 and MS3. MS1 is a long, weak PMOS that pulls node ``s1`` up. While the core carries no current, ``s1`` stays high and MS2 pulls the PMOS gates ``p1`` down, which starts the loop. Once the core conducts, MS3 (gate on ``n1``) pulls ``s1`` low and MS2 turns off. The same pull-down starts MP3, whose current raises ``vbn`` and with it the cascodes.
 
@@ -20,7 +20,7 @@ The NMOS mirror unit is copied into the trim DAC. MD0 holds 17 units, and MD1 to
 
 VBN comes from MRN, a diode-connected copy of the stage's MN4 (0.42 um by 1 um), over the ``rppd`` resistor RN from its source to vss. MP3, which mirrors MP1, feeds MRN with MN4's quiescent current, 0.94 alpha I_B, so MRN's gate-source voltage follows MN4's over the corners, and RN stands for the drain voltage of MND under MN4. VBP comes from MRP, a diode-connected replica of MPD at the output pair's length, sunk by MN3, which mirrors MN1. The tool closes RN and the width of MN3 until VBN and VBP reach the targets in ``line_driver.param``.
 
-An earlier VBN replica, a diode of 0.18 um by 1 um fed to reach the target at tt, gave VBN 88 mV above the tool's target at slow_hot and 45 mV below it at fast_cold, where MND then sat at a VDS of 41.6 mV, below its floor of 50 mV (``doc/sizing.rst``, section Release of node B). The copy of MN4 gives VBN 2.4 mV under the tool's target at slow_hot and 11.6 mV above it at fast_cold, and MND keeps 81.1 mV there. MN4 and MRN are drawn at 1 um, four times the length of the output pair, so that their VT offset, which shifts VBN against MN4 and reaches I_Q through MND's drain voltage, has a sigma of 8.5 mV where the earlier 0.21 um by 0.35 um pair had 20.3 mV (design review R23).
+An earlier VBN replica, a diode of 0.18 um by 1 um fed to reach the target at tt, gave VBN 88 mV above the tool's target at slow_hot and 45 mV below it at fast_cold, where MND then sat at a VDS of 41.6 mV, below its floor of 50 mV (``doc/sizing.rst``, section Release of node B). The copy of MN4 gives VBN 3.8 mV under the tool's target at slow_hot and 13.1 mV above it at fast_cold, and MND keeps 81.7 mV there. MN4 and MRN are drawn at 1 um, four times the length of the output pair, so that their VT offset, which shifts VBN against MN4 and reaches I_Q through MND's drain voltage, has a sigma of 8.5 mV where the earlier 0.21 um by 0.35 um pair had 20.3 mV (design review R23).
 
 The table gives the default sizing, from ``make size`` (``mast size bias`` with no options) on 2026-12-25 with the Makefile's ``SIZE_ARGS``.
 
@@ -46,14 +46,14 @@ MW1 to MW4   vbm trim[k] tk        sg13_lv_nmos   0.5u   0.13u   1   DAC switche
 MR           vbm vbm vddb          sg13_lv_pmos   3.58u  2u      1   reference of the IB1, IB2 mirror
 MP3          vbn p1 vddb           sg13_lv_pmos   4.33u  8u      1   feed of MRN
 MRN          vbn vbn rn            sg13_lv_nmos   0.42u  1u      1   copy of MN4
-RN1 to RN3   rn to vss             rppd           0.5u   15.26u      23.7 kohm under MRN
+RN1          rn vss                rppd           0.5u   46.33u      23.7 kohm under MRN
 MN3          vbp n1 vss            sg13_lv_nmos   1.05u  8u      1   sink of MRP
 MRP          vbp vbp vddb          sg13_lv_pmos   0.18u  0.35u   1   replica of MPD
 ===========  ====================  =============  =====  ======  ==  ================================
 
 Bulks are ``vddb`` for PMOS and ``vss`` for NMOS. The ports are ``vbn vbp vbm vddb vss trim[3] trim[2] trim[1] trim[0]``.
 
-The core resistor is a chain of 4 ``rppd`` segments of 0.5 um by 18.08 um (144.6 squares, 37.28 kohm) followed by 139 ``rsil`` segments of 0.5 um by 18.59 um (5168.0 squares, 37.29 kohm), 74.57 kohm in all at the typical corner. The tool counts 260 ohm a square for ``rppd`` and 7 ohm a square for ``rsil``, each of the modelled width, which the kit's models make 12 nm and 20 nm wider than the drawn body, and a contact term of 35 ohm um (``rppd``) or 4.5 ohm um (``rsil``) at each end of a segment. No segment is longer than 20 um. ``tests/bias.test`` bias-1.9 runs one segment of each kind in ngspice at 1 V and 27 C, which gave 9321.3 ohm against the tool's 9320.0 ohm for ``rppd`` and 268.25 ohm against 268.27 ohm for ``rsil``.
+The core resistor is a chain of 2 ``rppd`` segments of 0.5 um by 36.43 um (145.7 squares, 37.28 kohm) followed by 47 ``rsil`` segments of 0.5 um by 57.58 um (5412.5 squares, 37.28 kohm), 74.56 kohm in all at the typical corner. The tool counts 260 ohm a square for ``rppd`` and 7 ohm a square for ``rsil``, each of the modelled width, which the kit's models make 12 nm and 20 nm wider than the drawn body, and a contact term of 35 ohm um (``rppd``) or 4.5 ohm um (``rsil``) at each end of a segment. No segment is longer than 60 um (``-segment``). Every segment is a Verilog-A model in the simulation, and with 146 segments of at most 20 um the extracted ``drive`` testbench ran for 567 s at tt in a ``signoff run`` on four cores, against 222 s for the present 50 segments in ``signoff sim signoff/line_driver.toml drive --corner tt`` on one core. ``tests/bias.test`` bias-1.9 runs one segment of each kind in ngspice at 1 V and 27 C, which gave 18639.7 ohm against the tool's 18640.0 ohm for ``rppd`` and 793.12 ohm against 793.19 ohm for ``rsil``.
 
 
 Trim register
@@ -132,7 +132,7 @@ Sizing
 7. The release check of ``doc/sizing.rst`` runs with the generator at code 8 in place of the ideal bias, and a quiescent op of the stage with the generator, its output held at mid-supply, checks MND's floor of 50 mV at fast_cold.
 8. The same quiescent op runs at tt, slow_hot and fast_cold with a source in series between the generator's VBN and the stage's, at 0 V, -5 mV and -3 sigma of MN4 against MRN. The tool prints VBN, MND's VDS, dI_Q/dVBN and I_Q at the replica's VBN and 3 sigma under it, and the last line gives I_Q at fast_cold with VBN 3 sigma low.
 
-The equation gives 3.489 uA a branch for the final R, against 2.393 uA in the op, which is why R is closed in simulation.
+The equation gives 3.491 uA a branch for the final R, against 2.394 uA in the op, which is why R is closed in simulation.
 
 =============================  ===================================  ===============================================
 option                         default                              meaning
@@ -152,7 +152,7 @@ option                         default                              meaning
 ``-resistor``                  series                               ``rppd``, ``rsil`` or ``series``
 ``-mix``                       0.5                                  share of ``rsil`` in the ``series`` resistor
 ``-rw``                        0.5u                                 resistor width
-``-segment``                   20u                                  longest resistor segment
+``-segment``                   60u                                  longest resistor segment
 ``-trim-low``, ``-trim-high``  0.7, 1.3                             wanted scale of I_B at codes 0 and 15
 ``-budget``                    20u                                  largest current allowed at any point run
 =============================  ===================================  ===============================================
@@ -164,24 +164,24 @@ The default sizing gives these operating points at code 8 (``make size``, 2026-1
 ================  =========  =========  =========  =======  =======  =====  =====  =====  =====
 point             I_MR (uA)  core (uA)  bias (uA)  VBN (V)  VBP (V)  MP1    MP2A   MN1    MN2
 ================  =========  =========  =========  =======  =======  =====  =====  =====  =====
-tt                3.894      2.393      13.861     0.5797   0.6398   4.75   9.06   8.59   8.60
-slow_hot          3.269      2.025      11.757     0.6018   0.6152   4.34   8.06   6.95   6.95
-fast_cold         4.837      2.952      16.947     0.5604   0.6999   4.79   9.51   9.64   9.64
-ff_hot_high       5.098      3.121      17.824     0.5785   0.8143   3.47   6.85   5.84   5.95
-ss_cold_low       3.097      1.898      11.419     0.6124   0.4896   6.12   11.55  11.09  11.09
-ff_cold_high_wcs  3.191      1.905      11.402     0.4948   0.7999   6.07   11.62  11.53  11.54
+tt                3.896      2.394      13.866     0.5798   0.6397   4.75   9.06   8.59   8.59
+slow_hot          3.248      2.012      11.684     0.6004   0.6160   4.35   8.09   6.97   6.97
+fast_cold         4.876      2.976      17.081     0.5619   0.6991   4.77   9.47   9.61   9.61
+ff_hot_high       5.123      3.136      17.895     0.5795   0.8136   3.47   6.83   5.83   5.94
+ss_cold_low       3.084      1.890      11.373     0.6116   0.4900   6.14   11.57  11.11  11.11
+ff_cold_high_wcs  3.177      1.896      11.355     0.4940   0.8003   6.08   11.64  11.55  11.56
 ================  =========  =========  =========  =======  =======  =====  =====  =====  =====
 
-The targets at tt are 3.895 uA in MR (I_B = 8.288 uA times 0.94, one of two units), VBN = 0.5807 V and VBP = 0.6379 V. The bias current is the sum of MR's current, the two core branches, the two replica branches and the start-up pull-up. It is largest at ``ff_hot_high`` (17.82 uA), 2.18 uA under the budget, and gm/ID is largest in MP2A at ``ff_cold_high_wcs`` (11.62). The release check with the generator gives a least ratio of 1.630 (ss_cold_low), and the quiescent stage with the generator gives I_Q of 93.6, 77.2 and 124.6 uA and MND's VDS of 83.8, 84.9 and 81.1 mV at tt, slow_hot and fast_cold. These ops hold the output with a servo, not the benches' first stage, so their I_Q lies 1.8 to 2.2 uA under that of the ``quiescent`` testbench in the study below.
+The targets at tt are 3.895 uA in MR (I_B = 8.288 uA times 0.94, one of two units), VBN = 0.5807 V and VBP = 0.6379 V. The bias current is the sum of MR's current, the two core branches, the two replica branches and the start-up pull-up. It is largest at ``ff_hot_high`` (17.90 uA), 2.10 uA under the budget, and gm/ID is largest in MP2A at ``ff_cold_high_wcs`` (11.64). The release check with the generator gives a least ratio of 1.632 (ss_cold_low), and the quiescent stage with the generator gives I_Q of 93.6, 76.8 and 125.3 uA and MND's VDS of 83.9, 84.7 and 81.7 mV at tt, slow_hot and fast_cold. These ops hold the output with a servo, not the benches' first stage, so their I_Q lies 1.8 to 2.2 uA under that of the ``quiescent`` testbench in the study below.
 
 With VBN moved by the source in series, the same run gives the figures below. The shift of 25.5 mV is 3 sigma of MN4 against MRN, each 0.42 um by 1 um at 3.9 mV um.
 
 ==========  =======  ==========  ===============  ======  =================  ==========
 corner      VBN (V)  MND VDS mV  dI_Q/dVBN uA/mV  I_Q uA  I_Q at -3 sigma    MND VDS mV
 ==========  =======  ==========  ===============  ======  =================  ==========
-tt          0.5797   83.8        -0.105           93.60   96.75              67.2
-slow_hot    0.6018   84.9        -0.085           77.21   79.63              70.8
-fast_cold   0.5604   81.1        -0.162           124.57  129.69             63.4
+tt          0.5798   83.9        -0.105           93.63   96.78              67.2
+slow_hot    0.6004   84.7        -0.085           76.81   79.23              70.5
+fast_cold   0.5619   81.7        -0.161           125.27  130.34             63.9
 ==========  =======  ==========  ===============  ======  =================  ==========
 
 ``tests/bias.test`` bias-7.1 compares the slope at fast_cold with a follower on the built line driver that has a source of 0 and -5 mV in series with VBN (the test's own deck, with the first stage of the benches in place of the tool's servo), within 20 %.
@@ -198,7 +198,7 @@ Study over the operating range
 
 Every run is an op at trim code 8, with one ngspice thread, and ``-jobs N`` (default 4) sets the size of the worker pool. The study's own copy of the deck adds the current of MR (``@n.xdut.xbias.xmr.nsg13_lv_pmos[ids]``), the core current of MN1, the current of the start-up switch MS2, and gm/ID of MP1, MP2A, MN1 and MN2 from the PSP instances. These probes need the schematic's instance names and can't be used on an extracted netlist. A sizing is reused while the tool, the tables and the copied files are unchanged, and a bench while its deck and netlist are unchanged. ``-fresh`` clears ``build/bias_study`` first. The records are ``build/bias_study/runs.tsv`` and ``build/bias_study/tables.rst``.
 
-Every table and figure of this section comes from one run of ``tclsh study/bias.tcl -jobs 4 -fresh`` on 2026-12-25 at commit d33d61b, with ``build/size`` up to date. It sized 7 of 7 choices and ran 126 of 126 ops in 115 s.
+Every table and figure of this section comes from one run of ``tclsh study/bias.tcl -jobs 6 -fresh`` on 2026-12-25 at commit c867fa3, with ``build/size`` up to date. It sized 7 of 7 choices and ran 126 of 126 ops in 69 s.
 
 Attempts
 ~~~~~~~~
@@ -208,49 +208,49 @@ The choices are the attempts in the order they were made. Each one after the fir
 =================  =======================================================================  ========  =================================
 choice             arguments                                                                R (kohm)  segments of 0.5 um
 =================  =======================================================================  ========  =================================
-rppd               ``-resistor rppd -core 6 -reference 2 -centre 1 -cascodes 0 -range 0``   92.76     rppd 10 x 17.99 um
-rppd_half_mr       ``-resistor rppd -core 12 -reference 1 -centre 1 -cascodes 0 -range 0``  92.55     rppd 10 x 17.95 um
-series_0.4         ``-resistor series -mix 0.4 -core 12 -reference 1 -centre 1``            92.57     rppd 6 x 17.95, rsil 138 x 18.60
+rppd               ``-resistor rppd -core 6 -reference 2 -centre 1 -cascodes 0 -range 0``   92.76     rppd 4 x 45.39 um
+rppd_half_mr       ``-resistor rppd -core 12 -reference 1 -centre 1 -cascodes 0 -range 0``  92.58     rppd 4 x 45.30 um
+series_0.4         ``-resistor series -mix 0.4 -core 12 -reference 1 -centre 1``            92.57     rppd 2 x 54.41, rsil 46 x 58.46
                    ``-cascodes 0``
-series_0.5         ``-mix 0.5``, otherwise as series_0.4                                    92.55     rppd 5 x 17.95, rsil 172 x 18.65
-series_0.5_centre  ``-centre 0.95``, otherwise as series_0.5                                97.26     rppd 5 x 18.88, rsil 181 x 18.62
-cascode            ``-centre 0.94 -cascodes 1``, otherwise as series_0.5                    98.51     rppd 5 x 19.12, rsil 183 x 18.66
-chosen             the defaults (``-core 16``, otherwise as cascode)                        74.57     rppd 4 x 18.08, rsil 139 x 18.59
+series_0.5         ``-mix 0.5``, otherwise as series_0.4                                    92.57     rppd 2 x 45.30, rsil 58 x 57.94
+series_0.5_centre  ``-centre 0.95``, otherwise as series_0.5                                97.27     rppd 2 x 47.61, rsil 61 x 57.89
+cascode            ``-centre 0.94 -cascodes 1``, otherwise as series_0.5                    98.50     rppd 2 x 48.22, rsil 61 x 58.64
+chosen             the defaults (``-core 16``, otherwise as cascode)                        74.56     rppd 2 x 36.43, rsil 47 x 57.58
 =================  =======================================================================  ========  =================================
 
-``rppd`` is the circuit of the crossings study of commit 702997a, sized by the present tool, whose NMOS unit is 5 % denser. It draws up to 27.6 uA and breaks the budget and the gm/ID bound at the range's ends, and ``rppd_half_mr`` breaks them too, so both are run with ``-range 0``, which checks the locked corners only. The other choices pass every check of the tool.
+``rppd`` is the circuit of the crossings study of commit 702997a, sized by the present tool, whose NMOS unit is 5 % denser, whose start-up sense is on VBN and whose segments are up to 60 um long. It draws up to 27.56 uA and breaks the budget and the gm/ID bound at the range's ends, and ``rppd_half_mr`` breaks them too, so both are run with ``-range 0``, which checks the locked corners only. The other choices pass every check of the tool.
 
 .. table:: Extremes over the 18 points, uA except gm/ID and the ratio
 
-   =================  ===========  ===========  ===========  ===========  =================  ==================  ======
-   choice             least I_Q    largest I_Q  largest      largest      largest gm/ID      I_Q at              I_Q at
-                      (at          (at          total (at    bias (at                        ff_cold_high_bcs    tt
-                      ss_cold_low) ff_hot_high) ff_hot_high) ff_hot_high)                    over ss_cold_low
-   =================  ===========  ===========  ===========  ===========  =================  ==================  ======
-   rppd               65.4         184.3        264.0        27.62        12.53 (MP2A at     1.873               101.3
-                                                                          ss_cold_low)
-   rppd_half_mr       65.7         185.6        258.4        20.95        12.48 (MP2A at     1.876               101.3
-                                                                          ss_cold_low)
-   series_0.4         72.6         164.6        227.0        18.03        11.82 (MP2A at     1.890               101.3
-                                                                          ss_cold_low)
-   series_0.5         74.5         160.2        220.5        17.42        11.65 (MP2A at     1.897               101.3
-                                                                          ss_cold_low)
-   series_0.5_centre  70.7         150.9        208.3        16.62        11.67 (MP2A at     1.893               96.1
-                                                                          ss_cold_low)
-   cascode            72.5         148.7        204.9        16.24        11.73 (MP2A at     1.807               95.4
-                                                                          ff_cold_high_wcs)
-   chosen             72.5         148.3        205.9        17.82        11.62 (MP2A at     1.809               95.4
-                                                                          ff_cold_high_wcs)
-   =================  ===========  ===========  ===========  ===========  =================  ==================  ======
+   =================  =============  =============  =============  =============  =================  ==================  ======
+   choice             least I_Q      largest I_Q    largest        largest        largest gm/ID      I_Q at              I_Q at
+                      (at            (at            total (at      bias (at                          ff_cold_high_bcs    tt
+                      ss_cold_low)   ff_hot_high)   ff_hot_high)   ff_hot_high)                      over ss_cold_low
+   =================  =============  =============  =============  =============  =================  ==================  ======
+   rppd               65.4           184.1          263.6          27.56          12.54 (MP2A at     1.878               101.4
+                                                                                  ss_cold_low)
+   rppd_half_mr       65.7           185.4          257.9          20.89          12.49 (MP2A at     1.882               101.3
+                                                                                  ss_cold_low)
+   series_0.4         72.3           165.0          227.6          18.07          11.84 (MP2A at     1.905               101.3
+                                                                                  ss_cold_low)
+   series_0.5         74.2           160.7          221.2          17.46          11.68 (MP2A at     1.914               101.3
+                                                                                  ss_cold_low)
+   series_0.5_centre  70.5           151.4          208.9          16.66          11.69 (MP2A at     1.910               96.1
+                                                                                  ss_cold_low)
+   cascode            72.3           149.2          205.6          16.28          11.75 (MP2A at     1.823               95.4
+                                                                                  ff_cold_high_wcs)
+   chosen             72.3           148.9          206.8          17.89          11.64 (MP2A at     1.825               95.4
+                                                                                  ff_cold_high_wcs)
+   =================  =============  =============  =============  =============  =================  ==================  ======
 
 The attempts went as follows.
 
-* ``rppd``: I_Q spans 65.4 to 184.3 uA, 2.82 to 1. The total reaches 264.0 uA and the generator 27.62 uA at ``ff_hot_high``.
-* ``rppd_half_mr``: MR at one unit takes 4.1 uA off the generator at tt (13.5 against 17.6 uA) and leaves I_Q as it was. The generator still draws 20.95 uA at ``ff_hot_high``, because its current rises by 55 % from tt to there.
-* ``series_0.4`` and ``series_0.5``: ``rsil`` flattens the drift, and the largest I_Q falls to 164.6 and 160.2 uA. Both still miss the total at ``ff_hot_high`` (227.0 and 220.5 uA), while I_Q at ``ss_cold_low`` has 12.6 and 14.5 uA to spare, so the spread sits too high in the window.
-* ``series_0.5_centre``: code 8 at 0.95 of I_B centres the spread, 70.7 to 150.9 uA. The mismatch samples of the crossings study (seed 1) fell 14.1 % under their mean at ``ss_cold_low`` and rose 17.7 % over it at ``ff_cold_high_bcs``, so those two points need a nominal I_Q within 69.9 to 135.9 uA, a ratio of 1.944. The two points are both cold, and the resistor's drift does not move their ratio of 1.893, which leaves 2.7 %.
-* ``cascode``: the cascodes under MN1 and MN2 take the ratio to 1.807 and leave 7.6 %. At 1.2 V the ratio of ``ff_-40`` to ``ss_-40`` falls from 1.731 to 1.676 as well, so they remove a process-dependent error of the mirror besides the supply's.
-* ``chosen``: 16 core units in place of 12 cut R from 98.5 to 74.6 kohm and the ``rsil`` part from 183 to 139 segments, for 1.6 uA more in the generator at ``ff_hot_high``. I_Q is unchanged within 0.4 uA.
+* ``rppd``: I_Q spans 65.4 to 184.1 uA, 2.82 to 1. The total reaches 263.6 uA and the generator 27.56 uA at ``ff_hot_high``.
+* ``rppd_half_mr``: MR at one unit takes 4.1 uA off the generator at tt (13.5 against 17.6 uA) and leaves I_Q as it was. The generator still draws 20.89 uA at ``ff_hot_high``, because its current rises by 55 % from tt to there.
+* ``series_0.4`` and ``series_0.5``: ``rsil`` flattens the drift, and the largest I_Q falls to 165.0 and 160.7 uA. Both still miss the total at ``ff_hot_high`` (227.6 and 221.2 uA), while I_Q at ``ss_cold_low`` has 12.3 and 14.2 uA to spare, so the spread sits too high in the window.
+* ``series_0.5_centre``: code 8 at 0.95 of I_B centres the spread, 70.5 to 151.4 uA. The mismatch samples of the crossings study (seed 1) fell 14.1 % under their mean at ``ss_cold_low`` and rose 17.7 % over it at ``ff_cold_high_bcs``, so those two points need a nominal I_Q within 69.9 to 135.9 uA, a ratio of 1.944. The two points are both cold, and the resistor's drift does not move their ratio of 1.910, which leaves 1.8 %.
+* ``cascode``: the cascodes under MN1 and MN2 take the ratio to 1.823 and leave 6.6 %. At 1.2 V the ratio of ``ff_-40`` to ``ss_-40`` falls from 1.746 to 1.691 as well, so they remove a process-dependent error of the mirror besides the supply's.
+* ``chosen``: 16 core units in place of 12 cut R from 98.5 to 74.6 kohm and the ``rsil`` part from 3577 to 2706 um, for 1.6 uA more in the generator at ``ff_hot_high``. I_Q is unchanged within 0.3 uA.
 
 A share of 0.4 with the cascodes and ``-centre 0.94``, run by hand before the NMOS unit took its 5 % margin and not part of the study, gave 70.7 uA at ``ss_cold_low``, 126.6 uA at ``ff_cold_high_bcs`` and 152.2 uA and 210.7 uA in all at ``ff_hot_high``. Centring the two cold points in their window would raise every current by 3 % and leave the total 1.4 % under its limit, so 0.5 is kept. Other widths of ``rsil`` make it longer, because 0.5 um is the narrowest the rules allow (Rsil.a).
 
@@ -270,24 +270,39 @@ All currents are in uA at code 8, from the same run.
 ================  ===============================  =====  =====  ====  =====  =====  =====
 point             process, temp, supply, passives  I_MR   I_Q    I_DR  bias   total  gm/ID
 ================  ===============================  =====  =====  ====  =====  =====  =====
-tt_-40            tt, -40 C, 1.2 V, typ            3.841  95.1   29.0  13.80  137.9  10.54
-tt_27             tt, 27 C, 1.2 V, typ             3.894  95.4   29.6  13.86  138.9  9.06
-tt_125            tt, 125 C, 1.2 V, typ            3.965  100.5  30.8  14.03  145.4  7.52
-ss_-40            ss, -40 C, 1.2 V, wcs            3.123  75.6   23.7  11.58  110.9  11.55
-ss_27             ss, 27 C, 1.2 V, wcs             3.205  76.6   24.6  11.68  112.8  9.80
-ss_125            ss, 125 C, 1.2 V, wcs            3.269  79.0   25.4  11.76  116.2  8.06
-ff_-40            ff, -40 C, 1.2 V, bcs            4.837  126.8  35.8  16.95  179.5  9.64
-ff_27             ff, 27 C, 1.2 V, bcs             4.868  126.7  36.4  16.99  180.1  8.26
-ff_125            ff, 125 C, 1.2 V, bcs            5.055  144.3  39.4  17.63  201.3  6.86
-ss_cold_low       ss, -40 C, 1.14 V, wcs           3.097  72.5   23.4  11.42  107.3  11.55
-ss_hot_low        ss, 125 C, 1.14 V, wcs           3.240  76.5   25.0  11.61  113.2  8.08
-ff_hot_low        ff, 125 C, 1.14 V, bcs           4.989  139.9  38.7  17.33  195.9  6.89
-ff_cold_high_bcs  ff, -40 C, 1.26 V, bcs           4.870  131.2  36.2  17.12  184.5  9.64
-ff_hot_high       ff, 125 C, 1.26 V, bcs           5.098  148.3  39.8  17.82  205.9  6.85
-ss_bcs            ss, 27 C, 1.2 V, bcs             4.843  107.5  36.5  17.44  161.4  8.13
-ff_wcs            ff, 27 C, 1.2 V, wcs             3.194  95.8   24.1  11.27  131.1  10.03
-ff_cold_high_wcs  ff, -40 C, 1.26 V, wcs           3.191  99.4   23.9  11.40  134.7  11.62
-tt_hot            tt, 125 C, 1.2 V, bcs            4.934  120.6  38.1  17.36  176.1  6.81
+tt_-40            tt, -40 C, 1.2 V, typ            3.844  95.2   29.0  13.81  138.0  10.53
+tt_27             tt, 27 C, 1.2 V, typ             3.896  95.4   29.7  13.87  138.9  9.06
+tt_125            tt, 125 C, 1.2 V, typ            3.961  100.4  30.8  14.01  145.2  7.53
+ss_-40            ss, -40 C, 1.2 V, wcs            3.110  75.3   23.6  11.53  110.5  11.57
+ss_27             ss, 27 C, 1.2 V, wcs             3.188  76.3   24.4  11.62  112.3  9.82
+ss_125            ss, 125 C, 1.2 V, wcs            3.248  78.6   25.2  11.68  115.5  8.09
+ff_-40            ff, -40 C, 1.2 V, bcs            4.876  127.5  36.0  17.08  180.6  9.61
+ff_27             ff, 27 C, 1.2 V, bcs             4.905  127.4  36.6  17.12  181.1  8.23
+ff_125            ff, 125 C, 1.2 V, bcs            5.081  144.9  39.6  17.70  202.1  6.85
+ss_cold_low       ss, -40 C, 1.14 V, wcs           3.084  72.3   23.3  11.37  106.9  11.57
+ss_hot_low        ss, 125 C, 1.14 V, wcs           3.220  76.2   24.9  11.54  112.6  8.10
+ff_hot_low        ff, 125 C, 1.14 V, bcs           5.015  140.4  39.0  17.41  196.8  6.87
+ff_cold_high_bcs  ff, -40 C, 1.26 V, bcs           4.909  131.9  36.4  17.25  185.6  9.60
+ff_hot_high       ff, 125 C, 1.26 V, bcs           5.122  148.9  40.0  17.89  206.8  6.83
+ss_bcs            ss, 27 C, 1.2 V, bcs             4.879  108.2  36.7  17.57  162.5  8.10
+ff_wcs            ff, 27 C, 1.2 V, wcs             3.176  95.5   23.9  11.20  130.6  10.06
+ff_cold_high_wcs  ff, -40 C, 1.26 V, wcs           3.177  99.2   23.8  11.35  134.3  11.64
+tt_hot            tt, 125 C, 1.2 V, bcs            4.967  121.3  38.4  17.47  177.2  6.79
 ================  ===============================  =====  =====  ====  =====  =====  =====
 
-The gm/ID column is the largest of MP1, MP2A, MN1 and MN2. I_Q keeps 12.5 uA over 60 uA at ``ss_cold_low`` and 11.7 uA under 160 uA at ``ff_hot_high``, the total 14.1 uA under 220 uA there, and the generator 2.18 uA under its budget. MR's current moves by 3 % between -40 C and 125 C at tt, against 55 % with ``rppd``. The rest of the spread comes from the resistor corner (I_Q 107.5 uA at ``ss_bcs`` against 76.6 uA at ss, 27 C with ``res_wcs``) and from the stage, whose I_Q over MR's current runs from 22.2 at ``ss_bcs`` to 31.2 at ``ff_cold_high_wcs``. The start-up switch MS2 carries at most 0.77 % of the core current (``ff_hot_high``) at the points of the study (``build/bias_study/runs.tsv``), and 0.006 % at tt.
+The gm/ID column is the largest of MP1, MP2A, MN1 and MN2. I_Q keeps 12.3 uA over 60 uA at ``ss_cold_low`` and 11.1 uA under 160 uA at ``ff_hot_high``, the total 13.2 uA under 220 uA there, and the generator 2.11 uA under its budget. MR's current moves by 3.0 % between -40 C and 125 C at tt, against 54.9 % with ``rppd``. The rest of the spread comes from the resistor corner (I_Q 108.2 uA at ``ss_bcs`` against 76.3 uA at ss, 27 C with ``res_wcs``) and from the stage, whose I_Q over MR's current runs from 22.2 at ``ss_bcs`` to 31.2 at ``ff_cold_high_wcs``. The start-up switch MS2 carries at most 0.61 % of the core current (``ff_hot_high``) at the points of the study (``build/bias_study/runs.tsv``), and 0.005 % at tt.
+
+Extracted line driver
+---------------------
+
+``signoff run signoff/line_driver.toml`` on 2026-12-25, at commit c867fa3 with the documents of this section not yet written, extracted ``line_driver`` with Magic (parasitics ``rc``) and ran the ``quiescent`` and ``startup`` testbenches on the extracted netlist. The figures come from ``build/signoff/line_driver/spec/values.csv`` and the run logs under ``build/signoff/line_driver/spec``.
+
+==========  ========  =========  =========  ==========  =====  ===========  =============
+corner      I_Q (uA)  I_DR (uA)  bias (uA)  total (uA)  Q_C    offset (mV)  start-up (us)
+==========  ========  =========  =========  ==========  =====  ===========  =============
+tt          94.529    29.316     13.582     137.427     0.310  2.18         0.94
+slow_hot    78.369    25.141     11.558     115.068     0.321  2.53         2.02
+fast_cold   125.708   35.268     16.524     177.500     0.281  2.22         0.88
+==========  ========  =========  =========  ==========  =====  ===========  =============
+
+The rows ``iq_out_range``, ``idd_total_range`` and ``bias_budget`` of the same run hold the ``quiescent`` testbench at -40 C and 125 C with 1.14 V and 1.26 V at each corner's process and passives. I_Q runs from 71.35 uA (slow_hot process and passives at -40 C and 1.14 V) to 148.52 uA (fast_cold's at 125 C and 1.26 V), the total reaches 205.99 uA and the generator 17.64 uA, both at the latter point. I_Q at tt lies 0.9 % under the schematic's, because Magic puts more resistance into the heads of the ``rsil`` segments than the kit's model leaves out of them on an extracted netlist.

@@ -404,6 +404,80 @@ R23   The replica gives VBN 26 mV under its target at             high      MN4'
                                                                             Mismatch).
 ====  ==========================================================  ========  ==========================================================
 
+Findings on the generator for the operating range
+-------------------------------------------------
+
+R24 is the plan's finding on the budgets over the operating range, which the crossings study of commit 702997a reproduced. The generator that mends it was then reviewed by a reviewer with no part in it, who read the plan's bias section and commits 502be8e and d33d61b and worked the worst crossings through the schematic netlists with runs of their own, mismatch samples included (R25 to R31).
+
+====  ==========================================================  ========  ==========================================================
+id    failing case                                                severity  fix, and the test or run that covers it
+====  ==========================================================  ========  ==========================================================
+R24   At code 8 the generator of commit 702997a (``rppd`` alone)  high      The core's resistor is ``rppd`` and ``rsil`` in series,
+      gave I_Q of 170.96 and 184.19 uA and 246.27 and 263.71 uA             half and half, MR holds one unit of the stage's mirror,
+      in all at ff, 125 C with ``res_bcs`` at 1.14 and 1.26 V,              cascodes on VBN hold MN1 and MN2 at one drain voltage, and
+      222.99 uA in all at tt, 125 C with ``res_bcs``, and 65.49             code 8 delivers 0.94 of I_B (Bias generator, section Study
+      uA at ss, -40 C, 1.14 V with ``res_wcs``, where 6 of 40               over the operating range, with its six attempts). Over 18
+      mismatch samples fell under 60 uA (``make crossings``).               points of the schematic I_Q runs from 72.3 to 148.9 uA,
+      The generator drew 27.38 uA at ff, 125 C, 1.26 V. In the              the total reaches 206.8 uA and the generator 17.89 uA.
+      bias study the current of MR of that circuit rises by 55 %            ``mast size bias`` holds the budget and the gm/ID bound at
+      from -40 C to 125 C at tt.                                            ff, 125 C, 1.26 V with ``res_bcs``, ss, -40 C, 1.14 V with
+                                                                            ``res_wcs`` and ff, -40 C, 1.26 V with ``res_wcs``
+                                                                            (bias-1.6, bias-3.6). The rows ``iq_out_range``,
+                                                                            ``idd_total_range`` and ``bias_budget`` run ``quiescent``
+                                                                            at -40 C and 125 C with 1.14 V and 1.26 V at each corner,
+                                                                            and ``make crossings`` covers the rest.
+R25   The new netlist could not be drawn: ``mast layout -cell     high      ``mast layout`` reads ``rsil``, draws each chain of
+      bias_gen`` exited 2 on the first ``rsil`` line, the cell              resistor segments as a strapped meander whose two ends
+      table had no place for MN1C and MN2C, and the resistor                alone are routed, and checks every drawn body of both
+      check knew ``rppd`` only.                                             kinds against the netlist (``doc/layout.rst``). MN1C and
+                                                                            MN2C sit in the support stack, and the core pair is
+                                                                            crossed over as many rows as its fold length needs.
+                                                                            ``tests/layout.test`` layout-10.1 to layout-10.9 hold the
+                                                                            parser, the chains and the check. The ``rsil`` segments
+                                                                            are up to 60 um long, because each is a Verilog-A model in
+                                                                            every transient. ``signoff run`` passes DRC and LVS of the
+                                                                            three cells, and ``line_driver`` is 18430 um2.
+R26   ``mast size bias -centre 0.925`` refused the generator for  high      Every op of the generator alone must balance both core
+      drawing 33.9 uA at ss, -40 C, 1.14 V. Its op with KLU had             branches within 1 % (MP1 against MN2 and MS2, twice MP2A
+      p1 at -7.9 mV, 9.11 uA in MP1 and 0.34 uA in MN2, and VBN             against MN1). An op that does not is run again with the
+      at 0.913 V, a point that breaks the current balance at p1.            default solver, and the tool refuses the generator when
+      The same deck without KLU gives 11.28 uA. With ``-budget              that does not balance either. ``tests/bias.test`` bias-3.9
+      40u`` the tool took the false point.                                  holds the 1 % bound in either branch and refuses the false
+                                                                            point's currents.
+R27   With 200 mismatch samples at ff, 125 C, 1.26 V with         medium    ``make crossings`` draws its 40 samples of ``quiescent``
+      ``res_bcs`` the mean I_Q was 148.46 uA with a sigma of                at ``ff_hot_high`` as well. The core's share of the sigma
+      5.56 uA, and 6 samples lay above 160 uA (164.19 uA at seed            (3.19 % of MR's current with the core's devices alone) is
+      171), one with a total of 222.96 uA. At ss, -40 C, 1.14 V             not reduced, because more area in MN1 and MN2 at the same
+      with ``res_wcs`` none of 200 fell under 60 uA (least 60.53            gm/ID needs more current or a length beyond the 8 um of
+      uA). ``-centre 0.925`` left one sample out at each end.               the tables. CROSSING_RESULT
+      The flattened generator moved the high end of I_Q from ff,
+      -40 C to ff, 125 C, where no mismatch run was made.
+R28   MN1C works at a VDS of 36 mV against a saturation voltage   medium    The cascodes stay as drawn, and the section Circuit of
+      of 182 mV at ff, 125 C, 1.26 V, and MN1C or MN2C leave                Bias generator says that MN1C leaves saturation at 125 C.
+      saturation at every point at 125 C and at ff, 27 C with               MR's current still moves by only 2.2 % from 1.14 V to 1.26
+      ``res_wcs``. The gate of MN1 falls to 0.341 V there, under            V at ff, 125 C, against 3.3 % without the cascodes. The
+      the two saturation voltages of MN1 and MN1C.                          tool prints no headroom of the cascodes, and this part
+                                                                            stays open.
+R29   With a source of -100 mV between VBN and the cascodes'      low       MS3 senses VBN in place of n1, so the start-up branch
+      gates, the op at ss, -40 C, 1.14 V settled with 23 pA in              stays on until the cascodes can conduct. The reviewer's
+      the core, n1 at 0.388 V and s1 at 0.068 V, so the start-up            trial of this gave 76.28 uA with the same -100 mV source
+      branch was off and I_Q 49.6 uA. MS2 carried 0.77 % of the             and left the 1 us and 1 ms ramps unchanged. The tool
+      core current at ff, 125 C, 1.26 V and up to 1.01 % in the             checks MS2 under 1 % of the core current at every point it
+      mismatch samples, and the tool checked it at tt only.                 runs (bias-3.7, bias-5.1). The ``startup`` rows on the
+                                                                            extracted line driver: STARTUP_RESULT.
+R30   2 of 200 mismatch samples at ff, -40 C, 1.26 V with         low       Open. The units are sized for the nominal point with a 5 %
+      ``res_wcs`` put gm/ID of MP2A above 12 (12.09), and one at            margin on the NMOS side and 15 % on the PMOS side, not for
+      ss, -40 C, 1.14 V (12.01). The nominal largest is 11.62.              a -3 sigma point, and the miss is listed as ``miss:gmid-
+                                                                            mismatch``.
+R31   The plan's budget note says that ``mast size bias`` holds   low       ``signoff/pending`` now holds the present figures (section
+      the generator at the three locked corners, and the rows               Open findings). The plan lies outside the project and is
+      ``miss:crossing-ff-125``, ``miss:gmid-ss-cold`` and                   not changed here, and the trim range of 0.68 to 1.28 of
+      ``miss:crossing-ss-cold-low-mc`` of ``signoff/pending``               code 8 is unchanged.
+      carried the figures of the earlier generator. With code 8
+      at 0.94 of I_B, code 15 gives 1.20 of I_B, not the plan's
+      130 %.
+====  ==========================================================  ========  ==========================================================
+
 Open findings
 -------------
 

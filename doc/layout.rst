@@ -184,11 +184,17 @@ a vertical strap at the band ends. The count of bands gives the smallest cell, a
 more than one row hold an odd count each. Later chains stand to the right and are moved up until
 their pads are clear of the Metal4 lines of the earlier ones.
 
-With the Makefile's series sizing (``BIAS_ARGS="-reference 1 -core 12 -resistor series -mix
-0.5"``), MN1 and MN2 have twelve fingers of 8 um, so the core tier is far wider than the DAC and
-pmos tiers. The five rppd and 173 rsil segments fill the room beside the DAC (105 segments) and
-beside the pmos block (73 segments), and the replica chain follows in the second row. With the
-rppd sizing of the Makefile no tier leaves room, and the two chains stand beside the cell.
+The core pair MN1 and MN2 is crossed over as many pairs of rows as its fold length needs, each
+row holding a part of both devices and the next row the same parts in reverse order. With the
+line driver's generator (the defaults of ``mast size bias``), MN1 and MN2 have sixteen fingers
+of 8 um each, and at the cell's fold length of 100 um they take four rows. Its 2 rppd and 47
+rsil segments of up to 60 um are taller than any tier, so the core chain stands beside the cell
+as one band of 49 segments, and the replica's single segment beside it. Chains of shorter segments
+fill the free room beside the tiers where it is tall and wide enough. At the fold length of 55 um
+that ``bias_gen`` used before, the 178 segments of at most 20 um in
+``tests/cases/layout/bias_gen_series.spice`` filled the room beside the DAC and beside the pmos
+block (commit 32ba520). At 100 um the tiers are narrower and leave no such room, so
+``tests/layout.test`` layout-10.5 now finds that chain beside the cell.
 
 Narrow fingers
 ~~~~~~~~~~~~~~
