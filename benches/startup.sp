@@ -4,7 +4,9 @@ line_driver start-up from supply ramps of 1 us and 1 ms
 * op gives the quiescent figure while the transient starts from 0 V.
 .include $ROOT/build/size/miller.spice
 .model clamp d is=1e-15
-.option klu
+* trapezoidal steps collapsed against the first stage's clamp in the 1 us ramp at ss, -40 C,
+* 1.14 V with res_wcs, where gear settles
+.option klu method=gear
 .param tfast=1u tslow=1m
 
 xfast infast outfast vddofast vddfast vddbfast 0 code3fast 0 0 0 line_driver

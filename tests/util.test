@@ -26,6 +26,22 @@ test util-1.4 {a singular matrix after the last completed stepping fails, in eit
         [failed early {"Warning: singular matrix:  check node x1.b" "Note: Source stepping completed"}]
 } -result {1 0}
 
+# ngspice's last resort for an op: a transient from zero that settles
+test util-1.6 {a singular matrix that the transient op then clears passes, and one after it fails} -body {
+    list [failed transient_op {"Warning: singular matrix:  check node xdut.xbias_t3" "Warning: source stepping failed"
+            "Note: Transient op started" "Note: Transient op finished successfully" "iq = 1e-4"}] \
+        [failed transient_op_late {"Note: Transient op finished successfully" "Warning: singular matrix:  check node x1.b"}] \
+        [failed transient_op_failed {"Warning: singular matrix:  check node x1.b" "Note: Transient op started"
+            "Warning: Transient op failed"}]
+} -result {0 1 1}
+
+test util-1.7 {a message run into the resistor model's debug text counts as its own line, a note and an error alike} -body {
+    list [failed glued_note {"Warning: singular matrix:  check node n.x1.x40.nr1#i1" "Note: Starting source stepping"
+            "OSDI(debug) Note: Source stepping completed" "iq = 1e-4"}] \
+        [failed glued_error {"Note: Dynamic gmin stepping completed"
+            "OSDI(debug) n.x1.x2.nr1: WARNING: V(i1,c) voltage is greater than specified by Error: unknown subckt: x1.xrz"}]
+} -result {0 1}
+
 test util-1.5 {an error, an aborted run or a missing log fails whatever else it says} -body {
     list [failed error {"Note: Dynamic gmin stepping completed" "Error: unknown subckt: x1.xrz"}] \
         [failed aborted {"Note: True gmin stepping completed" "run simulation(s) aborted"}] \

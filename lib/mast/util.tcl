@@ -168,13 +168,17 @@ proc mast::run_pool {folders {jobs 2}} {
 proc mast::ngspice_failed {log} {
     if {![file exists $log]} {return 1}
     set text [read_file $log]
+
+    # the kit's Verilog-A resistors print debug text without a line end, which runs into the
+    # simulator's own messages
+    regsub -all {([^\n])(Warning:|Note:|Error:)} $text "\\1\n\\2" text
     if {[regexp -line -nocase {^\s*(error|.*fatal|.*could not find|.*no such|.*timestep too small|.*simulation\(s\) aborted)} $text]} {
         return 1
     }
     set singular [lindex [regexp -all -inline -indices -line -nocase {^.*singular matrix.*$} $text] end]
     if {$singular eq ""} {return 0}
     set rest [string range $text [lindex $singular 1] end]
-    return [expr {![regexp -line -nocase {^\s*note: (dynamic gmin|true gmin|gmin|source) stepping completed} $rest]}]
+    return [expr {![regexp -line -nocase {^\s*note: ((dynamic gmin|true gmin|gmin|source) stepping completed|transient op finished successfully)} $rest]}]
 }
 
 # name = value lines that a deck prints
