@@ -2,7 +2,9 @@ line_driver into 500 ohm, output limits, and followers held near each limit, kic
 .include $ROOT/build/size/miller.spice
 .model clamp d is=1e-15
 .param kick=200u
-.option klu
+* one mismatch sample at ff, -40 C, 1.26 V with res_bcs lost its transient op in the resistor
+* chain's internal nodes; 1e12 ohm from every node to ground clears it and moves no figure
+.option klu rshunt=1e12
 
 * every copy at trim code 8
 vdd vdd 0 {vdd}

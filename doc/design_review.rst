@@ -481,13 +481,19 @@ R31   The plan's budget note says that ``mast size bias`` holds   low       ``si
 Open findings
 -------------
 
-Every test that the review asks for R9, R12 and R13 exists, and the ``startup`` bench settles case 1 of the second review, so these findings are closed. The ``thd`` bench with its FFT tests closes R6, row ``pm`` on the extracted line driver closes R11, and row ``qb_agreement`` with the ``gmout`` bench closes R5. The error magnitude of the ``qf`` bench, held by qf-1.1 and qf-1.2, closes case 3. The crossings study closes case 2, and R2 stays open under ``miss:crossing-ff-125`` and ``miss:crossing-tt-125``. The spec entries of R4, of the exchange of IB1 and IB2 and of the removed start-up branch can't be shown, and their misses are listed under ``miss:*``. The entries of R3 through ``iq_out``, ``swing`` and ``qc_agreement`` reach the built line driver and are not caught, so they stay listed under ``line_driver:faults:*``. The ``qf`` bench that R8 asks for is built, and row ``qd_agreement`` stays open because the stage is asymmetric, not because of the point at which Q_D is measured. The ``trim`` bench closes R7, the ``mc`` bench closes R1, and the CI run timed on two cores closes R10. Every other finding stays open on the rows below.
+Every test that the review asks for R9, R12 and R13 exists, and the ``startup`` bench settles case 1 of the second review, so these findings are closed. The ``thd`` bench with its FFT tests closes R6, row ``pm`` on the extracted line driver closes R11, and row ``qb_agreement`` with the ``gmout`` bench closes R5. The error magnitude of the ``qf`` bench, held by qf-1.1 and qf-1.2, closes case 3. The crossings study closes case 2. The generator of the operating range closes R2 and R24 at every crossing without mismatch, and R24 stays open for one mismatch sample at ss, -40 C, 1.14 V (``miss:crossing-ss-cold-low-mc``). R27, R28 and R30 stay open in part. The spec entries of R4, of the exchange of IB1 and IB2 and of the removed start-up branch can't be shown, and their misses are listed under ``miss:*``. The entries of R3 through ``iq_out``, ``swing`` and ``qc_agreement`` reach the built line driver and are not caught, so they stay listed under ``line_driver:faults:*``. The ``qf`` bench that R8 asks for is built, and row ``qd_agreement`` stays open because the stage is asymmetric, not because of the point at which Q_D is measured. The ``trim`` bench closes R7, the ``mc`` bench closes R1, and the CI run timed on two cores closes R10. Every other finding stays open on the rows below.
 
 =====================  ==================================================  ============================================
 finding                open part                                           row of signoff/pending
 =====================  ==================================================  ============================================
-R2                     a generator whose I_Q and total hold at ff and      ``miss:crossing-ff-125``,
-                       125 C with ``res_bcs`` and at tt and 125 C          ``miss:crossing-tt-125``
+R24                    mismatch samples of I_Q at ss, -40 C, 1.14 V with   ``miss:crossing-ss-cold-low-mc``
+                       ``res_wcs``
+R27                    the high end of I_Q under mismatch at ff, 125 C,    ``miss:iq-hot-mismatch``
+                       1.26 V, where the reviewer's 200 samples put 6
+                       above 160 uA
+R28                    the cascodes below saturation at 125 C, which       ``miss:cascode-headroom``
+                       ``mast size bias`` neither prints nor checks
+R30                    gm/ID of the multiplier under mismatch              ``miss:gmid-mismatch``
 R3                     entries through ``iq_out``, ``swing`` and           ``line_driver:faults:mno_w_halved_iq``,
                        ``qc_agreement``, which the built line driver with  ``line_driver:faults:mno_w_halved_swing``,
                        MNO halved still meets                              ``line_driver:faults:mno_w_halved_qc``
@@ -497,7 +503,7 @@ R4                     spec entry of ``vbn_off``, which no built design    ``mis
                        built design can show
 ``startup_removed``    spec entry ``startup`` of ``startup_removed``, met  ``miss:startup-removed-spec``
                        without the start-up branch
-R8                     row ``qd_agreement``, missed at tt by 513.5 %       ``line_driver:spec:qd_agreement``
+R8                     row ``qd_agreement``, missed at tt by 546.4 %       ``line_driver:spec:qd_agreement``
                        because the stage is asymmetric and HD2 rules its
                        open-loop THD
 =====================  ==================================================  ============================================
