@@ -3,9 +3,10 @@ line_driver start-up from supply ramps of 1 us and 1 ms
 * and the mid-supply reference ride the ramp. The dc value of each source is the full supply, so the
 * op gives the quiescent figure while the transient starts from 0 V.
 .include $ROOT/build/size/miller.spice
-.model clamp d is=1e-15
-* trapezoidal steps collapsed against the first stage's clamp in the 1 us ramp at ss, -40 C,
-* 1.14 V with res_wcs, where gear settles
+* the 1 us ramp lost its time step at the first stage's clamp, with trapezoidal steps at ss,
+* -40 C, 1.14 V with res_wcs and with gear at ff, -40 C, 1.26 V with res_bcs; 1 kohm in the clamp,
+* 5 mV at the first stage's limit, and gear clear both
+.model clamp d is=1e-15 rs=1k
 .option klu method=gear
 .param tfast=1u tslow=1m
 
