@@ -270,15 +270,15 @@ All currents are in uA at code 8, from the same run.
 ================  ===============================  =====  =====  ====  =====  =====  =====
 point             process, temp, supply, passives  I_MR   I_Q    I_DR  bias   total  gm/ID
 ================  ===============================  =====  =====  ====  =====  =====  =====
-tt_-40            tt, -40 C, 1.2 V, typ            3.844  95.2   29.0  13.81  138.0  10.53
-tt_27             tt, 27 C, 1.2 V, typ             3.896  95.4   29.7  13.87  138.9  9.06
-tt_125            tt, 125 C, 1.2 V, typ            3.961  100.4  30.8  14.01  145.2  7.53
-ss_-40            ss, -40 C, 1.2 V, wcs            3.110  75.3   23.6  11.53  110.5  11.57
-ss_27             ss, 27 C, 1.2 V, wcs             3.188  76.3   24.4  11.62  112.3  9.82
-ss_125            ss, 125 C, 1.2 V, wcs            3.248  78.6   25.2  11.68  115.5  8.09
-ff_-40            ff, -40 C, 1.2 V, bcs            4.876  127.5  36.0  17.08  180.6  9.61
-ff_27             ff, 27 C, 1.2 V, bcs             4.905  127.4  36.6  17.12  181.1  8.23
-ff_125            ff, 125 C, 1.2 V, bcs            5.081  144.9  39.6  17.70  202.1  6.85
+``tt_-40``        tt, -40 C, 1.2 V, typ            3.844  95.2   29.0  13.81  138.0  10.53
+``tt_27``         tt, 27 C, 1.2 V, typ             3.896  95.4   29.7  13.87  138.9  9.06
+``tt_125``        tt, 125 C, 1.2 V, typ            3.961  100.4  30.8  14.01  145.2  7.53
+``ss_-40``        ss, -40 C, 1.2 V, wcs            3.110  75.3   23.6  11.53  110.5  11.57
+``ss_27``         ss, 27 C, 1.2 V, wcs             3.188  76.3   24.4  11.62  112.3  9.82
+``ss_125``        ss, 125 C, 1.2 V, wcs            3.248  78.6   25.2  11.68  115.5  8.09
+``ff_-40``        ff, -40 C, 1.2 V, bcs            4.876  127.5  36.0  17.08  180.6  9.61
+``ff_27``         ff, 27 C, 1.2 V, bcs             4.905  127.4  36.6  17.12  181.1  8.23
+``ff_125``        ff, 125 C, 1.2 V, bcs            5.081  144.9  39.6  17.70  202.1  6.85
 ss_cold_low       ss, -40 C, 1.14 V, wcs           3.084  72.3   23.3  11.37  106.9  11.57
 ss_hot_low        ss, 125 C, 1.14 V, wcs           3.220  76.2   24.9  11.54  112.6  8.10
 ff_hot_low        ff, 125 C, 1.14 V, bcs           5.015  140.4  39.0  17.41  196.8  6.87

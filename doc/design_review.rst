@@ -41,9 +41,10 @@ R2    A K = 4 beta multiplier on ``rhigh`` (about     high      The bias generat
                                                                                                                 246.27 and 263.71 uA in all at ff and 125 C with
                                                                                                                 ``res_bcs`` at 1.14 and 1.26 V, and 222.99 uA in
                                                                                                                 all at tt and 125 C with ``res_bcs``, beyond 160
-                                                                                                                uA and 220 uA. The finding stays open under
-                                                                                                                ``miss:crossing-ff-125`` and
-                                                                                                                ``miss:crossing-tt-125``.
+                                                                                                                uA and 220 uA, with the generator of commit
+                                                                                                                702997a. The generator of R24 (``rppd`` and
+                                                                                                                ``rsil`` in series) meets both limits at every
+                                                                                                                crossing. Closed.
 R3    Halving the width of MNO moves I_Q by only a    high      The expected misses of ``spec:iq_out`` and      Fault ``mno_w_halved`` runs ``tests/size.test``
       third. Half of n_N gives 67 uA from 100 uA                ``spec:swing`` are kept and listed with the     size-3.1 on the patched copy, and
       (runs gave 62 to 96 uA over the corners), all             figures reached. An entry against               ``mno_w_halved_sizing`` shows ``make size``
@@ -212,7 +213,7 @@ Planted faults
 
 The faults below stand for R3, R4 and R12, for the exchange of IB1 and IB2 that the line driver's architecture lists among its planted faults, and for the removal of the start-up branch. Each patch under ``tests/faults/`` touches ``mast`` only. A fault command runs the tool's own tests or ``make size``, and an entry without a command builds the line driver from the patched tool and must fail its spec row.
 
-Several spec entries that the review asked for could not be shown. With ``ib_swapped`` or ``vbn_off`` applied, ``mast size lv`` refuses to size, so no design is built for a spec row to fail. Without its start-up branch, the extracted line driver still starts in 4.3 to 9.3 us against 100 us, because the K = 4 core leaves its zero-current state through its own subthreshold gain, so row ``startup`` can't fail either. Each of these faults is therefore caught by a command entry, and each miss is listed on ``signoff/pending``. The entries of R3 through ``iq_out``, ``swing`` and ``qc_agreement`` do reach the built line driver, but it meets all three rows. R3 expected the first two to be met, and expected Q_C near 0.45 and a 40 % miss of the third. The three entries are kept and listed on ``signoff/pending`` as ``line_driver:faults:mno_w_halved_iq``, ``line_driver:faults:mno_w_halved_swing`` and ``line_driver:faults:mno_w_halved_qc``, and the fault itself is caught by size-3.1 and by MND's floor in ``make size``.
+Several spec entries that the review asked for could not be shown. With ``ib_swapped`` or ``vbn_off`` applied, ``mast size lv`` refuses to size, so no design is built for a spec row to fail. Without its start-up branch, the extracted line driver still starts in 4.3 to 9.3 us against 100 us, because the K = 4 core leaves its zero-current state through its own subthreshold gain, so row ``startup`` can't fail either. Each of these faults is therefore caught by a command entry, and each miss is listed on ``signoff/pending``. The entries of R3 through ``iq_out``, ``swing`` and ``qc_agreement`` do reach the built line driver, but it meets all three rows. R3 expected the first two to be met, and expected Q_C near 0.45 and a 40 % miss of the third. The three entries are kept and listed on ``signoff/pending`` as ``line_driver:faults:mno_w_halved_iq``, ``line_driver:faults:mno_w_halved_swing`` and ``line_driver:faults:mno_w_halved_qc``, and the fault itself is caught by size-3.1. MND's floor in ``make size`` caught it too until the generator of the operating range, with which MND keeps 54.9 mV at fast_cold with MNO halved, so the entry ``mno_w_halved_sizing`` is listed as ``line_driver:faults:mno_w_halved_sizing``.
 
 ``tests/faults/mno_w_halved_built.patch`` makes ``mast size bias`` write MNO at half width into ``ab_stage.spice`` and ``line_driver.spice`` after every check, so the line driver built by ``make size && make layout`` carries it. On that copy, ``signoff sim`` of ``quiescent`` gives an I_Q of 75.7, 77.3 and 85.5 uA at tt, slow_hot and fast_cold, which is 0.75, 0.76 and 0.73 of the 101.5, 101.4 and 117.2 uA of the unpatched copy. ``signoff sim`` of ``swing`` gives 1.036, 0.946 and 1.067 Vpp, against 1.069, 1.020 and 1.116 Vpp unpatched (R14). ``signoff sim`` of ``qf`` gives Q_C 0.3815 at tt, against 0.3110 unpatched and the predicted 0.3214, an error of 18.7 % that stays under the row's 30 %. ``tests/faults/mno_w_halved_netlist.patch`` halves MNO where ``mast size lv`` writes ``ab_stage.spice``, and ``make size`` on that copy stops in ``mast size bias`` at MND's VDS of 43.2 mV at fast_cold.
 
@@ -449,9 +450,13 @@ R27   With 200 mismatch samples at ff, 125 C, 1.26 V with         medium    ``ma
       5.56 uA, and 6 samples lay above 160 uA (164.19 uA at seed            (3.19 % of MR's current with the core's devices alone) is
       171), one with a total of 222.96 uA. At ss, -40 C, 1.14 V             not reduced, because more area in MN1 and MN2 at the same
       with ``res_wcs`` none of 200 fell under 60 uA (least 60.53            gm/ID needs more current or a length beyond the 8 um of
-      uA). ``-centre 0.925`` left one sample out at each end.               the tables. CROSSING_RESULT
-      The flattened generator moved the high end of I_Q from ff,
-      -40 C to ff, 125 C, where no mismatch run was made.
+      uA). ``-centre 0.925`` left one sample out at each end.               the tables. ``make crossings`` of commit fab4557 drew 40
+      The flattened generator moved the high end of I_Q from ff,            samples at ``ff_hot_high`` with a mean of 147.99 uA, a
+      -40 C to ff, 125 C, where no mismatch run was made.                   sigma of 5.29 uA and a greatest of 159.44 uA, so none lay
+                                                                            outside, and put one of 40 at ``ss_cold_low`` under 60 uA
+                                                                            (59.79 uA), listed as ``miss:crossing-ss-cold-low-mc``.
+                                                                            The reviewer's 200 samples stay listed as ``miss:iq-hot-
+                                                                            mismatch``.
 R28   MN1C works at a VDS of 36 mV against a saturation voltage   medium    The cascodes stay as drawn, and the section Circuit of
       of 182 mV at ff, 125 C, 1.26 V, and MN1C or MN2C leave                Bias generator says that MN1C leaves saturation at 125 C.
       saturation at every point at 125 C and at ff, 27 C with               MR's current still moves by only 2.2 % from 1.14 V to 1.26
@@ -463,8 +468,13 @@ R29   With a source of -100 mV between VBN and the cascodes'      low       MS3 
       the core, n1 at 0.388 V and s1 at 0.068 V, so the start-up            trial of this gave 76.28 uA with the same -100 mV source
       branch was off and I_Q 49.6 uA. MS2 carried 0.77 % of the             and left the 1 us and 1 ms ramps unchanged. The tool
       core current at ff, 125 C, 1.26 V and up to 1.01 % in the             checks MS2 under 1 % of the core current at every point it
-      mismatch samples, and the tool checked it at tt only.                 runs (bias-3.7, bias-5.1). The ``startup`` rows on the
-                                                                            extracted line driver: STARTUP_RESULT.
+      mismatch samples, and the tool checked it at tt only.                 runs (bias-3.7, bias-5.1). Row ``startup`` is met on the
+                                                                            extracted line driver at the three corners (0.88 to 2.02
+                                                                            us, ``signoff run`` of commit c867fa3) and at every
+                                                                            crossing of ``make crossings`` of commit fab4557, whose
+                                                                            ``startup`` bench integrates with gear and has 1 kohm in
+                                                                            the first stage's clamp, because its 1 us ramp lost its
+                                                                            time step at two crossings.
 R30   2 of 200 mismatch samples at ff, -40 C, 1.26 V with         low       Open. The units are sized for the nominal point with a 5 %
       ``res_wcs`` put gm/ID of MP2A above 12 (12.09), and one at            margin on the NMOS side and 15 % on the PMOS side, not for
       ss, -40 C, 1.14 V (12.01). The nominal largest is 11.62.              a -3 sigma point, and the miss is listed as ``miss:gmid-
