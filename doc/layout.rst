@@ -392,7 +392,8 @@ The kit's PCell library writes each preprocessed module to the temporary folder 
 Results
 -------
 
-With the resistor chains, ``make layout`` gave the cells below from the Makefile's sizing and from
+With the resistor chains and a fold length of 55 um for ``bias_gen``, ``make layout`` at commit
+32ba520 gave the cells below from the Makefile's sizing of that commit (``rppd`` alone) and from
 the series sizing (``BIAS_ARGS="-reference 1 -core 12 -resistor series -mix 0.5"``, five rppd
 segments of 0.5 by 18.02 um and 173 rsil segments of 0.5 by 18.61 um). Both passed ``signoff run
 signoff/line_driver.toml --only drc,lvs`` on all three cells, with the device counts below matched
@@ -420,6 +421,12 @@ by LVS.
 head into every segment, where the kit's model, run with postsim=1 on the extracted netlist,
 leaves out 18 ohm of an rsil segment. Over 173 rsil segments the chain therefore extracts at
 95.4 kohm between vddb and rp, against the schematic's 92.9 kohm.
+
+The present generator (the defaults of ``mast size bias``, 2 rppd and 47 rsil segments of up to
+60 um, fold length 100 um) gave ``bias_gen`` of 141.31 by 69.43 um (9811 um2) and ``line_driver``
+of 265.45 by 69.43 um (18430 um2) in ``signoff run signoff/line_driver.toml`` of commit c867fa3,
+which passed DRC and LVS of the three cells, and I_Q at tt of 94.53 uA on the extracted netlist
+against 95.4 uA on the schematic.
 
 The results below are those of the generator before the resistor chains, when the segments of
 ``bias_gen`` stood in rows of a resistor tier.
