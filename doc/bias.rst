@@ -1,7 +1,7 @@
 Bias generator
 ==============
 
-The cell ``bias_gen`` sits beside ``ab_stage`` in ``line_driver`` and feeds it from its own supply pin ``vddb``. It delivers the gate voltage ``vbm`` of the IB1 and IB2 mirror and the gate voltages ``vbn`` and ``vbp`` of MN4 and MP4. Its current is set by a beta multiplier whose resistor holds ``rppd`` and ``rsil`` in series, so that I_Q holds within 60 to 160 uA over the whole operating range, -40 C to 125 C and 1.14 V to 1.26 V, and it is scaled by a 4-bit trim DAC. ``mast size bias`` sizes the cell from ``build/size/line_driver.param``, which ``mast size lv`` writes, and emits ``build/size/bias_gen.spice`` and the whole ``build/size/line_driver.spice``.
+The cell ``bias_gen`` sits beside ``ab_stage`` in ``line_driver`` and feeds it from its own supply pin ``vddb``. It delivers the gate voltage ``vbm`` of the IB1 and IB2 mirror and the gate voltages ``vbn`` and ``vbp`` of MN4 and MP4. Its current is set by a beta multiplier whose resistor holds ``rppd`` and ``rsil`` in series, so that at trim code 8 I_Q of nominal devices holds within 60 to 160 uA over the whole operating range, -40 C to 125 C and 1.14 V to 1.26 V. Under mismatch, samples leave the window at the range's ends (``signoff/pending``). The current is scaled by a 4-bit trim DAC. ``mast size bias`` sizes the cell from ``build/size/line_driver.param``, which ``mast size lv`` writes, and emits ``build/size/bias_gen.spice`` and the whole ``build/size/line_driver.spice``.
 
 Circuit
 -------
@@ -93,7 +93,7 @@ step  bits  strobe  ``trim`` after
 I_Q over the trim codes
 -----------------------
 
-The table gives I_Q in uA of the extracted line driver at every code, from ``signoff sim signoff/line_driver.toml trim`` on 2026-12-25 (layout of commit 34227b0, the ``trim`` bench of ``doc/benches.rst``). That generator held ``rppd`` alone and MR at two units, and gave I_B at code 8, so its currents lie about 6 % above those of the present one. The marked code brings each corner nearest 100 uA: code 8 at tt and slow_hot, code 5 at fast_cold.
+The table gives I_Q in uA of the extracted line driver at every code, from ``signoff sim signoff/line_driver.toml trim`` on 2026-12-25 (layout of commit 34227b0, the ``trim`` bench of ``doc/benches.rst``). That generator held ``rppd`` alone and MR at two units and gave I_B at code 8, and the marked code brought each of its corners nearest 100 uA. At code 8 the present generator gives 0.93, 0.77 and 1.07 times this table's I_Q at tt, slow_hot and fast_cold (section Extracted line driver), so the marked codes do not centre it. Scaled by these ratios, its lowest codes at slow_hot and its highest codes at fast_cold leave the window of 60 to 160 uA.
 
 =====  ========  ==========  ==========
 code   tt        slow_hot    fast_cold

@@ -2,7 +2,7 @@
 
 mast sizes CMOS class-AB output stages on the IHP SG13G2 1.2 V devices and lays them out with the kit's SG13_dev PCells. The method follows "Design guidelines of CMOS class-AB output stages: a tutorial" (Aloisi, Di Cataldo, Giustolisi, Palumbo) and is proved on one line driver, the low-voltage adaptive-load stage of its section 4.2 (Fig. 8) with a beta-multiplier bias generator beside it.
 
-The line driver `line_driver` holds two cells side by side. `ab_stage` is built from device tables with the line driver's own arguments (alpha 0.5, n 15, gamma 3, output pair and drivers at 0.35 um), which the sizing study in `doc/sizing.rst` chose so that the follower settles at 50 pF without a load resistor. MN4's W/L is 0.07 times MND's, on a 1 um length, and VBN is raised by 0.11 V, so that node B lets go at full drive while its offset against the VBN replica stays small. Series RCs of 10 kohm and 4 pF from node B to vss and from node A to vdd keep the released states from ringing. `bias_gen` is a K = 4 beta multiplier on `rppd` and `rsil` in series, with cascodes under its NMOS mirror, a start-up branch, a 4-bit trim DAC and the replicas that make VBN and VBP, which holds I_Q within its window over the whole operating range (`doc/bias.rst`). The quiescent and start-up rows are met on the extracted line driver. The `loop`, `thd` and `swing` benches give the phase margin at 50 pF, THD at 400 mVpp and the swing at -40 dB of THD on the extracted line driver (`doc/benches.rst`). The `drive` bench shows the output swing into 500 ohm and the ring of the released state, and `stage_drive` does the same for `ab_stage` with ideal bias. The `gmout` and `qf` benches measure the Quality Factors against the sizing's predictions (`doc/quality.rst`). The trim register `trim_register` is written in Verilog and checked by its Icarus testbench (`doc/bias.rst`), and the `trim` bench loads every code through an XSPICE model of it and measures the steps of I_Q. The `mc` bench holds I_Q under mismatch, and `make mc` draws 400 samples a corner outside CI (`doc/mc.rst`). `make crossings` runs the benches at ten crossings of the operating range outside the locked corners (`doc/crossings.rst`). `signoff/pending` lists every open item.
+The line driver `line_driver` holds two cells side by side. `ab_stage` is built from device tables with the line driver's own arguments (alpha 0.5, n 15, gamma 3, output pair and drivers at 0.35 um), which the sizing study in `doc/sizing.rst` chose so that the follower settles at 50 pF without a load resistor. MN4's W/L is 0.07 times MND's, on a 1 um length, and VBN is raised by 0.11 V, so that node B lets go at full drive while its offset against the VBN replica stays small. Series RCs of 10 kohm and 4 pF from node B to vss and from node A to vdd keep the released states from ringing. `bias_gen` is a K = 4 beta multiplier on `rppd` and `rsil` in series, with cascodes under its NMOS mirror, a start-up branch, a 4-bit trim DAC and the replicas that make VBN and VBP, which holds I_Q within its window over the whole operating range at trim code 8 for nominal devices (`doc/bias.rst`). Under mismatch, samples leave the window at the range's ends (`signoff/pending`). The quiescent and start-up rows are met on the extracted line driver. The `loop`, `thd` and `swing` benches give the phase margin at 50 pF, THD at 400 mVpp and the swing at -40 dB of THD on the extracted line driver (`doc/benches.rst`). The `drive` bench shows the output swing into 500 ohm and the ring of the released state, and `stage_drive` does the same for `ab_stage` with ideal bias. The `gmout` and `qf` benches measure the Quality Factors against the sizing's predictions (`doc/quality.rst`). The trim register `trim_register` is written in Verilog and checked by its Icarus testbench (`doc/bias.rst`), and the `trim` bench loads every code through an XSPICE model of it and measures the steps of I_Q. The `mc` bench holds I_Q under mismatch, and `make mc` draws 400 samples a corner outside CI (`doc/mc.rst`). `make crossings` runs the benches at ten crossings of the operating range outside the locked corners (`doc/crossings.rst`). `signoff/pending` lists every open item.
 
 ## Use on a fresh machine
 
